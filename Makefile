@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Netlists, cosimulation library and checks of sopra-ratio
+# ----------------------------------------------------------------------------
+
+SHELL    := bash
+LEAVES   := ptat_bias startup unit_array steer_driver npn_pair test_mux
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG   := signoff/sopra_ratio.toml
+
+.PHONY: all netlists cosim ratio check clean
+
+all: netlists cosim
+
+# ----------------------------------------------------------------------------
+# Leaf netlists
+# ----------------------------------------------------------------------------
+
+netlists: $(LEAVES:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------------------
+
+include rtl/rtl.mk
+
+# ----------------------------------------------------------------------------
+# Figures and checks
+# ----------------------------------------------------------------------------
+
+ratio: all
+	signoff sim $(CONFIG) ratio --corner tt
+
+check: all
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

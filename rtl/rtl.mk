@@ -1,0 +1,2 @@
+# placeholder, replaced by the sequencer's build rules
+cosim:
