@@ -1,0 +1,332 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# dem.tcl
+# DEM rotation, float, DVBE and overlap figures from a transient
+# ----------------------------------------------------------------------------
+#
+# Usage: tclsh dem.tcl DATA K PERIOD START [CYCLES]
+#
+# DATA is ngspice wrdata output (wr_singlescale, wr_vecnames) holding time,
+# the switch currents i1_U, i6_U and it_U of units 0 to 6, vbe1 and vbe2.
+# Figures are printed as "name = value". Any fault in the input ends the
+# script with an error, so that no figure is printed from a broken run.
+
+namespace eval dem {
+    variable units 7
+    variable float_share   0.5
+    variable overlap_share 0.1
+    variable dvbe_limit    0.01
+}
+
+# ----------------------------------------------------------------------------
+# Input
+# ----------------------------------------------------------------------------
+
+proc dem::read_data {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "data file $path holds fewer than two samples"
+    }
+
+    set names [string tolower [lindex $lines 0]]
+    variable units
+    set wanted {time vbe1 vbe2}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        lappend wanted i1_$unit i6_$unit it_$unit
+    }
+    foreach name $wanted {
+        set column [lsearch -exact $names $name]
+        if {$column < 0} {
+            error "data file $path has no column $name"
+        }
+        set index($name) $column
+    }
+
+    set width [llength $names]
+    foreach name $wanted {
+        set columns($name) {}
+    }
+    set previous -Inf
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != $width} {
+            error "line $row of $path has [llength $line] values, not $width"
+        }
+        foreach name $wanted {
+            set value [lindex $line $index($name)]
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "line $row of $path: $name is not a number: $value"
+            }
+            lappend columns($name) $value
+        }
+        set time [lindex $line $index(time)]
+        if {$time < $previous} {
+            error "line $row of $path: time runs backwards"
+        }
+        set previous $time
+    }
+    return [array get columns]
+}
+
+# ----------------------------------------------------------------------------
+# Integrals and crossings
+# ----------------------------------------------------------------------------
+
+# Sample indices that bracket [from, to]
+proc dem::span {times from to} {
+    set first [expr {max(1, [lsearch -sorted -real -bisect $times $from])}]
+    set last  [expr {min([llength $times] - 1, [lsearch -sorted -real -bisect $times $to] + 1)}]
+    return [list $first $last]
+}
+
+# Trapezoidal integral of a column between two times
+proc dem::integral {times values from to} {
+    set sum 0.0
+    lassign [span $times $from $to] first last
+    for {set n $first} {$n <= $last} {incr n} {
+        set t0 [lindex $times [expr {$n - 1}]]
+        set t1 [lindex $times $n]
+        if {$t1 <= $from || $t0 >= $to} {
+            continue
+        }
+        set v0 [lindex $values [expr {$n - 1}]]
+        set v1 [lindex $values $n]
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set va [expr {$v0 + $slope * ($a - $t0)}]
+        set vb [expr {$v0 + $slope * ($b - $t0)}]
+        set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+    }
+    return $sum
+}
+
+# Part of [t0, t1] where a linear segment from v0 to v1 lies above a level
+proc dem::above {t0 t1 v0 v1 level} {
+    if {$v0 > $level && $v1 > $level} {
+        return [list $t0 $t1]
+    }
+    if {$v0 <= $level && $v1 <= $level} {
+        return {}
+    }
+    set cross [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+    if {$v0 > $level} {
+        return [list $t0 $cross]
+    }
+    return [list $cross $t1]
+}
+
+# Time within [from, to] during which two currents both exceed a level
+proc dem::both_above {times first second level from to} {
+    set total 0.0
+    lassign [span $times $from $to] first_index last_index
+    for {set n $first_index} {$n <= $last_index} {incr n} {
+        set t0 [lindex $times [expr {$n - 1}]]
+        set t1 [lindex $times $n]
+        if {$t1 <= $from || $t0 >= $to} {
+            continue
+        }
+        set a [above $t0 $t1 [lindex $first [expr {$n - 1}]] [lindex $first $n] $level]
+        set b [above $t0 $t1 [lindex $second [expr {$n - 1}]] [lindex $second $n] $level]
+        if {$a eq {} || $b eq {}} {
+            continue
+        }
+        set start [expr {max([lindex $a 0], [lindex $b 0], $from)}]
+        set end   [expr {min([lindex $a 1], [lindex $b 1], $to)}]
+        if {$end > $start} {
+            set total [expr {$total + $end - $start}]
+        }
+    }
+    return $total
+}
+
+# Lowest value of a column within [from, to], sampled points only
+proc dem::lowest {times values from to} {
+    set low Inf
+    lassign [span $times $from $to] first last
+    for {set n [expr {$first - 1}]} {$n <= $last} {incr n} {
+        set time [lindex $times $n]
+        set value [lindex $values $n]
+        if {$time >= $from && $time <= $to && $value < $low} {
+            set low $value
+        }
+    }
+    return $low
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+proc dem::figures {data k period start cycles} {
+    variable units
+    variable float_share
+    variable overlap_share
+    variable dvbe_limit
+    array set columns $data
+
+    if {$k != 1 && $k != 2} {
+        error "k must be 1 or 2, not $k"
+    }
+    set times $columns(time)
+    set stop [expr {$start + $cycles * $period}]
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "the data cover [lindex $times 0] s to [lindex $times end] s, not the window $start s to $stop s"
+    }
+    set positions [expr {7 * $k}]
+    set step [expr {$period / $positions}]
+
+    # Unit totals and mean currents
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set total($unit) {}
+        foreach a $columns(i1_$unit) b $columns(i6_$unit) c $columns(it_$unit) {
+            lappend total($unit) [expr {$a + $b + $c}]
+        }
+        set mean($unit) [expr {[integral $times $total($unit) $start $stop] / ($stop - $start)}]
+        if {$mean($unit) <= 0} {
+            error "unit $unit carries no current in the window"
+        }
+    }
+
+    set singles_wrong 0
+    set floats 0
+    set dvbe_wrong 0
+    set overlaps {}
+    set dvbe_worst 0.0
+    set dvbe_column {}
+    foreach a $columns(vbe1) b $columns(vbe2) {
+        lappend dvbe_column [expr {$b - $a}]
+    }
+
+    # Single unit of each position, from the one before the window on
+    set ahead [expr {$start - $step}]
+    if {[lindex $times 0] > $ahead} {
+        error "the data start after [expr {$ahead}] s, so the first edge of the window can't be judged"
+    }
+    for {set index -1} {$index < $cycles * $positions} {incr index} {
+        set from [expr {$start + $index * $step}]
+        set to   [expr {$from + $step}]
+        set single($index) {}
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set share [expr {[integral $times $columns(i1_$unit) $from $to] / ($mean($unit) * $step)}]
+            if {$share > 0.5} {
+                lappend single($index) $unit
+            }
+        }
+    }
+
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set cycle_start [expr {$start + $cycle * $period}]
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set served($unit) 0
+        }
+        set dvbe_list {}
+        for {set position 0} {$position < $positions} {incr position} {
+            set index [expr {$cycle * $positions + $position}]
+            set from  [expr {$cycle_start + $position * $step}]
+            set to    [expr {$from + $step}]
+
+            # Single unit
+            if {[llength $single($index)] != 1} {
+                incr singles_wrong
+            }
+            foreach unit $single($index) {
+                incr served($unit)
+            }
+
+            # Floats
+            for {set unit 0} {$unit < $units} {incr unit} {
+                if {[lowest $times $total($unit) $from $to] < $float_share * $mean($unit)} {
+                    incr floats
+                }
+            }
+
+            # Overlap of the units that change side at this edge
+            set edge_from [expr {$from - 0.5 * $step}]
+            set edge_to   [expr {$from + 0.5 * $step}]
+            set before $single([expr {$index - 1}])
+            set switching {}
+            foreach unit [lsort -unique -integer [concat $single($index) $before]] {
+                if {($unit in $single($index)) != ($unit in $before)} {
+                    lappend switching $unit
+                }
+            }
+            foreach unit $switching {
+                set level [expr {$overlap_share * $mean($unit)}]
+                set longest 0.0
+                foreach pair {{i1 i6} {i1 it} {i6 it}} {
+                    lassign $pair first second
+                    set time [both_above $times $columns(${first}_$unit) $columns(${second}_$unit) $level $edge_from $edge_to]
+                    set longest [expr {max($longest, $time)}]
+                }
+                lappend overlaps $longest
+            }
+
+            lappend dvbe_list [expr {[integral $times $dvbe_column $from $to] / $step}]
+        }
+
+        for {set unit 0} {$unit < $units} {incr unit} {
+            if {$served($unit) != $k} {
+                incr singles_wrong
+            }
+        }
+        set cycle_mean [expr {[tcl::mathop::+ {*}$dvbe_list] / $positions}]
+        if {$cycle_mean <= 0} {
+            error "cycle $cycle has a mean DVBE of $cycle_mean V"
+        }
+        foreach value $dvbe_list {
+            set departure [expr {$value / $cycle_mean - 1.0}]
+            if {abs($departure) > abs($dvbe_worst)} {
+                set dvbe_worst $departure
+            }
+            if {abs($departure) > $dvbe_limit} {
+                incr dvbe_wrong
+            }
+        }
+        lappend dvbe_means $cycle_mean
+    }
+
+    if {[llength $overlaps] == 0} {
+        error "no transition was found in the window"
+    }
+    set errors [expr {$singles_wrong + $floats + $dvbe_wrong}]
+    return [dict create \
+        function_errors $errors \
+        rotation_errors $singles_wrong \
+        float_count $floats \
+        dvbe_errors $dvbe_wrong \
+        dvbe_worst_pct [expr {100.0 * $dvbe_worst}] \
+        dvbe_mean_mv [expr {1000.0 * [tcl::mathop::+ {*}$dvbe_means] / $cycles}] \
+        overlap_min_ns [expr {1e9 * [tcl::mathfunc::min {*}$overlaps]}] \
+        overlap_max_ns [expr {1e9 * [tcl::mathfunc::max {*}$overlaps]}] \
+        transitions [llength $overlaps] \
+        window_start_us [expr {1e6 * $start}]]
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 4 || [llength $argv] > 5} {
+        puts stderr "usage: tclsh dem.tcl DATA K PERIOD START \[CYCLES\]"
+        exit 2
+    }
+    lassign $argv path k period start cycles
+    if {$cycles eq {}} {
+        set cycles 2
+    }
+    if {[catch {dem::figures [dem::read_data $path] $k $period $start $cycles} result]} {
+        puts stderr "dem.tcl: error: $result"
+        exit 1
+    }
+    dict for {name value} $result {
+        puts [format "%-16s = %.6g" $name $value]
+    }
+}

@@ -1,0 +1,132 @@
+# ----------------------------------------------------------------------------
+# dem.test
+# Known-answer tests of the DEM measurement
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench measure dem.tcl]
+source [file join $here cases dem_waveform.tcl]
+set folder [makeDirectory dem_cases]
+
+# Figures of a synthetic run, judged from the second positioned cycle on
+proc measure {name k args} {
+    global folder
+    set path [file join $folder $name.dat]
+    set period 7e-6
+    dem_waveform::write $path -k $k -period $period {*}$args
+    return [dem::figures [dem::read_data $path] $k $period $period 2]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# ----------------------------------------------------------------------------
+# Clean rotations
+# ----------------------------------------------------------------------------
+
+test dem-1.1 {k = 1 rotation has no error and a 2 ns overlap} -body {
+    set result [measure clean1 1 -ramp 2.5e-9]
+    list [dict get $result function_errors] [near [dict get $result overlap_min_ns] 2.0 0.01] \
+        [near [dict get $result overlap_max_ns] 2.0 0.01] [dict get $result transitions]
+} -result {0 1 1 28}
+
+test dem-1.2 {k = 2 rotation has no error} -body {
+    set result [measure clean2 2]
+    list [dict get $result function_errors] [dict get $result transitions]
+} -result {0 56}
+
+test dem-1.3 {DVBE mean is read in millivolts} -body {
+    near [dict get [measure clean3 1] dvbe_mean_mv] 46.3 0.01
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Faults that must be counted
+# ----------------------------------------------------------------------------
+
+test dem-2.1 {a break before make floats two units and has no overlap} -body {
+    set result [measure gap 1 -gap {10 3e-9}]
+    list [dict get $result float_count] [dict get $result overlap_min_ns] [expr {[dict get $result function_errors] >= 2}]
+} -result {2 0.0 1}
+
+test dem-2.2 {a unit missing from the rotation is counted} -body {
+    set result [measure missing 1 -order {0 1 2 3 4 5 0}]
+    expr {[dict get $result rotation_errors] >= 2}
+} -result 1
+
+test dem-2.3 {a position 2% off in DVBE is one error} -body {
+    set result [measure offset 1 -dvbe {9 1.02}]
+    list [dict get $result dvbe_errors] [dict get $result function_errors]
+} -result {1 1}
+
+test dem-2.4 {a position 0.5% off in DVBE is no error} -body {
+    dict get [measure small 1 -dvbe {9 1.005}] dvbe_errors
+} -result 0
+
+test dem-2.5 {k = 2 data judged as k = 1 fails the rotation} -body {
+    global folder
+    set path [file join $folder clean2.dat]
+    expr {[dict get [dem::figures [dem::read_data $path] 1 7e-6 7e-6 2] rotation_errors] > 0}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Worst overlap in both orders
+# ----------------------------------------------------------------------------
+
+test dem-3.1 {short overlap early, long later} -body {
+    set result [measure order1 1 -ramps {8 1.25e-9 12 5e-9}]
+    list [near [dict get $result overlap_min_ns] 1.0 0.01] [near [dict get $result overlap_max_ns] 4.0 0.01]
+} -result {1 1}
+
+test dem-3.2 {long overlap early, short later} -body {
+    set result [measure order2 1 -ramps {8 5e-9 12 1.25e-9}]
+    list [near [dict get $result overlap_min_ns] 1.0 0.01] [near [dict get $result overlap_max_ns] 4.0 0.01]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Broken input
+# ----------------------------------------------------------------------------
+
+test dem-4.1 {missing file fails} -body {
+    dem::read_data [file join $folder none.dat]
+} -returnCodes error -match glob -result {no data file*}
+
+test dem-4.2 {garbled row fails} -body {
+    measure garbled 1 -garble {40 {1e-6 0.4e-6 oops}}
+} -returnCodes error -match glob -result {line 40 *}
+
+test dem-4.3 {not-a-number value fails} -body {
+    set path [file join $folder nan.dat]
+    dem_waveform::write $path
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    set row [lindex $lines 30]
+    lset lines 30 [lreplace $row 3 3 nan]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    dem::read_data $path
+} -returnCodes error -match glob -result {*not a number*}
+
+test dem-4.4 {missing column fails} -body {
+    measure dropped 1 -drop vbe2
+} -returnCodes error -match glob -result {*no column vbe2}
+
+test dem-4.5 {window outside the data fails} -body {
+    global folder
+    dem::figures [dem::read_data [file join $folder clean1.dat]] 1 7e-6 7e-6 5
+} -returnCodes error -match glob -result {the data cover*}
+
+test dem-4.6 {command line exits non-zero on a broken file} -body {
+    global here folder
+    set script [file join $here .. bench measure dem.tcl]
+    catch {exec tclsh $script [file join $folder none.dat] 1 7e-6 7e-6} message
+    string match *error* $message
+} -result 1
+
+cleanupTests
