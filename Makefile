@@ -36,7 +36,7 @@ include rtl/rtl.mk
 ratio: all
 	signoff sim $(CONFIG) ratio --corner tt
 
-check: all
+check: all check-logic
 	tclsh tests/run.tcl
 
 clean:

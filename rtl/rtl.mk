@@ -1,2 +1,45 @@
-# placeholder, replaced by the sequencer's build rules
-cosim:
+# ----------------------------------------------------------------------------
+# rtl.mk
+# Sequencer cosimulation library, logic test and synthesis
+# ----------------------------------------------------------------------------
+
+SEQUENCER_SOURCES := rtl/dem_cosim.v rtl/dem_sequencer.sv
+COSIM_LIBRARY     := build/cosim/dem_cosim.so
+LOGIC_BENCH       := tests/logic/dem_sequencer_tb.sv
+
+.PHONY: cosim check-logic check-synthesis
+
+# ----------------------------------------------------------------------------
+# Cosimulation library
+# ----------------------------------------------------------------------------
+
+# vlnggen names the library after its first .v argument and works in the
+# current folder, so it runs inside build/cosim with the wrapper first. Its
+# script ends without an error status when Verilator fails, so the library
+# is removed first and tested for afterwards.
+cosim: $(COSIM_LIBRARY)
+
+$(COSIM_LIBRARY): $(SEQUENCER_SOURCES)
+	@mkdir -p build/cosim
+	rm -rf $@ build/cosim/dem_cosim_obj_dir
+	cd build/cosim && ngspice vlnggen $(SEQUENCER_SOURCES:%=../../%) >vlnggen.log 2>&1
+	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Logic test and synthesis
+# ----------------------------------------------------------------------------
+
+check-logic: build/logic/dem_sequencer_tb.vvp check-synthesis
+	vvp -n build/logic/dem_sequencer_tb.vvp >build/logic/dem_sequencer_tb.log; \
+		status=$$?; cat build/logic/dem_sequencer_tb.log; test $$status -eq 0
+	@grep -q '^[0-9]* passed, 0 failed$$' build/logic/dem_sequencer_tb.log
+
+build/logic/dem_sequencer_tb.vvp: rtl/dem_sequencer.sv $(LOGIC_BENCH)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(LOGIC_BENCH) rtl/dem_sequencer.sv
+
+check-synthesis:
+	@mkdir -p build/logic
+	yosys -p "read_slang rtl/dem_sequencer.sv; synth -top dem_sequencer; stat" >build/logic/synthesis.log 2>&1 \
+		|| { tail -20 build/logic/synthesis.log; exit 1; }
+	@awk '/Printing statistics/ { count = 0 } /\$$_(S)?DFF/ { count += $$1 } END { print "dem_sequencer flip-flops: " count; exit (count == 0) }' build/logic/synthesis.log

@@ -44,8 +44,8 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
 }
 
-puts "tests: $passed passed, $failed failed"
 if {$listed > 0} {
     puts "listed misses: $listed"
 }
+puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,49 @@
+ratio bench: DEM-averaged emitter-current ratio of the sensing pair
+* ----------------------------------------------------------------------------
+* ratio.sp
+* Emitter-current ratio over two judged sample cycles
+* ----------------------------------------------------------------------------
+
+.include ../netlist/sopra_ratio.spice
+.include stimulus.spice
+
+* Test pins idle, ATEST open
+VTEST   test_source 0 0
+RTEST   test_source test_en 1k
+RSEL2   test_source test_sel2 1k
+RSEL1   test_source test_sel1 1k
+RSEL0   test_source test_sel0 1k
+
+XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 vbe2 sopra_ratio
+
+.csparam tjudge = {tjudge}
+.csparam tsample = {tsample}
+.csparam tstop = {tstop}
+.options reltol=1e-5 abstol=1e-15 chgtol=1e-17
+
+.save @q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie]
+.save @q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq2b.qnpn13g2[ie]
+
+.control
+tran 1n $&tstop 0 20n
+let ie1 = -(@q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie])
+let ie2 = -(@q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq2b.qnpn13g2[ie])
+let t1 = tjudge
+let t2 = tjudge + tsample
+let t3 = tjudge + 2*tsample
+
+* Charges of each judged cycle
+meas tran q1_first integ ie1 from=$&t1 to=$&t2
+meas tran q2_first integ ie2 from=$&t1 to=$&t2
+meas tran q1_second integ ie1 from=$&t2 to=$&t3
+meas tran q2_second integ ie2 from=$&t2 to=$&t3
+
+* Figures
+let ratio_err_first_pct = 100*(q2_first/q1_first/6 - 1)
+let ratio_err_second_pct = 100*(q2_second/q1_second/6 - 1)
+let ratio_err_pct = 100*((q2_first+q2_second)/(q1_first+q1_second)/6 - 1)
+let cycle_agreement_ppm = 1e4*(ratio_err_second_pct - ratio_err_first_pct)
+let unit_current_ua = 1e6*(q1_first+q2_first)/(7*tsample)
+let window_start_us = 1e6*t1
+print ratio_err_pct ratio_err_first_pct ratio_err_second_pct cycle_agreement_ppm unit_current_ua window_start_us
+.endc

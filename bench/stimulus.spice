@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* stimulus.spice
+* Supply, enable, clocks and sensing load of the top cell
+* ----------------------------------------------------------------------------
+
+* Timing
+.param ksel    = 0
+.param tsample = 30.517578125u
+.param tdem    = {tsample/(7*(1+ksel))}
+.param tclock  = {0.5*tdem}
+.param tlead   = {tclock+3*tdem}
+.param tedge   = 2n
+.param tjudge  = {tlead+tsample}
+.param tstop   = {tlead+3*tsample+0.5*tdem}
+
+* Supply
+VDD     vdd 0 {vdd}
+
+* Static inputs through 1 kOhm
+VEN     en_source 0 {vdd}
+REN     en_source en 1k
+VKSEL   ksel_source 0 {ksel*vdd}
+RKSEL   ksel_source ksel 1k
+
+* Coherent clocks: SCLK rises with a DEMCLK rising edge
+VSCLK   sclk_source 0 PULSE(0 {vdd} {tlead} {tedge} {tedge} {tsample/2-tedge} {tsample})
+RSCLK   sclk_source sclk 1k
+VDEMCLK demclk_source 0 PULSE(0 {vdd} {tclock} {tedge} {tedge} {tdem/2-tedge} {tdem})
+RDEMCLK demclk_source demclk 1k
+
+* Modulator sampling load, 1.00 pF each
+XCVBE1  vbe1 0 cap_cmim w=25.8u l=25.8u
+XCVBE2  vbe2 0 cap_cmim w=25.8u l=25.8u
