@@ -8,9 +8,9 @@ LEAVES   := ptat_bias startup unit_array steer_driver npn_pair test_mux
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/sopra_ratio.toml
 
-.PHONY: all netlists cosim ratio check clean
+.PHONY: all netlists cosim gates ratio check clean
 
-all: netlists cosim
+all: netlists cosim gates
 
 # ----------------------------------------------------------------------------
 # Leaf netlists

@@ -7,6 +7,10 @@ atest bench: test-mode current against each unit's in-circuit current
 .include ../netlist/sopra_ratio.spice
 .include stimulus.spice
 
+* Enabled from the operating point on
+VEN     en_source 0 {vdd}
+REN     en_source en 1k
+
 * k = 2 keeps the run short; the unit currents are DC figures
 .param ksel  = 1
 .param ttest = {tjudge+tsample+0.3*tdem}
@@ -27,6 +31,10 @@ RSEL1   sel1_source test_sel1 1k
 VSEL2   sel2_source 0 PULSE(0 {vdd} {ttest+4*thold} {tedge} {tedge} {4*thold-tedge} {8*thold})
 RSEL2   sel2_source test_sel2 1k
 
+* Modulator sampling load, 1.00 pF each
+XCVBE1  vbe1 0 cap_cmim w=25.8u l=25.8u
+XCVBE2  vbe2 0 cap_cmim w=25.8u l=25.8u
+
 XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 vbe2 sopra_ratio
 
 .csparam tjudge = {tjudge}
@@ -35,7 +43,8 @@ XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 
 .csparam thold = {thold}
 .csparam tend = {tend}
 
-* In-circuit currents into VBE1
+* In-circuit currents into VBE1, and the tester current
+.save i(vatest)
 .save @n.xdut.xcore.xarr.xms1_0.nsg13_lv_pmos[ids]
 .save @n.xdut.xcore.xarr.xms1_1.nsg13_lv_pmos[ids]
 .save @n.xdut.xcore.xarr.xms1_2.nsg13_lv_pmos[ids]

@@ -7,12 +7,20 @@ dem bench: whole circuit with the sequencer, rotation, floats and overlap
 .include ../netlist/sopra_ratio.spice
 .include stimulus.spice
 
+* Enabled from the operating point on
+VEN     en_source 0 {vdd}
+REN     en_source en 1k
+
 * Test pins idle, ATEST open
 VTEST   test_source 0 0
 RTEST   test_source test_en 1k
 RSEL2   test_source test_sel2 1k
 RSEL1   test_source test_sel1 1k
 RSEL0   test_source test_sel0 1k
+
+* Modulator sampling load, 1.00 pF each
+XCVBE1  vbe1 0 cap_cmim w=25.8u l=25.8u
+XCVBE2  vbe2 0 cap_cmim w=25.8u l=25.8u
 
 XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 vbe2 sopra_ratio
 

@@ -7,6 +7,10 @@ ratio bench: DEM-averaged emitter-current ratio of the sensing pair
 .include ../netlist/sopra_ratio.spice
 .include stimulus.spice
 
+* Enabled from the operating point on
+VEN     en_source 0 {vdd}
+REN     en_source en 1k
+
 * Test pins idle, ATEST open
 VTEST   test_source 0 0
 RTEST   test_source test_en 1k
@@ -14,12 +18,15 @@ RSEL2   test_source test_sel2 1k
 RSEL1   test_source test_sel1 1k
 RSEL0   test_source test_sel0 1k
 
+* Modulator sampling load, 1.00 pF each
+XCVBE1  vbe1 0 cap_cmim w=25.8u l=25.8u
+XCVBE2  vbe2 0 cap_cmim w=25.8u l=25.8u
+
 XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 vbe2 sopra_ratio
 
 .csparam tjudge = {tjudge}
 .csparam tsample = {tsample}
 .csparam tstop = {tstop}
-.options reltol=1e-5 abstol=1e-15 chgtol=1e-17
 
 .save @q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie]
 .save @q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq2b.qnpn13g2[ie]

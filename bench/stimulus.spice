@@ -1,6 +1,6 @@
 * ----------------------------------------------------------------------------
 * stimulus.spice
-* Supply, enable, clocks and sensing load of the top cell
+* Supply, rate select and clocks of the top cell
 * ----------------------------------------------------------------------------
 
 * Timing
@@ -16,9 +16,7 @@
 * Supply
 VDD     vdd 0 {vdd}
 
-* Static inputs through 1 kOhm
-VEN     en_source 0 {vdd}
-REN     en_source en 1k
+* Rate select through 1 kOhm
 VKSEL   ksel_source 0 {ksel*vdd}
 RKSEL   ksel_source ksel 1k
 
@@ -27,7 +25,3 @@ VSCLK   sclk_source 0 PULSE(0 {vdd} {tlead} {tedge} {tedge} {tsample/2-tedge} {t
 RSCLK   sclk_source sclk 1k
 VDEMCLK demclk_source 0 PULSE(0 {vdd} {tclock} {tedge} {tedge} {tdem/2-tedge} {tdem})
 RDEMCLK demclk_source demclk 1k
-
-* Modulator sampling load, 1.00 pF each
-XCVBE1  vbe1 0 cap_cmim w=25.8u l=25.8u
-XCVBE2  vbe2 0 cap_cmim w=25.8u l=25.8u
