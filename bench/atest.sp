@@ -14,7 +14,8 @@ REN     en_source en 1k
 * k = 2 keeps the run short; the unit currents are DC figures
 .param ksel  = 1
 .param ttest = {tjudge+tsample+0.3*tdem}
-.param thold = {6*tdem}
+* A new code reaches the switches about five DEM periods after TEST_SEL moves
+.param thold = {8*tdem}
 .param tend  = {ttest+8*thold}
 
 * Tester force on ATEST

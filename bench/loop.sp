@@ -57,7 +57,13 @@ CHOLDB  xbiaso.nb 0 1
 .control
 op
 let unit_current_ua = 1e6*@n.xarro.xmunit0.nsg13_lv_pmos[ids]
-print unit_current_ua
+
+* Headroom, all seven units on VBE2
+let unit_vsd_mv = 1000*(v(vdd) - v(xarrc.d0))
+let switch_vsd_mv = 1000*(v(xarrc.d0) - v(vbe2c))
+let tail_vds_mv = 1000*v(xbiasc.tail)
+let vbe2_mv = 1000*v(vbe2c)
+print unit_current_ua unit_vsd_mv switch_vsd_mv tail_vds_mv vbe2_mv
 
 ac dec 40 1 1g
 let loop_gain = v(vbpo)/v(vbpc) - 1

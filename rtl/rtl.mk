@@ -7,7 +7,7 @@ SEQUENCER_SOURCES := rtl/dem_cosim.v rtl/dem_sequencer.sv
 COSIM_LIBRARY     := build/cosim/dem_cosim.so
 LOGIC_BENCH       := tests/logic/dem_sequencer_tb.sv
 
-.PHONY: cosim check-logic check-synthesis
+.PHONY: cosim check-logic check-synthesis gates logic-reset
 
 # ----------------------------------------------------------------------------
 # Cosimulation library
@@ -66,3 +66,14 @@ build/logic/dem_sequencer_gates.v: rtl/dem_sequencer.sv
 build/logic/dem_sequencer_gates.spice: build/logic/dem_sequencer_gates.v tools/gates_to_spice.tcl
 	tclsh tools/gates_to_spice.tcl $< $(KIT_CELLS) dem_sequencer_gates $(GATE_PORTS) >$@.tmp
 	mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Reset test in Icarus, printed as figures
+# ----------------------------------------------------------------------------
+
+logic-reset: build/logic/logic_reset_tb.vvp
+	@vvp -n build/logic/logic_reset_tb.vvp | grep ' = '
+
+build/logic/logic_reset_tb.vvp: rtl/dem_sequencer.sv bench/logic_reset_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o $@ bench/logic_reset_tb.sv rtl/dem_sequencer.sv

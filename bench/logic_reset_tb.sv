@@ -1,0 +1,78 @@
+// ----------------------------------------------------------------------------
+// logic_reset_tb.sv
+// Unknown sequencer outputs after an asynchronous reset
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module logic_reset_tb;
+
+  logic       demclk = 1'b0;
+  logic       sclk   = 1'b0;
+  logic       rst_n  = 1'b1;
+  logic       ksel   = 1'b0;
+  logic       test_en;
+  logic [2:0] test_sel;
+  logic [6:0] s1, s6, st;
+  logic       muxen;
+
+  int unknown_outputs = 0;
+  int wrong_outputs   = 0;
+  int checks          = 0;
+
+  dem_sequencer dut (
+    .DEMCLK(demclk), .SCLK(sclk), .RST_N(rst_n), .KSEL(ksel), .TEST_EN(test_en), .TEST_SEL(test_sel),
+    .S1(s1), .S6(s6), .ST(st), .MUXEN(muxen)
+  );
+
+  // Count unknown bits and bits away from the reset state
+  task automatic check_reset_state();
+    logic [21:0] outputs;
+    outputs = {muxen, st, s6, s1};
+    checks++;
+    for (int bit_index = 0; bit_index < 22; bit_index++)
+      if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_outputs++;
+    if ({muxen, st, s6, s1} !== {1'b0, 7'h00, 7'h7f, 7'h00}) wrong_outputs++;
+  endtask
+
+  task automatic check_known();
+    logic [21:0] outputs;
+    outputs = {muxen, st, s6, s1};
+    checks++;
+    for (int bit_index = 0; bit_index < 22; bit_index++)
+      if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_outputs++;
+  endtask
+
+  initial begin
+    // Registers start unknown, the clock stopped, the test inputs unknown
+    test_en  = 1'bx;
+    test_sel = 3'bxxx;
+    #5 rst_n = 1'b0;
+    #1 check_reset_state();
+
+    // Reset held while the clock runs
+    repeat (10) begin
+      #100 demclk = ~demclk;
+      check_reset_state();
+    end
+
+    // Release with defined inputs, then known outputs every edge
+    test_en  = 1'b0;
+    test_sel = 3'd0;
+    #37 rst_n = 1'b1;
+    repeat (40) begin
+      #100 demclk = ~demclk;
+      #1 check_known();
+    end
+
+    // A second reset mid-rotation, asynchronous to the clock
+    #33 rst_n = 1'b0;
+    #1 check_reset_state();
+
+    $display("reset_checks = %0d", checks);
+    $display("reset_state_errors = %0d", wrong_outputs);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

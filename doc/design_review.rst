@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, given only the specification, the
+locked limits and the plan. They worked concrete cases by hand, and no simulation was run for the review. A second
+reading of the plan added the cases S1 to S3. The table below keeps each failing case with its severity, the fix
+and the test or run that covers it. The last column says whether that test or run exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 20 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - high
+     - A two-cycle ratio or dem run starts with VBE1 charging its load from about 0.33 V and with a first cycle of
+       positions {1, 0, 1, 2, 3, 4, 5}. The ratio reads 1.3% to 1.5% high on a sound circuit.
+     - Every transient bench starts from the operating point with EN high, discards everything up to one whole
+       sample cycle after the first restart and judges the next two whole cycles.
+     - The ratio and dem benches print each judged cycle and the window start. The ratio bench prints the
+       agreement of the two cycles in ppm (limit 20 ppm).
+     - exists
+   * - R2
+     - high
+     - A model of DC unit currents alone can't agree within 0.05% per position with transistors whose positions
+       also carry overlap, charge injection and integration error.
+     - The model takes the charge of each transition from a one-period transient of unit_array with steer_bank, and
+       both sides count a transition's charge to the position that it starts.
+     - The model bench prints the worst per-position deviation at each corner.
+     - not built
+   * - R3
+     - medium
+     - The leakage shift taken from two separate transients is mostly numerical noise of two time grids.
+     - One deck holds four copies of the core driven by one sequencer: ATEST at 0 V, at VDD, open, and open again
+       for a null figure.
+     - The leakage bench prints ratio_shift_pct and the null shift (below 20 ppm).
+     - exists
+   * - R4
+     - high
+     - TEST_SEL = 7 loaded into the modulo-7 pointer becomes position 0, so ATEST carries a unit instead of the
+       leakage. A TEST_SEL step whose bits are synchronised apart selects a third code for one DEM period.
+     - The test code has its own register, taken only when two successive samples agree. Code 7 is a state of its
+       own with S6 for all units, ST clear and MUXEN high. The pointer holds in test mode.
+     - The atest bench prints the code-7 current. The logic test steps TEST_SEL 3 to 4, 0 to 7 to 3 and 6 to 7.
+     - exists (atest, logic test); the sequencer bench around the model is not built
+   * - R5
+     - medium
+     - RST_N released at a random phase against DEMCLK can split the first transition across flip-flops and leave
+       a unit with no switch on for a DEM period.
+     - RST_N asserts asynchronously and is released through two flip-flops on DEMCLK. S1, S6 and ST come from one
+       registered state.
+     - The logic test releases reset at several phases. Recovery and removal slack come from the flow script.
+     - logic test exists; flow script not built
+   * - S1
+     - high
+     - The ratio rows bind on the extracted core, but every bench simulates the schematic leaves. Unequal coupling
+       of 1.3 fC a position from the gate lines into VBE1 would move the ratio by about 0.15% at k = 2 and pass on
+       the schematic.
+     - A configuration of kind analog for the drawn core with DRC and LVS, and ratio benches that simulate the
+       extracted unit_array and npn_pair.
+     - Core layout and its configuration.
+     - not built (pending)
+   * - S2
+     - high
+     - One npn13G2 on each side can't be common-centroid. A 1% saturation-current gradient across one pitch gives
+       0.26 mV in 46 mV, about 1.7 K.
+     - Each sensing transistor is two npn13G2 in parallel, placed A-B-B-A between dummies.
+     - npn_pair schematic, and the core layout when drawn.
+     - schematic fixed; layout not built
+   * - S3
+     - medium
+     - After reset or test mode, the first sample cycle holds one position of the old routing and misses a unit, so
+       that cycle has no whole rotation.
+     - The routing is held at position 0 until the sample edge is detected, then steps to position 1.
+     - The logic test checks the first whole SCLK cycle after reset and after test mode.
+     - exists
