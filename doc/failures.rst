@@ -63,9 +63,12 @@ schematic simulations.
    build now deletes the old library first and checks that a new one exists.
 
 3.4 Kit flip-flops stop ngspice
-   The transistor-level gate netlist of the sequencer stopped with 'timestep too small' at the first DEMCLK edge,
-   and so did a single sg13g2_dfrbpq_1 with a clock. Neither gear integration, trap, gmin nor rshunt helped.
-   `.options cshunt=1e-17` (10 aF on every node) lets it run, and is set in the supply bench only.
+   The transistor-level gate netlist of the sequencer stopped with 'timestep too small' at DEMCLK edges, and so did
+   a single sg13g2_dfrbpq_1 with a clock. Gear and trapezoidal integration, gmin, rshunt, trtol and maxord did not
+   help. A capacitance on every node (cshunt of 1 fF) carried the single flip-flop through, but the whole sequencer
+   still stopped after 16 us to 33 us. The supply bench therefore runs the sequencer in cosimulation and takes its
+   current from the mapped gate netlist, simulated in Icarus over the same two cycles and turned into power by
+   OpenSTA with the typical Liberty.
 
 4 Benches
 ---------
