@@ -45,15 +45,12 @@ check-synthesis:
 	@awk '/Printing statistics/ { count = 0 } /\$$_(S)?DFF/ { count += $$1 } END { print "dem_sequencer flip-flops: " count; exit (count == 0) }' build/logic/synthesis.log
 
 # ----------------------------------------------------------------------------
-# Gate netlist for transistor-level supply runs
+# Gate netlist for the supply figure
 # ----------------------------------------------------------------------------
 
 TYPICAL_LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-KIT_CELLS       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-GATE_PORTS      := DEMCLK SCLK RST_N KSEL TEST_EN TEST_SEL[2] TEST_SEL[1] TEST_SEL[0] MUXEN \
-                   $(foreach bus,S1 S6 ST,$(foreach bit,0 1 2 3 4 5 6,$(bus)[$(bit)]))
 
-gates: build/logic/dem_sequencer_gates.spice
+gates: build/logic/dem_sequencer_gates.v
 
 build/logic/dem_sequencer_gates.v: rtl/dem_sequencer.sv
 	@mkdir -p build/logic
@@ -62,10 +59,6 @@ build/logic/dem_sequencer_gates.v: rtl/dem_sequencer.sv
 		hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; splitnets -ports; opt_clean; \
 		stat -liberty $(TYPICAL_LIBERTY); write_verilog -noattr -noexpr $@" >build/logic/gates.log 2>&1 \
 		|| { tail -20 build/logic/gates.log; exit 1; }
-
-build/logic/dem_sequencer_gates.spice: build/logic/dem_sequencer_gates.v tools/gates_to_spice.tcl
-	tclsh tools/gates_to_spice.tcl $< $(KIT_CELLS) dem_sequencer_gates $(GATE_PORTS) >$@.tmp
-	mv $@.tmp $@
 
 # ----------------------------------------------------------------------------
 # Reset test in Icarus, printed as figures

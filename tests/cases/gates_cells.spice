@@ -1,5 +1,0 @@
-* Cell port orders for the converter's tests
-.subckt sg13g2_nand2_1 Y A B VDD VSS
-.ends
-.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
-.ends

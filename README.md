@@ -83,8 +83,7 @@ The source tree is organised as follows.
 | xschem/ | leaf schematics: ptat_bias, startup, unit_array, steer_driver, npn_pair, test_mux |
 | netlist/ | hand-written SPICE above the leaves: steer_bank, sopra_ratio (sopra_core and dem_logic) |
 | rtl/ | DEM sequencer, its cosimulation top and build rules |
-| bench/ | ngspice benches, their shared stimulus and the DEM measurement script |
-| tools/ | gate netlist to SPICE converter for the transistor-level supply run |
+| bench/ | ngspice benches, their shared stimulus, the logic benches and the measurement scripts |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | own tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | design review and design failures |
