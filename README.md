@@ -50,10 +50,62 @@ on VDD.
 
 ## 3 Results
 
-The table below holds the figures of the binding rows and of the project's own rows. Every figure comes from the
-schematic netlists (no block is drawn yet), from the run named in its last column.
+The figures come from run S1, a whole `signoff run signoff/sopra_ratio.toml` on a fresh clone on 2026-12-20, and
+all of them are from the schematic netlists (no block is drawn yet). The worst figure over the corners and both
+settings of KSEL is given, with where it occurred.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| ratio_typical | within 0.1% | -0.0038% | tt, k = 2 | schematic, S1 |
+| ratio_corners | within 0.4% | -0.0182% | fast_hot, k = 1 | schematic, S1 |
+| ratio_mismatch | sigma at most 0.05% | 0.0306% (30 samples) | slow_cold, k = 2 | schematic, S1 |
+| function_typical | 0 errors | 0 | tt, k = 1 and 2 | schematic, S1 |
+| function_corners | 0 errors | 0 | every corner, k = 1 and 2 | schematic, S1 |
+| atest_match | within 1% | -0.026% | slow_cold | schematic, S1 |
+| test_leakage | within 0.02% | 0.000025% | fast_hot | schematic, S1 |
+| startup | at most 50 us | 12.6 us | slow_cold | schematic, S1 |
+| bias_stability | at least 45 deg | 85.1 deg | slow_cold | schematic, S1 |
+| supply_current | at most 8 uA | 5.99 uA | tt, k = 2 | schematic and gate activity, S1 |
+| logic_reset | 0 unknown | 0 | Icarus | RTL, S1 |
+| model_agreement | within 0.05% | not measured | | model not built |
+| modulator_noise (stretch) | at most 1 dB | not measured | | model not built |
+| logic_bench, flow rows | | not measured | | not built |
+
+The project's own rows are listed below, from the same run.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| overlap_min | at least 1 ns | 2.36 ns | fast_hot, k = 1 |
+| overlap_max | at most 5 ns | 3.48 ns | slow_cold, k = 2 |
+| cycle_agreement | within 20 ppm | -0.37 ppm | fast_hot, k = 2 |
+| leakage_null | within 20 ppm | 0 ppm | fast_hot |
+| atest_code7 | within 1 nA | 0.12 nA | fast_hot |
+
+The supply figure is the core's mean VDD current from the transistor-level transient (4.85 uA at k = 2), with the
+sequencer in cosimulation, plus the sequencer's own current (1.14 uA at k = 2, 0.59 uA at k = 1). That part comes
+from another simulation: the Yosys-mapped sg13g2_stdcell netlist runs in Icarus over the same two cycles, and
+OpenSTA's report_power turns its activity into power with the typical Liberty. The transistor-level gate netlist
+could not be used, because the kit's flip-flops stop ngspice at clock edges (see doc/failures.rst).
+
+The headroom at slow_cold, from the operating point of the loop bench with all seven units on VBE2 (run S1), is
+compared below with the budget of the plan.
+
+| Item | Figure | Budget |
+|---|---|---|
+| unit source VSD | 206 mV | at least 150 mV |
+| cascode switch VSD | 153 mV | at least 120 mV |
+| NMOS tail VDS | 400 mV | fits under VBE1 |
+| VBE2 (seven units) | 721 mV | about 734 mV |
+
+One ratio run at tt takes 80 s of CPU time and 10,902 time points at k = 1, and 118 s and 15,517 time points at k = 2
+(run S1, one ngspice thread). The whole of run S1, with 30 mismatch samples and the planted fault, took 19.5 minutes
+on 8 cores.
+
+The ratio rows bind on the extracted core, which is not drawn yet, so both are judged on the schematic only and the
+core layout stands in `signoff/pending`. The ratio's spread over mismatch (0.031% sigma against 0.05%) has not been
+broken down by a run yet. The likely cause is the unit sources at slow_cold, which sit only 50 mV above saturation,
+so that mismatch between a unit's three switches moves its drain, and its current, from one position to the next
+in a way that DEM does not cancel.
 
 The rows still open, with their reasons and best figures, are listed in `signoff/pending`, which CI prints.
 
