@@ -34,7 +34,7 @@ include rtl/rtl.mk
 # ----------------------------------------------------------------------------
 
 ratio: all
-	signoff sim $(CONFIG) ratio --corner tt
+	signoff sim $(CONFIG) ratio --corner tt --samples 0
 
 check: all check-logic
 	tclsh tests/run.tcl

@@ -79,3 +79,34 @@ and the test or run that covers it. The last column says whether that test or ru
      - The routing is held at position 0 until the sample edge is detected, then steps to position 1.
      - The logic test checks the first whole SCLK cycle after reset and after test mode.
      - exists
+
+Departures from the plan
+------------------------
+
+The first circuit departs from the plan's figures in the points below. None of them moves a row out of its limit
+in the runs so far, and each is a case for the next review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Item
+     - Plan
+     - Circuit
+   * - steer_driver
+     - an inverter from VDD to VCAS, fast turn-on and slow turn-off
+     - a delayed-release driver of seven transistors, whose release stage has its low level on VCAS (see
+       doc/failures.rst, section 1)
+   * - ptat_bias current
+     - 1.5 uA at tt
+     - 2.0 uA at tt, because the NMOS bias feed and the VCAS replica each take a full unit current
+   * - VCAS step per DEM edge
+     - 6 mV on 1 pF
+     - 12 mV to 13 mV, about 12 fC per edge with the new driver; it recovers to 10% in 1.4 us to 1.6 us,
+       inside the 2.18 us position at k = 2
+   * - unit_array ports
+     - no VSS
+     - VSS added for the wire loads and the drain capacitors
+   * - sequencer k check
+     - counts 7k DEM periods between sample edges
+     - not built; KSEL has no function inside the logic (listed in signoff/pending)
