@@ -96,6 +96,7 @@ else
   let ratio_shift_pct = shift_high_pct
 end
 let null_shift_ppm = 1e6*(ratio_null/ratio_open - 1)
+let null_shift_pct = 1e-4*null_shift_ppm
 let ratio_err_open_pct = 100*(ratio_open/6 - 1)
-print ratio_shift_pct shift_zero_pct shift_high_pct null_shift_ppm ratio_err_open_pct
+print ratio_shift_pct shift_zero_pct shift_high_pct null_shift_ppm null_shift_pct ratio_err_open_pct
 .endc

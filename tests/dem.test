@@ -52,6 +52,11 @@ test dem-2.1 {a break before make floats two units and has no overlap} -body {
     list [dict get $result float_count] [dict get $result overlap_min_ns] [expr {[dict get $result function_errors] >= 2}]
 } -result {2 0.0 1}
 
+test dem-2.6 {a break in the second cycle is counted in that cycle alone} -body {
+    set result [measure gap_second 1 -gap {17 3e-9}]
+    list [dict get $result errors_cycle1] [expr {[dict get $result errors_cycle2] >= 2}]
+} -result {0 1}
+
 test dem-2.2 {a unit missing from the rotation is counted} -body {
     set result [measure missing 1 -order {0 1 2 3 4 5 0}]
     expr {[dict get $result rotation_errors] >= 2}

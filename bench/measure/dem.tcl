@@ -221,8 +221,10 @@ proc dem::figures {data k period start cycles} {
         }
     }
 
+    set cycle_errors {}
     for {set cycle 0} {$cycle < $cycles} {incr cycle} {
         set cycle_start [expr {$start + $cycle * $period}]
+        set counted [expr {$singles_wrong + $floats + $dvbe_wrong}]
         for {set unit 0} {$unit < $units} {incr unit} {
             set served($unit) 0
         }
@@ -290,13 +292,14 @@ proc dem::figures {data k period start cycles} {
             }
         }
         lappend dvbe_means $cycle_mean
+        lappend cycle_errors [expr {$singles_wrong + $floats + $dvbe_wrong - $counted}]
     }
 
     if {[llength $overlaps] == 0} {
         error "no transition was found in the window"
     }
     set errors [expr {$singles_wrong + $floats + $dvbe_wrong}]
-    return [dict create \
+    set result [dict create \
         function_errors $errors \
         rotation_errors $singles_wrong \
         float_count $floats \
@@ -307,6 +310,13 @@ proc dem::figures {data k period start cycles} {
         overlap_max_ns [expr {1e9 * [tcl::mathfunc::max {*}$overlaps]}] \
         transitions [llength $overlaps] \
         window_start_us [expr {1e6 * $start}]]
+
+    # Each judged cycle on its own
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        dict set result errors_cycle[expr {$cycle + 1}] [lindex $cycle_errors $cycle]
+        dict set result dvbe_cycle[expr {$cycle + 1}]_mv [expr {1000.0 * [lindex $dvbe_means $cycle]}]
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------------
