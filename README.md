@@ -51,8 +51,8 @@ on VDD.
 ## 3 Results
 
 The figures come from run S1, a whole `signoff run signoff/sopra_ratio.toml` on a fresh clone on 2026-12-20, and
-all of them are from the schematic netlists (no block is drawn yet). Run S2, the same on the final commit of that
-day, gave every figure again to the printed digit. The worst figure over the corners and both
+all of them are from the schematic netlists (no block is drawn yet). Runs S2 and S3, the same on two later commits
+of that day, gave every figure again to the printed digit. The worst figure over the corners and both
 settings of KSEL is given, with where it occurred.
 
 | Row | Limit | Worst figure | Where | Source |
