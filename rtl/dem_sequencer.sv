@@ -93,13 +93,21 @@ module dem_sequencer (
 
   // After reset and after test mode the pointer waits at position 0 for the
   // sample edge, so the first whole sample cycle already holds k rotations.
+  // A sample edge restarts the rotation only when the DEM period that it
+  // closes was routed by the pointer at position 0 (S1 of unit 0 set). An
+  // edge that closes a test, reset or other period is passed over, and the
+  // pointer waits at position 0 for the next one.
   logic [2:0] pointer;
   logic [2:0] pointer_next;
   logic       await_sample;
+  logic       restart;
+
+  assign restart = sample_edge & S1[0];
 
   always_comb
     if (test_mode)                     pointer_next = pointer;
-    else if (sample_edge)              pointer_next = 3'd1;
+    else if (restart)                  pointer_next = 3'd1;
+    else if (sample_edge)              pointer_next = 3'd0;
     else if (await_sample)             pointer_next = 3'd0;
     else if (pointer >= LAST_POSITION) pointer_next = 3'd0;
     else                               pointer_next = pointer + 3'd1;
@@ -110,7 +118,7 @@ module dem_sequencer (
       await_sample <= 1'b1;
     end else begin
       pointer      <= pointer_next;
-      await_sample <= test_mode | (await_sample & ~sample_edge);
+      await_sample <= test_mode | (sample_edge ? ~restart : await_sample);
     end
 
   // --------------------------------------------------------------------------

@@ -148,6 +148,14 @@ module dem_sequencer_tb;
   bit       cycle_normal;
   int       cycle_positions[MAX_PERIODS];
 
+  // Sweep judging: from the cycle of an event on, every cycle in which the
+  // pointer moves must be whole, and once the rotation runs it must not stop.
+  bit       sweep_judging    = 1'b0;
+  bit       sweep_running    = 1'b0;
+  int       sweep_waits      = 0;
+  int       sweep_rotations  = 0;
+  int       sweep_errors     = 0;
+
   // Icarus reads $isunknown of a concatenation wrongly, so a reduction is used.
   function automatic bit unknown(input logic [21:0] bits);
     return (^bits) === 1'bx;
@@ -226,6 +234,7 @@ module dem_sequencer_tb;
       skipped_cycles--;
       return;
     end
+    if (sweep_judging) judge_sweep_cycle();
     if (!cycle_normal) return;
     judged_cycles++;
     for (int unit = 0; unit < 7; unit++) count[unit] = 0;
@@ -241,6 +250,36 @@ module dem_sequencer_tb;
         rotation_errors++;
         report($sformatf("unit %0d served %0d times in a cycle, k = %0d", unit, count[unit], k));
       end
+  endtask
+
+  task automatic judge_sweep_cycle();
+    int  count[7];
+    bit  moved = 1'b0;
+    bit  whole = 1'b1;
+    for (int unit = 0; unit < 7; unit++) count[unit] = 0;
+    for (int j = 0; j < periods_per_cycle(); j++) begin
+      if (cycle_positions[j] > 0) moved = 1'b1;
+      if (cycle_positions[j] != j % 7) whole = 1'b0;
+      if (cycle_positions[j] >= 0 && cycle_positions[j] < 7) count[cycle_positions[j]]++;
+    end
+    for (int unit = 0; unit < 7; unit++)
+      if (count[unit] != k) whole = 1'b0;
+
+    if (moved) begin
+      sweep_running = 1'b1;
+      sweep_rotations++;
+      if (!whole) begin
+        sweep_errors++;
+        report($sformatf("sweep cycle not whole: %0d %0d %0d %0d %0d %0d %0d ...", cycle_positions[0],
+                         cycle_positions[1], cycle_positions[2], cycle_positions[3], cycle_positions[4],
+                         cycle_positions[5], cycle_positions[6]));
+      end
+    end else if (sweep_running) begin
+      sweep_errors++;
+      report("rotation stopped after it had started");
+    end else begin
+      sweep_waits++;
+    end
   endtask
 
   // --------------------------------------------------------------------------
@@ -354,6 +393,7 @@ module dem_sequencer_tb;
     test_sel            = code;
     allowed_codes       = 8'h00;
     allowed_codes[code] = 1'b1;
+    seen_codes          = 8'h00;
     run_periods(4);
     fork
       #(random_fraction() * period_ns) test_en = 1'b1;
@@ -481,9 +521,61 @@ module dem_sequencer_tb;
     period_in_cycle = 0;
     skipped_cycles  = 1;
     run_periods(2);
-    check(observed_position == 1, $sformatf("k=%0d restart moves to position 1 after the sample edge", k));
+    check(observed_state == STATE_NORMAL && observed_position == 0,
+          $sformatf("k=%0d sample edge out of phase sends the pointer to wait at position 0", k));
     run_to_cycle_end();
     steady_rotation();
+  endtask
+
+  // Every DEM period of the sample cycle, early and late in the period. The
+  // event's own cycle and at most one more may wait at position 0, and the
+  // three cycles after them must run whole rotations.
+  task automatic judge_sweep(input string name);
+    int exclusive_before = exclusive_errors;
+    int illegal_before   = illegal_states;
+    repeat (5) run_to_cycle_end();
+    check(sweep_errors == 0 && sweep_running && sweep_waits <= 2 && sweep_rotations >= 3 &&
+          exclusive_errors == exclusive_before && illegal_states == illegal_before, name);
+    sweep_judging = 1'b0;
+  endtask
+
+  task automatic start_sweep();
+    run_to_cycle_end();
+    sweep_judging   = 1'b1;
+    sweep_running   = 1'b0;
+    sweep_waits     = 0;
+    sweep_rotations = 0;
+    sweep_errors    = 0;
+  endtask
+
+  task automatic sweep_test_exit();
+    real phases[2] = '{0.2, 0.8};
+    for (int period = 0; period < periods_per_cycle(); period++)
+      for (int i = 0; i < 2; i++) begin
+        enter_test(3'((period + i) % 8));
+        start_sweep();
+        fork
+          begin
+            wait (period_in_cycle == period && demclk);
+            #(phases[i] * period_ns);
+            test_en = 1'b0;
+          end
+        join_none
+        judge_sweep($sformatf("k=%0d TEST_EN falls in period %0d at phase %.1f, whole cycles after it",
+                              k, period, phases[i]));
+      end
+  endtask
+
+  task automatic sweep_reset_release();
+    real phases[2] = '{0.2, 0.8};
+    for (int period = 0; period < periods_per_cycle(); period++)
+      for (int i = 0; i < 2; i++) begin
+        assert_reset();
+        start_sweep();
+        release_reset_at(period, phases[i]);
+        judge_sweep($sformatf("k=%0d reset released in period %0d at phase %.1f, whole cycles after it",
+                              k, period, phases[i]));
+      end
   endtask
 
   // --------------------------------------------------------------------------
@@ -507,6 +599,9 @@ module dem_sequencer_tb;
       steady_rotation();
       illegal_pointer();
       stopped_clocks();
+      sweep_test_exit();
+      sweep_reset_release();
+      steady_rotation();
     end
 
     check(unknown_outputs == 0, "no unknown output after reset");
