@@ -92,6 +92,71 @@ test dem-3.2 {long overlap early, short later} -body {
 } -result {1 1}
 
 # ----------------------------------------------------------------------------
+# Deepest dip of a unit's total current
+# ----------------------------------------------------------------------------
+
+# Clean k = 1 rotation with a unit's three currents scaled for 0.2 ns just
+# after the edge that opens a position: DIPS is {POSITION UNIT FACTOR ...}
+proc measure_dipped {name dips} {
+    global folder
+    set path [file join $folder $name.dat]
+    set period 7e-6
+    set step [expr {$period / 7}]
+    dem_waveform::write $path -k 1 -period $period
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set names [lindex $lines 0]
+    set rows [lrange $lines 1 end]
+    foreach {position unit factor} $dips {
+        set from [expr {$position * $step + 2.0e-9}]
+        set to   [expr {$position * $step + 2.2e-9}]
+        set columns {}
+        foreach column [list i1_$unit i6_$unit it_$unit] {
+            lappend columns [lsearch -exact $names $column]
+        }
+        set index 0
+        foreach row $rows {
+            set time [lindex $row 0]
+            if {$time >= $from && $time <= $to} {
+                foreach column $columns {
+                    lset row $column [expr {$factor * [lindex $row $column]}]
+                }
+                lset rows $index $row
+            }
+            incr index
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join [concat [list $names] $rows] \n]
+    close $handle
+    return [dem::figures [dem::read_data $path] 1 $period $period 2]
+}
+
+test dem-5.1 {clean rotation has no dip} -body {
+    near [dict get [measure clean5 1] min_dip_pct] 100.0 0.01
+} -result 1
+
+test dem-5.2 {shallow dip early, deep dip later} -body {
+    set result [measure_dipped dip_order1 {9 2 0.8 15 5 0.6}]
+    list [near [dict get $result min_dip_pct] 60.0 0.01] [dict get $result float_count]
+} -result {1 0}
+
+test dem-5.3 {deep dip early, shallow dip later} -body {
+    set result [measure_dipped dip_order2 {9 2 0.6 15 5 0.8}]
+    list [near [dict get $result min_dip_pct] 60.0 0.01] [dict get $result float_count]
+} -result {1 0}
+
+test dem-5.4 {a dip below half the mean is also a float} -body {
+    set result [measure_dipped dip_float {12 4 0.45}]
+    list [near [dict get $result min_dip_pct] 45.0 0.01] [dict get $result float_count]
+} -result {1 1}
+
+test dem-5.5 {a break before make dips to zero} -body {
+    near [dict get [measure gap5 1 -gap {10 3e-9}] min_dip_pct] 0.0 0.01
+} -result 1
+
+# ----------------------------------------------------------------------------
 # Broken input
 # ----------------------------------------------------------------------------
 

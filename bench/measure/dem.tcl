@@ -196,6 +196,7 @@ proc dem::figures {data k period start cycles} {
 
     set singles_wrong 0
     set floats 0
+    set dip_lowest Inf
     set dvbe_wrong 0
     set overlaps {}
     set dvbe_worst 0.0
@@ -242,11 +243,13 @@ proc dem::figures {data k period start cycles} {
                 incr served($unit)
             }
 
-            # Floats
+            # Floats and the deepest dip
             for {set unit 0} {$unit < $units} {incr unit} {
-                if {[lowest $times $total($unit) $from $to] < $float_share * $mean($unit)} {
+                set share [expr {[lowest $times $total($unit) $from $to] / $mean($unit)}]
+                if {$share < $float_share} {
                     incr floats
                 }
+                set dip_lowest [expr {min($dip_lowest, $share)}]
             }
 
             # Overlap of the units that change side at this edge
@@ -303,6 +306,7 @@ proc dem::figures {data k period start cycles} {
         function_errors $errors \
         rotation_errors $singles_wrong \
         float_count $floats \
+        min_dip_pct [expr {100.0 * $dip_lowest}] \
         dvbe_errors $dvbe_wrong \
         dvbe_worst_pct [expr {100.0 * $dvbe_worst}] \
         dvbe_mean_mv [expr {1000.0 * [tcl::mathop::+ {*}$dvbe_means] / $cycles}] \
