@@ -8,7 +8,7 @@ LEAVES   := ptat_bias startup unit_array steer_driver npn_pair test_mux
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/sopra_ratio.toml
 
-.PHONY: all netlists cosim gates ratio check clean
+.PHONY: all netlists cosim gates ratio check clean screen-yield
 
 all: netlists cosim gates
 
@@ -41,3 +41,16 @@ check: all check-logic
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Production screen yield (outside CI)
+# ----------------------------------------------------------------------------
+
+# 30 fixed-seed mismatch samples of the atest bench at slow_cold, two at a
+# time, each fed to the screen procedure.
+SCREEN_SAMPLES := 30
+
+screen-yield: all
+	@mkdir -p build/screen
+	signoff sim corners/screen.toml atest --corner slow_cold --samples $(SCREEN_SAMPLES) -j 2 --out build/screen/sim
+	tclsh tester/screen_yield.tcl build/screen/sim $(SCREEN_SAMPLES) build/screen/yield.log

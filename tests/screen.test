@@ -147,6 +147,65 @@ test screen-3.9 {a NaN reading fails} -body {
 } -result fail
 
 # ----------------------------------------------------------------------------
+# Yield over sample logs
+# ----------------------------------------------------------------------------
+
+# Sample logs as ngspice prints them, unit currents in nA and a code-7 current
+proc write_samples {folder samples} {
+    set sample 0
+    foreach currents $samples {
+        incr sample
+        set path [file join $folder spec atest slow_cold_sample_$sample]
+        file mkdir $path
+        set handle [open [file join $path run.log] w]
+        set code 0
+        foreach value $currents {
+            puts $handle "atest_${code}_na = $value"
+            incr code
+        }
+        close $handle
+    }
+}
+
+proc yield_run {name samples count} {
+    global here
+    set folder [makeDirectory $name]
+    write_samples $folder $samples
+    set log [file join $folder yield.log]
+    exec tclsh [file join $here .. tester screen_yield.tcl] $folder $count $log
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    set figures {}
+    foreach {-> key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)$} $text] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+test screen-5.1 {yield and largest spread over three samples} -body {
+    set outside [expr {400.0 * (1 + 1.5 * $limit / 100)}]
+    set figures [yield_run yield_three [list \
+        {400 400 400 400 400 400 400 0.1} \
+        {398 400 400 400 400 400 406 0.1} \
+        [list 400 400 400 $outside 400 400 400 0.1]] 3]
+    list [dict get $figures samples] [dict get $figures yield_pct] \
+        [near [dict get $figures spread_max_pct] [expr {100 * ($outside / (($outside + 2400) / 7) - 1)}] 1e-4]
+} -result {3 66.7 1}
+
+test screen-5.2 {a sample log without a reading fails the run} -body {
+    yield_run yield_missing [list {400 400 400 400 400 400 400 0.1} {400 400 400 400 400 400 0.1}] 2
+} -returnCodes error -match glob -result {*prints atest_7_na 0 times*}
+
+test screen-5.3 {fewer sample logs than samples fail the run} -body {
+    yield_run yield_short [list {400 400 400 400 400 400 400 0.1}] 2
+} -returnCodes error -match glob -result {*found 1 sample logs*}
+
+test screen-5.4 {a garbled reading fails the run} -body {
+    yield_run yield_garbled [list {400 400 400 oops 400 400 400 0.1} {400 400 400 400 400 400 400 0.1}] 2
+} -returnCodes error -match glob -result {*code 3 reads 'oops'*}
+
+# ----------------------------------------------------------------------------
 # Tester sequence
 # ----------------------------------------------------------------------------
 
