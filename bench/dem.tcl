@@ -144,7 +144,18 @@ close $handle
 if {$status} {
     fail "ngspice failed ($message), see [file join $folder dem.log]"
 }
-foreach pattern {{(?in)^\s*error.*$} {(?in)^.*aborted.*$} {(?in)^.*timestep too small.*$} {(?in)^.*no such vector.*$}} {
+
+# ngspice carries on after these lines, so each one voids the run
+set patterns {
+    {(?in)^\s*error.*$}
+    {(?in)^.*aborted.*$}
+    {(?in)^.*timestep too small.*$}
+    {(?in)^.*no such vector.*$}
+    {(?n)^Warning from checkvalid.*$}
+    {(?n)^Warning: (upper|lower) limit.*$}
+    {(?n)^Warning : IC on non-existent node.*$}
+}
+foreach pattern $patterns {
     if {[regexp $pattern $log line]} {
         fail "ngspice reported '[string trim $line]', see [file join $folder dem.log]"
     }
