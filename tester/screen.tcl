@@ -8,9 +8,11 @@ namespace eval screen {
     variable force_volts 0.70
 
     # Limits
-    # The spread limit is set from the fixed-seed mismatch run of the atest
-    # bench at slow_cold (make screen-yield, 30 samples, schematic), with a
-    # guard band over its largest spread and its mean plus 3 sigma.
+    # The spread limit comes from make screen-yield, the fixed-seed mismatch
+    # run of the atest bench at slow_cold (30 samples, schematic netlists).
+    # Its largest spread was 1.46% and its mean plus 3 sigma 1.72% (mean
+    # 0.81%, sigma 0.30%), so 2.0% leaves about one sigma of guard band. The
+    # code-7 limit is the bench's own 1 nA bound on the test path's leakage.
     variable spread_limit_pct 2.0
     variable code7_limit_na   1.0
 }

@@ -38,10 +38,11 @@ foreach path $logs {
     set text [read $handle]
     close $handle
     set readings {}
-    for {set code 0} {$code <= 7} {incr code} {
-        set matches [regexp -all -inline -line "^atest_${code}_na\\s*=\\s*(\\S+)\\s*$" $text]
+    foreach code {0 1 2 3 4 5 6 7} name {atest_0_na atest_1_na atest_2_na atest_3_na atest_4_na atest_5_na
+                                          atest_6_na atest_code7_na} {
+        set matches [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $text]
         if {[llength $matches] != 2} {
-            fail "sample $sample prints atest_${code}_na [expr {[llength $matches] / 2}] times"
+            fail "sample $sample prints $name [expr {[llength $matches] / 2}] times"
         }
         set value [lindex $matches 1]
         if {[string is double -strict $value]} {

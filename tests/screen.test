@@ -158,10 +158,11 @@ proc write_samples {folder samples} {
         set path [file join $folder spec atest slow_cold_sample_$sample]
         file mkdir $path
         set handle [open [file join $path run.log] w]
-        set code 0
-        foreach value $currents {
-            puts $handle "atest_${code}_na = $value"
-            incr code
+        set names {atest_0_na atest_1_na atest_2_na atest_3_na atest_4_na atest_5_na atest_6_na atest_code7_na}
+        foreach value $currents name $names {
+            if {$value ne {}} {
+                puts $handle "$name = $value"
+            }
         }
         close $handle
     }
@@ -195,7 +196,7 @@ test screen-5.1 {yield and largest spread over three samples} -body {
 
 test screen-5.2 {a sample log without a reading fails the run} -body {
     yield_run yield_missing [list {400 400 400 400 400 400 400 0.1} {400 400 400 400 400 400 0.1}] 2
-} -returnCodes error -match glob -result {*prints atest_7_na 0 times*}
+} -returnCodes error -match glob -result {*prints atest_code7_na 0 times*}
 
 test screen-5.3 {fewer sample logs than samples fail the run} -body {
     yield_run yield_short [list {400 400 400 400 400 400 400 0.1}] 2
