@@ -8,9 +8,9 @@ LEAVES   := ptat_bias startup unit_array steer_driver npn_pair test_mux
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/sopra_ratio.toml
 
-.PHONY: all netlists cosim gates ratio check clean
+.PHONY: all netlists cosim gates ratio check clean layout layout-pictures
 
-all: netlists cosim gates
+all: netlists cosim gates layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -38,6 +38,26 @@ ratio: all
 
 check: all check-logic
 	tclsh tests/run.tcl
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+DRAWN := unit_array npn_pair
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# GDS and each device's centre as drawn, in build/layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds build/layout/%.centres: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.gds build/layout/$*.centres
+	$(MAGIC) $< >build/layout/$*.log 2>&1 </dev/null
+	@test -s build/layout/$*.gds -a -s build/layout/$*.centres || { tail -20 build/layout/$*.log; exit 1; }
+
+# Generates the committed pictures of the drawn cells, doc/CELL.png
+layout-pictures: layout
+	$(PYTHON_EXE) layout/picture.py $(DRAWN:%=build/layout/%.gds)
 
 clean:
 	rm -rf build

@@ -63,10 +63,6 @@ C {sg13g2_pr/cap_cmim.sym} 200 850 0 0 {name=CHOLD0 model=cap_cmim w=3u l=3u m=1
 C {lab_pin.sym} 200 820 0 0 {name=l44 lab=D0}
 C {lab_pin.sym} 200 880 0 0 {name=l45 lab=VDD}
 T {MIM on the drain, absorbs the gate kick of a switch turning on} 220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 700 0 0 {name=CD0 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 670 0 0 {name=l46 lab=D0}
-C {lab_pin.sym} 200 730 0 0 {name=l47 lab=VSS}
-T {unit drain route, 30 um} 220 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MUNIT1 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l48 lab=D1}
 C {lab_pin.sym} 720 -30 0 1 {name=l49 lab=VDD}
@@ -95,10 +91,6 @@ C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=CHOLD1 model=cap_cmim w=3u l=3u m=1
 C {lab_pin.sym} 700 820 0 0 {name=l64 lab=D1}
 C {lab_pin.sym} 700 880 0 0 {name=l65 lab=VDD}
 T {drain MIM} 720 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 700 0 0 {name=CD1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 700 670 0 0 {name=l66 lab=D1}
-C {lab_pin.sym} 700 730 0 0 {name=l67 lab=VSS}
-T {unit drain route, 30 um} 720 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MUNIT2 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l68 lab=D2}
 C {lab_pin.sym} 1220 -30 0 1 {name=l69 lab=VDD}
@@ -127,10 +119,6 @@ C {sg13g2_pr/cap_cmim.sym} 1200 850 0 0 {name=CHOLD2 model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 1200 820 0 0 {name=l84 lab=D2}
 C {lab_pin.sym} 1200 880 0 0 {name=l85 lab=VDD}
 T {drain MIM} 1220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=CD2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 670 0 0 {name=l86 lab=D2}
-C {lab_pin.sym} 1200 730 0 0 {name=l87 lab=VSS}
-T {unit drain route, 30 um} 1220 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MUNIT3 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 1 {name=l88 lab=D3}
 C {lab_pin.sym} 1720 -30 0 1 {name=l89 lab=VDD}
@@ -159,10 +147,6 @@ C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=CHOLD3 model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 1700 820 0 0 {name=l104 lab=D3}
 C {lab_pin.sym} 1700 880 0 0 {name=l105 lab=VDD}
 T {drain MIM} 1720 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 700 0 0 {name=CD3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1700 670 0 0 {name=l106 lab=D3}
-C {lab_pin.sym} 1700 730 0 0 {name=l107 lab=VSS}
-T {unit drain route, 30 um} 1720 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MUNIT4 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 1 {name=l108 lab=D4}
 C {lab_pin.sym} 2220 -30 0 1 {name=l109 lab=VDD}
@@ -191,10 +175,6 @@ C {sg13g2_pr/cap_cmim.sym} 2200 850 0 0 {name=CHOLD4 model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 2200 820 0 0 {name=l124 lab=D4}
 C {lab_pin.sym} 2200 880 0 0 {name=l125 lab=VDD}
 T {drain MIM} 2220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=CD4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2200 670 0 0 {name=l126 lab=D4}
-C {lab_pin.sym} 2200 730 0 0 {name=l127 lab=VSS}
-T {unit drain route, 30 um} 2220 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MUNIT5 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 30 0 1 {name=l128 lab=D5}
 C {lab_pin.sym} 2720 -30 0 1 {name=l129 lab=VDD}
@@ -223,10 +203,6 @@ C {sg13g2_pr/cap_cmim.sym} 2700 850 0 0 {name=CHOLD5 model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 2700 820 0 0 {name=l144 lab=D5}
 C {lab_pin.sym} 2700 880 0 0 {name=l145 lab=VDD}
 T {drain MIM} 2720 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 700 0 0 {name=CD5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2700 670 0 0 {name=l146 lab=D5}
-C {lab_pin.sym} 2700 730 0 0 {name=l147 lab=VSS}
-T {unit drain route, 30 um} 2720 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MUNIT6 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 1 {name=l148 lab=D6}
 C {lab_pin.sym} 3220 -30 0 1 {name=l149 lab=VDD}
@@ -255,23 +231,3 @@ C {sg13g2_pr/cap_cmim.sym} 3200 850 0 0 {name=CHOLD6 model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 3200 820 0 0 {name=l164 lab=D6}
 C {lab_pin.sym} 3200 880 0 0 {name=l165 lab=VDD}
 T {drain MIM} 3220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 700 0 0 {name=CD6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3200 670 0 0 {name=l166 lab=D6}
-C {lab_pin.sym} 3200 730 0 0 {name=l167 lab=VSS}
-T {unit drain route, 30 um} 3220 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1100 0 0 {name=CVBE1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 1070 0 0 {name=l168 lab=VBE1}
-C {lab_pin.sym} 200 1130 0 0 {name=l169 lab=VSS}
-T {bus to the NPN pair, 150 um} 220 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 1100 0 0 {name=CVBE2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 700 1070 0 0 {name=l170 lab=VBE2}
-C {lab_pin.sym} 700 1130 0 0 {name=l171 lab=VSS}
-T {bus to the NPN pair, 150 um} 720 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1100 0 0 {name=CTBUS model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1200 1070 0 0 {name=l172 lab=TBUS}
-C {lab_pin.sym} 1200 1130 0 0 {name=l173 lab=VSS}
-T {bus to the test mux, 150 um} 1220 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 1100 0 0 {name=CVBP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1700 1070 0 0 {name=l174 lab=VBP}
-C {lab_pin.sym} 1700 1130 0 0 {name=l175 lab=VSS}
-T {gate line along the row, 100 um} 1720 1090 0 0 0.2 0.2 {}
