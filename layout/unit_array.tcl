@@ -196,11 +196,18 @@ rect via1   [expr {$xa + 3.95}] [expr {$vdd_y2 - 0.7}] [expr {$xa + 4.35}] [expr
 set i 0
 foreach bus $buses {
     set y [bus_y $i]
-    pin $bus metal3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+    pin $bus metal3 [expr {$left - 2.2}] [expr {$y - 0.3}] $right [expr {$y + 0.3}]
     incr i
 }
-set xj [expr {$left + 0.2}]
-rect metal2 $xj [expr {[bus_y 2] - 0.3}] [expr {$xj + 0.4}] [expr {[bus_y 0] + 0.3}]
+
+# Shields joined at the left end, with the substrate tie beside the NWell
+set xj [expr {$left - 2.0}]
+set yt [expr {$bus_y0 + 0.8}]
+rect psubdiff [expr {$xj - 0.3}] [expr {$yt - 0.2}] [expr {$xj + 0.7}] [expr {$yt + 0.7}]
+rect psubdiffcont [expr {$xj - 0.1}] $yt [expr {$xj + 0.5}] [expr {$yt + 0.5}]
+rect metal1 [expr {$xj - 0.1}] $yt [expr {$xj + 0.5}] [expr {$yt + 1.2}]
+rect via1   $xj [expr {$yt + 0.7}] [expr {$xj + 0.4}] [expr {$yt + 1.1}]
+rect metal2 $xj [expr {[bus_y 2] - 0.3}] [expr {$xj + 0.4}] [expr {$yt + 1.1}]
 rect via2   $xj [expr {[bus_y 0] - 0.3}] [expr {$xj + 0.4}] [expr {[bus_y 0] + 0.3}]
 rect via2   $xj [expr {[bus_y 2] - 0.3}] [expr {$xj + 0.4}] [expr {[bus_y 2] + 0.3}]
 
