@@ -45,6 +45,8 @@ set pitch [expr {$unit_l + 1.9}]
 set count [llength $order]
 set sx    [expr {$switch_l / 2.0 + 0.19}]
 set sgate [expr {$switch_w / 2.0 + 0.22}]
+set sbar  [expr {$switch_w / 2.0 - 0.03}]
+set spitch [expr {$switch_w + 1.2}]
 
 # ----------------------------------------------------------------------------
 # Vertical plan
@@ -55,8 +57,8 @@ set vdd_y2    [expr {$hy + 2.7}]
 set track0    [expr {-($hy + 1.4)}]
 set track_gap 0.8
 set stack_y   [expr {$track0 - 6 * $track_gap - 1.2}]
-set switch_y  [expr {$stack_y - 2.6 - $switch_w / 2.0}]
-set switch_h  [expr {$switch_w / 2.0 - 0.1}]
+set switch_h  [expr {$switch_l / 2.0 + 0.65}]
+set switch_y  [expr {$stack_y - 2.7 - $switch_h}]
 set bus_y0    [expr {$switch_y - $switch_h - 1.3}]
 set bus_gap   1.2
 set buses     {VSS VBE1 VSS VBE2 TBUS}
@@ -134,7 +136,7 @@ for {set k 0} {$k < 7} {incr k} {
     set y  [track_y $k]
     set i  0
     foreach kind {S1 S6 ST} bus {1 3 4} gate {G1 G6 GT} {
-        set xw [expr {$xg + ($i - 1) * 3.2}]
+        set xw [expr {$xg + ($i - 1) * $spitch}]
         place $switch M${kind}_$k $xw $switch_y 270
         lappend switches M${kind}_$k
         set yb [bus_y $bus]
@@ -147,8 +149,8 @@ for {set k 0} {$k < 7} {incr k} {
         pin ${gate}_$k metal1 $xl $bottom [expr {$xl + 0.22}] [expr {$bottom + 0.5}]
         incr i
     }
-    rect metal2 [expr {$xg - 3.2 - 0.97}] [expr {$switch_y + $sx - 0.1}] \
-        [expr {$xg + 3.2 + 0.97}] [expr {$switch_y + $sx + 0.1}]
+    rect metal2 [expr {$xg - $spitch - $sbar}] [expr {$switch_y + $sx - 0.1}] \
+        [expr {$xg + $spitch + $sbar}] [expr {$switch_y + $sx + 0.1}]
     rect metal2 [expr {$xg - 0.2}] [expr {$switch_y + $sx - 0.1}] [expr {$xg + 0.2}] [expr {$y + 0.2}]
     rect via2   [expr {$xg - 0.2}] [expr {$y - 0.2}] [expr {$xg + 0.2}] [expr {$y + 0.2}]
     lappend reach($k) $xg
@@ -175,7 +177,6 @@ for {set k 0} {$k < 7} {incr k} {
 }
 
 # Bottom plates joined on Metal5, down to VDD at the left end
-set x1 [expr {$x(1) + $hx + 0.19 - $hold_w / 2.0 - 0.6}]
 set x2 [expr {$x(13) + $hx + 0.19 + $hold_w / 2.0 + 0.6}]
 set hb [expr {$hold_l / 2.0 + 0.6}]
 rect metal5 [expr {$left + 0.5}] [expr {-$hb}] $x2 $hb
