@@ -18,18 +18,18 @@ C {opin.sym} -400 -680 0 0 {name=p7 lab=BIAS_OK}
 T {------------------------------------------------------------
 PTAT core
 ------------------------------------------------------------} -40 -720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPA l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPA l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=NA}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -630 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=VDD}
-T {unit device, as in the array} 60 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MPB l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {unit device, two 2 um fingers as in the array} 60 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MPB l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -450 0 1 {name=l5 lab=NB}
 C {lab_pin.sym} -20 -480 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 20 -510 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -480 0 1 {name=l8 lab=VDD}
-T {unit device, as in the array} 60 -490 0 0 0.2 0.2 {}
+T {unit device, two 2 um fingers as in the array} 60 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -360 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -390 0 1 {name=l9 lab=NA}
 C {lab_pin.sym} -20 -360 0 0 {name=l10 lab=NA}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1380 -280 0 0 {name=l56 lab=VN}
 C {lab_pin.sym} 1420 -250 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1420 -280 0 1 {name=l58 lab=VSS}
 T {tail 0.3 uA, three of four MND fingers} 1460 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -120 0 0 {name=MPN l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -120 0 0 {name=MPN l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -90 0 1 {name=l59 lab=VN}
 C {lab_pin.sym} 1380 -120 0 0 {name=l60 lab=VBP}
 C {lab_pin.sym} 1420 -150 0 1 {name=l61 lab=VDD}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 3780 -240 0 0 {name=l102 lab=ENB}
 C {lab_pin.sym} 3820 -210 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 3820 -240 0 1 {name=l104 lab=VSS}
 T {parks the tail and sink} 3860 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -120 0 0 {name=MPF l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -120 0 0 {name=MPF l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -90 0 1 {name=l105 lab=START}
 C {lab_pin.sym} 3780 -120 0 0 {name=l106 lab=VBP}
 C {lab_pin.sym} 3820 -150 0 1 {name=l107 lab=VDD}

@@ -35,12 +35,12 @@ C {ipin.sym} -300 160 0 0 {name=p24 lab=GT_6}
 C {iopin.sym} -150 -300 0 0 {name=p25 lab=VBE1}
 C {iopin.sym} -150 -280 0 0 {name=p26 lab=VBE2}
 C {iopin.sym} -150 -260 0 0 {name=p27 lab=TBUS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MUNIT0 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MUNIT0 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l28 lab=D0}
 C {lab_pin.sym} 220 -30 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l30 lab=VBP}
 C {lab_pin.sym} 220 0 0 1 {name=l31 lab=VDD}
-T {unit source, long L for output resistance and matching} 270 -10 0 0 0.2 0.2 {}
+T {unit source, long L for output resistance and matching, two 2 um fingers as drawn} 270 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MS1_0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 1 {name=l32 lab=VBE1}
 C {lab_pin.sym} 220 170 0 1 {name=l33 lab=D0}
@@ -63,7 +63,7 @@ C {sg13g2_pr/cap_cmim.sym} 200 850 0 0 {name=CHOLD0 model=cap_cmim w=3u l=3u m=1
 C {lab_pin.sym} 200 820 0 0 {name=l44 lab=D0}
 C {lab_pin.sym} 200 880 0 0 {name=l45 lab=VDD}
 T {MIM on the drain, absorbs the gate kick of a switch turning on} 220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MUNIT1 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MUNIT1 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l48 lab=D1}
 C {lab_pin.sym} 720 -30 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 680 0 0 0 {name=l50 lab=VBP}
@@ -91,7 +91,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=CHOLD1 model=cap_cmim w=3u l=3u m=1
 C {lab_pin.sym} 700 820 0 0 {name=l64 lab=D1}
 C {lab_pin.sym} 700 880 0 0 {name=l65 lab=VDD}
 T {drain MIM} 720 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MUNIT2 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MUNIT2 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l68 lab=D2}
 C {lab_pin.sym} 1220 -30 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l70 lab=VBP}
@@ -119,7 +119,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 850 0 0 {name=CHOLD2 model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 1200 820 0 0 {name=l84 lab=D2}
 C {lab_pin.sym} 1200 880 0 0 {name=l85 lab=VDD}
 T {drain MIM} 1220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MUNIT3 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MUNIT3 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 1 {name=l88 lab=D3}
 C {lab_pin.sym} 1720 -30 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 1680 0 0 0 {name=l90 lab=VBP}
@@ -147,7 +147,7 @@ C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=CHOLD3 model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 1700 820 0 0 {name=l104 lab=D3}
 C {lab_pin.sym} 1700 880 0 0 {name=l105 lab=VDD}
 T {drain MIM} 1720 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MUNIT4 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MUNIT4 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 1 {name=l108 lab=D4}
 C {lab_pin.sym} 2220 -30 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 2180 0 0 0 {name=l110 lab=VBP}
@@ -175,7 +175,7 @@ C {sg13g2_pr/cap_cmim.sym} 2200 850 0 0 {name=CHOLD4 model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 2200 820 0 0 {name=l124 lab=D4}
 C {lab_pin.sym} 2200 880 0 0 {name=l125 lab=VDD}
 T {drain MIM} 2220 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MUNIT5 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MUNIT5 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 30 0 1 {name=l128 lab=D5}
 C {lab_pin.sym} 2720 -30 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 2680 0 0 0 {name=l130 lab=VBP}
@@ -203,7 +203,7 @@ C {sg13g2_pr/cap_cmim.sym} 2700 850 0 0 {name=CHOLD5 model=cap_cmim w=3u l=3u m=
 C {lab_pin.sym} 2700 820 0 0 {name=l144 lab=D5}
 C {lab_pin.sym} 2700 880 0 0 {name=l145 lab=VDD}
 T {drain MIM} 2720 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MUNIT6 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MUNIT6 l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 1 {name=l148 lab=D6}
 C {lab_pin.sym} 3220 -30 0 1 {name=l149 lab=VDD}
 C {lab_pin.sym} 3180 0 0 0 {name=l150 lab=VBP}
