@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the design was built is kept here with its cause and fix. All of them were seen in
-schematic simulations.
+Each failure met while the design was built is kept here with its cause and fix. Sections 1 to 4 were seen in
+schematic simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
 
 1 Steering driver
 -----------------
@@ -70,6 +70,17 @@ schematic simulations.
    current from the mapped gate netlist, simulated in Icarus over the same two cycles and turned into power by
    OpenSTA with the typical Liberty.
 
+3.5 Unit 0 skipped after test mode
+   When test mode ended on the DEMCLK edge that rises with SCLK, position 0 of that sample cycle still carried the
+   test routing and the restart went straight on to position 1, so unit 0 never served and VBE1 was unfed for one
+   position. The sequencer now restarts only on a sample edge that closes a period routed by the pointer at
+   position 0, and passes over any other edge.
+
+3.6 Out-of-phase sample edge
+   After the restart rule above, a sample edge that arrives with the pointer elsewhere (SCLK stopped and started
+   again out of phase) no longer restarts at once. The pointer waits one sample cycle at position 0, so no partial
+   rotation is counted as a cycle. The logic test expects this wait.
+
 4 Benches
 ---------
 
@@ -81,3 +92,44 @@ schematic simulations.
    With each code held for six DEM periods, the code-7 window still held the change from code 6, about five DEM
    periods after TEST_SEL moved, and read 140 nA. Each code is now held for eight periods and read over the last
    two.
+
+4.3 Screen yield read a missing figure
+   The first yield run looked for the code-7 reading under a name that the atest bench does not print, so the
+   screen step failed after the 30 simulations had finished. The yield script now reads atest_code7_na, and the
+   finished runs were judged again.
+
+4.4 Benches lost their probes on the drawn core
+   With the layout keys set, the extracted unit_array has renumbered MOS devices and the extracted npn_pair has
+   renamed npn13G2, because the netlist keeps a name only for a device that is alone on its nets and each sensing
+   transistor is two devices in parallel. Every bench that probed a device by its schematic name failed. The benches
+   now find the devices in the simulated netlist by their nets (switches by gate and drain, npn13G2 by collector).
+
+6 Drawn core
+------------
+
+6.1 Substrate rings too close in npn_pair
+   At a 7.0 um pitch the npn13G2 substrate rings, with the implant of the added contacts, came closer than
+   0.31 um (pSD.b). The cells are now placed at their 6.56 um width, so that the rings merge.
+
+6.2 VSS line shorted the NPN terminals
+   One Metal1 VSS line along the row crossed each device's collector-base strap and shorted VBE1, VBE2 and VSS in
+   LVS. It was split into pieces that join only the emitters and the substrate ring contacts.
+
+6.3 Small Metal1 on unused gate contacts
+   The unused gate contact of each rotated switch had under 0.09 um2 of Metal1 (M1.d). It was widened to
+   0.21 um by 0.7 um.
+
+6.4 Notch at the MIM top plate
+   The TopMetal1 strap to each MIM top plate sat off the plate's centre and left a notch under 1.64 um (TM1.a). The
+   strap is now centred.
+
+6.5 Untied substrate in unit_array
+   The first extraction of unit_array left the substrate untied. A ptap at the left end, tied to the VSS shields,
+   fixed it. Its first form failed Cnt.c and Cnt.g2 because the contact had no diffusion around it, so the tie is
+   now drawn inside psubdiff.
+
+6.6 Drawn units 5% above the bias
+   Each unit is drawn as two 2 um fingers, which carry about 5% more current than the single 4 um device of the
+   schematic at the same gate voltage (narrow-width effect), so the extracted units ran 5.4% above the bias copy.
+   The unit sources and every unit copy in ptat_bias are now two fingers of 2 um (ng = 2) in the schematics too,
+   which brings the unit back to 0.402 uA at tt.
