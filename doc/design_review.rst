@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, given only the specification, the
 locked limits and the plan. They worked concrete cases by hand, and no simulation was run for the review. A second
-reading of the plan added the cases S1 to S3. The table below keeps each failing case with its severity, the fix
+reading of the plan added the cases S1 to S3. A third reading, of the plan's sections on the drawn core, the model,
+the production screen and the sequencer's checks, given the project as built, added T1 to T5. The table below keeps each failing case with its severity, the fix
 and the test or run that covers it. The last column says whether that test or run exists in the project now.
 
 .. list-table::
@@ -63,21 +64,62 @@ and the test or run that covers it. The last column says whether that test or ru
        the schematic.
      - A configuration of kind analog for the drawn core with DRC and LVS, and ratio benches that simulate the
        extracted unit_array and npn_pair.
-     - Core layout and its configuration.
-     - not built (pending)
+     - signoff/core.toml (DRC, LVS, centroids, S1 and S6 match of the extracted unit_array), and every bench of
+       the main configuration on the extracted unit_array and npn_pair.
+     - exists
    * - S2
      - high
      - One npn13G2 on each side can't be common-centroid. A 1% saturation-current gradient across one pitch gives
        0.26 mV in 46 mV, about 1.7 K.
      - Each sensing transistor is two npn13G2 in parallel, placed A-B-B-A between dummies.
-     - npn_pair schematic, and the core layout when drawn.
-     - schematic fixed; layout not built
+     - npn_pair schematic and layout (row D Q1A Q2A Q2B Q1B D), and the npn_centroid row of signoff/core.toml.
+     - exists
    * - S3
      - medium
      - After reset or test mode, the first sample cycle holds one position of the old routing and misses a unit, so
        that cycle has no whole rotation.
      - The routing is held at position 0 until the sample edge is detected, then steps to position 1.
      - The logic test checks the first whole SCLK cycle after reset and after test mode.
+     - exists
+   * - T1
+     - high
+     - Once unit_array is drawn its MOS devices are renumbered in the extracted netlist, so benches that probe the
+       switch or unit currents by schematic name lose their measures and every row they feed fails.
+     - Benches read only what survives extraction: devices found in the simulated netlist by their nets, npn13G2
+       emitter currents and labelled nets.
+     - Every bench runs as a command bench that finds its devices by net (finder tests in tests/). Every bench of
+       the main configuration simulates the extracted core in CI.
+     - exists
+   * - T2
+     - high
+     - Test mode ends on the DEMCLK edge that rises with SCLK. That cycle's position 0 still carries the test
+       routing, unit 0 never serves and VBE1 is unfed for a position (ratio 7.0 at k = 1 in that cycle).
+     - A sample edge restarts the rotation only when the period it closes was routed by the pointer at
+       position 0.
+     - The Icarus logic test sweeps the TEST_EN fall and the reset release over all 7k phases at k = 1 and 2. The
+       sequencer bench around the model, DEM_OK and the stopped-clock cases come with the k check.
+     - restart fixed and swept; DEM_OK not built (pending)
+   * - T3
+     - medium
+     - A 3 mV threshold skew moves a unit by 4%, and the 1.1 pF load then takes 0.13% of a position's charge, which
+       a model without VBE nodes misses.
+     - Skew of about 0.7 mV, and a model that holds both VBE nodes.
+     - The model bench prints the load term beside the per-position deviation.
+     - not built (pending)
+   * - T4
+     - medium
+     - A finger order that breaks the common centroid passes DRC, LVS and every simulated row, because the
+       extraction holds no gradient. The screen run on nominal readings can't fail either.
+     - The layout scripts write each device's centre as drawn, and signoff/core.toml judges the centroids. The
+       screen's tests feed known spreads, and its yield run uses a fixed-seed mismatch run.
+     - Centroid rows in signoff/core.toml, the finger-swap fault, tests/screen.test and make screen-yield.
+     - exists
+   * - T5
+     - medium
+     - Measured runs put CI at about 33 minutes with the extracted core, ending on the leakage run, which started
+       last.
+     - Longest benches listed first, atest shortened to the periods its reading needs, wall time recorded.
+     - The bench order in signoff/sopra_ratio.toml and the wall time in the README.
      - exists
 
 Departures from the plan
