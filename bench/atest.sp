@@ -52,11 +52,11 @@ XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 
 * Current into VBE1, which one unit alone feeds in its position, and the
 * tester current
 .save i(vatest)
-.save @q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie]
+.save <<npn xdut.xcore.xnpn VBE1 ie>>
 
 .control
 tran 1n $&tend 0 20n
-let ie1 = -(@q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie])
+let ie1 = -<<npn xdut.xcore.xnpn VBE1 ie>>
 let iatest = i(vatest)
 
 * Unit 0: late in its position, and in the second routed period of code 0

@@ -53,36 +53,36 @@ XCVBE2_NULL vbe2_null 0 cap_cmim w=25.8u l=25.8u
 .csparam tsample = {tsample}
 .csparam tstop = {tstop}
 
-.save @q.xcore_zero.xnpn.xq1a.qnpn13g2[ie] @q.xcore_zero.xnpn.xq1b.qnpn13g2[ie]
-.save @q.xcore_zero.xnpn.xq2a.qnpn13g2[ie] @q.xcore_zero.xnpn.xq2b.qnpn13g2[ie]
-.save @q.xcore_high.xnpn.xq1a.qnpn13g2[ie] @q.xcore_high.xnpn.xq1b.qnpn13g2[ie]
-.save @q.xcore_high.xnpn.xq2a.qnpn13g2[ie] @q.xcore_high.xnpn.xq2b.qnpn13g2[ie]
-.save @q.xcore_open.xnpn.xq1a.qnpn13g2[ie] @q.xcore_open.xnpn.xq1b.qnpn13g2[ie]
-.save @q.xcore_open.xnpn.xq2a.qnpn13g2[ie] @q.xcore_open.xnpn.xq2b.qnpn13g2[ie]
-.save @q.xcore_null.xnpn.xq1a.qnpn13g2[ie] @q.xcore_null.xnpn.xq1b.qnpn13g2[ie]
-.save @q.xcore_null.xnpn.xq2a.qnpn13g2[ie] @q.xcore_null.xnpn.xq2b.qnpn13g2[ie]
+.save <<npn xcore_zero.xnpn VBE1 ie>>
+.save <<npn xcore_zero.xnpn VBE2 ie>>
+.save <<npn xcore_high.xnpn VBE1 ie>>
+.save <<npn xcore_high.xnpn VBE2 ie>>
+.save <<npn xcore_open.xnpn VBE1 ie>>
+.save <<npn xcore_open.xnpn VBE2 ie>>
+.save <<npn xcore_null.xnpn VBE1 ie>>
+.save <<npn xcore_null.xnpn VBE2 ie>>
 
 .control
 tran 1n $&tstop 0 20n
 let t1 = tjudge
 let t3 = tjudge + 2*tsample
-let ie1_zero = -(@q.xcore_zero.xnpn.xq1a.qnpn13g2[ie] + @q.xcore_zero.xnpn.xq1b.qnpn13g2[ie])
-let ie2_zero = -(@q.xcore_zero.xnpn.xq2a.qnpn13g2[ie] + @q.xcore_zero.xnpn.xq2b.qnpn13g2[ie])
+let ie1_zero = -<<npn xcore_zero.xnpn VBE1 ie>>
+let ie2_zero = -<<npn xcore_zero.xnpn VBE2 ie>>
 meas tran q1_zero integ ie1_zero from=$&t1 to=$&t3
 meas tran q2_zero integ ie2_zero from=$&t1 to=$&t3
 let ratio_zero = q2_zero/q1_zero
-let ie1_high = -(@q.xcore_high.xnpn.xq1a.qnpn13g2[ie] + @q.xcore_high.xnpn.xq1b.qnpn13g2[ie])
-let ie2_high = -(@q.xcore_high.xnpn.xq2a.qnpn13g2[ie] + @q.xcore_high.xnpn.xq2b.qnpn13g2[ie])
+let ie1_high = -<<npn xcore_high.xnpn VBE1 ie>>
+let ie2_high = -<<npn xcore_high.xnpn VBE2 ie>>
 meas tran q1_high integ ie1_high from=$&t1 to=$&t3
 meas tran q2_high integ ie2_high from=$&t1 to=$&t3
 let ratio_high = q2_high/q1_high
-let ie1_open = -(@q.xcore_open.xnpn.xq1a.qnpn13g2[ie] + @q.xcore_open.xnpn.xq1b.qnpn13g2[ie])
-let ie2_open = -(@q.xcore_open.xnpn.xq2a.qnpn13g2[ie] + @q.xcore_open.xnpn.xq2b.qnpn13g2[ie])
+let ie1_open = -<<npn xcore_open.xnpn VBE1 ie>>
+let ie2_open = -<<npn xcore_open.xnpn VBE2 ie>>
 meas tran q1_open integ ie1_open from=$&t1 to=$&t3
 meas tran q2_open integ ie2_open from=$&t1 to=$&t3
 let ratio_open = q2_open/q1_open
-let ie1_null = -(@q.xcore_null.xnpn.xq1a.qnpn13g2[ie] + @q.xcore_null.xnpn.xq1b.qnpn13g2[ie])
-let ie2_null = -(@q.xcore_null.xnpn.xq2a.qnpn13g2[ie] + @q.xcore_null.xnpn.xq2b.qnpn13g2[ie])
+let ie1_null = -<<npn xcore_null.xnpn VBE1 ie>>
+let ie2_null = -<<npn xcore_null.xnpn VBE2 ie>>
 meas tran q1_null integ ie1_null from=$&t1 to=$&t3
 meas tran q2_null integ ie2_null from=$&t1 to=$&t3
 let ratio_null = q2_null/q1_null

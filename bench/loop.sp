@@ -58,7 +58,7 @@ CHOLDB  xbiaso.nb 0 1
 op
 
 * Mean unit current, all seven units on VBE2
-let unit_current_ua = -1e6*(@q.xnpno.xq2a.qnpn13g2[ie] + @q.xnpno.xq2b.qnpn13g2[ie])/7
+let unit_current_ua = -1e6*<<npn xnpno VBE2 ie>>/7
 
 * Headroom, all seven units on VBE2
 let unit_vsd_mv = 1000*(v(vdd) - v(xarrc.d0))

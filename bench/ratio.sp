@@ -28,14 +28,14 @@ XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 
 .csparam tsample = {tsample}
 .csparam tstop = {tstop}
 
-.save @q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie]
-.save @q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq2b.qnpn13g2[ie]
+.save <<npn xdut.xcore.xnpn VBE1 ie>>
+.save <<npn xdut.xcore.xnpn VBE2 ie>>
 
 .control
 tran 1n $&tstop 0 20n
 rusage time tranpoints
-let ie1 = -(@q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie])
-let ie2 = -(@q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq2b.qnpn13g2[ie])
+let ie1 = -<<npn xdut.xcore.xnpn VBE1 ie>>
+let ie2 = -<<npn xdut.xcore.xnpn VBE2 ie>>
 let t1 = tjudge
 let t2 = tjudge + tsample
 let t3 = tjudge + 2*tsample

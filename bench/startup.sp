@@ -52,8 +52,8 @@ XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 
 .csparam tstop  = {tstop}
 
 .save v(vdd) v(xdut.xcore.bias_ok) v(xdut.xcore.xbias.ne)
-.save @q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie]
-.save @q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq2b.qnpn13g2[ie]
+.save <<npn xdut.xcore.xnpn VBE1 ie>>
+.save <<npn xdut.xcore.xnpn VBE2 ie>>
 
 .control
 tran 1n $&tstop 0 20n
@@ -64,8 +64,8 @@ print bias_ok_us
 linearize
 
 * Bias current: every emitter current of the sensing pair
-let ie1 = -(@q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie])
-let ie2 = -(@q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq2b.qnpn13g2[ie])
+let ie1 = -<<npn xdut.xcore.xnpn VBE1 ie>>
+let ie2 = -<<npn xdut.xcore.xnpn VBE2 ie>>
 let ibias = ie1 + ie2
 meas tran ibias_final avg ibias from=$&tfinal to=$&tstop
 

@@ -71,9 +71,9 @@ proc switches::cell_lines {text cell} {
     return $body
 }
 
-# MOS devices of a cell as {name drain gate source bulk model}
-proc switches::devices {text cell} {
-    set devices {}
+# Subcircuit instances and MOS elements of a cell as {name node... model}
+proc switches::instances {text cell} {
+    set instances {}
     foreach words [cell_lines $text $cell] {
         set name [lindex $words 0]
         if {![regexp -nocase {^[xm]} $name]} {
@@ -86,14 +86,22 @@ proc switches::devices {text cell} {
             }
             lappend nodes $word
         }
-        if {[llength $nodes] != 5} {
+        if {[llength $nodes] < 2} {
             continue
         }
-        set model [lindex $nodes 4]
-        if {![regexp -nocase {mos} $model]} {
+        lappend instances [concat [list $name] $nodes]
+    }
+    return $instances
+}
+
+# MOS devices of a cell as {name drain gate source bulk model}
+proc switches::devices {text cell} {
+    set devices {}
+    foreach device [instances $text $cell] {
+        if {[llength $device] != 6 || ![regexp -nocase {mos} [lindex $device end]]} {
             continue
         }
-        lappend devices [concat [list $name] $nodes]
+        lappend devices $device
     }
     return $devices
 }

@@ -1,0 +1,89 @@
+dem bench: whole circuit with the sequencer, rotation, floats and overlap
+* ----------------------------------------------------------------------------
+* dem.sp
+* Rotation, make-before-break and DVBE over two judged cycles
+* ----------------------------------------------------------------------------
+
+.include ../netlist/sopra_ratio.spice
+.include stimulus.spice
+
+* Enabled from the operating point on
+VEN     en_source 0 {vdd}
+REN     en_source en 1k
+
+* Test pins idle, ATEST open
+VTEST   test_source 0 0
+RTEST   test_source test_en 1k
+RSEL2   test_source test_sel2 1k
+RSEL1   test_source test_sel1 1k
+RSEL0   test_source test_sel0 1k
+
+* Modulator sampling load, 1.00 pF each
+XCVBE1  vbe1 0 cap_cmim w=25.8u l=25.8u
+XCVBE2  vbe2 0 cap_cmim w=25.8u l=25.8u
+
+XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 vbe2 sopra_ratio
+
+.csparam tjudge = {tjudge}
+.csparam tsample = {tsample}
+.csparam tstop = {tstop}
+.csparam ksel = {ksel}
+
+* Switch currents of every unit, found by gate net
+.save v(vbe1) v(vbe2)
+.save <<switch xdut.xcore.xarr G1_0 ids>>
+.save <<switch xdut.xcore.xarr G6_0 ids>>
+.save <<switch xdut.xcore.xarr GT_0 ids>>
+.save <<switch xdut.xcore.xarr G1_1 ids>>
+.save <<switch xdut.xcore.xarr G6_1 ids>>
+.save <<switch xdut.xcore.xarr GT_1 ids>>
+.save <<switch xdut.xcore.xarr G1_2 ids>>
+.save <<switch xdut.xcore.xarr G6_2 ids>>
+.save <<switch xdut.xcore.xarr GT_2 ids>>
+.save <<switch xdut.xcore.xarr G1_3 ids>>
+.save <<switch xdut.xcore.xarr G6_3 ids>>
+.save <<switch xdut.xcore.xarr GT_3 ids>>
+.save <<switch xdut.xcore.xarr G1_4 ids>>
+.save <<switch xdut.xcore.xarr G6_4 ids>>
+.save <<switch xdut.xcore.xarr GT_4 ids>>
+.save <<switch xdut.xcore.xarr G1_5 ids>>
+.save <<switch xdut.xcore.xarr G6_5 ids>>
+.save <<switch xdut.xcore.xarr GT_5 ids>>
+.save <<switch xdut.xcore.xarr G1_6 ids>>
+.save <<switch xdut.xcore.xarr G6_6 ids>>
+.save <<switch xdut.xcore.xarr GT_6 ids>>
+
+.control
+tran 1n $&tstop 0 20n
+let i1_0 = <<switch xdut.xcore.xarr G1_0 ids>>
+let i6_0 = <<switch xdut.xcore.xarr G6_0 ids>>
+let it_0 = <<switch xdut.xcore.xarr GT_0 ids>>
+let i1_1 = <<switch xdut.xcore.xarr G1_1 ids>>
+let i6_1 = <<switch xdut.xcore.xarr G6_1 ids>>
+let it_1 = <<switch xdut.xcore.xarr GT_1 ids>>
+let i1_2 = <<switch xdut.xcore.xarr G1_2 ids>>
+let i6_2 = <<switch xdut.xcore.xarr G6_2 ids>>
+let it_2 = <<switch xdut.xcore.xarr GT_2 ids>>
+let i1_3 = <<switch xdut.xcore.xarr G1_3 ids>>
+let i6_3 = <<switch xdut.xcore.xarr G6_3 ids>>
+let it_3 = <<switch xdut.xcore.xarr GT_3 ids>>
+let i1_4 = <<switch xdut.xcore.xarr G1_4 ids>>
+let i6_4 = <<switch xdut.xcore.xarr G6_4 ids>>
+let it_4 = <<switch xdut.xcore.xarr GT_4 ids>>
+let i1_5 = <<switch xdut.xcore.xarr G1_5 ids>>
+let i6_5 = <<switch xdut.xcore.xarr G6_5 ids>>
+let it_5 = <<switch xdut.xcore.xarr GT_5 ids>>
+let i1_6 = <<switch xdut.xcore.xarr G1_6 ids>>
+let i6_6 = <<switch xdut.xcore.xarr G6_6 ids>>
+let it_6 = <<switch xdut.xcore.xarr GT_6 ids>>
+let vbe1 = v(vbe1)
+let vbe2 = v(vbe2)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata dem.dat i1_0 i6_0 it_0 i1_1 i6_1 it_1 i1_2 i6_2 it_2 i1_3 i6_3 it_3 i1_4 i6_4 it_4 i1_5 i6_5 it_5 i1_6 i6_6 it_6 vbe1 vbe2
+let k = ksel + 1
+echo "$&k $&tsample $&tjudge" > dem.window
+.endc
+
+.end
