@@ -40,13 +40,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
 }
 set folder $env(SIGNOFF_DIR)
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "can't read $path"
+proc read_text {path {what file}} {
+    if {[catch {switches::read_file $path $what} text]} {
+        fail $text
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     return $text
 }
 
@@ -93,9 +90,9 @@ proc localize {text directory} {
 # Deck
 # ----------------------------------------------------------------------------
 
-set netlist [read_text $env(SIGNOFF_NETLIST)]
-set header [read_text $env(SIGNOFF_HEADER)]
-set text [read_text $deck_path]
+set netlist [read_text $env(SIGNOFF_NETLIST) netlist]
+set header [read_text $env(SIGNOFF_HEADER) header]
+set text [read_text $deck_path deck]
 if {[catch {probes::expand $text $netlist} text]} {
     fail $text
 }
@@ -133,7 +130,7 @@ close $handle
 cd $folder
 set started [clock seconds]
 set status [catch {exec ngspice -b $deck_name.sp >& $deck_name.log} message]
-set log [read_text $deck_name.log]
+set log [read_text $deck_name.log log]
 if {$status} {
     fail "ngspice failed ($message), see [file join $folder $deck_name.log]"
 }

@@ -152,7 +152,7 @@ test probes-4.3 {a missing netlist fails} -body {
     cd $root
     lassign [run_deck [file join $here cases divider.sp] [file join $here cases none.spice]] status output errors
     list $status $errors
-} -match glob -result {1 {divider: can't read *none.spice}}
+} -match glob -result {1 {divider: no netlist *none.spice}}
 
 test probes-4.4 {an ngspice error voids the run} -body {
     cd $root

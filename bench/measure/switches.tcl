@@ -170,9 +170,9 @@ proc switches::probe {entry path} {
     return "@n.$path.$device.n$model\[ids\]"
 }
 
-proc switches::read_file {path} {
+proc switches::read_file {path {what netlist}} {
     if {![file readable $path]} {
-        error "no netlist $path"
+        error "no $what $path"
     }
     set handle [open $path r]
     set text [read $handle]
