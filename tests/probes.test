@@ -68,6 +68,10 @@ test probes-2.4 {switch marker reads the PSP device inside the kit's subcircuit}
         [probes::expand {let i6_5 = <<switch xdut.xcore.xarr G6_5 ids>>} $schematic]
 } -result {{let i6_5 = (@n.xdut.xcore.xarr.x9.nsg13_lv_pmos[ids])} {let i6_5 = (@n.xdut.xcore.xarr.xms6_5.nsg13_lv_pmos[ids])}}
 
+test probes-2.5 {source marker sums the parallel devices of one unit} -body {
+    probes::expand {let vth = <<source xarrc D0 vth>>} $extracted
+} -result {let vth = (@n.xarrc.x15.nsg13_lv_pmos[vth] + @n.xarrc.x17.nsg13_lv_pmos[vth])}
+
 # ----------------------------------------------------------------------------
 # Markers and netlists that must fail
 # ----------------------------------------------------------------------------

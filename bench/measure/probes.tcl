@@ -72,19 +72,16 @@ proc probes::find_source {text net} {
 # Markers
 # ----------------------------------------------------------------------------
 
-# ngspice vectors of one marker's devices. The kit's subcircuits hold one
-# device named after the model, with q (npn13G2) or n (MOS) in front.
+# ngspice vectors of one marker's devices. The kit's npn13G2 subcircuit
+# holds one device named after the model with q in front.
 proc probes::vectors {text marker} {
     set words [regexp -all -inline {\S+} $marker]
     if {[llength $words] != 4} {
         error "marker <<$marker>> is not <<KIND PATH NET PARAMETER>>"
     }
     lassign $words kind path net parameter
-    switch -- $kind {
-        npn     {set letter q}
-        switch  -
-        source  {set letter n}
-        default {error "marker <<$marker>> has unknown kind $kind"}
+    if {$kind ni {npn switch source}} {
+        error "marker <<$marker>> has unknown kind $kind"
     }
     if {![regexp {^[A-Za-z_][\w.]*$} $path] || ![regexp {^\w+$} $parameter]} {
         error "marker <<$marker>> has no instance path or parameter"
@@ -92,11 +89,15 @@ proc probes::vectors {text marker} {
     set vectors {}
     foreach device [find_$kind $text $net] {
         lassign $device name model
+        if {$kind ne "npn"} {
+            lappend vectors [switches::probe [dict create device $name model $model] $path $parameter]
+            continue
+        }
         set name [string tolower $name]
         if {[string index $name 0] ne "x"} {
-            error "device $name is not an instance of the kit's subcircuit"
+            error "device $name is not an instance of the kit's npn13G2 subcircuit"
         }
-        lappend vectors [string tolower "@$letter.$path.$name.$letter$model\[$parameter\]"]
+        lappend vectors [string tolower "@q.$path.$name.q$model\[$parameter\]"]
     }
     return $vectors
 }

@@ -156,18 +156,18 @@ proc switches::find {text {cell unit_array}} {
     return $found
 }
 
-# ngspice vector of a switch's channel current, from the instance path of
-# the cell (for example xdut.xcore.xarr). The kit's MOS subcircuit holds one
+# ngspice vector of a MOS device's parameter, by default its channel
+# current, from the instance path of the cell (for example xdut.xcore.xarr). The kit's MOS subcircuit holds one
 # PSP device named after its model with an n in front. PSP gives ids in the
 # channel's own direction, so a device with source and drain swapped reads
 # the same current with the same sign.
-proc switches::probe {entry path} {
+proc switches::probe {entry path {parameter ids}} {
     set device [string tolower [dict get $entry device]]
     set model  [string tolower [dict get $entry model]]
     if {[string index $device 0] ne "x"} {
         error "device $device is not an instance of the kit's MOS subcircuit"
     }
-    return "@n.$path.$device.n$model\[ids\]"
+    return "@n.$path.$device.n$model\[$parameter\]"
 }
 
 proc switches::read_file {path {what netlist}} {
