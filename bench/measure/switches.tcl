@@ -71,9 +71,9 @@ proc switches::cell_lines {text cell} {
     return $body
 }
 
-# MOS devices of a cell as {name drain gate source bulk model}
-proc switches::devices {text cell} {
-    set devices {}
+# Subcircuit instances and MOS elements of a cell as {name node... model}
+proc switches::instances {text cell} {
+    set instances {}
     foreach words [cell_lines $text $cell] {
         set name [lindex $words 0]
         if {![regexp -nocase {^[xm]} $name]} {
@@ -86,14 +86,22 @@ proc switches::devices {text cell} {
             }
             lappend nodes $word
         }
-        if {[llength $nodes] != 5} {
+        if {[llength $nodes] < 2} {
             continue
         }
-        set model [lindex $nodes 4]
-        if {![regexp -nocase {mos} $model]} {
+        lappend instances [concat [list $name] $nodes]
+    }
+    return $instances
+}
+
+# MOS devices of a cell as {name drain gate source bulk model}
+proc switches::devices {text cell} {
+    set devices {}
+    foreach device [instances $text $cell] {
+        if {[llength $device] != 6 || ![regexp -nocase {mos} [lindex $device end]]} {
             continue
         }
-        lappend devices [concat [list $name] $nodes]
+        lappend devices $device
     }
     return $devices
 }
@@ -148,23 +156,23 @@ proc switches::find {text {cell unit_array}} {
     return $found
 }
 
-# ngspice vector of a switch's channel current, from the instance path of
-# the cell (for example xdut.xcore.xarr). The kit's MOS subcircuit holds one
+# ngspice vector of a MOS device's parameter, by default its channel
+# current, from the instance path of the cell (for example xdut.xcore.xarr). The kit's MOS subcircuit holds one
 # PSP device named after its model with an n in front. PSP gives ids in the
 # channel's own direction, so a device with source and drain swapped reads
 # the same current with the same sign.
-proc switches::probe {entry path} {
+proc switches::probe {entry path {parameter ids}} {
     set device [string tolower [dict get $entry device]]
     set model  [string tolower [dict get $entry model]]
     if {[string index $device 0] ne "x"} {
         error "device $device is not an instance of the kit's MOS subcircuit"
     }
-    return "@n.$path.$device.n$model\[ids\]"
+    return "@n.$path.$device.n$model\[$parameter\]"
 }
 
-proc switches::read_file {path} {
+proc switches::read_file {path {what netlist}} {
     if {![file readable $path]} {
-        error "no netlist $path"
+        error "no $what $path"
     }
     set handle [open $path r]
     set text [read $handle]
