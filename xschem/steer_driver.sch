@@ -32,13 +32,13 @@ C {lab_pin.sym} 20 230 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l16 lab=INB}
 C {lab_pin.sym} 20 260 0 1 {name=l17 lab=VDD}
 T {MOS capacitor, with MDELAYP sets the release delay} 70 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MHOLDP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MHOLDP l=0.52u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l18 lab=HOLD}
 C {lab_pin.sym} 420 -90 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 380 -60 0 0 {name=l20 lab=INB}
 C {lab_pin.sym} 420 -60 0 1 {name=l21 lab=VDD}
-T {minimum inverter} 470 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MHOLDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long inverter, its threshold on the INB ramp times the release} 470 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MHOLDN l=0.52u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l22 lab=HOLD}
 C {lab_pin.sym} 420 130 0 1 {name=l23 lab=VCAS}
 C {lab_pin.sym} 380 100 0 0 {name=l24 lab=INB}
