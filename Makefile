@@ -41,3 +41,29 @@ check: all check-logic
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Corner studies
+# ----------------------------------------------------------------------------
+
+CROSSED := slow_hot_low,slow_hot_high,fast_cold_high,fast_cold_low,slow_cold_crossed,fast_cold_crossed
+
+.PHONY: sensitivity crossed
+
+sensitivity: all
+	signoff sim corners/sensitivity.toml sensitivity --corner slow_cold --schematic --samples 0 \
+	    --out build/corners/sensitivity
+	signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0 \
+	    --at ksel=1 --at s1_offset=0,0.005 -j 2 --out build/corners/ratio_offset
+	signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0 \
+	    --at ksel=1 --at hold_offset=0.021 --out build/corners/ratio_offset_hold
+
+crossed: all
+	@mkdir -p build/corners
+	set -o pipefail; { \
+	    signoff sim corners/crossed.toml loop --corner $(CROSSED) --out build/corners/crossed_loop; \
+	    loop=$$?; \
+	    signoff sim corners/crossed.toml startup ratio dem atest --corner $(CROSSED) --samples 0 \
+	        --at ksel=1 -j 3 --out build/corners/crossed; \
+	    test $$? -eq 0 -a $$loop -eq 0; \
+	} 2>&1 | tee build/corners/crossed.log

@@ -1,0 +1,280 @@
+Corner studies
+==============
+
+These studies cover the spread of the DEM-averaged ratio over mismatch and the behaviour of the core at crossed
+corners of process, supply and temperature. They run outside CI, from the configurations and benches in corners/
+and the make targets ``sensitivity`` and ``crossed``. Every figure below comes from schematic simulations with the
+wire loads of the schematics, on one ngspice thread a run, and names the run that gave it. The commands of the runs
+are listed in section 3.
+
+1 Mismatch margin
+-----------------
+
+1.1 Mechanism
+~~~~~~~~~~~~~
+
+DEM cancels the mismatch of the unit sources themselves. What it leaves is any change of a unit's current with the
+side that it feeds, so the averaged ratio error is close to the mean over the seven units of
+(I_S6 - I_S1)/I_unit, where I_S1 and I_S6 are the unit's currents through its S1 and S6 switches. At slow_cold the
+sensitivity bench gives -0.00854% for the ratio from seven operating points and -0.00871% for that mean (run
+SENS-1), both from the 47 mV between VBE2 and VBE1.
+
+Two paths turn mismatch into such a difference. An on switch conducts in weak to moderate inversion with its gate at
+VCAS, so an offset of its threshold moves the unit drain by the same amount, and the unit's output conductance turns
+this into a current step for as long as the unit feeds that side. The transitions add to it, because the drain
+capacitance is charged on one side and discharged on the other, and the current is shared unevenly while both
+switches conduct. The second path is the driver. Its release is timed by the hold inverter (MHOLDP, MHOLDN), which
+switches on the slow ramp that MDELAYP and MDELAYCAP make on INB. An offset of MHOLDN moves the moment when the old
+switch lets go, and the side that it feeds gains the unit current times that shift.
+
+1.2 Sensitivity by device group
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sensitivity bench (corners/sensitivity.sp) holds seven copies of the analog core, each at one position of the
+single unit with its gate lines tied to VCAS or VDD, and takes the averaged ratio from their DC emitter currents.
+Each device is offset by one sigma of the kit's mismatch model either way, alike in all copies. That sigma is
+2.2 mV um over the root of the gate area for sg13_lv_pmos, 3.9 mV um for sg13_lv_nmos, and 10% of the area for
+npn13G2. A group's share is the quadrature sum of its devices' ratio shifts. The figures at slow_cold are listed
+below (run SENS-1). The bench holds no driver, so they hold for the first cut and the final sizes alike.
+
+==============  =======  ==============  ================  ==========
+Group           Devices  Device sigma    Sensitivity       Share
+==============  =======  ==============  ================  ==========
+S1 switch       7        2.2 mV          +0.00162 %/mV     0.00942%
+S6 switch       7        2.2 mV          -0.00163 %/mV     0.00949%
+unit source     7        0.39 mV         +0.000032 %/mV    0.00003%
+npn13G2 pair    4        10% of area                       0.00051%
+bias            18       0.39 to 2.2 mV                    0.00055%
+total                                                      0.0134%
+==============  =======  ==============  ================  ==========
+
+The DC figures leave out the transitions and the drivers. Transient runs of the ratio bench at slow_cold and k = 2
+were therefore made with chosen threshold offsets (corners/ratio_offset.sp). Their shifts from the same bench without
+offsets (-0.01192% on the first cut) are compared below with the DC figures.
+
+=======================================================  ===========  =============  ======
+Offset, first-cut sizes                                  Transient    DC             Run
+=======================================================  ===========  =============  ======
+all seven S1 switches, +5 mV                             +0.0834%     +0.0566%       TR-1
+all seven S6 switches, +5 mV                             -0.0839%     -0.0571%       TR-2
+unit sources +2, -2, +2, -2, +2, -2 and 0 mV             -0.00003%    0.0000%        TR-3
+MPULLUP of the S1 driver of unit 0, +17 mV (3 sigma)     -0.00117%                   TR-4
+MHOLDN of the S1 driver of unit 0, +28 mV (1 sigma)      -0.00288%                   TR-5
+MHOLDP of the S1 driver of unit 0, +11 mV (1 sigma)      +0.00001%                   TR-6
+MPULLDOWN of the S1 driver of unit 0, +13 mV (1 sigma)   +0.00067%                   TR-7
+MDELAYN of the S1 driver of unit 0, +20 mV (1 sigma)     +0.00004%                   TR-8
+MDELAYP of the S1 driver of unit 0, +24 mV (3 sigma) *   -0.0001%                    TR-11
+MHOLDN of the S1 driver of unit 0, +80 mV (3 sigma) *    -0.0161%                    TR-12
+=======================================================  ===========  =============  ======
+
+The rows marked * were run with switches of 4u/1u and are taken from the same bench on those sizes (-0.00831%).
+
+The transient shifts of the switches are 1.47 times the DC ones on either side, so the switch share in the transient
+is 0.0196%. The units' own mismatch stays cancelled. Over the fourteen drivers of S1 and S6, MHOLDN adds 0.0108%,
+MPULLDOWN 0.0025% and MPULLUP 0.0015%, and the others are negligible. Summed in quadrature these give 0.0226%
+against the 0.0306% of the first cut's 30 samples. The rest is not assigned: the drivers respond more than linearly
+to large offsets (MHOLDN at +80 mV moved the ratio by 5.6 times its 1-sigma shift), and sample 11 below shows the
+switches doing the same.
+
+1.3 Attempts
+~~~~~~~~~~~~
+
+Each attempt was judged by the locked row ratio_mismatch, 30 samples at slow_cold and k = 2. The attempts are listed
+below.
+
+=======  ===================================================  ==========  ======
+Attempt  Sizes                                                Sigma       Run
+=======  ===================================================  ==========  ======
+0        first cut: switches 2u/0.5u, MHOLDP 0.3u/0.13u,      0.0306%     S1
+         MHOLDN 0.15u/0.13u
+1        MHOLDP 1.2u/0.52u, MHOLDN 0.6u/0.52u, rest as 0      0.0232%     MM-1
+=======  ===================================================  ==========  ======
+
+In attempt 1 the hold inverter is four times longer and four times wider, so that its threshold sigma falls by four
+(7.0 mV for MHOLDN) while its strength and switching point stay close to the first cut. MHOLDN offset by +21 mV
+(3 sigma) then moves the ratio by -0.0003% (run TR-9), and MHOLDP by +8.4 mV (3 sigma) by +0.00004% (run TR-10).
+The 30 samples of attempt 1 have a mean of -0.0041% and range from -0.0390% to +0.0905%. Without sample 11, the
+highest, the sigma would be 0.0150%. In sample 11 the S1 and S6 switches of units 5 and 6 differ by 6.4 mV and
+7.2 mV in threshold (2.1 and 2.3 sigma), and the two units deliver 0.20% and 0.24% less charge through S1 than
+their share (run DIAG-11), about twice what the transient sensitivity of section 1.2 predicts.
+
+Larger switches were tried before attempt 1 and not sampled. Switches of 4u/1u halve the DC switch share (0.0040%
+for each side, run SENS-2) and keep 143.5 mV across the switch at slow_cold (run LOOP-2), but in the dem bench every
+transition then counted as a float at slow_cold and at fast_hot (56 of 56, run DEM-2). The falling gate of the new
+switch pulls the unit drain down through its larger gate capacitance, and the channel current of the old switch fell
+to 48% of the unit current before the new one conducted. Switches of 3u/0.75u did the same (run DEM-3). With
+switches of 4u/1u and drain capacitors of 6u x 6u in place of 3u x 3u, and the hold inverter of attempt 1, the dem
+bench counts no error, with overlaps of 4.19 ns to 4.24 ns at slow_cold and 3.43 ns to 3.44 ns at fast_hot (runs
+DEM-6, DEM-7). That variant leaves 0.76 ns to the 5 ns bound and was not sampled.
+
+1.4 Final sizes
+~~~~~~~~~~~~~~~
+
+The unit array keeps its first-cut sizes, and the steering driver's hold inverter is that of attempt 1. The sizes
+are listed below.
+
+=============  ============  ==============  ==========================================
+Device         Cell          W / L           Note
+=============  ============  ==============  ==========================================
+MUNIT0..6      unit_array    4u / 8u         two fingers of w = 2 um, l = 8 um
+MS1, MS6, MST  unit_array    2u / 0.5u       unchanged
+CHOLD0..6      unit_array    3u x 3u         MIM, unchanged
+MHOLDP         steer_driver  1.2u / 0.52u    was 0.3u / 0.13u
+MHOLDN         steer_driver  0.6u / 0.52u    was 0.15u / 0.13u
+=============  ============  ==============  ==========================================
+
+The rows that the change could move were run again on the final sizes. The figures are listed below.
+
+========================================  ==================  ============  ===========
+Figure                                    Value               Corner        Run
+========================================  ==================  ============  ===========
+ratio_mismatch, sigma of 30 samples       0.0232%             slow_cold     MM-1
+ratio error, k = 2                        -0.0121%            slow_cold     MM-1
+ratio error, k = 2                        TBD                 tt            RT-1
+overlap, k = 2                            3.60 ns to 3.62 ns  slow_cold     DEM-4
+overlap, k = 2                            2.94 ns to 2.95 ns  fast_hot      DEM-5
+function errors, k = 2                    0                   both          DEM-4, DEM-5
+unit source VSD                           205.8 mV            slow_cold     LOOP-1
+cascode switch VSD                        152.9 mV            slow_cold     LOOP-1
+========================================  ==================  ============  ===========
+
+The loop bench holds no driver, so its headroom figures are those of the first cut. One ratio run took TBD s of CPU
+time at tt (run RT-1) and 143.7 s with 15,399 time points at slow_cold (run MM-1, nominal run, with a second run
+beside it).
+
+2 Crossed corners
+-----------------
+
+2.1 Corners
+~~~~~~~~~~~
+
+The crossed corners are defined in corners/crossed.toml, which includes signoff/sopra_ratio.toml and leaves its
+corners as they are. They are listed below. In the hot slow corners the passive devices are at the slow corner of
+the locked file, and in the cold fast corners at its fast corner. In the last two the MOS devices are crossed with
+rhigh, MIM and npn13G2 at the opposite corner.
+
+==================  =======  ======  ======  =====  =====  =======
+Corner              Process  VDD     Temp    rhigh  MIM    npn13G2
+==================  =======  ======  ======  =====  =====  =======
+slow_hot_low        ss       1.08 V  85 C    bcs    wcs    wcs
+slow_hot_high       ss       1.32 V  85 C    bcs    wcs    wcs
+fast_cold_high      ff       1.32 V  0 C     wcs    bcs    bcs
+fast_cold_low       ff       1.08 V  0 C     wcs    bcs    bcs
+slow_cold_crossed   ss       1.32 V  0 C     wcs    bcs    bcs
+fast_cold_crossed   ff       1.32 V  0 C     bcs    wcs    wcs
+==================  =======  ======  ======  =====  =====  =======
+
+For the last two the supply was chosen as the end that gives the least unit current at 0 C, from the operating point
+of the loop bench with every combination of rhigh, npn13G2 and supply (run EXPLORE). The unit current at 0 C is
+listed below for the opposite passive corners, and 1.32 V gives the lesser in both.
+
+==============================================  ===========  ===========
+MOS, rhigh, npn13G2                             1.08 V       1.32 V
+==============================================  ===========  ===========
+ss, wcs, bcs                                    0.2736 uA    0.2725 uA
+ff, bcs, wcs                                    0.4555 uA    0.4539 uA
+==============================================  ===========  ===========
+
+The same runs show that rhigh sets the unit current almost alone (0.273 uA at wcs against 0.455 uA at bcs). The
+least cascode switch VSD of all sixteen was 138.1 mV, at ff, rhigh bcs, npn13G2 wcs and 1.08 V, against a budget of
+at least 120 mV.
+
+2.2 Results
+~~~~~~~~~~~
+
+Each block's shortest bench was run once at each crossed corner on the final sizes by ``make crossed`` (runs CR-1
+and CR-2), which writes build/corners/crossed.log. The ratio and dem benches ran at k = 2. The figures are listed
+below, with the limits of the rows that they feed.
+
+===================  ======  ======  =========  =========  ======  ============  =========  =======
+Corner               t95     Phase   Unit       Ratio      Errors  Overlap       ATEST      Code 7
+                     (us)    (deg)   (uA)       error (%)          (ns)          error (%)  (nA)
+===================  ======  ======  =========  =========  ======  ============  =========  =======
+slow_hot_low         12.29   85.66   0.736      -0.0181    0       4.62 - 4.62   -0.163     0.026
+slow_hot_high        10.53   85.77   0.735      -0.0105    0       3.79 - 3.80   -0.018     0.051
+fast_cold_high       12.56   84.67   0.273      -0.0035    56      2.04 - 2.04   -0.021     0.029
+fast_cold_low        12.71   84.75   0.274      -0.0058    56      2.48 - 2.50   -0.041     -0.030
+slow_cold_crossed    10.80   84.84   0.273      -0.0017    56      2.47 - 2.49   -0.031     -0.0002
+fast_cold_crossed    12.18   85.23   0.454      -0.0041    0       2.17 - 2.18   -0.012     0.029
+limit                50      45                 0.4        0       1 - 5         1          1
+===================  ======  ======  =========  =========  ======  ============  =========  =======
+
+Start-up (startup), loop stability (bias_stability), the averaged ratio (ratio_corners), the two judged cycles
+(cycle_agreement, within 0.61 ppm), the overlap rows, the ATEST rows and headroom hold at every crossed corner. The
+least unit source VSD was 228.0 mV and the least cascode switch VSD 155.6 mV, both at fast_cold_low. The function
+row (function_corners) is missed at fast_cold_high, fast_cold_low and slow_cold_crossed, where every one of the 56
+transitions of the two judged cycles counts as a float. The longest overlap, 4.62 ns at slow_hot_low, leaves
+0.38 ns to its bound.
+
+2.3 Float at low unit current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three corners that miss share rhigh at wcs and 0 C, where the unit current is least (0.273 uA against 0.454 uA
+at slow_cold). The dem bench counts a float when the sum of a unit's switch currents falls below half its mean during
+a position. At every transition the old switch's current falls before the new switch conducts, while the new gate
+is pulled from VDD to VCAS, and the least unit current leaves the deepest dip. The first-cut driver misses in the same
+way at slow_cold_crossed (run DEM-8), so the failure is not caused by the enlarged hold inverter. The lowest sum of a
+unit's switch currents, as a share of its mean, is listed below for the corners and the mends that were tried.
+
+=========================================================  ==================  =======  =======
+Sizes                                                      Corner              Lowest   Run
+=========================================================  ==================  =======  =======
+final                                                      slow_cold           0.562    DEM-4
+final                                                      fast_hot            0.585    DEM-5
+final                                                      slow_hot_low        0.663    CR-2
+final                                                      fast_cold_crossed   0.557    CR-2
+final                                                      fast_cold_low       0.490    CR-2
+final                                                      fast_cold_high      0.464    CR-2
+final                                                      slow_cold_crossed   0.427    CR-2
+first cut                                                  slow_cold_crossed   0.435    DEM-8
+drain capacitors 4.5u x 4.5u                               slow_cold_crossed   0.504    DEM-9
+drain capacitors 4.5u x 4.5u                               fast_cold_high      0.504    DEM-10
+drain capacitors 5u x 5u                                   slow_cold_crossed   0.507    DEM-11
+MPULLDOWN 0.5u/0.13u                                       slow_cold_crossed   0.484    DEM-12
+drain capacitors 4.5u x 4.5u and MPULLDOWN 0.5u/0.13u      slow_cold_crossed   0.524    DEM-13
+=========================================================  ==================  =======  =======
+
+A drain capacitor 2.25 times larger lifts the lowest share only from 0.427 to 0.504, and 2.8 times larger to 0.507,
+so the charge that the falling gate draws from the unit drain is not the whole cause. A step on VCAS, which every
+falling gate charges through its pull-down and which lowers the gate drive of every on switch, may be the rest, but
+it was not measured.
+The runs that pass do so by less than 5% of the unit current, which is no margin, and each would also move the
+ratio's mismatch spread, so none was adopted. The case is not mended. It is kept as the own row function_cold_fast
+of signoff/sopra_ratio.toml, the dem bench at fast_hot with temp = 0 and k = 2, which is the crossed corner
+fast_cold_high.
+
+3 Runs
+------
+
+The runs named above were made with the commands below, from the project's root, with build/sim/NAME or
+build/corners/NAME as the output folder.
+
+=========  =========================================================================================================
+Run        Command
+=========  =========================================================================================================
+SENS-1     ``signoff sim corners/sensitivity.toml sensitivity --corner slow_cold --schematic --samples 0``
+SENS-2     as SENS-1, with switches of 4u/1u
+TR-1..8    ``signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0
+           --at ksel=1 --at NAME=VALUE``, with s1_offset, s6_offset, unit_offset, pullup_offset, hold_offset,
+           holdp_offset, pulldown_offset and delayn_offset, first-cut sizes, against run S1-SC
+TR-11, 12  as TR-1, with delay_offset 0.024 and hold_offset 0.08, switches of 4u/1u and first-cut driver
+S1-SC      ``signoff sim signoff/sopra_ratio.toml ratio --corner slow_cold --schematic --samples 0 --at ksel=1``,
+           first-cut sizes
+TR-9, 10   as TR-5 and TR-6, final sizes, with hold_offset 0 and 0.021 and holdp_offset 0.0084
+MM-1       ``signoff sim signoff/sopra_ratio.toml ratio --corner slow_cold --at ksel=1 --samples 30 -j 2``
+DIAG-11    the deck of sample 11 of MM-1 rerun by hand with the switch currents saved
+DEM-2, 3   ``signoff sim signoff/sopra_ratio.toml dem --corner slow_cold,fast_hot --schematic --samples 0
+           --at ksel=1``, switches of 4u/1u (first-cut driver) and 3u/0.75u (driver of attempt 1)
+DEM-4, 5   as DEM-2, final sizes
+DEM-6, 7   as DEM-2, switches of 4u/1u, drain capacitors 6u x 6u, driver of attempt 1
+LOOP-1     ``signoff sim signoff/sopra_ratio.toml loop --corner slow_cold``
+LOOP-2     as LOOP-1, switches of 4u/1u
+RT-1       ``signoff sim signoff/sopra_ratio.toml ratio --corner tt --samples 0 --at ksel=1``, final sizes
+DEM-8      ``signoff sim corners/crossed.toml dem --corner slow_cold_crossed --schematic --samples 0
+           --at ksel=1``, first-cut sizes
+DEM-9..13  as DEM-8, with the sizes of the table in section 2.3
+EXPLORE    loop bench at 0 C over ss and ff, rhigh and npn13G2 at bcs and wcs, and 1.08 V and 1.32 V
+CR-1       ``signoff sim corners/crossed.toml loop --corner CORNERS``
+CR-2       ``signoff sim corners/crossed.toml startup ratio dem atest --corner CORNERS --samples 0 --at ksel=1
+           -j 3``
+=========  =========================================================================================================
