@@ -130,7 +130,7 @@ Figure                                    Value               Corner        Run
 ========================================  ==================  ============  ===========
 ratio_mismatch, sigma of 30 samples       0.0232%             slow_cold     MM-1
 ratio error, k = 2                        -0.0121%            slow_cold     MM-1
-ratio error, k = 2                        TBD                 tt            RT-1
+ratio error, k = 2                        -0.0038%            tt            RT-1
 overlap, k = 2                            3.60 ns to 3.62 ns  slow_cold     DEM-4
 overlap, k = 2                            2.94 ns to 2.95 ns  fast_hot      DEM-5
 function errors, k = 2                    0                   both          DEM-4, DEM-5
@@ -138,9 +138,13 @@ unit source VSD                           205.8 mV            slow_cold     LOOP
 cascode switch VSD                        152.9 mV            slow_cold     LOOP-1
 ========================================  ==================  ============  ===========
 
-The loop bench holds no driver, so its headroom figures are those of the first cut. One ratio run took TBD s of CPU
-time at tt (run RT-1) and 143.7 s with 15,399 time points at slow_cold (run MM-1, nominal run, with a second run
-beside it).
+``make sensitivity`` on the final sizes (run SENS-F) prints the DC figures of section 1.2 again. Its transient
+runs give -0.0121% without offsets, +0.0731% with all seven S1 switches at +5 mV (a shift of +0.0852%, 1.51 times the
+DC one) and -0.0124% with MHOLDN of one driver at +21 mV.
+
+The loop bench holds no driver, so its headroom figures are those of the first cut. One ratio run at k = 2 took
+136.5 s of CPU time with 16,007 time points at tt (run RT-1), and 143.7 s with 15,399 time points at slow_cold (the
+nominal run of MM-1). Two other runs shared the machine with each.
 
 2 Crossed corners
 -----------------
@@ -235,13 +239,19 @@ drain capacitors 4.5u x 4.5u and MPULLDOWN 0.5u/0.13u      slow_cold_crossed   0
 =========================================================  ==================  =======  =======
 
 A drain capacitor 2.25 times larger lifts the lowest share only from 0.427 to 0.504, and 2.8 times larger to 0.507,
-so the charge that the falling gate draws from the unit drain is not the whole cause. A step on VCAS, which every
-falling gate charges through its pull-down and which lowers the gate drive of every on switch, may be the rest, but
-it was not measured.
-The runs that pass do so by less than 5% of the unit current, which is no margin, and each would also move the
-ratio's mismatch spread, so none was adopted. The case is not mended. It is kept as the own row function_cold_fast
-of signoff/sopra_ratio.toml, the dem bench at fast_hot with temp = 0 and k = 2, which is the crossed corner
-fast_cold_high.
+so the charge that the falling gate draws from the unit drain is not the whole cause. A transient with the nodes
+saved shows the rest (run DIAG-SCC, slow_cold_crossed). While the new gate falls from 1.32 V to 0.65 V, VCAS rises
+by 18 mV (0.633 V to 0.651 V) and stays there for more than 20 ns, because each falling gate empties its charge into
+VCAS through its pull-down. The old switch's gate follows VCAS, and the unit drain falls by 22 mV. Both cut the old
+switch's gate drive, and its current falls to 102 nA of 273 nA while the new switch carries 36 nA. A unit that does
+not switch falls to 75% of its current at the same edge.
+
+A 4 pF VCAS capacitor (CV in ptat_bias, 51.6u x 51.6u) alone gives 0.505 at slow_cold_crossed (run DEM-14), and
+together with drain capacitors of 4.5u x 4.5u it gives 0.604 (run DEM-15). That pair is the mend that the runs
+support, but CV belongs to ptat_bias, so it is not made here. Until it is made and run at every corner, the case is
+kept as the own row function_cold_fast of signoff/sopra_ratio.toml: the dem bench at fast_hot with temp = 0 and
+k = 2, which is the crossed corner fast_cold_high. That row misses (56 errors, run ROW-1). Run with ``--corner``,
+as ``make crossed`` does, the row also adds a dem run at 0 C at each crossed corner.
 
 3 Runs
 ------
@@ -254,6 +264,7 @@ Run        Command
 =========  =========================================================================================================
 SENS-1     ``signoff sim corners/sensitivity.toml sensitivity --corner slow_cold --schematic --samples 0``
 SENS-2     as SENS-1, with switches of 4u/1u
+SENS-F     ``make sensitivity``, final sizes
 TR-1..8    ``signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0
            --at ksel=1 --at NAME=VALUE``, with s1_offset, s6_offset, unit_offset, pullup_offset, hold_offset,
            holdp_offset, pulldown_offset and delayn_offset, first-cut sizes, against run S1-SC
@@ -273,6 +284,10 @@ RT-1       ``signoff sim signoff/sopra_ratio.toml ratio --corner tt --samples 0 
 DEM-8      ``signoff sim corners/crossed.toml dem --corner slow_cold_crossed --schematic --samples 0
            --at ksel=1``, first-cut sizes
 DEM-9..13  as DEM-8, with the sizes of the table in section 2.3
+DEM-14,15  as DEM-8, final sizes with CV 51.6u x 51.6u, and with drain capacitors of 4.5u x 4.5u as well
+DIAG-SCC   the deck of the dem run of CR-2 at slow_cold_crossed rerun by hand to 42 us with VCAS, the unit drains
+           and the gates saved
+ROW-1      ``signoff sim signoff/sopra_ratio.toml dem --corner fast_hot --samples 0 --at temp=0 --at ksel=1``
 EXPLORE    loop bench at 0 C over ss and ff, rhigh and npn13G2 at bcs and wcs, and 1.08 V and 1.32 V
 CR-1       ``signoff sim corners/crossed.toml loop --corner CORNERS``
 CR-2       ``signoff sim corners/crossed.toml startup ratio dem atest --corner CORNERS --samples 0 --at ksel=1
