@@ -93,6 +93,8 @@ Attempt  Sizes                                                Sigma       Run
 In attempt 1 the hold inverter is four times longer and four times wider, so that its threshold sigma falls by four
 (7.0 mV for MHOLDN) while its strength and switching point stay close to the first cut. MHOLDN offset by +21 mV
 (3 sigma) then moves the ratio by -0.0003% (run TR-9), and MHOLDP by +8.4 mV (3 sigma) by +0.00004% (run TR-10).
+The MHOLDN share over the fourteen drivers thus falls from 0.0108% to 0.0004%, and the shares of section 1.2 sum to
+0.0198% for attempt 1.
 The 30 samples of attempt 1 have a mean of -0.0041% and range from -0.0390% to +0.0905%. Without sample 11, the
 highest, the sigma would be 0.0150%. In sample 11 the S1 and S6 switches of units 5 and 6 differ by 6.4 mV and
 7.2 mV in threshold (2.1 and 2.3 sigma), and the two units deliver 0.20% and 0.24% less charge through S1 than
@@ -248,8 +250,12 @@ not switch falls to 75% of its current at the same edge.
 
 A 4 pF VCAS capacitor (CV in ptat_bias, 51.6u x 51.6u) alone gives 0.505 at slow_cold_crossed (run DEM-14), and
 together with drain capacitors of 4.5u x 4.5u it gives 0.604 (run DEM-15). That pair is the mend that the runs
-support, but CV belongs to ptat_bias, so it is not made here. Until it is made and run at every corner, the case is
-kept as the own row function_cold_fast of signoff/sopra_ratio.toml: the dem bench at fast_hot with temp = 0 and
+support. Over 30 mismatch samples at slow_cold and k = 2 it gives a sigma of 0.0246% against the 0.0232% of
+attempt 1, with the same outlying sample 11 (+0.0928%), and -0.0137% without mismatch (run MM-2). The dem bench with the
+mend counts no error at slow_cold, fast_hot and fast_hot at 0 C (fast_cold_high), with lowest shares of 0.660, 0.661
+and 0.613 and overlaps of 2.11 ns to 3.58 ns (run DEM-16). The other crossed corners and the other benches were not
+run with it. It changes ptat_bias as well as unit_array, and it is not in the schematics yet. Until it is made and run at
+every corner, the case is kept as the own row function_cold_fast of signoff/sopra_ratio.toml: the dem bench at fast_hot with temp = 0 and
 k = 2, which is the crossed corner fast_cold_high. That row misses (56 errors, run ROW-1). Run with ``--corner``,
 as ``make crossed`` does, the row also adds a dem run at 0 C at each crossed corner.
 
@@ -273,6 +279,7 @@ S1-SC      ``signoff sim signoff/sopra_ratio.toml ratio --corner slow_cold --sch
            first-cut sizes
 TR-9, 10   as TR-5 and TR-6, final sizes, with hold_offset 0 and 0.021 and holdp_offset 0.0084
 MM-1       ``signoff sim signoff/sopra_ratio.toml ratio --corner slow_cold --at ksel=1 --samples 30 -j 2``
+MM-2       as MM-1 with ``-j 3``, CV 51.6u x 51.6u and drain capacitors of 4.5u x 4.5u
 DIAG-11    the deck of sample 11 of MM-1 rerun by hand with the switch currents saved
 DEM-2, 3   ``signoff sim signoff/sopra_ratio.toml dem --corner slow_cold,fast_hot --schematic --samples 0
            --at ksel=1``, switches of 4u/1u (first-cut driver) and 3u/0.75u (driver of attempt 1)
@@ -285,6 +292,8 @@ DEM-8      ``signoff sim corners/crossed.toml dem --corner slow_cold_crossed --s
            --at ksel=1``, first-cut sizes
 DEM-9..13  as DEM-8, with the sizes of the table in section 2.3
 DEM-14,15  as DEM-8, final sizes with CV 51.6u x 51.6u, and with drain capacitors of 4.5u x 4.5u as well
+DEM-16     ``signoff sim signoff/sopra_ratio.toml dem --corner slow_cold,fast_hot --samples 0 --at ksel=1 -j 3``,
+           CV 51.6u x 51.6u and drain capacitors of 4.5u x 4.5u
 DIAG-SCC   the deck of the dem run of CR-2 at slow_cold_crossed rerun by hand to 42 us with VCAS, the unit drains
            and the gates saved
 ROW-1      ``signoff sim signoff/sopra_ratio.toml dem --corner fast_hot --samples 0 --at temp=0 --at ksel=1``
