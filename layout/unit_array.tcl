@@ -19,8 +19,8 @@ set unit_w   4.0
 set unit_l   8.0
 set switch_w 2.0
 set switch_l 0.5
-set hold_w   3.0
-set hold_l   3.0
+set hold_w   4.5
+set hold_l   4.5
 set order    {D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D}
 
 # ----------------------------------------------------------------------------

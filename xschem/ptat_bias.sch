@@ -156,10 +156,10 @@ C {lab_pin.sym} 2580 -20 0 0 {name=l82 lab=VN}
 C {lab_pin.sym} 2620 10 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 2620 -20 0 1 {name=l84 lab=VSS}
 T {sinks one unit, copy of MND} 2660 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 -160 0 0 {name=CV w=25.8u l=25.8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 3000 -160 0 0 {name=CV w=51.6u l=51.6u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 3000 -190 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 3000 -130 0 1 {name=l86 lab=VCAS}
-T {1 pF holds VCAS at DEM edges} 3060 -170 0 0 0.2 0.2 {}
+T {4 pF holds VCAS while two gates fall into it} 3060 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 -20 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 3000 -50 0 1 {name=l87 lab=VCAS}
 C {lab_pin.sym} 3000 10 0 1 {name=l88 lab=VSS}

@@ -59,7 +59,7 @@ C {lab_pin.sym} 220 470 0 1 {name=l41 lab=D0}
 C {lab_pin.sym} 180 500 0 0 {name=l42 lab=GT_0}
 C {lab_pin.sym} 220 500 0 1 {name=l43 lab=VDD}
 T {cascode switch} 270 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 850 0 0 {name=CHOLD0 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 850 0 0 {name=CHOLD0 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 820 0 0 {name=l44 lab=D0}
 C {lab_pin.sym} 200 880 0 0 {name=l45 lab=VDD}
 T {MIM on the drain, absorbs the gate kick of a switch turning on} 220 840 0 0 0.2 0.2 {}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 720 470 0 1 {name=l61 lab=D1}
 C {lab_pin.sym} 680 500 0 0 {name=l62 lab=GT_1}
 C {lab_pin.sym} 720 500 0 1 {name=l63 lab=VDD}
 T {cascode switch} 770 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=CHOLD1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=CHOLD1 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 820 0 0 {name=l64 lab=D1}
 C {lab_pin.sym} 700 880 0 0 {name=l65 lab=VDD}
 T {drain MIM} 720 840 0 0 0.2 0.2 {}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 1220 470 0 1 {name=l81 lab=D2}
 C {lab_pin.sym} 1180 500 0 0 {name=l82 lab=GT_2}
 C {lab_pin.sym} 1220 500 0 1 {name=l83 lab=VDD}
 T {cascode switch} 1270 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 850 0 0 {name=CHOLD2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 850 0 0 {name=CHOLD2 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 820 0 0 {name=l84 lab=D2}
 C {lab_pin.sym} 1200 880 0 0 {name=l85 lab=VDD}
 T {drain MIM} 1220 840 0 0 0.2 0.2 {}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1720 470 0 1 {name=l101 lab=D3}
 C {lab_pin.sym} 1680 500 0 0 {name=l102 lab=GT_3}
 C {lab_pin.sym} 1720 500 0 1 {name=l103 lab=VDD}
 T {cascode switch} 1770 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=CHOLD3 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 850 0 0 {name=CHOLD3 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 820 0 0 {name=l104 lab=D3}
 C {lab_pin.sym} 1700 880 0 0 {name=l105 lab=VDD}
 T {drain MIM} 1720 840 0 0 0.2 0.2 {}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 2220 470 0 1 {name=l121 lab=D4}
 C {lab_pin.sym} 2180 500 0 0 {name=l122 lab=GT_4}
 C {lab_pin.sym} 2220 500 0 1 {name=l123 lab=VDD}
 T {cascode switch} 2270 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 850 0 0 {name=CHOLD4 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 850 0 0 {name=CHOLD4 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 820 0 0 {name=l124 lab=D4}
 C {lab_pin.sym} 2200 880 0 0 {name=l125 lab=VDD}
 T {drain MIM} 2220 840 0 0 0.2 0.2 {}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 2720 470 0 1 {name=l141 lab=D5}
 C {lab_pin.sym} 2680 500 0 0 {name=l142 lab=GT_5}
 C {lab_pin.sym} 2720 500 0 1 {name=l143 lab=VDD}
 T {cascode switch} 2770 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 850 0 0 {name=CHOLD5 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 850 0 0 {name=CHOLD5 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 820 0 0 {name=l144 lab=D5}
 C {lab_pin.sym} 2700 880 0 0 {name=l145 lab=VDD}
 T {drain MIM} 2720 840 0 0 0.2 0.2 {}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 3220 470 0 1 {name=l161 lab=D6}
 C {lab_pin.sym} 3180 500 0 0 {name=l162 lab=GT_6}
 C {lab_pin.sym} 3220 500 0 1 {name=l163 lab=VDD}
 T {cascode switch} 3270 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 850 0 0 {name=CHOLD6 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 850 0 0 {name=CHOLD6 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 820 0 0 {name=l164 lab=D6}
 C {lab_pin.sym} 3200 880 0 0 {name=l165 lab=VDD}
 T {drain MIM} 3220 840 0 0 0.2 0.2 {}
