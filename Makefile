@@ -66,13 +66,14 @@ layout-pictures: layout
 # Production screen yield (outside CI)
 # ----------------------------------------------------------------------------
 
-# 30 fixed-seed mismatch samples of the atest bench at slow_cold, two at a
-# time, each fed to the screen procedure.
+# 30 fixed-seed mismatch samples of the atest bench at slow_cold, each fed
+# to the screen procedure.
 SCREEN_SAMPLES := 30
+STUDY_JOBS     ?= 3
 
 screen-yield: all
 	@mkdir -p build/screen
-	signoff sim corners/screen.toml atest --corner slow_cold --samples $(SCREEN_SAMPLES) -j 2 --out build/screen/sim
+	signoff sim corners/screen.toml atest --corner slow_cold --samples $(SCREEN_SAMPLES) -j $(STUDY_JOBS) --out build/screen/sim
 	tclsh tester/screen_yield.tcl build/screen/sim $(SCREEN_SAMPLES) build/screen/yield.log
 
 # ----------------------------------------------------------------------------
@@ -97,6 +98,6 @@ crossed: all
 	    signoff sim corners/crossed.toml loop --corner $(CROSSED) --out build/corners/crossed_loop; \
 	    loop=$$?; \
 	    signoff sim corners/crossed.toml startup ratio dem atest --corner $(CROSSED) --samples 0 \
-	        --at ksel=1 -j 3 --out build/corners/crossed; \
+	        --at ksel=1 -j $(STUDY_JOBS) --out build/corners/crossed; \
 	    test $$? -eq 0 -a $$loop -eq 0; \
 	} 2>&1 | tee build/corners/crossed.log

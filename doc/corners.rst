@@ -120,9 +120,10 @@ Device         Cell          W / L           Note
 =============  ============  ==============  ==========================================
 MUNIT0..6      unit_array    4u / 8u         two fingers of w = 2 um, l = 8 um
 MS1, MS6, MST  unit_array    2u / 0.5u       unchanged
-CHOLD0..6      unit_array    3u x 3u         MIM, unchanged
 MHOLDP         steer_driver  1.2u / 0.52u    was 0.3u / 0.13u
 MHOLDN         steer_driver  0.6u / 0.52u    was 0.15u / 0.13u
+CHOLD0..6      unit_array    4.5u x 4.5u     MIM, was 3u x 3u, from section 2.3
+CV             ptat_bias     51.6u x 51.6u   4 pF MIM on VCAS, was 1 pF, from section 2.3
 =============  ============  ==============  ==========================================
 
 The rows that the change could move were run again on the final sizes. The figures are listed below.
@@ -253,11 +254,15 @@ together with drain capacitors of 4.5u x 4.5u it gives 0.604 (run DEM-15). That 
 support. Over 30 mismatch samples at slow_cold and k = 2 it gives a sigma of 0.0246% against the 0.0232% of
 attempt 1, with the same outlying sample 11 (+0.0928%), and -0.0137% without mismatch (run MM-2). The dem bench with the
 mend counts no error at slow_cold, fast_hot and fast_hot at 0 C (fast_cold_high), with lowest shares of 0.660, 0.661
-and 0.613 and overlaps of 2.11 ns to 3.58 ns (run DEM-16). The other crossed corners and the other benches were not
-run with it. It changes ptat_bias as well as unit_array, and it is not in the schematics yet. Until it is made and run at
-every corner, the case is kept as the own row function_cold_fast of signoff/sopra_ratio.toml: the dem bench at fast_hot with temp = 0 and
-k = 2, which is the crossed corner fast_cold_high. That row misses (56 errors, run ROW-1). Run with ``--corner``,
-as ``make crossed`` does, the row also adds a dem run at 0 C at each crossed corner.
+and 0.613 and overlaps of 2.11 ns to 3.58 ns (run DEM-16). The mend was then made in the schematics and in the drawn unit_array, together with
+unit sources and bias copies of two 2 um fingers (ng = 2) so that the schematic and the drawing agree. On the
+extracted core the dem bench counts no error at slow_cold_crossed, slow_cold, fast_hot and tt, with lowest shares of
+0.646, 0.680, 0.683 and 0.677, and at 0 C at each of them (0.646 to 0.680, run DEM-17). The same bench on the extracted
+core before the mend, with the enlarged hold inverter and the two-finger units alone, gave 0.518 at slow_cold_crossed, 0.527 at
+fast_cold_high and 0.547 at fast_cold_low (run DEM-18), because the drawn drains carry 15 fF to 30 fF of wiring in
+place of the schematic's 3 fF estimate. The case stays in CI as the own row function_cold_fast of
+signoff/sopra_ratio.toml (the dem bench at fast_hot with temp = 0 and k = 2, which is the crossed corner
+fast_cold_high), and the own row switch_current_dip prints the lowest share at every corner.
 
 3 Runs
 ------
@@ -297,6 +302,10 @@ DEM-16     ``signoff sim signoff/sopra_ratio.toml dem --corner slow_cold,fast_ho
 DIAG-SCC   the deck of the dem run of CR-2 at slow_cold_crossed rerun by hand to 42 us with VCAS, the unit drains
            and the gates saved
 ROW-1      ``signoff sim signoff/sopra_ratio.toml dem --corner fast_hot --samples 0 --at temp=0 --at ksel=1``
+DEM-17     ``signoff sim corners/crossed.toml dem --corner slow_cold_crossed,slow_cold,fast_hot,tt --samples 0
+           --at ksel=1 -j 4``, extracted core with the mend of section 2.3
+DEM-18     ``signoff sim corners/crossed.toml dem --corner fast_cold_high,fast_cold_low,slow_cold_crossed
+           --samples 0 --at ksel=1 -j 3``, extracted core before the mend
 EXPLORE    loop bench at 0 C over ss and ff, rhigh and npn13G2 at bcs and wcs, and 1.08 V and 1.32 V
 CR-1       ``signoff sim corners/crossed.toml loop --corner CORNERS``
 CR-2       ``signoff sim corners/crossed.toml startup ratio dem atest --corner CORNERS --samples 0 --at ksel=1

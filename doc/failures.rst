@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the design was built is kept here with its cause and fix. Sections 1 to 4 were seen in
-schematic simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
+Each failure met while the design was built is kept here with its cause and fix. Sections 1 to 5 were seen in
+simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
 
 1 Steering driver
 -----------------
@@ -103,6 +103,28 @@ schematic simulations, section 6 in the kit's DRC, LVS and extraction of the dra
    renamed npn13G2, because the netlist keeps a name only for a device that is alone on its nets and each sensing
    transistor is two devices in parallel. Every bench that probed a device by its schematic name failed. The benches
    now find the devices in the simulated netlist by their nets (switches by gate and drain, npn13G2 by collector).
+
+5 Corners and mismatch
+----------------------
+
+5.1 Ratio spread from the driver's hold inverter
+   The minimum-size MHOLDN of each steering driver switches on the slow ramp that the delay stage makes on INB, so
+   its 28 mV threshold sigma moved the release of the old switch by nanoseconds and gave one side of a unit extra
+   charge. It set 0.0108% of the ratio's 0.0306% sigma at slow_cold. MHOLDP and MHOLDN were made four times wider
+   and four times longer (1.2u/0.52u and 0.6u/0.52u), which brought the sigma to 0.0232%.
+
+5.2 Larger switches floated
+   Switches of 4u/1u or 3u/0.75u halve the switch share of the ratio's spread, but the falling gate of the new
+   switch pulled the unit drain down through its larger gate capacitance, and every transition counted as a float.
+   The switches were kept at 2u/0.5u.
+
+5.3 Floats at 0 C with high rhigh
+   At ff or ss, 0 C and rhigh at wcs the unit current is least (0.273 uA), and all 56 transitions counted as
+   floats on the schematic. Each falling gate empties its charge into VCAS through its pull-down, so VCAS rose by
+   18 mV for more than 20 ns while the unit drain fell by 22 mV, and the old switch's current fell to 37% before
+   the new one conducted. Note that at this current the VCAS step is half the cause, unlike at tt (1.3). The VCAS
+   capacitor was raised to 4 pF and the drain capacitors to 4.5 um square, and the lowest switch current on the
+   extracted core is now 65% of the unit current there.
 
 6 Drawn core
 ------------
