@@ -90,8 +90,9 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
 
 4.2 ATEST windows caught the code change
    With each code held for six DEM periods, the code-7 window still held the change from code 6, about five DEM
-   periods after TEST_SEL moved, and read 140 nA. Each code is now held for eight periods and read over the last
-   two.
+   periods after TEST_SEL moved, and read 140 nA. Each code was then held for eight periods and read over the
+   last two. To shorten the run, TEST_SEL now moves five DEMCLK edges ahead of each routing, and each code is routed
+   for two DEM periods and read in the second.
 
 4.3 Screen yield read a missing figure
    The first yield run looked for the code-7 reading under a name that the atest bench does not print, so the
@@ -103,6 +104,10 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    renamed npn13G2, because the netlist keeps a name only for a device that is alone on its nets and each sensing
    transistor is two devices in parallel. Every bench that probed a device by its schematic name failed. The benches
    now find the devices in the simulated netlist by their nets (switches by gate and drain, npn13G2 by collector).
+
+4.5 Screen yield found no sample logs
+   Once the atest bench became a command bench, signoff kept its output in command.log and no longer in run.log, so
+   the yield script found no samples. It now reads command.log, and its tests write their samples there.
 
 5 Corners and mismatch
 ----------------------

@@ -21,7 +21,7 @@ lassign $argv run_folder samples log_path
 # Readings of each sample
 # ----------------------------------------------------------------------------
 
-set logs [lsort -dictionary [glob -nocomplain -directory [file join $run_folder spec atest] *_sample_*/run.log]]
+set logs [lsort -dictionary [glob -nocomplain -directory [file join $run_folder spec atest] *_sample_*/command.log]]
 if {$samples < 2} {
     fail "a spread needs at least two samples"
 }

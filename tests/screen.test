@@ -157,7 +157,7 @@ proc write_samples {folder samples} {
         incr sample
         set path [file join $folder spec atest slow_cold_sample_$sample]
         file mkdir $path
-        set handle [open [file join $path run.log] w]
+        set handle [open [file join $path command.log] w]
         set names {atest_0_na atest_1_na atest_2_na atest_3_na atest_4_na atest_5_na atest_6_na atest_code7_na}
         foreach value $currents name $names {
             if {$value ne {}} {

@@ -50,84 +50,143 @@ on VDD.
 
 ## 3 Results
 
-The figures come from run S1, a whole `signoff run signoff/sopra_ratio.toml` on a fresh clone on 2026-12-20, and
-all of them are from the schematic netlists (no block is drawn yet). Runs S2 and S3, the same on two later commits
-of that day, gave every figure again to the printed digit. The worst figure over the corners and both
-settings of KSEL is given, with where it occurred.
+The figures come from run S4, a whole run of `.ci/run` on a fresh clone of main on 2026-12-21 with CI=true and an
+empty HOME. In the main configuration the drawn cells unit_array and npn_pair are simulated from their extracted
+layout (capacitance only) and the other leaves from their schematics, with wire loads, so the source column reads
+"extracted core". The worst figure over the corners and both settings of KSEL is given, with where it occurred.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| ratio_typical | within 0.1% | -0.0038% | tt, k = 2 | schematic, S1 |
-| ratio_corners | within 0.4% | -0.0182% | fast_hot, k = 1 | schematic, S1 |
-| ratio_mismatch | sigma at most 0.05% | 0.0306% (30 samples) | slow_cold, k = 2 | schematic, S1 |
-| function_typical | 0 errors | 0 | tt, k = 1 and 2 | schematic, S1 |
-| function_corners | 0 errors | 0 | every corner, k = 1 and 2 | schematic, S1 |
-| atest_match | within 1% | -0.026% | slow_cold | schematic, S1 |
-| test_leakage | within 0.02% | 0.000025% | fast_hot | schematic, S1 |
-| startup | at most 50 us | 12.6 us | slow_cold | schematic, S1 |
-| bias_stability | at least 45 deg | 85.1 deg | slow_cold | schematic, S1 |
-| supply_current | at most 8 uA | 5.99 uA | tt, k = 2 | schematic and gate activity, S1 |
-| logic_reset | 0 unknown | 0 | Icarus | RTL, S1 |
+| ratio_typical | within 0.1% | -0.0065% | tt, k = 2 | extracted core, S4 |
+| ratio_corners | within 0.4% | -0.0184% | fast_hot, k = 2 | extracted core, S4 |
+| ratio_mismatch | sigma at most 0.05% | 0.0263% (30 samples) | slow_cold, k = 2 | extracted core, S4 |
+| function_typical | 0 errors | 0 | tt, k = 1 and 2 | extracted core, S4 |
+| function_corners | 0 errors | 0 | every corner, k = 1 and 2 | extracted core, S4 |
+| atest_match | within 1% | 0.0082% | slow_cold | extracted core, S4 |
+| test_leakage | within 0.02% | -0.000036% | fast_hot | extracted core, S4 |
+| startup | at most 50 us | 15.2 us | slow_cold | extracted core, S4 |
+| bias_stability | at least 45 deg | 85.3 deg | slow_cold | extracted core, S4 |
+| supply_current | at most 8 uA | 6.02 uA | tt, k = 2 | extracted core and gate activity, S4 |
+| logic_reset | 0 unknown | 0 | Icarus | RTL, S4 |
 | model_agreement | within 0.05% | not measured | | model not built |
 | modulator_noise (stretch) | at most 1 dB | not measured | | model not built |
 | logic_bench, flow rows | | not measured | | not built |
 
-The project's own rows are listed below, from the same run.
+The project's own rows of the main configuration are listed below, from the same run and source.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| overlap_min | at least 1 ns | 2.36 ns | fast_hot, k = 1 |
-| overlap_max | at most 5 ns | 3.48 ns | slow_cold, k = 2 |
-| cycle_agreement | within 20 ppm | -0.37 ppm | fast_hot, k = 2 |
+| overlap_min | at least 1 ns | 3.00 ns | fast_hot, k = 1 |
+| overlap_max | at most 5 ns | 3.70 ns | slow_cold, k = 2 |
+| switch_current_dip | at least 50% | 67.7% | tt, k = 2 |
+| function_cold_fast | 0 errors | 0 | fast_hot at 0 C, k = 2 |
+| cycle_agreement | within 20 ppm | 0.73 ppm | fast_hot, k = 1 |
 | leakage_null | within 20 ppm | 0 ppm | fast_hot |
-| atest_code7 | within 1 nA | 0.12 nA | fast_hot |
+| atest_code7 | within 1 nA | 0.11 nA | fast_hot |
 
-The supply figure is the core's mean VDD current from the transistor-level transient (4.85 uA at k = 2), with the
-sequencer in cosimulation, plus the sequencer's own current (1.14 uA at k = 2, 0.59 uA at k = 1). That part comes
+The overlap is counted while both switches of a unit carry more than 10% of its current. switch_current_dip is the
+lowest sum of a unit's switch currents at a DEM edge as a share of its mean, which function_errors counts as a float
+below 50%. function_cold_fast keeps the crossed corner ff, 1.32 V, 0 C with high rhigh in CI, where the unit
+current is least and the first circuit floated at every transition (doc/corners.rst, section 2.3).
+
+The supply figure is the core's mean VDD current from the transistor-level transient (4.87 uA at k = 2), with the
+sequencer in cosimulation, plus the sequencer's own current (1.15 uA at k = 2, 0.59 uA at k = 1). That part comes
 from another simulation: the Yosys-mapped sg13g2_stdcell netlist runs in Icarus over the same two cycles, and
 OpenSTA's report_power turns its activity into power with the typical Liberty. The transistor-level gate netlist
 could not be used, because the kit's flip-flops stop ngspice at clock edges (see doc/failures.rst).
 
-The headroom at slow_cold, from the operating point of the loop bench with all seven units on VBE2 (run S1), is
-compared below with the budget of the plan.
+The headroom at slow_cold, from the operating point of the loop bench with all seven units on VBE2 (run S4,
+extracted core), is compared below with the budget of the plan.
 
 | Item | Figure | Budget |
 |---|---|---|
 | unit source VSD | 206 mV | at least 150 mV |
-| cascode switch VSD | 153 mV | at least 120 mV |
+| cascode switch VSD | 152 mV | at least 120 mV |
 | NMOS tail VDS | 400 mV | fits under VBE1 |
 | VBE2 (seven units) | 721 mV | about 734 mV |
 
-One ratio run at tt takes 80 s of CPU time and 10,902 time points at k = 1, and 118 s and 15,517 time points at k = 2
-(run S1, one ngspice thread). The whole of run S1, with 30 mismatch samples and the planted fault, took 19.5 minutes
-on 8 cores.
+The ratio's spread over mismatch comes mostly from the threshold difference between a unit's S1 and S6 switches
+(about 0.020% of sigma), because an on switch moves the unit drain by its own offset. DEM cancels the mismatch of
+the unit sources themselves. The hold inverter of the steering driver, whose offset moved the release of the old
+switch, set a further 0.011% until it was enlarged. The spread was 0.0306% in the first circuit (run S1), 0.0232%
+after that change on the schematic, and 0.0263% on the extracted core with the larger drain and VCAS capacitors
+(run S4). It meets the specification's limit of 0.05%, but not the design aim of 0.025%, which one sample with
+two units of about 2 sigma switch mismatch sets. doc/corners.rst gives the sensitivity run and every attempt.
 
-The ratio rows bind on the extracted core, which is not drawn yet, so both are judged on the schematic only and the
-core layout stands in `signoff/pending`. The ratio's spread over mismatch (0.031% sigma against 0.05%) has not been
-broken down by a run yet. The likely cause is the unit sources at slow_cold, which sit only 50 mV above saturation,
-so that mismatch between a unit's three switches moves its drain, and its current, from one position to the next
-in a way that DEM does not cancel.
+## 4 Drawn core
 
-The rows still open, with their reasons and best figures, are listed in `signoff/pending`, which CI prints.
+unit_array and npn_pair are drawn by the Magic scripts in layout/ from the kit's device generators, with npn13G2
+read from the kit's cells. Each unit source is two fingers of 2 um by 8 um in the row D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D,
+each unit's three switches sit together with S1 beside S6, and VBE1 runs between two VSS shields. The NPN row is
+D Q1A Q2A Q2B Q1B D. `signoff/core.toml` judges both cells alone, with the figures below from run S4.
 
-## 4 Set-up and use
+| Item | Limit | Figure | Source |
+|---|---|---|---|
+| DRC (kit deck) | 0 errors | 0 in both cells | layout |
+| LVS | match | both cells match | layout |
+| unit_centroid, worst unit's centroid offset | at most 0.05 um | 0 um | layout |
+| npn_centroid, Q1 against Q2 centroid | at most 0.05 um | 0 um | layout |
+| switch_match, S1 against S6 into 0.70 V and 0.75 V | at most 200 ppm | 130 ppm at slow_cold (36 at tt, 29 at fast_hot) | extracted unit_array |
+| unit_array size | | 161 um x 24.2 um, 274 fF of wiring | layout |
+| npn_pair size | | 39.4 um x 9.4 um, 11 fF of wiring | layout |
 
-Everything is built from source. On a fresh machine of this kind, these two commands do all set-up:
+The centroid rows read each device's centre as drawn, because the extraction holds no gradient and a simulated row
+can't see a broken common centroid. The planted fault unit_finger_swap exchanges two fingers of units 0 and 1, keeps
+DRC and LVS clean and fails unit_centroid. The pictures of the drawn cells are doc/unit_array.png and
+doc/npn_pair.png, generated by `make layout-pictures`.
+
+## 5 Corner studies and production screen
+
+The crossed corners of process, supply and temperature, and of MOS against rhigh, MIM and npn13G2, are run outside
+CI by `make crossed`, and the mismatch sensitivity by `make sensitivity`. doc/corners.rst records every figure with
+its run. At 0 C with rhigh at its high corner the unit current falls to 0.273 uA, and the first circuit floated at
+every transition there. The VCAS capacitor was raised to 4 pF and the unit drain capacitors to 4.5 um square, and
+the case is kept in CI as function_cold_fast.
+
+The production screen is `tester/screen.tcl`. The test program passes in its commands to force ATEST, select a code
+and measure, and the procedure steps codes 0 to 6, reads code 7 and returns pass or fail with the unit spread (the
+largest departure of a unit from the mean of the seven) and the code-7 current. Any missing, repeated, out-of-order,
+non-numeric or negative reading fails. Its limits are given once, in the procedure, and were set by `make
+screen-yield`, which feeds it the readings of a 30-sample fixed-seed mismatch run of the atest bench at slow_cold.
+The limits and the runs that set them are listed below.
+
+| Limit | Value | Set by |
+|---|---|---|
+| unit spread | at most 2.0% | @SCREEN@ |
+| code-7 current | within 1 nA | the bench's own bound on the test path's leakage |
+
+## 6 Time
+
+One ratio run at tt takes 77 s of analysis time and 11,219 time points at k = 1, and 112 s and 15,968 time points
+at k = 2 (run S4, extracted core, one ngspice thread). The whole of run S4, with DRC, LVS and extraction of the core,
+30 mismatch samples and both planted faults, took 22.2 minutes on 8 cores.
+
+## 7 Set-up and use
+
+Everything is built from source. On a fresh machine of this kind, these commands do all set-up and checks:
 
 | Command | What it does |
 |---|---|
-| `make ratio` | builds the netlists, the cosimulation library and the gate netlist, then runs the ratio bench at typical |
-| `make check` | builds everything and runs the project's own tests (logic bench in Icarus, synthesis, measurement scripts) |
+| `make all` | builds the leaf netlists, the cosimulation library, the gate netlist and the drawn core (GDS and centres in build/layout) |
+| `make ratio` | builds everything, then runs the ratio bench at typical |
+| `make check` | builds everything and runs the project's own tests (logic test in Icarus, synthesis, measurement, finder, centroid and screen scripts) |
+| `make crossed` | crossed-corner study, outside CI (build/corners/crossed.log) |
+| `make sensitivity` | mismatch sensitivity at slow_cold, outside CI |
+| `make screen-yield` | screen yield over a mismatch run of the atest bench, outside CI (build/screen/yield.log) |
+| `make layout-pictures` | generates doc/unit_array.png and doc/npn_pair.png from the built GDS |
 
 CI runs `.ci/run`, which installs the system packages it needs, builds everything, runs `signoff run` whole on each
-configuration in `signoff/`, prints `signoff/pending` and then runs `make check`.
+configuration in `signoff/` (the drawn core in `signoff/core.toml`, then the whole circuit in
+`signoff/sopra_ratio.toml`), prints `signoff/pending` and then runs `make check`.
 
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
-`signoff/sopra_ratio.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list. It also needs ngspice 45 with d_cosim, xschem, Verilator, Icarus
-Verilog, Yosys with read_slang, tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and the main
+configuration reads SIGNOFF OPEN until the model, the sequencer bench and the flow exist. It also needs ngspice 45 with
+d_cosim, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys with read_slang, tclsh with tcltest, and the
+IHP SG13G2 kit under `$PDK_ROOT`.
 
-## 5 Files
+## 8 Files
 
 The source tree is organised as follows.
 
@@ -135,8 +194,11 @@ The source tree is organised as follows.
 |---|---|
 | xschem/ | leaf schematics: ptat_bias, startup, unit_array, steer_driver, npn_pair, test_mux |
 | netlist/ | hand-written SPICE above the leaves: steer_bank, sopra_ratio (sopra_core and dem_logic) |
+| layout/ | Magic scripts of the drawn core, the centroid and switch-match scripts, the picture script |
 | rtl/ | DEM sequencer, its cosimulation top and build rules |
-| bench/ | ngspice benches, their shared stimulus, the logic benches and the measurement scripts |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| bench/ | ngspice benches, the deck runner that finds devices by net, the logic benches and the measurement scripts |
+| tester/ | production screen and its yield script |
+| corners/ | configurations and benches of the corner studies and the screen yield, outside CI |
+| signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | own tests, their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, corner studies and the layout pictures |
