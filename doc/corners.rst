@@ -4,8 +4,9 @@ Corner studies
 These studies cover the spread of the DEM-averaged ratio over mismatch and the behaviour of the core at crossed
 corners of process, supply and temperature. They run outside CI, from the configurations and benches in corners/
 and the make targets ``sensitivity`` and ``crossed``. Every figure below comes from schematic simulations with the
-wire loads of the schematics, on one ngspice thread a run, and names the run that gave it. The commands of the runs
-are listed in section 3.
+wire loads of the schematics, except where a run is said to use the extracted core (unit_array and npn_pair from
+their layout, the other leaves from their schematics). Each figure names the run that gave it, on one ngspice thread
+a run, and the commands of the runs are listed in section 3.
 
 1 Mismatch margin
 -----------------
@@ -88,6 +89,8 @@ Attempt  Sizes                                                Sigma       Run
 0        first cut: switches 2u/0.5u, MHOLDP 0.3u/0.13u,      0.0306%     S1
          MHOLDN 0.15u/0.13u
 1        MHOLDP 1.2u/0.52u, MHOLDN 0.6u/0.52u, rest as 0      0.0232%     MM-1
+2        as 1, with CV 4 pF and drain capacitors 4.5u x 4.5u  0.0246%     MM-2
+3        as 2, two-finger units, extracted core               0.0263%     S4
 =======  ===================================================  ==========  ======
 
 In attempt 1 the hold inverter is four times longer and four times wider, so that its threshold sigma falls by four
@@ -108,6 +111,13 @@ to 48% of the unit current before the new one conducted. Switches of 3u/0.75u di
 switches of 4u/1u and drain capacitors of 6u x 6u in place of 3u x 3u, and the hold inverter of attempt 1, the dem
 bench counts no error, with overlaps of 4.19 ns to 4.24 ns at slow_cold and 3.43 ns to 3.44 ns at fast_hot (runs
 DEM-6, DEM-7). That variant leaves 0.76 ns to the 5 ns bound and was not sampled.
+
+Attempt 2 is the mend of section 2.3, and attempt 3 is the same design as drawn, with the two-finger units of the
+layout in the schematic and unit_array and npn_pair simulated from their extraction. Its 0.0263% meets the
+specification's 0.05% but misses the design aim of 0.025%. The three sigmas of attempts 1 to 3 lie within the
+spread that a 30-sample estimate has by itself (about 13% of sigma), and in each of them the outlying sample 11 sets
+much of the figure. The next step would be switches of 4u/1u with drain capacitors of 6u x 6u, which halve the
+switch share on the schematic but leave the overlap 0.8 ns from its bound at slow_cold and were not sampled.
 
 1.4 Final sizes
 ~~~~~~~~~~~~~~~
@@ -213,6 +223,28 @@ row (function_corners) is missed at fast_cold_high, fast_cold_low and slow_cold_
 transitions of the two judged cycles counts as a float. The longest overlap, 4.62 ns at slow_hot_low, leaves
 0.38 ns to its bound.
 
+The whole study was run again by ``make crossed`` on the final design (the mend of section 2.3 and the two-finger
+units), with unit_array and npn_pair simulated from their extracted layout (runs CR-3 and CR-4). Every row is met at
+every crossed corner. The figures are listed below, with the lowest switch-current share of the dem bench.
+
+===================  ======  ======  =========  =========  ======  =======  ============  =========  =======
+Corner               t95     Phase   Unit       Ratio      Errors  Lowest   Overlap       ATEST      Code 7
+                     (us)    (deg)   (uA)       error (%)          share    (ns)          error (%)  (nA)
+===================  ======  ======  =========  =========  ======  =======  ============  =========  =======
+slow_hot_low         13.35   85.71   0.739      -0.0203    0       0.688    4.59 - 4.64   -0.136     0.025
+slow_hot_high        11.73   85.81   0.737      -0.0118    0       0.693    3.80 - 3.84   -0.003     0.050
+fast_cold_high       11.86   84.88   0.274      -0.0032    0       0.658    2.14 - 2.21   0.011      0.024
+fast_cold_low        12.89   84.93   0.275      -0.0078    0       0.663    2.58 - 2.65   -0.009     -0.034
+slow_cold_crossed    11.26   85.04   0.273      -0.0049    0       0.646    2.60 - 2.71   0.009      -0.002
+fast_cold_crossed    10.52   85.33   0.455      -0.0058    0       0.688    2.24 - 2.29   0.009      0.024
+limit                50      45                 0.4        0       0.5      1 - 5         1          1
+===================  ======  ======  =========  =========  ======  =======  ============  =========  =======
+
+The two judged cycles agree within 0.59 ppm. The least unit source VSD is 228.6 mV and the least cascode switch VSD
+154.9 mV, both at fast_cold_low. The longest overlap, 4.64 ns at slow_hot_low, leaves 0.36 ns to its bound and is
+the tightest margin of the study. Run with ``--corner``, the own row function_cold_fast adds a dem run at 0 C at each
+crossed corner, and all six count no error.
+
 2.3 Float at low unit current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -285,6 +317,8 @@ S1-SC      ``signoff sim signoff/sopra_ratio.toml ratio --corner slow_cold --sch
 TR-9, 10   as TR-5 and TR-6, final sizes, with hold_offset 0 and 0.021 and holdp_offset 0.0084
 MM-1       ``signoff sim signoff/sopra_ratio.toml ratio --corner slow_cold --at ksel=1 --samples 30 -j 2``
 MM-2       as MM-1 with ``-j 3``, CV 51.6u x 51.6u and drain capacitors of 4.5u x 4.5u
+S4         the whole run of ``.ci/run`` on a fresh clone, whose ratio_mismatch row runs MM-1 on the final design with
+           the drawn cells extracted
 DIAG-11    the deck of sample 11 of MM-1 rerun by hand with the switch currents saved
 DEM-2, 3   ``signoff sim signoff/sopra_ratio.toml dem --corner slow_cold,fast_hot --schematic --samples 0
            --at ksel=1``, switches of 4u/1u (first-cut driver) and 3u/0.75u (driver of attempt 1)
@@ -310,4 +344,6 @@ EXPLORE    loop bench at 0 C over ss and ff, rhigh and npn13G2 at bcs and wcs, a
 CR-1       ``signoff sim corners/crossed.toml loop --corner CORNERS``
 CR-2       ``signoff sim corners/crossed.toml startup ratio dem atest --corner CORNERS --samples 0 --at ksel=1
            -j 3``
+CR-3, 4    ``make crossed STUDY_JOBS=4`` on the final design, which runs CR-1 and CR-2 with the drawn cells
+           extracted
 =========  =========================================================================================================

@@ -9,10 +9,11 @@ namespace eval screen {
 
     # Limits
     # The spread limit comes from make screen-yield, the fixed-seed mismatch
-    # run of the atest bench at slow_cold (30 samples, schematic netlists).
-    # Its largest spread was 1.46% and its mean plus 3 sigma 1.72% (mean
-    # 0.81%, sigma 0.30%), so 2.0% leaves about one sigma of guard band. The
-    # code-7 limit is the bench's own 1 nA bound on the test path's leakage.
+    # run of the atest bench at slow_cold (30 samples). On the schematic its
+    # largest spread was 1.46% and its mean plus 3 sigma 1.72%, so 2.0% leaves
+    # about one sigma of guard band. On the extracted core the same run gave
+    # 1.21% and 1.44% (mean 0.77%, sigma 0.22%), all 30 passing. The code-7
+    # limit is the bench's own 1 nA bound on the test path's leakage.
     variable spread_limit_pct 2.0
     variable code7_limit_na   1.0
 }

@@ -141,18 +141,21 @@ The crossed corners of process, supply and temperature, and of MOS against rhigh
 CI by `make crossed`, and the mismatch sensitivity by `make sensitivity`. doc/corners.rst records every figure with
 its run. At 0 C with rhigh at its high corner the unit current falls to 0.273 uA, and the first circuit floated at
 every transition there. The VCAS capacitor was raised to 4 pF and the unit drain capacitors to 4.5 um square, and
-the case is kept in CI as function_cold_fast.
+the case is kept in CI as function_cold_fast. On the final design, with the drawn cells extracted, every row is met
+at all six crossed corners (runs CR-3 and CR-4), and the tightest margin is the longest overlap, 4.64 ns against
+5 ns at ss, 1.08 V and 85 C.
 
 The production screen is `tester/screen.tcl`. The test program passes in its commands to force ATEST, select a code
 and measure, and the procedure steps codes 0 to 6, reads code 7 and returns pass or fail with the unit spread (the
 largest departure of a unit from the mean of the seven) and the code-7 current. Any missing, repeated, out-of-order,
 non-numeric or negative reading fails. Its limits are given once, in the procedure, and were set by `make
 screen-yield`, which feeds it the readings of a 30-sample fixed-seed mismatch run of the atest bench at slow_cold.
-The limits and the runs that set them are listed below.
+The limits and the runs that set them are listed below. Run SY-2 is `make screen-yield STUDY_JOBS=4` on the final
+design, whose log is build/screen/yield.log.
 
 | Limit | Value | Set by |
 |---|---|---|
-| unit spread | at most 2.0% | @SCREEN@ |
+| unit spread | at most 2.0% | make screen-yield on the schematic (largest spread 1.46%, mean plus 3 sigma 1.72%), kept after run SY-2 on the extracted core (1.21% and 1.44%, yield 100%) |
 | code-7 current | within 1 nA | the bench's own bound on the test path's leakage |
 
 ## 6 Time
