@@ -53,7 +53,8 @@ on VDD.
 The figures come from run S4, a whole run of `.ci/run` on a fresh clone of main on 2026-12-21 with CI=true and an
 empty HOME. In the main configuration the drawn cells unit_array and npn_pair are simulated from their extracted
 layout (capacitance only) and the other leaves from their schematics, with wire loads, so the source column reads
-"extracted core". The worst figure over the corners and both settings of KSEL is given, with where it occurred.
+"extracted core". Run S5, the same on a fresh clone of the later commit that carries the corner studies
+and the screen yield, gave every figure of both configurations again to the printed digit. The worst figure over the corners and both settings of KSEL is given, with where it occurred.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -162,7 +163,7 @@ design, whose log is build/screen/yield.log.
 
 One ratio run at tt takes 77 s of analysis time and 11,219 time points at k = 1, and 112 s and 15,968 time points
 at k = 2 (run S4, extracted core, one ngspice thread). The whole of run S4, with DRC, LVS and extraction of the core,
-30 mismatch samples and both planted faults, took 22.2 minutes on 8 cores.
+30 mismatch samples and both planted faults, took 22.2 minutes on 8 cores, and run S5 took 19.9 minutes.
 
 ## 7 Set-up and use
 
