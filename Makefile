@@ -70,6 +70,8 @@ layout-pictures: layout
 # to the screen procedure.
 SCREEN_SAMPLES := 30
 STUDY_JOBS     ?= 3
+comma          := ,
+space          := $(subst ,, )
 
 screen-yield: all
 	@mkdir -p build/screen
@@ -101,3 +103,30 @@ crossed: all
 	        --at ksel=1 -j $(STUDY_JOBS) --out build/corners/crossed; \
 	    test $$? -eq 0 -a $$loop -eq 0; \
 	} 2>&1 | tee build/corners/crossed.log
+
+# Averaged ratio over temperature at both supply ends and 1.2 V, typical
+# process, k = 2, for the datasheet's ratio plot
+SWEEP := $(foreach v,1v08 1v2 1v32,$(foreach t,0 27 55 85,tt_$(v)_$(t)c))
+
+.PHONY: ratio-sweep
+
+ratio-sweep: all
+	@mkdir -p build/corners
+	set -o pipefail; signoff sim corners/sweep.toml ratio --corner $(subst $(space),$(comma),$(SWEEP)) \
+	    --samples 0 --at ksel=1 -j $(STUDY_JOBS) --out build/corners/sweep 2>&1 | tee build/corners/sweep.log
+
+# ----------------------------------------------------------------------------
+# Datasheet plots (outside CI)
+# ----------------------------------------------------------------------------
+
+# Generates the committed datasheet curves doc/*.png from runs made here at
+# their worst corner, and from the recorded sweep of 'make ratio-sweep'.
+.PHONY: datasheet-plots
+
+datasheet-plots: all
+	@test -s build/corners/sweep.log || { echo "run 'make ratio-sweep' first"; exit 1; }
+	@mkdir -p build/plots
+	cp build/corners/sweep.log build/plots/sweep.log
+	signoff sim signoff/sopra_ratio.toml startup --corner slow_cold --out build/plots/startup
+	signoff sim signoff/sopra_ratio.toml loop --corner slow_cold --out build/plots/loop
+	tclsh doc/plot.tcl build/plots doc

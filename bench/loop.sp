@@ -84,6 +84,9 @@ if abs(phase_dc_deg) > 30
   let phase_margin_deg = -180
 end
 print phase_margin_deg
+
+* Loop gain for the datasheet's plot, kept in the run folder
+wrdata loop_gain.txt gain_db phase_deg
 .endc
 
 .end

@@ -88,6 +88,11 @@ let t95_us = 1e6*vecmax(tmean*outside)
 let t95_core_us = 1e6*vecmax(time*outside_core)
 let final_current_ua = 1e6*ibias_final
 print t95_us t95_core_us final_current_ua
+
+* Waveform for the datasheet's plot, kept in the run folder
+let ibias_ua = 1e6*ibias
+let vdd_v = v(vdd)
+wrdata startup_wave.txt ibias_ua vdd_v
 .endc
 
 .end

@@ -1,0 +1,145 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# plot.tcl
+# Datasheet curves drawn with gnuplot from recorded runs
+# ----------------------------------------------------------------------------
+
+# Usage: tclsh doc/plot.tcl RUNS OUTPUT
+#
+# RUNS is the folder that 'make datasheet-plots' fills. Every curve whose
+# run is missing or unreadable stops the script with an error.
+
+proc fail {message} {
+    puts stderr "plot: $message"
+    exit 1
+}
+
+if {[llength $argv] != 2} {
+    fail "usage: tclsh doc/plot.tcl RUNS OUTPUT"
+}
+lassign $argv runs output
+if {[auto_execok gnuplot] eq {}} {
+    fail "gnuplot is not installed"
+}
+
+proc read_file {path} {
+    if {![file readable $path]} {
+        fail "missing $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc find_one {folder pattern} {
+    set found [glob -nocomplain -directory $folder -types f {*}$pattern]
+    if {[llength $found] != 1} {
+        fail "expected one file $pattern under $folder, found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+# Figures of one bench line of a 'signoff sim' log, as a dict
+proc log_figures {text bench corner} {
+    set pattern "(?n)^$bench $corner\\M\[^:\]*: (.*)$"
+    if {![regexp $pattern $text -> list]} {
+        fail "no $bench figures for $corner"
+    }
+    set figures {}
+    foreach item [split $list ,] {
+        if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc figure {figures name} {
+    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+        fail "no number for $name"
+    }
+    return [dict get $figures $name]
+}
+
+proc gnuplot {script} {
+    if {[catch {exec gnuplot << $script} message]} {
+        fail "gnuplot: $message"
+    }
+}
+
+set style {
+set terminal pngcairo size 640,400 font "Sans,10"
+set grid lc rgb "#d0d0d0"
+set key top right
+}
+
+proc write_data {path rows} {
+    set handle [open $path w]
+    foreach row $rows {
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+file mkdir $output [file join $runs data]
+
+# ----------------------------------------------------------------------------
+# Ratio against temperature
+# ----------------------------------------------------------------------------
+
+set log [read_file [file join $runs sweep.log]]
+set curves {}
+foreach supply {1v08 1v2 1v32} {
+    set rows {}
+    foreach temperature {0 27 55 85} {
+        set figures [log_figures $log ratio tt_${supply}_${temperature}c]
+        lappend rows [list $temperature [figure $figures ratio_err_pct]]
+    }
+    set path [file join $runs data ratio_$supply.txt]
+    write_data $path $rows
+    set volts [string map {v .} $supply]
+    lappend curves "'$path' using 1:2 with linespoints pt 7 title '$volts V'"
+}
+gnuplot "$style
+set output '[file join $output ratio_temperature.png]'
+set xlabel 'Temperature (C)'
+set ylabel 'Averaged ratio error (%)'
+set xrange \[-5:90\]
+set yrange \[-0.1:0.1\]
+plot [join $curves ,]"
+
+# ----------------------------------------------------------------------------
+# Start-up transient
+# ----------------------------------------------------------------------------
+
+set wave [find_one [file join $runs startup] {startup_wave.txt */startup_wave.txt */*/startup_wave.txt */*/*/startup_wave.txt}]
+gnuplot "$style
+set output '[file join $output startup.png]'
+set xlabel 'Time (us)'
+set ylabel 'Bias current (uA)'
+set y2label 'VDD (V)'
+set y2tics
+set ytics nomirror
+set key bottom right
+plot '$wave' using (\$1*1e6):2 with lines lw 2 title 'sum of emitter currents', \
+     '$wave' using (\$3*1e6):4 axes x1y2 with lines dt 2 title 'VDD'"
+
+# ----------------------------------------------------------------------------
+# Bias loop gain
+# ----------------------------------------------------------------------------
+
+set gain [find_one [file join $runs loop] {loop_gain.txt */loop_gain.txt */*/loop_gain.txt */*/*/loop_gain.txt}]
+gnuplot "$style
+set output '[file join $output loop_gain.png]'
+set logscale x
+set format x '10^{%L}'
+set xlabel 'Frequency (Hz)'
+set ylabel 'Loop gain (dB)'
+set y2label 'Phase (deg)'
+set y2tics
+set ytics nomirror
+plot '$gain' using 1:2 with lines lw 2 title 'gain', \
+     '$gain' using 3:4 axes x1y2 with lines dt 2 title 'phase'"
+
+puts "plots written to $output"
