@@ -15,6 +15,7 @@ module logic_reset_tb;
   logic [2:0] test_sel;
   logic [6:0] s1, s6, st;
   logic       muxen;
+  logic       dem_ok;
 
   int unknown_outputs = 0;
   int wrong_outputs   = 0;
@@ -22,24 +23,24 @@ module logic_reset_tb;
 
   dem_sequencer dut (
     .DEMCLK(demclk), .SCLK(sclk), .RST_N(rst_n), .KSEL(ksel), .TEST_EN(test_en), .TEST_SEL(test_sel),
-    .S1(s1), .S6(s6), .ST(st), .MUXEN(muxen)
+    .S1(s1), .S6(s6), .ST(st), .MUXEN(muxen), .DEM_OK(dem_ok)
   );
 
   // Count unknown bits and bits away from the reset state
   task automatic check_reset_state();
-    logic [21:0] outputs;
-    outputs = {muxen, st, s6, s1};
+    logic [22:0] outputs;
+    outputs = {dem_ok, muxen, st, s6, s1};
     checks++;
-    for (int bit_index = 0; bit_index < 22; bit_index++)
+    for (int bit_index = 0; bit_index < 23; bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_outputs++;
-    if ({muxen, st, s6, s1} !== {1'b0, 7'h00, 7'h7f, 7'h00}) wrong_outputs++;
+    if (outputs !== {1'b0, 1'b0, 7'h00, 7'h7f, 7'h00}) wrong_outputs++;
   endtask
 
   task automatic check_known();
-    logic [21:0] outputs;
-    outputs = {muxen, st, s6, s1};
+    logic [22:0] outputs;
+    outputs = {dem_ok, muxen, st, s6, s1};
     checks++;
-    for (int bit_index = 0; bit_index < 22; bit_index++)
+    for (int bit_index = 0; bit_index < 23; bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_outputs++;
   endtask
 
@@ -56,12 +57,15 @@ module logic_reset_tb;
       check_reset_state();
     end
 
-    // Release with defined inputs, then known outputs every edge
+    // Release with defined inputs, then known outputs every edge. SCLK
+    // moves with every seventh DEMCLK rising edge, so that the SCLK domain
+    // leaves reset too.
     test_en  = 1'b0;
     test_sel = 3'd0;
     #37 rst_n = 1'b1;
-    repeat (40) begin
+    for (int edge_index = 0; edge_index < 60; edge_index++) begin
       #100 demclk = ~demclk;
+      if (demclk && edge_index % 14 == 0) sclk = ~sclk;
       #1 check_known();
     end
 

@@ -4,10 +4,10 @@
 // ----------------------------------------------------------------------------
 
 // in_vec  = {TEST_SEL[2:0], TEST_EN, KSEL, RST_N, SCLK, DEMCLK}
-// out_vec = {MUXEN, ST[6:0], ~S6[6:0], S1[6:0]}
+// out_vec = {DEM_OK, MUXEN, ST[6:0], ~S6[6:0], S1[6:0]}
 module dem_cosim (
   input  wire [7:0]  in_vec,
-  output wire [21:0] out_vec
+  output wire [22:0] out_vec
 );
 
   wire [6:0] s6;
@@ -22,7 +22,8 @@ module dem_cosim (
     .S1       (out_vec[6:0]),
     .S6       (s6),
     .ST       (out_vec[20:14]),
-    .MUXEN    (out_vec[21])
+    .MUXEN    (out_vec[21]),
+    .DEM_OK   (out_vec[22])
   );
 
   // d_cosim holds every output at zero through the operating point. S6 leaves
@@ -49,6 +50,18 @@ module dem_cosim (
     sequencer.S6               = 7'b111_1111;
     sequencer.ST               = 7'b000_0000;
     sequencer.MUXEN            = 1'b0;
+    sequencer.rate_pipe        = 2'b00;
+    sequencer.period_routed    = 1'b0;
+    sequencer.period_count     = 4'd0;
+    sequencer.cycle_whole      = 1'b0;
+    sequencer.cycle_ok         = 1'b0;
+    sequencer.dem_toggle       = 1'b0;
+    sequencer.sclk_reset_pipe  = 2'b00;
+    sequencer.toggle_meta      = 1'b0;
+    sequencer.toggle_sync      = 1'b0;
+    sequencer.toggle_last      = 1'b0;
+    sequencer.check_armed      = 2'b00;
+    sequencer.demclk_running   = 1'b1;
   end
 
 endmodule

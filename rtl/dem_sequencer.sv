@@ -3,25 +3,25 @@
 // DEM pointer, test routing and reset state
 // ----------------------------------------------------------------------------
 
-// KSEL has no function inside: the pointer counts modulo 7 at either k,
-// because DEMCLK already runs at 7k times SCLK.
+// The pointer counts modulo 7 at either k, because DEMCLK already runs at
+// 7k times SCLK. KSEL only sets the period count that DEM_OK expects.
 module dem_sequencer (
   input  logic       DEMCLK,
   input  logic       SCLK,
   input  logic       RST_N,
-  /* verilator lint_off UNUSEDSIGNAL */
   input  logic       KSEL,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic       TEST_EN,
   input  logic [2:0] TEST_SEL,
   output logic [6:0] S1,
   output logic [6:0] S6,
   output logic [6:0] ST,
-  output logic       MUXEN
+  output logic       MUXEN,
+  output logic       DEM_OK
 );
 
   localparam logic [2:0] LAST_POSITION = 3'd6;
   localparam logic [2:0] NO_UNIT       = 3'd7;
+  localparam logic [3:0] COUNT_FULL    = 4'd15;
 
   // --------------------------------------------------------------------------
   // Reset release
@@ -120,6 +120,104 @@ module dem_sequencer (
       pointer      <= pointer_next;
       await_sample <= test_mode | (sample_edge ? ~restart : await_sample);
     end
+
+  // --------------------------------------------------------------------------
+  // Period count against 7k
+  // --------------------------------------------------------------------------
+
+  // KSEL is a static setting, but it is synchronised all the same, so that
+  // a change while running spoils at most the one count that it meets.
+  logic [1:0] rate_pipe;
+  logic [3:0] period_limit;
+
+  always_ff @(posedge DEMCLK or negedge reset_n)
+    if (!reset_n) rate_pipe <= 2'b00;
+    else          rate_pipe <= {rate_pipe[0], KSEL};
+
+  assign period_limit = rate_pipe[1] ? 4'd14 : 4'd7;
+
+  // Every DEM period closed since the last sample edge is counted, saturating,
+  // and the cycle stays whole only while each one was routed by the running
+  // pointer. Test, reset, wait and recovery periods are not. The period that
+  // a sample edge closes belongs to the cycle that the edge judges.
+  logic       period_routed;
+  logic       routed_next;
+  logic [3:0] period_count;
+  logic [3:0] count_closed;
+  logic       cycle_whole;
+  logic       whole_closed;
+  logic       cycle_ok;
+  logic       dem_toggle;
+
+  assign routed_next  = ~test_mode & (restart | (~sample_edge & ~await_sample & (pointer != NO_UNIT)));
+  assign count_closed = (period_count == COUNT_FULL) ? COUNT_FULL : period_count + 4'd1;
+  assign whole_closed = cycle_whole & period_routed;
+
+  always_ff @(posedge DEMCLK or negedge reset_n)
+    if (!reset_n) begin
+      period_routed <= 1'b0;
+      period_count  <= 4'd0;
+      cycle_whole   <= 1'b0;
+      cycle_ok      <= 1'b0;
+      dem_toggle    <= 1'b0;
+    end else begin
+      period_routed <= routed_next;
+      if (sample_edge) begin
+        period_count <= 4'd0;
+        cycle_whole  <= 1'b1;
+        cycle_ok     <= restart & whole_closed & (count_closed == period_limit);
+        dem_toggle   <= ~dem_toggle;
+      end else begin
+        period_count <= count_closed;
+        cycle_whole  <= whole_closed;
+        if (count_closed > period_limit)
+          cycle_ok <= 1'b0;
+      end
+    end
+
+  // --------------------------------------------------------------------------
+  // DEMCLK check in the SCLK domain
+  // --------------------------------------------------------------------------
+
+  // The SCLK domain has its own release of the same reset. DEMCLK flips
+  // dem_toggle on every sample edge that it registers, one DEM period after
+  // SCLK rises. The toggle is caught on the SCLK falling edge and again on
+  // the rising edge, and each rising edge registers whether the samples of
+  // two successive cycles differ. The result is registered, because both
+  // samples change on every edge and their XOR would glitch on DEM_OK. The
+  // check is armed once both samples are real.
+  logic [1:0] sclk_reset_pipe;
+  logic       sclk_reset_n;
+  logic       toggle_meta;
+  logic       toggle_sync;
+  logic       toggle_last;
+  logic [1:0] check_armed;
+  logic       demclk_running;
+
+  always_ff @(posedge SCLK or negedge reset_n)
+    if (!reset_n) sclk_reset_pipe <= 2'b00;
+    else          sclk_reset_pipe <= {sclk_reset_pipe[0], 1'b1};
+
+  assign sclk_reset_n = sclk_reset_pipe[1];
+
+  always_ff @(negedge SCLK or negedge sclk_reset_n)
+    if (!sclk_reset_n) toggle_meta <= 1'b0;
+    else               toggle_meta <= dem_toggle;
+
+  always_ff @(posedge SCLK or negedge sclk_reset_n)
+    if (!sclk_reset_n) begin
+      toggle_sync    <= 1'b0;
+      toggle_last    <= 1'b0;
+      check_armed    <= 2'b00;
+      demclk_running <= 1'b1;
+    end else begin
+      toggle_sync    <= toggle_meta;
+      toggle_last    <= toggle_sync;
+      check_armed    <= {check_armed[0], 1'b1};
+      demclk_running <= ~check_armed[1] | (toggle_sync ^ toggle_last);
+    end
+
+  assign DEM_OK = cycle_ok & demclk_running;
 
   // --------------------------------------------------------------------------
   // Routing

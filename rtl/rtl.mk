@@ -7,7 +7,7 @@ SEQUENCER_SOURCES := rtl/dem_cosim.v rtl/dem_sequencer.sv
 COSIM_LIBRARY     := build/cosim/dem_cosim.so
 LOGIC_BENCH       := tests/logic/dem_sequencer_tb.sv
 
-.PHONY: cosim check-logic check-synthesis gates logic-reset
+.PHONY: cosim check-logic check-synthesis gates logic-reset logic-tb
 
 # ----------------------------------------------------------------------------
 # Cosimulation library
@@ -70,3 +70,21 @@ logic-reset: build/logic/logic_reset_tb.vvp
 build/logic/logic_reset_tb.vvp: rtl/dem_sequencer.sv bench/logic_reset_tb.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -o $@ bench/logic_reset_tb.sv rtl/dem_sequencer.sv
+
+# ----------------------------------------------------------------------------
+# Self-checking bench, printed as figures
+# ----------------------------------------------------------------------------
+
+# The bench prints its figures at its end. A run that stops before them, or
+# ends with an error status, is given one failure more.
+logic-tb: build/logic/logic_tb.vvp
+	@vvp -n build/logic/logic_tb.vvp >build/logic/logic_tb.log 2>&1; status=$$?; \
+		grep -v ' = ' build/logic/logic_tb.log | grep -v 'finish called' >&2; \
+		grep ' = ' build/logic/logic_tb.log | grep -v '^failures = '; \
+		failures=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' build/logic/logic_tb.log); \
+		if [ $$status -ne 0 ] || [ -z "$$failures" ]; then echo "failures = $$(( $${failures:-0} + 1 ))"; exit 1; fi; \
+		echo "failures = $$failures"
+
+build/logic/logic_tb.vvp: rtl/dem_sequencer.sv bench/logic_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o $@ bench/logic_tb.sv rtl/dem_sequencer.sv

@@ -28,7 +28,8 @@ The blocks and the signals between them are shown below.
   SCLK   ──►┌───────────▼───┐ S[20:0] ┌────────────┴─┐   ┌──────┴──────────┴┐ ┌┴─────────┐
   DEMCLK ──►│ dem_sequencer ├────────►│ steer_bank   │   │ npn_pair         │ │ test_mux ├──► ATEST
   KSEL   ──►│ SystemVerilog │ MUXEN   │ 21 drivers   │   │ 2 + 2 npn13G2    │ └──────────┘
-  TEST_* ──►└───────────────┘────────►└──────────────┘   └──────────────────┘
+  TEST_* ──►└───────┬───────┘────────►└──────────────┘   └──────────────────┘
+                    └────────────────────────────────────────────────────────────► DEM_OK
 ```
 
 ## 2 Ports
@@ -47,6 +48,14 @@ on VDD.
 | TEST_SEL2..0 | input | unit code 0 to 6; code 7 selects no unit |
 | ATEST | analog | test output, forced to 0.70 V by the tester |
 | VBE1, VBE2 | analog | the sensing pair fed by one and by six units |
+| DEM_OK | output | high while the last sample cycle held exactly 7k DEM periods routed by the pointer |
+
+The sequencer counts the DEM periods between two sample edges against 7k, as set by KSEL. DEM_OK rises one DEM
+period after the sample edge that ends the first whole cycle after reset or test mode, and is low after any sample
+cycle that held test, reset or wait periods, a pointer recovery, or a count other than 7k. A stopped SCLK clears it
+as soon as the count passes 7k, two DEM periods after the missing sample edge. A stopped DEMCLK is caught in the SCLK
+domain. DEM_OK then falls at the second SCLK rising edge after the stop if DEMCLK stopped in the first DEM period of
+a sample cycle, and at the third otherwise, while the routing holds with one unit on VBE1 and six on VBE2.
 
 ## 3 Results
 
