@@ -31,7 +31,6 @@ module logic_tb_stimulus (
 
   real period_ns;
   int  seed;
-  int  global_period;
 
   // Clock faults, set between periods
   bit  sclk_rise_enable;
@@ -57,7 +56,6 @@ module logic_tb_stimulus (
     regular          = 1'b0;
     period_ns        = SAMPLE_PERIOD_NS / 7.0;
     seed             = 7919;
-    global_period    = 0;
     sclk_rise_enable = 1'b1;
     sclk_fall_enable = 1'b1;
     demclk_frozen    = 1'b0;
@@ -123,7 +121,6 @@ module logic_tb_stimulus (
     if (stop_request == STOP_LOW) demclk_frozen = 1'b1;
     stop_request = STOP_NONE;
 
-    global_period++;
     period_index = (period_index + 5'd1 == cycle_length) ? 5'd0 : period_index + 5'd1;
   endtask
 
@@ -203,11 +200,10 @@ module logic_tb_stimulus (
   // Clock faults
   // --------------------------------------------------------------------------
 
-  // Stopped high after the rising edge of the current period, or low after
-  // its falling edge
-  task automatic stop_demclk(input bit high, input int periods);
+  // A stop request takes effect after the rising edge of the next period
+  // (high) or after its falling edge (low).
+  task automatic stop_demclk(input bit high);
     stop_request = high ? STOP_HIGH : STOP_LOW;
-    run_periods(periods);
   endtask
 
   task automatic restart_demclk();
@@ -229,7 +225,6 @@ endmodule
 module logic_tb_checks (
   input logic       observe,
   input logic [4:0] period_index,
-  input logic [4:0] cycle_length,
   input logic [1:0] rate,
   input logic       regular,
   input logic       RST_N,
@@ -529,7 +524,6 @@ module logic_tb;
   logic_tb_checks checks (
     .observe      (observe),
     .period_index (period_index),
-    .cycle_length (cycle_length),
     .rate         (rate),
     .regular      (regular),
     .RST_N        (rst_n),
@@ -834,7 +828,7 @@ module logic_tb;
     checks.judge_rotation = 1'b0;
     stimulus.run_to_cycle_end();
     stimulus.run_to_period(period);
-    stimulus.stop_request = high ? stimulus.STOP_HIGH : stimulus.STOP_LOW;
+    stimulus.stop_demclk(high);
     stimulus.dem_period();
     stop_cycle = checks.cycle_count;
     fall_cycle = stop_cycle + ((period == 0) ? 2 : 3);

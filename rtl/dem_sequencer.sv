@@ -217,6 +217,8 @@ module dem_sequencer (
       demclk_running <= ~check_armed[1] | (toggle_sync ^ toggle_last);
     end
 
+  // cycle_ok moves one or two DEM periods after SCLK rises and
+  // demclk_running moves as SCLK rises, so the two never change together.
   assign DEM_OK = cycle_ok & demclk_running;
 
   // --------------------------------------------------------------------------
