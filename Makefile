@@ -8,7 +8,7 @@ LEAVES   := ptat_bias startup unit_array steer_driver npn_pair test_mux
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/sopra_ratio.toml
 
-.PHONY: all netlists cosim gates ratio check clean layout layout-pictures screen-yield
+.PHONY: all netlists cosim gates flow ratio check clean layout layout-pictures screen-yield
 
 all: netlists cosim gates layout
 
@@ -28,6 +28,10 @@ build/xschem/%.spice: xschem/%.sch
 # ----------------------------------------------------------------------------
 
 include rtl/rtl.mk
+
+# Stock OpenROAD flow on the sequencer, results and figures in build/flow
+flow:
+	tclsh flow/logic_flow.tcl build/flow
 
 # ----------------------------------------------------------------------------
 # Figures and checks
