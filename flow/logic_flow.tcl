@@ -37,6 +37,9 @@ proc logic_flow::library {corner} {
     return "\$(PLATFORM_DIR)/lib/[dict get $corners $corner]"
 }
 
+# Yosys' own Verilog reader takes the sequencer as it stands, but the
+# project's synthesis check reads it with read_slang, so the flow uses the
+# same front end.
 proc logic_flow::write_config {folder} {
     variable root
     variable design
@@ -222,12 +225,23 @@ check_setup -verbose >> @REPORT@
     if {[catch {exec openroad -no_init -exit -threads 1 $path >$log 2>@1}]} {
         error "timing at the $corner corner failed, see $log"
     }
+    check_log [read_report $log]
     return [read_report $report]
+}
+
+# A constraint that names nothing is only a warning to OpenSTA, and the
+# paths that it meant go untimed, so any warning fails the run.
+proc logic_flow::check_log {text} {
+    foreach line [split $text \n] {
+        if {[regexp {^\[(WARNING|ERROR) } $line] || [regexp {^(Warning|Error): } $line]} {
+            error "timing session: $line"
+        }
+    }
 }
 
 proc logic_flow::read_report {path} {
     if {![file exists $path]} {
-        error "missing timing report $path"
+        error "missing report $path"
     }
     set handle [open $path]
     set text [read $handle]

@@ -34,7 +34,7 @@ test flow-1.2 {each figure reads its own corner's check} -body {
 
 test flow-1.3 {a missing report fails} -body {
     case no_such_timing.rpt
-} -returnCodes error -match glob -result {missing timing report *}
+} -returnCodes error -match glob -result {missing report *}
 
 test flow-1.4 {an unreadable slack fails} -body {
     logic_flow::worst_slacks [case flow_timing_garbled.rpt]
@@ -52,6 +52,14 @@ test flow-1.6 {a negative slack marked as met fails} -body {
 test flow-1.7 {a slack before any group fails} -body {
     logic_flow::worst_slacks "S6\[0\] (output)  49.80  0.93  48.87 (MET)\n"
 } -returnCodes error -match glob -result {slack outside a path group: *}
+
+test flow-1.8 {a warning in the timing session fails} -body {
+    logic_flow::check_log "\[INFO ORD-0030\] Using 1 thread(s).\n\[WARNING STA-0363\] pin 'select_meta*/D' not found.\n"
+} -returnCodes error -result {timing session: [WARNING STA-0363] pin 'select_meta*/D' not found.}
+
+test flow-1.9 {a clean timing session passes} -body {
+    logic_flow::check_log "OpenROAD 26Q2\n\[INFO ORD-0030\] Using 1 thread(s).\n"
+} -result {}
 
 # ----------------------------------------------------------------------------
 # Route violations
