@@ -114,8 +114,10 @@ create_clock -name DEMCLK -period $clk_period [get_ports DEMCLK]
 
 # SCLK rises with every 14th DEMCLK rising edge from the same source (7k
 # periods at k = 2), so the two clocks are timed as one synchronous group.
-# SCLK also reaches the falling-edge sampler as data, where it is timed
-# against the DEMCLK falling edge half a period later.
+# Paths between them, such as the DEMCLK toggle bit taken by the SCLK
+# flip-flops, are timed on the nearest pair of edges. SCLK also reaches the
+# falling-edge sampler as data, where it is timed against the DEMCLK falling
+# edge half a period later.
 create_clock -name SCLK -period [expr {14 * $clk_period}] \
     -waveform [list 0 [expr {7 * $clk_period}]] [get_ports SCLK]
 
