@@ -206,11 +206,12 @@ proc logic_flow::run_timing {folder corner} {
     set results [results $folder]
     set platform_dir [file join $env(FLOW_HOME) platforms ihp-sg13g2]
     set report [file join $folder timing_$corner.rpt]
-    file delete -force $report
+    file delete -force $report [file join $folder electrical_$corner.rpt]
 
     set script [string map [list @RESULTS@ $results @LIBERTY@ \
         [file join $platform_dir lib [dict get $corners $corner]] \
-        @SDC@ [file join $folder $design.sdc] @REPORT@ $report] {
+        @SDC@ [file join $folder $design.sdc] @REPORT@ $report \
+        @ELECTRICAL@ [file join $folder electrical_$corner.rpt]] {
 read_db @RESULTS@/6_final.odb
 read_liberty @LIBERTY@
 read_sdc @SDC@
@@ -220,6 +221,7 @@ set sta_recovery_removal_checks_enabled 1
 report_checks -path_delay max -format end -group_path_count 20 > @REPORT@
 report_checks -path_delay min -format end -group_path_count 20 >> @REPORT@
 check_setup -verbose >> @REPORT@
+report_check_types -max_slew -max_capacitance -max_fanout -violators > @ELECTRICAL@
 }]
     set path [file join $folder timing_$corner.tcl]
     write_file $path $script
@@ -228,7 +230,7 @@ check_setup -verbose >> @REPORT@
         error "timing at the $corner corner failed, see $log"
     }
     check_log [read_report $log]
-    return [read_report $report]
+    return [list [read_report $report] [read_report [file join $folder electrical_$corner.rpt]]]
 }
 
 # A constraint that names nothing is only a warning to OpenSTA, and the
@@ -285,6 +287,12 @@ proc logic_flow::worst_slacks {text} {
         }
     }
     return $worst
+}
+
+# Pins over Liberty's or the constraints' slew, capacitance or fanout limit,
+# from report_check_types -violators
+proc logic_flow::electrical_count {text} {
+    return [regexp -all -line {\(VIOLATED\)\s*$} $text]
 }
 
 proc logic_flow::slack {worst check corner} {
@@ -380,8 +388,8 @@ proc logic_flow::main {argv} {
                         [file join $reports 5_route_drc.rpt]]
     set metrics [read_metrics [file join $logs 6_report.json]]
 
-    set slow [run_timing $folder slow]
-    set fast [run_timing $folder fast]
+    lassign [run_timing $folder slow] slow electrical_slow
+    lassign [run_timing $folder fast] fast electrical_fast
     set worst_slow [worst_slacks $slow]
     set worst_fast [worst_slacks $fast]
 
@@ -390,6 +398,7 @@ proc logic_flow::main {argv} {
     puts "hold_slack_ns = [slack $worst_fast hold fast]"
     puts "recovery_slack_ns = [slack $worst_slow recovery slow]"
     puts "removal_slack_ns = [slack $worst_fast removal fast]"
+    puts "electrical_violations = [expr {[electrical_count $electrical_slow] + [electrical_count $electrical_fast]}]"
     puts "cell_count = [metric $metrics finish__design__instance__count__stdcell]"
     puts "cell_area_um2 = [metric $metrics finish__design__instance__area__stdcell]"
     puts "flow_seconds = $elapsed"

@@ -61,6 +61,10 @@ test flow-1.9 {a clean timing session passes} -body {
     logic_flow::check_log "OpenROAD 26Q2\n\[INFO ORD-0030\] Using 1 thread(s).\n"
 } -result {}
 
+test flow-1.10 {electrical violations are counted, met limits are not} -body {
+    logic_flow::electrical_count [case flow_electrical.rpt]
+} -result 2
+
 # ----------------------------------------------------------------------------
 # Route violations
 # ----------------------------------------------------------------------------
