@@ -202,9 +202,10 @@ proc logic_flow::run_flow {folder} {
 proc logic_flow::run_timing {folder corner} {
     global env
     variable design
+    variable platform
     variable corners
     set results [results $folder]
-    set platform_dir [file join $env(FLOW_HOME) platforms ihp-sg13g2]
+    set platform_dir [file join $env(FLOW_HOME) platforms $platform]
     set report [file join $folder timing_$corner.rpt]
     file delete -force $report [file join $folder electrical_$corner.rpt]
 
