@@ -81,6 +81,32 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    again out of phase) no longer restarts at once. The pointer waits one sample cycle at position 0, so no partial
    rotation is counted as a cycle. The logic test expects this wait.
 
+3.7 DEM_OK glitched at the sample edge
+   The first stopped-DEMCLK check fed the XOR of the two SCLK-side samples of the DEMCLK toggle straight into
+   DEM_OK. Both samples change on every SCLK rising edge, so DEM_OK could glitch exactly when a reader samples it.
+   The result is now registered, which adds one sample cycle to the detection of a stopped DEMCLK. This was found
+   by reading the logic, not in a run.
+
+3.8 DEM_OK held low after reset
+   The first comparison of the toggle after reset used reset values, and the number of toggle flips before the
+   SCLK domain leaves reset is not fixed, so DEM_OK could stay low after the first whole cycle. The check now
+   counts DEMCLK as running until two real samples exist.
+
+3.9 Flow read path delays as recovery
+   The first report reader of the flow script took one-word path-group names only, so the set_max_delay bounds on
+   the asynchronous inputs, which sit in the group "path delay", were counted as recovery checks. The reader now
+   takes the whole name and counts that group under setup and hold.
+
+3.10 Thin hold slack after the flow's repair
+   With HOLD_SLACK_MARGIN at 0.05 ns the flow's repair over both corners at once left 0.06 ns of hold slack at the
+   fast corner when timed one corner at a time. A margin of 0.15 ns gives 0.15 ns, at the cost of 50 instead of 33
+   hold buffers.
+
+3.11 Empty router reports
+   A clean route leaves the router's antenna log and DRC report empty, which a reader could not tell from a
+   missing step. Antenna violations are now read from the router's metrics, and its DRC count must agree with its
+   report.
+
 4 Benches
 ---------
 
