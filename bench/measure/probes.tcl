@@ -102,11 +102,20 @@ proc probes::vectors {text marker} {
     return $vectors
 }
 
-# Every marker in a deck replaced: on a .save line by the vectors, elsewhere
-# by their sum
+# Every marker in a deck replaced: on a .save line by the vectors, on an
+# alter line by one line for each vector, elsewhere by their sum
 proc probes::expand {deck text} {
     set lines {}
     foreach line [split $deck \n] {
+        if {[regexp -nocase {^(\s*alter\s+)<<([^<>]*)>>(.*)$} $line -> command inner rest]} {
+            if {[regexp {<<|>>} $rest]} {
+                error "alter line '[string trim $line]' holds more than one marker"
+            }
+            foreach vector [vectors $text $inner] {
+                lappend lines "$command$vector$rest"
+            }
+            continue
+        }
         set save [regexp -nocase {^\s*\.save\s} $line]
         set result {}
         while {[regexp -indices {<<([^<>]*)>>} $line whole inner]} {

@@ -1,0 +1,342 @@
+# ----------------------------------------------------------------------------
+# model.tcl
+# Model parameters and per-position charges from block runs
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] dem.tcl]
+
+namespace eval model {
+    variable units 7
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable check_spread [expr {log(1.02 / 0.98)}]
+}
+
+# ----------------------------------------------------------------------------
+# Input
+# ----------------------------------------------------------------------------
+
+# Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict
+# from each wanted name to its list of values. The first column is the
+# scale, under the name given as scale.
+proc model::read_table {path scale wanted {ordered 0}} {
+    variable number
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "data file $path holds no values"
+    }
+
+    set names [lreplace [string tolower [lindex $lines 0]] 0 0 $scale]
+    set width [llength $names]
+    set columns {}
+    foreach name $wanted {
+        set index [lsearch -exact $names $name]
+        if {$index < 0} {
+            error "data file $path has no column $name"
+        }
+        lappend columns $index
+        set values($name) {}
+    }
+
+    set row 1
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != $width} {
+            error "line $row of $path has [llength $line] values, not $width"
+        }
+        foreach name $wanted index $columns {
+            set value [lindex $line $index]
+            if {![regexp $number $value]} {
+                error "line $row of $path: $name is not a number: $value"
+            }
+            lappend values($name) $value
+        }
+        if {$ordered} {
+            set value [lindex $line 0]
+            if {![regexp $number $value] || $value < $previous} {
+                error "line $row of $path: $scale runs backwards or is no number"
+            }
+            set previous $value
+        }
+    }
+    return [array get values]
+}
+
+# ----------------------------------------------------------------------------
+# Windows
+# ----------------------------------------------------------------------------
+
+# Integrals of a column over count windows of length step from start on
+proc model::window_charges {times values start step count} {
+    if {[lindex $times 0] > $start || [lindex $times end] < $start + $count * $step} {
+        error "the data cover [lindex $times 0] s to [lindex $times end] s, not [expr {$count}] windows from $start s"
+    }
+    set charges {}
+    for {set n 0} {$n < $count} {incr n} {
+        set from [expr {$start + $n * $step}]
+        lappend charges [dem::integral $times $values $from [expr {$from + $step}]]
+    }
+    return $charges
+}
+
+# Value of a column at a time, linear between samples
+proc model::value_at {times values time} {
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "time $time s lies outside the data"
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Charge ratio of each window, VBE2 over VBE1
+proc model::ratios {charges1 charges2} {
+    if {[llength $charges1] != [llength $charges2] || [llength $charges1] == 0} {
+        error "the two sides hold [llength $charges1] and [llength $charges2] windows"
+    }
+    set ratios {}
+    foreach q1 $charges1 q2 $charges2 {
+        if {$q1 <= 0 || $q2 <= 0} {
+            error "a window holds no charge on one side ($q1 C, $q2 C)"
+        }
+        lappend ratios [expr {double($q2) / $q1}]
+    }
+    return $ratios
+}
+
+# Worst signed deviation of one list of ratios against another, in %, and
+# the window where it falls
+proc model::worst_deviation {ratios references} {
+    if {[llength $ratios] != [llength $references] || [llength $ratios] == 0} {
+        error "[llength $ratios] ratios can't be held against [llength $references]"
+    }
+    set worst 0.0
+    set where -1
+    set index 0
+    foreach ratio $ratios reference $references {
+        set deviation [expr {100.0 * ($ratio / $reference - 1.0)}]
+        if {$where < 0 || abs($deviation) > abs($worst)} {
+            set worst $deviation
+            set where $index
+        }
+        incr index
+    }
+    return [list $worst $where]
+}
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+# One value of the operating-point table, for unit_parameters
+proc model::point {name position shifted} {
+    upvar 1 column column at at
+    return [lindex $column($name) $at($position,$shifted)]
+}
+
+# Unit, bus and node parameters from the operating points of model_units.sp.
+# Rows are keyed by position (0 to 6 on the buses, 7 on TBUS) and shift.
+proc model::unit_parameters {table nodes temperature} {
+    variable units
+    variable check_spread
+    array set column $table
+
+    set rows [llength $column(position)]
+    for {set row 0} {$row < $rows} {incr row} {
+        set position [expr {round([lindex $column(position) $row])}]
+        set shifted [expr {abs([lindex $column(shift) $row]) > 1e-6}]
+        if {[info exists at($position,$shifted)]} {
+            error "position $position is given twice"
+        }
+        set at($position,$shifted) $row
+    }
+    for {set position 0} {$position <= $units} {incr position} {
+        foreach shifted {0 1} {
+            if {![info exists at($position,$shifted)]} {
+                error "no operating point at position $position[expr {$shifted ? { with the buses shifted} : {}}]"
+            }
+        }
+    }
+
+    # Output resistance through each switch, from the shifted buses
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set change [expr {[point s1_$unit $unit 1] - [point s1_$unit $unit 0]}]
+        set move [expr {[point v1 $unit 1] - [point v1 $unit 0]}]
+        if {$change == 0 || -$move / $change <= 0} {
+            error "unit $unit has no positive output resistance through S1"
+        }
+        set resistance1($unit) [expr {-$move / $change}]
+        set sum 0.0
+        for {set position 0} {$position < $units} {incr position} {
+            if {$position == $unit} {
+                continue
+            }
+            set change [expr {[point s6_$unit $position 1] - [point s6_$unit $position 0]}]
+            set move [expr {[point v2 $position 1] - [point v2 $position 0]}]
+            if {$change == 0 || -$move / $change <= 0} {
+                error "unit $unit has no positive output resistance through S6 at position $position"
+            }
+            set sum [expr {$sum - $move / $change}]
+        }
+        set resistance2($unit) [expr {$sum / ($units - 1)}]
+    }
+
+    # Currents at the mean voltage of each bus
+    set reference1 0.0
+    set reference2 0.0
+    for {set position 0} {$position < $units} {incr position} {
+        set reference1 [expr {$reference1 + [point v1 $position 0] / $units}]
+        set reference2 [expr {$reference2 + [point v2 $position 0] / $units}]
+    }
+    set leakage1 0.0
+    set leakage2 0.0
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set current1($unit) [expr {[point s1_$unit $unit 0] + ([point v1 $unit 0] - $reference1) / $resistance1($unit)}]
+        set leakage1 [expr {$leakage1 + ([point bus1 $unit 0] - [point s1_$unit $unit 0]) / $units}]
+        set sum 0.0
+        for {set position 0} {$position < $units} {incr position} {
+            if {$position == $unit} {
+                continue
+            }
+            set sum [expr {$sum + [point s6_$unit $position 0] + ([point v2 $position 0] - $reference2) / $resistance2($unit)}]
+        }
+        set current2($unit) [expr {$sum / ($units - 1)}]
+        set current_test($unit) [point st_$unit $units 0]
+        foreach name {current1 current2 current_test} {
+            if {[set ${name}($unit)] <= 0} {
+                error "unit $unit carries no current ($name)"
+            }
+        }
+    }
+    for {set position 0} {$position < $units} {incr position} {
+        set carried 0.0
+        for {set unit 0} {$unit < $units} {incr unit} {
+            if {$unit != $position} {
+                set carried [expr {$carried + [point s6_$unit $position 0]}]
+            }
+        }
+        set leakage2 [expr {$leakage2 + ([point bus2 $position 0] - $carried) / $units}]
+    }
+
+    # NPN pair of each side: slope from the two check pairs at 0.98 and 1.02
+    # of the check current, saturation current from the working pair
+    set thermal [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+    set result [dict create temperature $temperature \
+        reference_voltage_vbe1 $reference1 reference_voltage_vbe2 $reference2 \
+        leakage_vbe1 $leakage1 leakage_vbe2 $leakage2]
+    foreach side {1 2} {
+        set slope [expr {([point high$side 0 0] - [point low$side 0 0]) / $check_spread}]
+        if {$slope <= 0} {
+            error "the check pair of side $side gives no slope"
+        }
+        set saturation 0.0
+        for {set position 0} {$position < $units} {incr position} {
+            set saturation [expr {$saturation + [point bus$side $position 0] * exp(-[point v$side $position 0] / $slope) / $units}]
+        }
+        set capacitance [lindex [dict get $nodes node$side] 0]
+        if {$capacitance <= 0} {
+            error "node $side has no capacitance"
+        }
+        dict set result ideality_vbe$side [expr {$slope / $thermal}]
+        dict set result saturation_current_vbe$side $saturation
+        dict set result node_capacitance_vbe$side $capacitance
+    }
+    for {set unit 0} {$unit < $units} {incr unit} {
+        dict set result unit_current_vbe1\[$unit\] $current1($unit)
+        dict set result unit_current_vbe2\[$unit\] $current2($unit)
+        dict set result unit_current_test\[$unit\] $current_test($unit)
+        dict set result output_resistance_vbe1\[$unit\] $resistance1($unit)
+        dict set result output_resistance_vbe2\[$unit\] $resistance2($unit)
+    }
+    return $result
+}
+
+# Bus current of a position as the model holds it, at a voltage of each bus
+proc model::bus_currents {parameters position voltage1 voltage2} {
+    variable units
+    set current1 [expr {[dict get $parameters unit_current_vbe1\[$position\]]
+        - ($voltage1 - [dict get $parameters reference_voltage_vbe1]) / [dict get $parameters output_resistance_vbe1\[$position\]]
+        + [dict get $parameters leakage_vbe1]}]
+    set current2 [dict get $parameters leakage_vbe2]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        if {$unit != $position} {
+            set current2 [expr {$current2 + [dict get $parameters unit_current_vbe2\[$unit\]]
+                - ($voltage2 - [dict get $parameters reference_voltage_vbe2]) / [dict get $parameters output_resistance_vbe2\[$unit\]]}]
+        }
+    }
+    return [list $current1 $current2]
+}
+
+# Transition charges from the bus currents of one rotation, window n holding
+# position n: each window's bus charge less the model's unit currents at the
+# window's mean bus voltages
+proc model::transition_charges {parameters data start step} {
+    variable units
+    array set column $data
+    set times $column(time)
+    set charges1 [window_charges $times $column(bus1) $start $step $units]
+    set charges2 [window_charges $times $column(bus2) $start $step $units]
+    set voltages1 [window_charges $times $column(vbe1) $start $step $units]
+    set voltages2 [window_charges $times $column(vbe2) $start $step $units]
+    set result {}
+    for {set position 0} {$position < $units} {incr position} {
+        lassign [bus_currents $parameters $position \
+            [expr {[lindex $voltages1 $position] / $step}] [expr {[lindex $voltages2 $position] / $step}]] current1 current2
+        dict set result transition_charge_vbe1\[$position\] [expr {[lindex $charges1 $position] - $current1 * $step}]
+        dict set result transition_charge_vbe2\[$position\] [expr {[lindex $charges2 $position] - $current2 * $step}]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Model output
+# ----------------------------------------------------------------------------
+
+proc model::write_parameters {path parameters} {
+    set handle [open $path w]
+    dict for {name value} $parameters {
+        puts $handle [format "%-28s %.12e" $name $value]
+    }
+    close $handle
+}
+
+# Windows that model_tb prints, 'window N UNIT Q1 Q2 BUS1 BUS2 LOAD1 LOAD2',
+# as a list of dicts. Their units must run 0 to 6, count times over.
+proc model::read_windows {text count} {
+    variable number
+    variable units
+    set windows {}
+    foreach line [split $text \n] {
+        if {![string match "window *" $line]} {
+            continue
+        }
+        if {[llength $line] != 9} {
+            error "model window line has [llength $line] fields: $line"
+        }
+        lassign $line -> index unit q1 q2 bus1 bus2 load1 load2
+        foreach value [list $q1 $q2 $bus1 $bus2 $load1 $load2] {
+            if {![regexp $number $value]} {
+                error "model window line holds no number: $line"
+            }
+        }
+        if {$index != [llength $windows] || $unit != $index % $units} {
+            error "model window $index holds unit $unit, not [expr {[llength $windows] % $units}]"
+        }
+        lappend windows [dict create charge1 $q1 charge2 $q2 bus1 $bus1 bus2 $bus2 load1 $load1 load2 $load2]
+    }
+    if {[llength $windows] != $count} {
+        error "the model printed [llength $windows] windows, not $count"
+    }
+    return $windows
+}

@@ -1,0 +1,393 @@
+// ----------------------------------------------------------------------------
+// sopra_ratio_model.sv
+// Real-number model of the bias DAC and NPN pair
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1fs
+
+// The sequencer's reset is EN alone, so BIAS_OK is taken as immediate: the
+// units carry their current as soon as EN is high. I_VBE1 and I_VBE2 are the
+// unit currents delivered into the VBE nodes, I_ATEST the current delivered
+// through ATEST into the tester's 0.70 V. Each VBE node holds its NPN pair
+// and every capacitance on it, the modulator's 1 pF sampling load included.
+module sopra_ratio_model (
+  input  logic       EN,
+  input  logic       SCLK,
+  input  logic       DEMCLK,
+  input  logic       KSEL,
+  input  logic       TEST_EN,
+  input  logic [2:0] TEST_SEL,
+  output wire        DEM_OK,
+  output real        I_VBE1,
+  output real        I_VBE2,
+  output real        I_ATEST,
+  output real        VBE1,
+  output real        VBE2
+);
+
+  localparam int  UNITS     = 7;
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real CHARGE    = 1.602176634e-19;
+  localparam real KELVIN    = 273.15;
+
+  // --------------------------------------------------------------------------
+  // Parameters
+  // --------------------------------------------------------------------------
+
+  // Unit currents through each switch at the reference voltage of its bus,
+  // and the output resistance seen through that switch
+  real unit_current_vbe1      [0:UNITS-1];
+  real unit_current_vbe2      [0:UNITS-1];
+  real unit_current_test      [0:UNITS-1];
+  real output_resistance_vbe1 [0:UNITS-1];
+  real output_resistance_vbe2 [0:UNITS-1];
+  real reference_voltage_vbe1;
+  real reference_voltage_vbe2;
+
+  // Off switches and junctions, per bus
+  real leakage_vbe1;
+  real leakage_vbe2;
+
+  // Charge beyond the unit currents that the transition into position p
+  // (unit p becomes the single unit) moves into each bus
+  real transition_charge_vbe1 [0:UNITS-1];
+  real transition_charge_vbe2 [0:UNITS-1];
+
+  // NPN pair and node of each side
+  real saturation_current_vbe1;
+  real saturation_current_vbe2;
+  real ideality_vbe1;
+  real ideality_vbe2;
+  real node_capacitance_vbe1;
+  real node_capacitance_vbe2;
+  real temperature;
+
+  // Typical values, until a bench loads its own
+  initial begin
+    for (int unit = 0; unit < UNITS; unit++) begin
+      unit_current_vbe1[unit]      = 0.4e-6;
+      unit_current_vbe2[unit]      = 0.4e-6;
+      unit_current_test[unit]      = 0.4e-6;
+      output_resistance_vbe1[unit] = 4e11;
+      output_resistance_vbe2[unit] = 4e11;
+      transition_charge_vbe1[unit] = 0.0;
+      transition_charge_vbe2[unit] = 0.0;
+    end
+    reference_voltage_vbe1  = 0.623;
+    reference_voltage_vbe2  = 0.670;
+    leakage_vbe1            = 0.0;
+    leakage_vbe2            = 0.0;
+    saturation_current_vbe1 = 2.5e-17;
+    saturation_current_vbe2 = 2.5e-17;
+    ideality_vbe1           = 1.02;
+    ideality_vbe2           = 1.02;
+    node_capacitance_vbe1   = 1.05e-12;
+    node_capacitance_vbe2   = 1.05e-12;
+    temperature             = 27.0;
+  end
+
+  // --------------------------------------------------------------------------
+  // Parameter file
+  // --------------------------------------------------------------------------
+
+  // One 'name value' pair a line, arrays as name[index]. '#' starts a
+  // comment. An unknown name, a garbled line or a missing parameter ends
+  // the simulation.
+  localparam int SCALARS = 11;
+  localparam int ARRAYS  = 7;
+  bit scalar_given [0:SCALARS-1];
+  bit array_given  [0:ARRAYS-1][0:UNITS-1];
+
+  // Icarus can't take a string as a case expression, so names are compared
+  // one by one
+  task automatic set_parameter(input string name, input real value);
+    int    open_at;
+    int    index;
+    string base;
+
+    open_at = -1;
+    for (int n = 0; n < name.len(); n++)
+      if (name[n] == "[") open_at = n;
+
+    if (open_at < 0) begin
+      if      (name == "reference_voltage_vbe1")  begin reference_voltage_vbe1  = value; index = 0;  end
+      else if (name == "reference_voltage_vbe2")  begin reference_voltage_vbe2  = value; index = 1;  end
+      else if (name == "leakage_vbe1")            begin leakage_vbe1            = value; index = 2;  end
+      else if (name == "leakage_vbe2")            begin leakage_vbe2            = value; index = 3;  end
+      else if (name == "saturation_current_vbe1") begin saturation_current_vbe1 = value; index = 4;  end
+      else if (name == "saturation_current_vbe2") begin saturation_current_vbe2 = value; index = 5;  end
+      else if (name == "ideality_vbe1")           begin ideality_vbe1           = value; index = 6;  end
+      else if (name == "ideality_vbe2")           begin ideality_vbe2           = value; index = 7;  end
+      else if (name == "node_capacitance_vbe1")   begin node_capacitance_vbe1   = value; index = 8;  end
+      else if (name == "node_capacitance_vbe2")   begin node_capacitance_vbe2   = value; index = 9;  end
+      else if (name == "temperature")             begin temperature             = value; index = 10; end
+      else $fatal(1, "model parameter %s is unknown", name);
+      scalar_given[index] = 1'b1;
+      return;
+    end
+
+    base = name.substr(0, open_at - 1);
+    if (name[name.len() - 1] != "]" || name.len() != open_at + 3
+        || name[open_at + 1] < "0" || name[open_at + 1] > "6")
+      $fatal(1, "model parameter %s has no unit index 0 to 6", name);
+    index = name[open_at + 1] - "0";
+    if      (base == "unit_current_vbe1")      begin unit_current_vbe1[index]      = value; array_given[0][index] = 1'b1; end
+    else if (base == "unit_current_vbe2")      begin unit_current_vbe2[index]      = value; array_given[1][index] = 1'b1; end
+    else if (base == "unit_current_test")      begin unit_current_test[index]      = value; array_given[2][index] = 1'b1; end
+    else if (base == "output_resistance_vbe1") begin output_resistance_vbe1[index] = value; array_given[3][index] = 1'b1; end
+    else if (base == "output_resistance_vbe2") begin output_resistance_vbe2[index] = value; array_given[4][index] = 1'b1; end
+    else if (base == "transition_charge_vbe1") begin transition_charge_vbe1[index] = value; array_given[5][index] = 1'b1; end
+    else if (base == "transition_charge_vbe2") begin transition_charge_vbe2[index] = value; array_given[6][index] = 1'b1; end
+    else $fatal(1, "model parameter %s is unknown", name);
+  endtask
+
+  task automatic load_parameters(input string path);
+    int    file;
+    int    count;
+    int    line_number;
+    string line;
+    string name;
+    string rest;
+    real   value;
+
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "no model parameter file %s", path);
+
+    line_number = 0;
+    while (!$feof(file)) begin
+      line = "";
+      if ($fgets(line, file) == 0) break;
+      line_number++;
+      name = "";
+      rest = "";
+      count = $sscanf(line, "%s %f %s", name, value, rest);
+      if (count <= 0 || name.len() == 0 || name[0] == "#") continue;
+      if (count != 2)
+        $fatal(1, "%s line %0d is not 'name value': %s", path, line_number, line);
+      set_parameter(name, value);
+    end
+    $fclose(file);
+
+    // Every parameter must be given
+    for (int n = 0; n < SCALARS; n++)
+      if (!scalar_given[n]) $fatal(1, "%s gives no scalar parameter %0d", path, n);
+    for (int n = 0; n < ARRAYS; n++)
+      for (int unit = 0; unit < UNITS; unit++)
+        if (!array_given[n][unit]) $fatal(1, "%s misses array parameter %0d of unit %0d", path, n, unit);
+  endtask
+
+  initial begin
+    string path;
+    #0;
+    if ($value$plusargs("model_parameters=%s", path))
+      load_parameters(path);
+  end
+
+  // --------------------------------------------------------------------------
+  // Sequencer
+  // --------------------------------------------------------------------------
+
+  logic [UNITS-1:0] s1;
+  logic [UNITS-1:0] s6;
+  logic [UNITS-1:0] st;
+  logic             muxen;
+
+  // DEM_OK stays open until the sequencer has the port; the connection is
+  // then one more line here.
+  dem_sequencer sequencer (
+    .DEMCLK   (DEMCLK),
+    .SCLK     (SCLK),
+    .RST_N    (EN),
+    .KSEL     (KSEL),
+    .TEST_EN  (TEST_EN),
+    .TEST_SEL (TEST_SEL),
+    .S1       (s1),
+    .S6       (s6),
+    .ST       (st),
+    .MUXEN    (muxen)
+  );
+
+  // --------------------------------------------------------------------------
+  // Bus currents
+  // --------------------------------------------------------------------------
+
+  function automatic real thermal_voltage();
+    return BOLTZMANN * (temperature + KELVIN) / CHARGE;
+  endfunction
+
+  function automatic real bus_current_vbe1(input real voltage);
+    real total;
+    total = leakage_vbe1;
+    for (int unit = 0; unit < UNITS; unit++)
+      if (s1[unit] === 1'b1)
+        total += unit_current_vbe1[unit]
+                 - (voltage - reference_voltage_vbe1) / output_resistance_vbe1[unit];
+    return EN === 1'b1 ? total : 0.0;
+  endfunction
+
+  function automatic real bus_current_vbe2(input real voltage);
+    real total;
+    total = leakage_vbe2;
+    for (int unit = 0; unit < UNITS; unit++)
+      if (s6[unit] === 1'b1)
+        total += unit_current_vbe2[unit]
+                 - (voltage - reference_voltage_vbe2) / output_resistance_vbe2[unit];
+    return EN === 1'b1 ? total : 0.0;
+  endfunction
+
+  function automatic real test_current();
+    real total;
+    total = 0.0;
+    for (int unit = 0; unit < UNITS; unit++)
+      if (st[unit] === 1'b1)
+        total += unit_current_test[unit];
+    return (EN === 1'b1 && muxen === 1'b1) ? total : 0.0;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // VBE nodes
+  // --------------------------------------------------------------------------
+
+  // With the bus current I held over a step, C dV/dt = I - Is exp(V/a) is
+  // linear in x = exp(-V/a), so each step is solved exactly:
+  // x(t) = x0 exp(-g) + (Is/I)(1 - exp(-g)), with g = I t / (a C).
+  function automatic real node_step(input real voltage, input real current, input real time_step,
+                                    input real saturation, input real slope, input real capacitance);
+    real x0;
+    real g;
+    real x;
+    x0 = $exp(-voltage / slope);
+    g  = current * time_step / (slope * capacitance);
+    if (g < 1e-6)
+      x = x0 * (1.0 - g) + saturation * time_step / (slope * capacitance) * (1.0 - 0.5 * g);
+    else
+      x = x0 * $exp(-g) + saturation / current * (1.0 - $exp(-g));
+    return -slope * $ln(x);
+  endfunction
+
+  // Running charges since time zero: into each bus and into each NPN pair
+  real bus_charge_vbe1;
+  real bus_charge_vbe2;
+  real emitter_charge_vbe1;
+  real emitter_charge_vbe2;
+
+  // Charges of the last whole DEM period, set at each rising DEMCLK edge,
+  // with the transition at that edge counted to the next period. The load
+  // is the charge that each node took from its bus over the period.
+  real  period_charge_vbe1;
+  real  period_charge_vbe2;
+  real  period_bus_charge_vbe1;
+  real  period_bus_charge_vbe2;
+  real  period_load_vbe1;
+  real  period_load_vbe2;
+  int   period_unit;
+  event period_done;
+
+  real mark_vbe1;
+  real mark_vbe2;
+  real mark_bus_vbe1;
+  real mark_bus_vbe2;
+  real last_time;
+  int  single_unit;
+
+  function automatic int one_hot_unit(input logic [UNITS-1:0] select);
+    int found;
+    found = -1;
+    for (int unit = 0; unit < UNITS; unit++)
+      if (select[unit] === 1'b1) begin
+        if (found >= 0) return -1;
+        found = unit;
+      end
+    return found;
+  endfunction
+
+  // Moves both nodes from last_time to now with the routing held
+  task automatic advance();
+    real now;
+    real step;
+    real current;
+    real voltage;
+    now  = $realtime * 1e-9;
+    step = now - last_time;
+    if (step <= 0.0) return;
+
+    current = bus_current_vbe1(VBE1);
+    voltage = node_step(VBE1, current, step, saturation_current_vbe1,
+                        ideality_vbe1 * thermal_voltage(), node_capacitance_vbe1);
+    bus_charge_vbe1     += current * step;
+    emitter_charge_vbe1 += current * step - node_capacitance_vbe1 * (voltage - VBE1);
+    VBE1 = voltage;
+
+    current = bus_current_vbe2(VBE2);
+    voltage = node_step(VBE2, current, step, saturation_current_vbe2,
+                        ideality_vbe2 * thermal_voltage(), node_capacitance_vbe2);
+    bus_charge_vbe2     += current * step;
+    emitter_charge_vbe2 += current * step - node_capacitance_vbe2 * (voltage - VBE2);
+    VBE2 = voltage;
+
+    last_time = now;
+  endtask
+
+  // New routing: the transition's charge goes into each node at once and
+  // leaves through its NPN pair over the following steps
+  task automatic route();
+    int unit;
+    unit = one_hot_unit(s1);
+    if (EN === 1'b1 && unit >= 0 && single_unit >= 0 && unit == (single_unit + 1) % UNITS) begin
+      VBE1                += transition_charge_vbe1[unit] / node_capacitance_vbe1;
+      VBE2                += transition_charge_vbe2[unit] / node_capacitance_vbe2;
+      bus_charge_vbe1     += transition_charge_vbe1[unit];
+      bus_charge_vbe2     += transition_charge_vbe2[unit];
+    end
+    single_unit = unit;
+    I_VBE1  = bus_current_vbe1(VBE1);
+    I_VBE2  = bus_current_vbe2(VBE2);
+    I_ATEST = test_current();
+  endtask
+
+  initial begin
+    VBE1                = 0.0;
+    VBE2                = 0.0;
+    I_VBE1              = 0.0;
+    I_VBE2              = 0.0;
+    I_ATEST             = 0.0;
+    bus_charge_vbe1     = 0.0;
+    bus_charge_vbe2     = 0.0;
+    emitter_charge_vbe1 = 0.0;
+    emitter_charge_vbe2 = 0.0;
+    mark_vbe1           = 0.0;
+    mark_vbe2           = 0.0;
+    mark_bus_vbe1       = 0.0;
+    mark_bus_vbe2       = 0.0;
+    period_charge_vbe1  = 0.0;
+    period_charge_vbe2  = 0.0;
+    period_unit         = -1;
+    last_time           = 0.0;
+    single_unit         = -1;
+  end
+
+  always @(s1, s6, st, muxen, EN) begin
+    advance();
+    route();
+  end
+
+  always @(posedge DEMCLK) begin
+    advance();
+    period_charge_vbe1     = emitter_charge_vbe1 - mark_vbe1;
+    period_charge_vbe2     = emitter_charge_vbe2 - mark_vbe2;
+    period_bus_charge_vbe1 = bus_charge_vbe1 - mark_bus_vbe1;
+    period_bus_charge_vbe2 = bus_charge_vbe2 - mark_bus_vbe2;
+    period_load_vbe1       = period_bus_charge_vbe1 - period_charge_vbe1;
+    period_load_vbe2       = period_bus_charge_vbe2 - period_charge_vbe2;
+    period_unit            = single_unit;
+    mark_vbe1              = emitter_charge_vbe1;
+    mark_vbe2              = emitter_charge_vbe2;
+    mark_bus_vbe1          = bus_charge_vbe1;
+    mark_bus_vbe2          = bus_charge_vbe2;
+    -> period_done;
+  end
+
+  always @(negedge DEMCLK) advance();
+
+endmodule

@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------------
+# model.test
+# Known-answer tests of the model bench's measurements
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench measure model.tcl]
+source [file join $here cases model_tables.tcl]
+set folder [makeDirectory model_cases]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+set wanted {position shift v1 v2 bus1 bus2 low1 low2 high1 high2}
+for {set unit 0} {$unit < 7} {incr unit} {
+    lappend wanted s1_$unit s6_$unit st_$unit
+}
+
+# Parameters of a synthetic operating-point table
+proc parameters {name args} {
+    global folder wanted
+    set path [file join $folder $name.dat]
+    model_tables::units $path {*}$args
+    model_tables::nodes [file join $folder nodes.dat]
+    set nodes [model::read_table [file join $folder nodes.dat] frequency {node1 node2}]
+    return [model::unit_parameters [model::read_table $path position $wanted] $nodes 27]
+}
+
+# ----------------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------------
+
+test model-1.1 {unit currents come back to the bus references} -body {
+    set result [parameters clean]
+    list [near [dict get $result unit_current_vbe1\[1\]] [model_tables::current1 1] 1e-9] \
+        [near [dict get $result unit_current_vbe2\[5\]] [model_tables::current2 5] 1e-9] \
+        [near [dict get $result unit_current_test\[6\]] [expr {0.99 * [model_tables::current1 6]}] 1e-9] \
+        [near [dict get $result reference_voltage_vbe1] 0.62 1e-9]
+} -result {1 1 1 1}
+
+test model-1.2 {output resistance of each switch} -body {
+    set result [parameters clean]
+    list [near [dict get $result output_resistance_vbe1\[2\]] [model_tables::resistance1 2] 1e-6] \
+        [near [dict get $result output_resistance_vbe2\[4\]] [model_tables::resistance2 4] 1e-6]
+} -result {1 1}
+
+test model-1.3 {leakage of each bus with its sign} -body {
+    set result [parameters clean]
+    list [near [dict get $result leakage_vbe1] 2e-12 1e-6] [near [dict get $result leakage_vbe2] -5e-13 1e-6]
+} -result {1 1}
+
+test model-1.4 {ideality and saturation current of each side} -body {
+    set result [parameters clean]
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    list [near [dict get $result ideality_vbe1] [expr {0.0265 / $thermal}] 1e-9] \
+        [near [dict get $result ideality_vbe2] [expr {1.01 * 0.0265 / $thermal}] 1e-9] \
+        [near [dict get $result node_capacitance_vbe2] 1.06e-12 1e-12]
+} -result {1 1 1}
+
+test model-1.5 {a position left out fails} -body {
+    parameters skipped -skip 4
+} -returnCodes error -result {no operating point at position 3}
+
+test model-1.6 {a garbled value fails} -body {
+    parameters garbled -garble {5 {4 0 0.62 0.67 nan}}
+} -returnCodes error -match glob -result {line 6 of * has 5 values, not 31}
+
+test model-1.7 {a missing column fails} -body {
+    parameters dropped -drop s6_3
+} -returnCodes error -match glob -result {data file * has no column s6_3}
+
+test model-1.8 {a missing file fails} -body {
+    model::read_table [file join $folder none.dat] position {position}
+} -returnCodes error -match glob -result {no data file *}
+
+# ----------------------------------------------------------------------------
+# Transition charges
+# ----------------------------------------------------------------------------
+
+set charges {{-3e-16 -2e-15} {1e-16 4e-16} {0 0} {5e-17 -1e-16} {0 0} {-2e-16 1e-15} {7e-16 -7e-16}}
+set step 2.18e-6
+
+test model-2.1 {each transition's charge is recovered with its sign} -body {
+    set parameters [parameters clean]
+    model_tables::steer [file join $folder steer.dat] $step $charges
+    set data [model::read_table [file join $folder steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    set result [model::transition_charges $parameters $data 0.0 $step]
+    set found {}
+    for {set position 0} {$position < 7} {incr position} {
+        lassign [lindex $charges $position] q1 q2
+        lappend found [expr {abs([dict get $result transition_charge_vbe1\[$position\]] - $q1) < 2e-19
+            && abs([dict get $result transition_charge_vbe2\[$position\]] - $q2) < 2e-19}]
+    }
+    set found
+} -result {1 1 1 1 1 1 1}
+
+test model-2.2 {windows beyond the data fail} -body {
+    set data [model::read_table [file join $folder steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    model::transition_charges [parameters clean] $data 1e-6 $step
+} -returnCodes error -match glob -result {the data cover *}
+
+test model-2.3 {time running backwards fails} -body {
+    set path [file join $folder backwards.dat]
+    model_tables::write_text $path "time bus1\n0 1\n2e-9 1\n1e-9 1\n"
+    model::read_table $path time {time bus1} 1
+} -returnCodes error -result "line 4 of $folder/backwards.dat: time runs backwards or is no number"
+
+# ----------------------------------------------------------------------------
+# Ratios and the worst deviation
+# ----------------------------------------------------------------------------
+
+test model-3.1 {window charges and ratios of a known current} -body {
+    set times {0 1e-6 2e-6 3e-6 4e-6}
+    set first [model::window_charges $times {1e-6 1e-6 1e-6 1e-6 1e-6} 0 2e-6 2]
+    set second [model::window_charges $times {6e-6 6e-6 3e-6 3e-6 3e-6} 0 2e-6 2]
+    lmap ratio [model::ratios $first $second] {format %.6f $ratio}
+} -result {5.250000 3.000000}
+
+test model-3.2 {worst deviation: the larger magnitude wins, early and negative} -body {
+    lassign [model::worst_deviation {5.994 6.0006 6.0} {6.0 6.0 6.0}] worst where
+    list [format %.4f $worst] $where
+} -result {-0.1000 0}
+
+test model-3.3 {worst deviation: the larger magnitude wins, late and positive} -body {
+    lassign [model::worst_deviation {5.9994 6.0 6.006} {6.0 6.0 6.0}] worst where
+    list [format %.4f $worst] $where
+} -result {0.1000 2}
+
+test model-3.4 {a window without charge fails} -body {
+    model::ratios {1e-13 0} {6e-13 6e-13}
+} -returnCodes error -match glob -result {a window holds no charge*}
+
+test model-3.5 {lists of unequal length fail} -body {
+    model::worst_deviation {6.0 6.0} {6.0}
+} -returnCodes error -result {2 ratios can't be held against 1}
+
+# ----------------------------------------------------------------------------
+# Model output
+# ----------------------------------------------------------------------------
+
+proc windows {count {units {0 1 2 3 4 5 6}}} {
+    set text "other line\n"
+    set index 0
+    for {set n 0} {$n < $count} {incr n} {
+        append text "window $n [lindex $units [expr {$n % [llength $units]}]] 8.7e-13 5.2e-12 8.7e-13 5.2e-12 1e-16 -2e-17\n"
+    }
+    return $text
+}
+
+test model-4.1 {fourteen windows are read} -body {
+    set windows [model::read_windows [windows 14] 14]
+    list [llength $windows] [dict get [lindex $windows 13] charge2]
+} -result {14 5.2e-12}
+
+test model-4.2 {a short run fails} -body {
+    model::read_windows [windows 13] 14
+} -returnCodes error -result {the model printed 13 windows, not 14}
+
+test model-4.3 {units out of order fail} -body {
+    model::read_windows [windows 7 {0 2 1 3 4 5 6}] 7
+} -returnCodes error -result {model window 1 holds unit 2, not 1}
+
+test model-4.4 {a garbled window fails} -body {
+    model::read_windows "window 0 0 8.7e-13 x 1 1 1 1\n" 1
+} -returnCodes error -match glob -result {model window line holds no number*}
+
+cleanupTests
