@@ -39,6 +39,20 @@ ratio: all
 check: all check-logic
 	tclsh tests/run.tcl
 
+# The model's own Icarus build and its windows with typical parameters, and
+# the model bench at typical with the units left unskewed (outside CI)
+.PHONY: model model-unskewed
+
+model: build/model/model_tb.vvp
+	vvp -n build/model/model_tb.vvp
+
+build/model/model_tb.vvp: model/model_tb.sv model/sopra_ratio_model.sv rtl/dem_sequencer.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+model-unskewed: all
+	signoff sim $(CONFIG) model --corner tt --at skew=0 --out build/model/unskewed
+
 clean:
 	rm -rf build
 

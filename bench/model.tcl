@@ -77,15 +77,20 @@ if {[catch {
 # ----------------------------------------------------------------------------
 
 # The second rotation of the steering run is taken, each window starting
-# 1 ns ahead of its edge so that the whole transition falls inside it.
+# 1 ns ahead of its edge. A transition's charge is what its bus takes beyond
+# the unit currents over the first 50 ns, ten times the longest overlap
+# that the function rows allow, which also holds the settling of the unit
+# drains. The rest of the period is left to the unit currents.
 set started [clock seconds]
 set log [simulate model_steer]
 set dem_period [expr {30.517578125e-6 / (7 * $k)}]
+set transition_window 50e-9
 if {[catch {
     set steer [model::read_table [fresh [file join $folder model_steer.dat] $started] time \
         {time bus1 bus2 emitter1 emitter2 vbe1 vbe2} 1]
+    set whole [model::transition_charges $parameters $steer [expr {7 * $dem_period - 1e-9}] $dem_period $dem_period]
     dict merge $parameters [model::transition_charges $parameters $steer \
-        [expr {7 * $dem_period - 1e-9}] $dem_period]
+        [expr {7 * $dem_period - 1e-9}] $dem_period $transition_window]
 } parameters]} {
     fail $parameters
 }
@@ -178,6 +183,18 @@ for {set position 0} {$position < $units} {incr position} {
         abs([dict get $parameters transition_charge_vbe2\[$position\]] / [dict get $entry bus2]))}]
 }
 
+# Largest share of a position's bus charge that the steering run puts
+# after the transition window and the unit currents leave out
+set untracked_term 0.0
+for {set position 0} {$position < $units} {incr position} {
+    set entry [lindex $windows $position]
+    foreach side {1 2} {
+        set name transition_charge_vbe$side\[$position\]
+        set untracked_term [expr {max($untracked_term,
+            abs(([dict get $whole $name] - [dict get $parameters $name]) / [dict get $entry bus$side]))}]
+    }
+}
+
 # Largest S1 against S6 current of a unit, and the cycle's mean ratios
 set switch_term 0.0
 for {set unit 0} {$unit < $units} {incr unit} {
@@ -194,6 +211,7 @@ set figures [list \
     load_term_pct            [expr {100.0 * $load_term}] \
     load_term_core_pct       [expr {100.0 * $core_load}] \
     transition_term_pct      [expr {100.0 * $transition_term}] \
+    untracked_term_pct       [expr {100.0 * $untracked_term}] \
     switch_term_pct          [expr {100.0 * $switch_term}] \
     position_spread_pct      $spread \
     cycle_ratio_model_err_pct [expr {100.0 * ($cycle_model / 6 - 1)}] \

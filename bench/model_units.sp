@@ -7,8 +7,8 @@ model_units bench: unit currents, output resistance and VBE nodes for the model
 .include ../netlist/steer_bank.spice
 .include model_skew.spice
 
-* Position 0 to 6 puts that unit on VBE1 and the others on VBE2. Position 7
-* puts all seven on TBUS at 0.70 V. Both are swept as
+* Position 0 to 6 puts that unit on VBE1 and the others on VBE2, position 7
+* puts all seven on TBUS at 0.70 V. Position and bus shift are swept as
 * voltages, so that each point starts from the one before.
 .param check = 0.4u
 
@@ -58,7 +58,8 @@ XARR    vdd 0 vbp
 +       gt_0 gt_1 gt_2 gt_3 gt_4 gt_5 gt_6
 +       bus1 bus2 tbus                                                unit_array
 
-* Each bus reaches its NPN through a source that moves it by shift
+* Each bus reaches its NPN through a source that moves it by the shift and
+* reads its current
 VSHIFT  shift 0 0
 ESHIFT1 bus1 vbe1 shift 0 1
 ESHIFT2 bus2 vbe2 shift 0 1

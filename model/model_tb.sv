@@ -96,7 +96,8 @@ module model_tb;
     while (window < 7 * k) begin
       @(model.period_done);
       if ($realtime - dem_period < judged - 0.5 * dem_period) continue;
-      $display("window %0d %0d %.12e %.12e %.12e %.12e %.12e %.12e", window, model.period_unit,
+      $display("window %0d %0d %.9f %.12e %.12e %.12e %.12e %.12e %.12e", window, model.period_unit,
+               model.period_charge_vbe2 / model.period_charge_vbe1,
                model.period_charge_vbe1, model.period_charge_vbe2,
                model.period_bus_charge_vbe1, model.period_bus_charge_vbe2,
                model.period_load_vbe1, model.period_load_vbe2);

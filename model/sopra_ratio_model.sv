@@ -212,38 +212,44 @@ module sopra_ratio_model (
   // Bus currents
   // --------------------------------------------------------------------------
 
+  // Each bus current is held as I(V) = base - conductance V, summed over the
+  // units that the routing puts on it. They are summed again at every change
+  // of routing, so a parameter set by another bench acts from the next one.
+  real base_vbe1;
+  real base_vbe2;
+  real conductance_vbe1;
+  real conductance_vbe2;
+
   function automatic real thermal_voltage();
     return BOLTZMANN * (temperature + KELVIN) / CHARGE;
   endfunction
 
-  function automatic real bus_current_vbe1(input real voltage);
-    real total;
-    total = leakage_vbe1;
-    for (int unit = 0; unit < UNITS; unit++)
-      if (s1[unit] === 1'b1)
-        total += unit_current_vbe1[unit]
-                 - (voltage - reference_voltage_vbe1) / output_resistance_vbe1[unit];
-    return EN === 1'b1 ? total : 0.0;
-  endfunction
-
-  function automatic real bus_current_vbe2(input real voltage);
-    real total;
-    total = leakage_vbe2;
-    for (int unit = 0; unit < UNITS; unit++)
-      if (s6[unit] === 1'b1)
-        total += unit_current_vbe2[unit]
-                 - (voltage - reference_voltage_vbe2) / output_resistance_vbe2[unit];
-    return EN === 1'b1 ? total : 0.0;
-  endfunction
-
-  function automatic real test_current();
-    real total;
-    total = 0.0;
-    for (int unit = 0; unit < UNITS; unit++)
-      if (st[unit] === 1'b1)
-        total += unit_current_test[unit];
-    return (EN === 1'b1 && muxen === 1'b1) ? total : 0.0;
-  endfunction
+  task automatic sum_currents();
+    base_vbe1        = leakage_vbe1;
+    base_vbe2        = leakage_vbe2;
+    conductance_vbe1 = 0.0;
+    conductance_vbe2 = 0.0;
+    I_ATEST          = 0.0;
+    for (int unit = 0; unit < UNITS; unit++) begin
+      if (s1[unit] === 1'b1) begin
+        base_vbe1        += unit_current_vbe1[unit] + reference_voltage_vbe1 / output_resistance_vbe1[unit];
+        conductance_vbe1 += 1.0 / output_resistance_vbe1[unit];
+      end
+      if (s6[unit] === 1'b1) begin
+        base_vbe2        += unit_current_vbe2[unit] + reference_voltage_vbe2 / output_resistance_vbe2[unit];
+        conductance_vbe2 += 1.0 / output_resistance_vbe2[unit];
+      end
+      if (st[unit] === 1'b1 && muxen === 1'b1)
+        I_ATEST += unit_current_test[unit];
+    end
+    if (EN !== 1'b1) begin
+      base_vbe1        = 0.0;
+      base_vbe2        = 0.0;
+      conductance_vbe1 = 0.0;
+      conductance_vbe2 = 0.0;
+      I_ATEST          = 0.0;
+    end
+  endtask
 
   // --------------------------------------------------------------------------
   // VBE nodes
@@ -312,14 +318,14 @@ module sopra_ratio_model (
     step = now - last_time;
     if (step <= 0.0) return;
 
-    current = bus_current_vbe1(VBE1);
+    current = base_vbe1 - conductance_vbe1 * VBE1;
     voltage = node_step(VBE1, current, step, saturation_current_vbe1,
                         ideality_vbe1 * thermal_voltage(), node_capacitance_vbe1);
     bus_charge_vbe1     += current * step;
     emitter_charge_vbe1 += current * step - node_capacitance_vbe1 * (voltage - VBE1);
     VBE1 = voltage;
 
-    current = bus_current_vbe2(VBE2);
+    current = base_vbe2 - conductance_vbe2 * VBE2;
     voltage = node_step(VBE2, current, step, saturation_current_vbe2,
                         ideality_vbe2 * thermal_voltage(), node_capacitance_vbe2);
     bus_charge_vbe2     += current * step;
@@ -341,9 +347,9 @@ module sopra_ratio_model (
       bus_charge_vbe2     += transition_charge_vbe2[unit];
     end
     single_unit = unit;
-    I_VBE1  = bus_current_vbe1(VBE1);
-    I_VBE2  = bus_current_vbe2(VBE2);
-    I_ATEST = test_current();
+    sum_currents();
+    I_VBE1 = base_vbe1 - conductance_vbe1 * VBE1;
+    I_VBE2 = base_vbe2 - conductance_vbe2 * VBE2;
   endtask
 
   initial begin
@@ -365,6 +371,10 @@ module sopra_ratio_model (
     period_unit         = -1;
     last_time           = 0.0;
     single_unit         = -1;
+    base_vbe1           = 0.0;
+    base_vbe2           = 0.0;
+    conductance_vbe1    = 0.0;
+    conductance_vbe2    = 0.0;
   end
 
   always @(s1, s6, st, muxen, EN) begin
@@ -388,6 +398,5 @@ module sopra_ratio_model (
     -> period_done;
   end
 
-  always @(negedge DEMCLK) advance();
 
 endmodule

@@ -88,7 +88,7 @@ test model-2.1 {each transition's charge is recovered with its sign} -body {
     set parameters [parameters clean]
     model_tables::steer [file join $folder steer.dat] $step $charges
     set data [model::read_table [file join $folder steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
-    set result [model::transition_charges $parameters $data 0.0 $step]
+    set result [model::transition_charges $parameters $data 0.0 $step 100e-9]
     set found {}
     for {set position 0} {$position < 7} {incr position} {
         lassign [lindex $charges $position] q1 q2
@@ -98,10 +98,22 @@ test model-2.1 {each transition's charge is recovered with its sign} -body {
     set found
 } -result {1 1 1 1 1 1 1}
 
-test model-2.2 {windows beyond the data fail} -body {
+test model-2.2 {a window that ends inside a transition takes part of its charge} -body {
     set data [model::read_table [file join $folder steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
-    model::transition_charges [parameters clean] $data 1e-6 $step
+    set result [model::transition_charges [parameters clean] $data 0.0 $step 2e-9]
+    list [near [dict get $result transition_charge_vbe1\[0\]] -1.5e-16 1e-3] \
+        [near [dict get $result transition_charge_vbe2\[5\]] 5e-16 1e-3]
+} -result {1 1}
+
+test model-2.4 {windows beyond the data fail} -body {
+    set data [model::read_table [file join $folder steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    model::transition_charges [parameters clean] $data 2.1e-6 $step 100e-9
 } -returnCodes error -match glob -result {the data cover *}
+
+test model-2.5 {a transition window longer than a position fails} -body {
+    set data [model::read_table [file join $folder steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    model::transition_charges [parameters clean] $data 0.0 $step 3e-6
+} -returnCodes error -result {a transition window of 3e-6 s does not fit a position of 2.18e-6 s}
 
 test model-2.3 {time running backwards fails} -body {
     set path [file join $folder backwards.dat]
@@ -146,7 +158,7 @@ proc windows {count {units {0 1 2 3 4 5 6}}} {
     set text "other line\n"
     set index 0
     for {set n 0} {$n < $count} {incr n} {
-        append text "window $n [lindex $units [expr {$n % [llength $units]}]] 8.7e-13 5.2e-12 8.7e-13 5.2e-12 1e-16 -2e-17\n"
+        append text "window $n [lindex $units [expr {$n % [llength $units]}]] 5.977 8.7e-13 5.2e-12 8.7e-13 5.2e-12 1e-16 -2e-17\n"
     }
     return $text
 }
@@ -165,7 +177,7 @@ test model-4.3 {units out of order fail} -body {
 } -returnCodes error -result {model window 1 holds unit 2, not 1}
 
 test model-4.4 {a garbled window fails} -body {
-    model::read_windows "window 0 0 8.7e-13 x 1 1 1 1\n" 1
+    model::read_windows "window 0 0 5.98 8.7e-13 x 1 1 1 1\n" 1
 } -returnCodes error -match glob -result {model window line holds no number*}
 
 cleanupTests

@@ -278,23 +278,30 @@ proc model::bus_currents {parameters position voltage1 voltage2} {
     return [list $current1 $current2]
 }
 
-# Transition charges from the bus currents of one rotation, window n holding
-# position n: each window's bus charge less the model's unit currents at the
-# window's mean bus voltages
-proc model::transition_charges {parameters data start step} {
+# Transition charges from the bus currents of one rotation, window n of
+# length step holding position n: the bus charge over the first length of
+# each window less the model's unit currents at the mean bus voltages there
+proc model::transition_charges {parameters data start step length} {
     variable units
+    if {$length <= 0 || $length > $step} {
+        error "a transition window of $length s does not fit a position of $step s"
+    }
     array set column $data
     set times $column(time)
-    set charges1 [window_charges $times $column(bus1) $start $step $units]
-    set charges2 [window_charges $times $column(bus2) $start $step $units]
-    set voltages1 [window_charges $times $column(vbe1) $start $step $units]
-    set voltages2 [window_charges $times $column(vbe2) $start $step $units]
+    if {[lindex $times 0] > $start || [lindex $times end] < $start + ($units - 1) * $step + $length} {
+        error "the data cover [lindex $times 0] s to [lindex $times end] s, not $units windows from $start s"
+    }
     set result {}
     for {set position 0} {$position < $units} {incr position} {
-        lassign [bus_currents $parameters $position \
-            [expr {[lindex $voltages1 $position] / $step}] [expr {[lindex $voltages2 $position] / $step}]] current1 current2
-        dict set result transition_charge_vbe1\[$position\] [expr {[lindex $charges1 $position] - $current1 * $step}]
-        dict set result transition_charge_vbe2\[$position\] [expr {[lindex $charges2 $position] - $current2 * $step}]
+        set from [expr {$start + $position * $step}]
+        set to [expr {$from + $length}]
+        set voltage1 [expr {[dem::integral $times $column(vbe1) $from $to] / $length}]
+        set voltage2 [expr {[dem::integral $times $column(vbe2) $from $to] / $length}]
+        lassign [bus_currents $parameters $position $voltage1 $voltage2] current1 current2
+        dict set result transition_charge_vbe1\[$position\] \
+            [expr {[dem::integral $times $column(bus1) $from $to] - $current1 * $length}]
+        dict set result transition_charge_vbe2\[$position\] \
+            [expr {[dem::integral $times $column(bus2) $from $to] - $current2 * $length}]
     }
     return $result
 }
@@ -311,8 +318,8 @@ proc model::write_parameters {path parameters} {
     close $handle
 }
 
-# Windows that model_tb prints, 'window N UNIT Q1 Q2 BUS1 BUS2 LOAD1 LOAD2',
-# as a list of dicts. Their units must run 0 to 6, count times over.
+# Windows that model_tb prints, 'window N UNIT RATIO Q1 Q2 BUS1 BUS2 LOAD1
+# LOAD2', as a list of dicts. Their units must run 0 to 6, count times over.
 proc model::read_windows {text count} {
     variable number
     variable units
@@ -321,11 +328,11 @@ proc model::read_windows {text count} {
         if {![string match "window *" $line]} {
             continue
         }
-        if {[llength $line] != 9} {
+        if {[llength $line] != 10} {
             error "model window line has [llength $line] fields: $line"
         }
-        lassign $line -> index unit q1 q2 bus1 bus2 load1 load2
-        foreach value [list $q1 $q2 $bus1 $bus2 $load1 $load2] {
+        lassign $line -> index unit ratio q1 q2 bus1 bus2 load1 load2
+        foreach value [list $ratio $q1 $q2 $bus1 $bus2 $load1 $load2] {
             if {![regexp $number $value]} {
                 error "model window line holds no number: $line"
             }
@@ -333,7 +340,7 @@ proc model::read_windows {text count} {
         if {$index != [llength $windows] || $unit != $index % $units} {
             error "model window $index holds unit $unit, not [expr {[llength $windows] % $units}]"
         }
-        lappend windows [dict create charge1 $q1 charge2 $q2 bus1 $bus1 bus2 $bus2 load1 $load1 load2 $load2]
+        lappend windows [dict create ratio $ratio charge1 $q1 charge2 $q2 bus1 $bus1 bus2 $bus2 load1 $load1 load2 $load2]
     }
     if {[llength $windows] != $count} {
         error "the model printed [llength $windows] windows, not $count"
