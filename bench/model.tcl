@@ -23,8 +23,14 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP PDK_ROOT} 
 set folder $env(SIGNOFF_DIR)
 set units $model::units
 
-# Judged at k = 2, where the load term is largest
+# Judged at k = 2, where the load term is largest, unless the row sets ksel
 set k 2
+if {[info exists env(SIGNOFF_KSEL)]} {
+    if {$env(SIGNOFF_KSEL) ni {0 1 0.0 1.0}} {
+        fail "ksel must be 0 or 1, not $env(SIGNOFF_KSEL)"
+    }
+    set k [expr {round($env(SIGNOFF_KSEL)) + 1}]
+}
 
 # Runs one deck of the bench in the run folder and returns its log
 proc simulate {deck} {

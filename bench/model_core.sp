@@ -1,13 +1,14 @@
 model_core bench: per-position charges of the whole core for the model
 * ----------------------------------------------------------------------------
 * model_core.sp
-* Whole core over one judged sample cycle at k = 2
+* Whole core over one judged sample cycle
 * ----------------------------------------------------------------------------
 
 .include ../netlist/sopra_ratio.spice
 .include stimulus.spice
 .include model_skew.spice
 
+* k = 2 unless the row sets ksel
 .param ksel  = 1
 .param tstop = {tjudge+tsample+0.25*tdem}
 

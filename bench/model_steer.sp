@@ -8,10 +8,10 @@ model_steer bench: charge of each transition between the buses for the model
 .include stimulus.spice
 .include model_skew.spice
 
-* The model bench judges k = 2
-.param ksel   = 1
-.param tedge  = 100p
-.param tstop  = {14*tdem}
+* k = 2 unless the row sets ksel
+.param ksel    = 1
+.param tbridge = 100p
+.param tstop   = {14*tdem}
 
 .csparam tdem  = {tdem}
 .csparam tstop = {tstop}
@@ -32,20 +32,20 @@ XSTART  vdd 0 enb vbp start                                           startup
 
 * The sequencer's pattern from position 0 on, moving one place at each
 * multiple of tdem, with the edges of the logic's output bridges
-VS1_0   s1_0 0 PULSE({vdd} 0 {1*tdem} {tedge} {tedge} {6*tdem-tedge} {7*tdem})
-VS1_1   s1_1 0 PULSE(0 {vdd} {1*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS1_2   s1_2 0 PULSE(0 {vdd} {2*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS1_3   s1_3 0 PULSE(0 {vdd} {3*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS1_4   s1_4 0 PULSE(0 {vdd} {4*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS1_5   s1_5 0 PULSE(0 {vdd} {5*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS1_6   s1_6 0 PULSE(0 {vdd} {6*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS6_0   s6_0 0 PULSE(0 {vdd} {1*tdem} {tedge} {tedge} {6*tdem-tedge} {7*tdem})
-VS6_1   s6_1 0 PULSE({vdd} 0 {1*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS6_2   s6_2 0 PULSE({vdd} 0 {2*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS6_3   s6_3 0 PULSE({vdd} 0 {3*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS6_4   s6_4 0 PULSE({vdd} 0 {4*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS6_5   s6_5 0 PULSE({vdd} 0 {5*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
-VS6_6   s6_6 0 PULSE({vdd} 0 {6*tdem} {tedge} {tedge} {tdem-tedge} {7*tdem})
+VS1_0   s1_0 0 PULSE({vdd} 0 {1*tdem} {tbridge} {tbridge} {6*tdem-tbridge} {7*tdem})
+VS1_1   s1_1 0 PULSE(0 {vdd} {1*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_2   s1_2 0 PULSE(0 {vdd} {2*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_3   s1_3 0 PULSE(0 {vdd} {3*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_4   s1_4 0 PULSE(0 {vdd} {4*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_5   s1_5 0 PULSE(0 {vdd} {5*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_6   s1_6 0 PULSE(0 {vdd} {6*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_0   s6_0 0 PULSE(0 {vdd} {1*tdem} {tbridge} {tbridge} {6*tdem-tbridge} {7*tdem})
+VS6_1   s6_1 0 PULSE({vdd} 0 {1*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_2   s6_2 0 PULSE({vdd} 0 {2*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_3   s6_3 0 PULSE({vdd} 0 {3*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_4   s6_4 0 PULSE({vdd} 0 {4*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_5   s6_5 0 PULSE({vdd} 0 {5*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_6   s6_6 0 PULSE({vdd} 0 {6*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
 VST     st 0 0
 
 XSTEER  vdd 0 vcas
