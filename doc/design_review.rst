@@ -33,7 +33,7 @@ and the test or run that covers it. The last column says whether that test or ru
      - The model takes the charge of each transition from a one-period transient of unit_array with steer_bank, and
        both sides count a transition's charge to the position that it starts.
      - The model bench prints the worst per-position deviation at each corner.
-     - not built
+     - exists
    * - R3
      - medium
      - The leakage shift taken from two separate transients is mostly numerical noise of two time grids.
@@ -105,7 +105,7 @@ and the test or run that covers it. The last column says whether that test or ru
        a model without VBE nodes misses.
      - Skew of about 0.7 mV, and a model that holds both VBE nodes.
      - The model bench prints the load term beside the per-position deviation.
-     - not built (pending)
+     - exists
    * - T4
      - medium
      - A finger order that breaks the common centroid passes DRC, LVS and every simulated row, because the
