@@ -72,6 +72,18 @@ test probes-2.5 {source marker sums the parallel devices of one unit} -body {
     probes::expand {let vth = <<source xarrc D0 vth>>} $extracted
 } -result {let vth = (@n.xarrc.x15.nsg13_lv_pmos[vth] + @n.xarrc.x17.nsg13_lv_pmos[vth])}
 
+test probes-2.6 {an alter line is repeated for each finger of a unit} -body {
+    probes::expand "  alter <<source xarr D0 delvto>> = \$&skew_d0" $extracted
+} -result "  alter @n.xarr.x15.nsg13_lv_pmos\[delvto\] = \$&skew_d0\n  alter @n.xarr.x17.nsg13_lv_pmos\[delvto\] = \$&skew_d0"
+
+test probes-2.7 {an alter line of the schematic stays one line} -body {
+    probes::expand {alter <<source xarr D3 delvto>> = 7e-4} $schematic
+} -result {alter @n.xarr.xmunit3.nsg13_lv_pmos[delvto] = 7e-4}
+
+test probes-2.8 {an alter line with two markers fails} -body {
+    probes::expand {alter <<source xarr D0 delvto>> = <<source xarr D1 delvto>>} $extracted
+} -returnCodes error -match glob -result {alter line * holds more than one marker}
+
 # ----------------------------------------------------------------------------
 # Markers and netlists that must fail
 # ----------------------------------------------------------------------------
