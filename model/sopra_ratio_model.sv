@@ -265,7 +265,7 @@ module sopra_ratio_model (
     real x;
     x0 = $exp(-voltage / slope);
     g  = current * time_step / (slope * capacitance);
-    if (g < 1e-6)
+    if (g < 1e-6 && g > -1e-6)
       x = x0 * (1.0 - g) + saturation * time_step / (slope * capacitance) * (1.0 - 0.5 * g);
     else
       x = x0 * $exp(-g) + saturation / current * (1.0 - $exp(-g));
