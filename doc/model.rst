@@ -163,9 +163,9 @@ model --corner CORNER`` at k = 2, with the CPU time of the whole command includi
      - 2.01
      - 1.75
    * - CPU time, s
-     - 137
-     - 130
-     - 142
+     - 143
+     - 133
+     - 145
 
 The same bench gives 0.0054% at tt with the units unskewed (``make model-unskewed``), and 0.0025% at tt with
 k = 1 (``--at ksel=0``). With the planted fault steer_pullup_long.patch it gives 0.094% at tt.
