@@ -521,6 +521,76 @@ module logic_tb;
     .DEM_OK   (dem_ok)
   );
 
+  // --------------------------------------------------------------------------
+  // Real-number model on the same stimulus
+  // --------------------------------------------------------------------------
+
+  wire dem_ok_model;
+  real current_vbe1;
+  real current_vbe2;
+  real current_atest;
+  real node_vbe1;
+  real node_vbe2;
+
+  sopra_ratio_model model (
+    .EN       (rst_n),
+    .SCLK     (sclk),
+    .DEMCLK   (demclk),
+    .KSEL     (ksel),
+    .TEST_EN  (test_en),
+    .TEST_SEL (test_sel),
+    .DEM_OK   (dem_ok_model),
+    .I_VBE1   (current_vbe1),
+    .I_VBE2   (current_vbe2),
+    .I_ATEST  (current_atest),
+    .VBE1     (node_vbe1),
+    .VBE2     (node_vbe2)
+  );
+
+  // Units 1% apart, so that a current names the units that carry it
+  initial begin
+    #0.1;
+    for (int unit = 0; unit < 7; unit++) begin
+      model.unit_current_vbe1[unit] = 0.4e-6 * (1.0 + 0.01 * unit);
+      model.unit_current_vbe2[unit] = 0.4e-6 * (1.0 + 0.01 * unit);
+      model.unit_current_test[unit] = 0.4e-6 * (1.0 + 0.01 * unit);
+    end
+  end
+
+  // In every period the model's routing and DEM_OK must be the sequencer's,
+  // and its bus currents the sums of the units routed to each bus. Every
+  // unit on exactly one path means that the three currents add up to all
+  // seven units. The 100 pA tolerance holds the output-resistance term while
+  // the model's nodes charge, and is far below the 4 nA between units.
+  int model_errors       = 0;
+  int model_observations = 0;
+
+  function automatic real routed(input logic [6:0] select);
+    real total = 0.0;
+    for (int unit = 0; unit < 7; unit++)
+      if (select[unit] === 1'b1) total += 0.4e-6 * (1.0 + 0.01 * unit);
+    return total;
+  endfunction
+
+  always @(posedge observe) begin
+    bit wrong;
+    model_observations++;
+    wrong = {model.s1, model.s6, model.st, model.muxen, dem_ok_model} !== {s1, s6, st, muxen, dem_ok};
+    if (rst_n === 1'b1) begin
+      wrong |= $abs(current_vbe1 - routed(s1)) > 1e-10;
+      wrong |= $abs(current_vbe2 - routed(s6)) > 1e-10;
+      wrong |= $abs(current_atest - (muxen === 1'b1 ? routed(st) : 0.0)) > 1e-10;
+      wrong |= $abs(current_vbe1 + current_vbe2 + current_atest - routed(7'h7f)) > 1e-10;
+    end
+    if (wrong) begin
+      if (model_errors < 10)
+        $display("  %0t model: routing %b %b %b %b, DEM_OK %b, currents %.4e %.4e %.4e; sequencer %b %b %b %b, DEM_OK %b",
+                 $time, model.s1, model.s6, model.st, model.muxen, dem_ok_model, current_vbe1, current_vbe2,
+                 current_atest, s1, s6, st, muxen, dem_ok);
+      model_errors++;
+    end
+  end
+
   logic_tb_checks checks (
     .observe      (observe),
     .period_index (period_index),
@@ -556,6 +626,7 @@ module logic_tb;
     $display("whole_cycles = %0d", checks.whole_cycles);
     $display("dem_ok_judged = %0d", checks.dem_ok_judged);
     $display("observed_periods = %0d", checks.observations);
+    $display("model_periods = %0d", model_observations);
     $display("failures = %0d", failed);
   endtask
 
@@ -866,7 +937,10 @@ module logic_tb;
     stimulus.run_periods(3);
     checks.judge_rotation = 1'b0;
     fork
-      #(stimulus.period_ns * 0.6) dut.pointer = 3'd7;
+      #(stimulus.period_ns * 0.6) begin
+        dut.pointer             = 3'd7;
+        model.sequencer.pointer = 3'd7;
+      end
     join_none
     stimulus.run_periods(2);
     check(checks.observed_state == 1 && checks.observed_position == 0,
@@ -889,7 +963,10 @@ module logic_tb;
     stimulus.run_periods(2);
     checks.judge_rotation = 1'b0;
     fork
-      #(stimulus.period_ns * 0.6) dut.pointer = dut.pointer + 3'd2;
+      #(stimulus.period_ns * 0.6) begin
+        dut.pointer             = dut.pointer + 3'd2;
+        model.sequencer.pointer = model.sequencer.pointer + 3'd2;
+      end
     join_none
     stimulus.run_to_cycle_end();
     stimulus.run_periods(2);
@@ -953,6 +1030,9 @@ module logic_tb;
     check(checks.illegal_states == 0, "every period shows a reset, normal or test state");
     check(checks.rotation_errors == 0, "every judged cycle routed by the pointer alone is whole or idle");
     check(checks.code_errors == 0, "only the old and new test codes on ST");
+    check(model_errors == 0 && model_observations > 0,
+          $sformatf("model routing, DEM_OK and bus currents as the sequencer's in every period (%0d periods)",
+                    model_observations));
     check(checks.dem_ok_errors == 0 && checks.dem_ok_judged > 0,
           $sformatf("DEM_OK as expected in every judged period (%0d judged)", checks.dem_ok_judged));
 

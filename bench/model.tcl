@@ -9,6 +9,7 @@
 set run_deck_library 1
 source [file join [pwd] bench run_deck.tcl]
 source [file join $root bench measure model.tcl]
+source [file join $root bench model_blocks.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -32,74 +33,14 @@ if {[info exists env(SIGNOFF_KSEL)]} {
     set k [expr {round($env(SIGNOFF_KSEL)) + 1}]
 }
 
-# Runs one deck of the bench in the run folder and returns its log
-proc simulate {deck} {
-    global root
-    cd $root
-    if {[catch {run_deck::prepare [file join $root bench $deck.sp]} name]} {
-        fail $name
-    }
-    if {[catch {run_deck::simulate $name} log]} {
-        fail $log
-    }
-    cd $root
-    return $log
-}
-
-proc fresh {path started} {
-    if {![file readable $path] || [file mtime $path] < $started} {
-        fail "the run wrote no [file tail $path]"
-    }
-    return $path
-}
-
-proc seconds {log} {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> time]} {
-        return 0.0
-    }
-    return $time
-}
-
 # ----------------------------------------------------------------------------
-# Unit currents, output resistance and VBE nodes
+# Unit currents, output resistance, VBE nodes and transition charges
 # ----------------------------------------------------------------------------
 
-set started [clock seconds]
-set log [simulate model_units]
-set wanted {position shift v1 v2 bus1 bus2 low1 low2 high1 high2}
-for {set unit 0} {$unit < $units} {incr unit} {
-    lappend wanted s1_$unit s6_$unit st_$unit
-}
-if {[catch {
-    set table [model::read_table [fresh [file join $folder model_units.dat] $started] position $wanted]
-    set nodes [model::read_table [fresh [file join $folder model_nodes.dat] $started] frequency {node1 node2}]
-    model::unit_parameters $table $nodes $env(SIGNOFF_TEMP)
-} parameters]} {
-    fail $parameters
-}
-
-# ----------------------------------------------------------------------------
-# Transition charges
-# ----------------------------------------------------------------------------
-
-# The second rotation of the steering run is taken, each window starting
-# 1 ns ahead of its edge. A transition's charge is what its bus takes beyond
-# the unit currents over the first 50 ns, ten times the longest overlap
-# that the function rows allow, which also holds the settling of the unit
-# drains. The rest of the period is left to the unit currents.
-set started [clock seconds]
-set log [simulate model_steer]
+set parameters [block_parameters $k]
+set whole [dict get $parameters whole]
+set parameters [dict remove $parameters whole]
 set dem_period [expr {30.517578125e-6 / (7 * $k)}]
-set transition_window 50e-9
-if {[catch {
-    set steer [model::read_table [fresh [file join $folder model_steer.dat] $started] time \
-        {time bus1 bus2 emitter1 emitter2 vbe1 vbe2} 1]
-    set whole [model::transition_charges $parameters $steer [expr {7 * $dem_period - 1e-9}] $dem_period $dem_period]
-    dict merge $parameters [model::transition_charges $parameters $steer \
-        [expr {7 * $dem_period - 1e-9}] $dem_period $transition_window]
-} parameters]} {
-    fail $parameters
-}
 
 # ----------------------------------------------------------------------------
 # Model in Icarus

@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# modulator.tcl
+# Incremental modulator on the model, DEM schemes compared
+# ----------------------------------------------------------------------------
+
+# Usage: tclsh bench/modulator.tcl, from the project's root, as a command bench
+
+set run_deck_library 1
+source [file join [pwd] bench run_deck.tcl]
+source [file join $root bench measure model.tcl]
+source [file join $root bench model_blocks.tcl]
+
+proc fail {message} {
+    puts stderr "modulator: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP PDK_ROOT} {
+    if {![info exists env($name)] || $env($name) eq {}} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+
+# The bench draws its own unit mismatch, so the block runs leave the
+# model bench's threshold offsets out.
+set parameters [dict remove [block_parameters 2 {{.param skew = 0}}] whole]
+set parameter_file [file join $folder model_parameters.txt]
+model::write_parameters $parameter_file $parameters
+
+# ----------------------------------------------------------------------------
+# Conversions in Icarus
+# ----------------------------------------------------------------------------
+
+set sources [lmap file {bench/modulator_tb.sv model/sopra_ratio_model.sv rtl/dem_sequencer.sv} {file join $root $file}]
+set program [file join $folder modulator_tb.vvp]
+if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $program {*}$sources 2>@1} message]} {
+    fail "iverilog failed: $message"
+}
+if {[catch {exec vvp -n $program +model_parameters=$parameter_file +conversions=600 +mismatch=0.01 +seed=7 2>@1} output]} {
+    fail "the modulator run failed: $output"
+}
+run_deck::write_text [file join $folder modulator_tb.log] $output
+
+set figures {}
+foreach line [split $output \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        if {![string is double -strict $value]} {
+            fail "figure $name is not a number: $value"
+        }
+        dict set figures $name $value
+    }
+}
+foreach name {noise_delta_db noise_matched_mk noise_k1_mk noise_k2_mk noise_off_mk noise_conventional_mk
+              offset_k1_mk offset_k2_mk offset_off_mk offset_conventional_mk} {
+    if {![dict exists $figures $name]} {
+        fail "the modulator run printed no $name"
+    }
+}
+dict for {name value} $figures {
+    puts [format "%-30s = %s" $name $value]
+}
