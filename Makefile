@@ -137,8 +137,9 @@ ratio-sweep: all
 # Datasheet plots (outside CI)
 # ----------------------------------------------------------------------------
 
-# Generates the committed datasheet curves doc/*.png from runs made here at
-# their worst corner, and from the recorded sweep of 'make ratio-sweep'.
+# Generates the committed datasheet curves doc/*.png: start-up and loop gain
+# at slow_cold, model and modulator at tt, all run here, and the ratio from
+# the recorded sweep of 'make ratio-sweep'.
 .PHONY: datasheet-plots
 
 datasheet-plots: all
@@ -147,4 +148,6 @@ datasheet-plots: all
 	cp build/corners/sweep.log build/plots/sweep.log
 	signoff sim signoff/sopra_ratio.toml startup --corner slow_cold --out build/plots/startup
 	signoff sim signoff/sopra_ratio.toml loop --corner slow_cold --out build/plots/loop
+	signoff sim signoff/sopra_ratio.toml model --corner tt --out build/plots/model
+	signoff sim signoff/sopra_ratio.toml modulator --corner tt --out build/plots/modulator
 	tclsh doc/plot.tcl build/plots doc

@@ -142,4 +142,66 @@ set ytics nomirror
 plot '$gain' using 1:2 with lines lw 2 title 'gain', \
      '$gain' using 3:4 axes x1y2 with lines dt 2 title 'phase'"
 
+# ----------------------------------------------------------------------------
+# Per-position ratios of model and transistors
+# ----------------------------------------------------------------------------
+
+proc command_figures {path} {
+    set figures {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\s*(\w+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+set figures [command_figures [find_one [file join $runs model] {*/*/*/command.log}]]
+set rows {}
+for {set n 0} {[dict exists $figures model_ratio_$n]} {incr n} {
+    set model [figure $figures model_ratio_$n]
+    set core [figure $figures core_ratio_$n]
+    lappend rows [list $n $model $core [expr {1e6 * ($model / $core - 1)}]]
+}
+if {[llength $rows] < 7} {
+    fail "the model run printed [llength $rows] positions"
+}
+set path [file join $runs data model_positions.txt]
+write_data $path $rows
+gnuplot "$style
+set output '[file join $output model_positions.png]'
+set xlabel 'DEM period of the judged sample cycle'
+set ylabel 'VBE2 over VBE1 charge'
+set y2label 'Model against transistors (ppm)'
+set y2tics
+set ytics nomirror
+set y2range \[-500:500\]
+set xrange \[-0.5:[expr {[llength $rows] - 0.5}]\]
+set key top left
+plot '$path' using 1:3 with points pt 6 ps 1.5 title 'transistors', \
+     '$path' using 1:2 with points pt 2 ps 1.5 title 'model', \
+     '$path' using 1:4 axes x1y2 with impulses lw 3 title 'difference'"
+
+# ----------------------------------------------------------------------------
+# Modulator noise by DEM scheme
+# ----------------------------------------------------------------------------
+
+set figures [command_figures [find_one [file join $runs modulator] {*/*/*/command.log}]]
+set rows {}
+foreach {scheme label} {matched "matched" k1 "DEM k = 1" k2 "DEM k = 2" off "DEM off"
+                        conventional "conventional"} {
+    lappend rows [list \"$label\" [figure $figures noise_${scheme}_mk] [figure $figures offset_${scheme}_mk]]
+}
+set path [file join $runs data modulator_noise.txt]
+write_data $path $rows
+gnuplot "$style
+set output '[file join $output modulator_noise.png]'
+set style data histogram
+set style histogram clustered gap 0.5
+set style fill solid 0.6 border -1
+set ylabel 'Conversion noise (mK rms)'
+set yrange \[0:*\]
+set key off
+plot '$path' using 2:xtic(1) lc rgb '#4060a0'"
+
 puts "plots written to $output"
