@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, given only the specification, the
 locked limits and the plan. They worked concrete cases by hand, and no simulation was run for the review. A second
 reading of the plan added the cases S1 to S3. A third reading, of the plan's sections on the drawn core, the model,
-the production screen and the sequencer's checks, given the project as built, added T1 to T5. The table below keeps each failing case with its severity, the fix
-and the test or run that covers it. The last column says whether that test or run exists in the project now.
+the production screen and the sequencer's checks, given the project as built, added T1 to T5. The cases U1 to U4
+were found while the model, the k check and the flow were built, and are kept here with the others. The table below
+keeps each failing case with its severity, the fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -47,16 +48,18 @@ and the test or run that covers it. The last column says whether that test or ru
        leakage. A TEST_SEL step whose bits are synchronised apart selects a third code for one DEM period.
      - The test code has its own register, taken only when two successive samples agree. Code 7 is a state of its
        own with S6 for all units, ST clear and MUXEN high. The pointer holds in test mode.
-     - The atest bench prints the code-7 current. The logic test steps TEST_SEL 3 to 4, 0 to 7 to 3 and 6 to 7.
-     - exists (atest, logic test); the sequencer bench around the model is not built
+     - The atest bench prints the code-7 current. The logic test and logic_tb step TEST_SEL 3 to 4, 0 to 7 to 3
+       and 6 to 7 at random phase and hold code 7 for 20 DEM periods.
+     - exists
    * - R5
      - medium
      - RST_N released at a random phase against DEMCLK can split the first transition across flip-flops and leave
        a unit with no switch on for a DEM period.
      - RST_N asserts asynchronously and is released through two flip-flops on DEMCLK. S1, S6 and ST come from one
        registered state.
-     - The logic test releases reset at several phases. Recovery and removal slack come from the flow script.
-     - logic test exists; flow script not built
+     - The logic test and logic_tb release reset at every phase of a sample cycle. The logic_flow bench reports
+       recovery and removal slack on the synchronised reset.
+     - exists
    * - S1
      - high
      - The ratio rows bind on the extracted core, but every bench simulates the schematic leaves. Unequal coupling
@@ -96,9 +99,9 @@ and the test or run that covers it. The last column says whether that test or ru
        routing, unit 0 never serves and VBE1 is unfed for a position (ratio 7.0 at k = 1 in that cycle).
      - A sample edge restarts the rotation only when the period it closes was routed by the pointer at
        position 0.
-     - The Icarus logic test sweeps the TEST_EN fall and the reset release over all 7k phases at k = 1 and 2. The
-       sequencer bench around the model, DEM_OK and the stopped-clock cases come with the k check.
-     - restart fixed and swept; DEM_OK not built (pending)
+     - The Icarus logic test and logic_tb sweep the TEST_EN fall and the reset release over all 7k phases at k = 1
+       and 2. logic_tb also stops each clock and runs DEMCLK at 7k + 1 and 7k - 1 periods a cycle.
+     - exists
    * - T3
      - medium
      - A 3 mV threshold skew moves a unit by 4%, and the 1.1 pF load then takes 0.13% of a position's charge, which
@@ -120,6 +123,36 @@ and the test or run that covers it. The last column says whether that test or ru
        last.
      - Longest benches listed first, atest shortened to the periods its reading needs, wall time recorded.
      - The bench order in signoff/sopra_ratio.toml and the wall time in the README.
+     - exists
+   * - U1
+     - medium
+     - The first stopped-DEMCLK check fed the XOR of two SCLK-side samples straight into DEM_OK, which could
+       glitch at the SCLK edge where the modulator reads it.
+     - The check's result is registered in the SCLK domain.
+     - logic_tb stops DEMCLK at four phases of a cycle, high and low, at k = 1 and 2.
+     - exists
+   * - U2
+     - medium
+     - After reset the first toggle comparison used reset values, and the number of DEMCLK toggles before the
+       SCLK domain leaves reset is not fixed, so DEM_OK could stay low after the first whole cycle.
+     - The check counts DEMCLK as running until two real samples exist.
+     - logic_tb checks DEM_OK one DEM period after the first whole cycle after every reset release.
+     - exists
+   * - U3
+     - medium
+     - A model whose transition charge is the steering run's whole-period bus charge replays the transistors and
+       ignores its own unit currents, so a faulty unit current would still agree.
+     - The transition charge is taken over the first 50 ns of a position, and the rest comes from the DC unit
+       currents. A transition that lasts longer is then missing from the model.
+     - The model bench with skewed units, and the planted fault steer_pullup_long, which slows the release of
+       the old switch and fails model_agreement at every corner.
+     - exists
+   * - U4
+     - low
+     - RST_N is bounded in the flow by a 20 ns maximum delay into its two release flip-flops. A flip-flop of the
+       SCLK domain cleared by RST_N directly would be released unsynchronised, and the bound would hide it.
+     - Every SCLK-domain flip-flop is cleared by the synchronised reset and released through its own two stages.
+     - logic_flow reports recovery and removal on every clear pin that the synchronised reset drives.
      - exists
 
 Departures from the plan
@@ -149,6 +182,6 @@ in the runs so far, and each is a case for the next review.
    * - unit_array ports
      - no VSS
      - VSS added for the wire loads and the drain capacitors
-   * - sequencer k check
-     - counts 7k DEM periods between sample edges
-     - not built; KSEL has no function inside the logic (listed in signoff/pending)
+   * - sequencer current
+     - about 0.5 uA, with 0.15 uA for its clock buffers
+     - 1.47 uA at k = 2 with the k check, from the mapped netlist's activity (62 flip-flops)

@@ -186,3 +186,38 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    schematic at the same gate voltage (narrow-width effect), so the extracted units ran 5.4% above the bias copy.
    The unit sources and every unit copy in ptat_bias are now two fingers of 2 um (ng = 2) in the schematics too,
    which brings the unit back to 0.402 uA at tt.
+
+7 Model and its benches
+-----------------------
+
+7.1 Slow operating points in the model's DC run
+   Every operating point of the model's DC run needed gmin stepping, and with TBUS left on the leakage of the off
+   test switches the run took 42 s instead of 26 s. TBUS is now held at 0.70 V in that run, and the seven
+   positions are swept in one DC sweep.
+
+7.2 Window start read to six digits
+   ngspice's echo prints six digits, which made the judged window of the whole-core run imprecise. The window is
+   now computed from the stimulus timing, and the echoed value is only checked against it.
+
+7.3 Redirect taken for a probe marker
+   An echo with '>>' into a file in a deck was read as the start of a probe marker, and the runner stopped with an
+   unclosed marker. The decks write their tables with wrdata.
+
+7.4 String case in Icarus
+   Icarus 13 stops at run time on a case statement over strings. The model's parameter loader compares names in
+   an if chain.
+
+7.5 Model that replayed the transistors
+   With the transition charge taken over the whole DEM period, the model only replayed the steering run's bus
+   charges, and its unit currents cancelled out, so a wrong unit current would still have agreed. The transition
+   charge is now taken over the first 50 ns of each position (design review, U3).
+
+7.6 Planted faults too weak for the model
+   With a 100 ns transition window, an MDELAYCAP of 10 um by 10 um gave -0.048% and an MPULLUP of l = 10 um gave
+   +0.044%, both inside the 0.05% limit. With the 50 ns window the MPULLUP fault gives 0.073% to 0.094% at the
+   three corners and is kept as the planted fault.
+
+7.7 Model check in logic_tb failed while the nodes charged
+   The first check of the model's bus currents in logic_tb allowed 1 pA, but the model's nodes start at 0 V and
+   the output-resistance term of seven units is about 12 pA until they charge. The tolerance is now 100 pA, far
+   below the 4 nA that the bench sets between units.
