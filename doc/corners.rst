@@ -91,6 +91,7 @@ Attempt  Sizes                                                Sigma       Run
 1        MHOLDP 1.2u/0.52u, MHOLDN 0.6u/0.52u, rest as 0      0.0232%     MM-1
 2        as 1, with CV 4 pF and drain capacitors 4.5u x 4.5u  0.0246%     MM-2
 3        as 2, two-finger units, extracted core               0.0263%     S4
+3        as 3, with the DEM_OK buffer and the k check         0.0275%     S7
 =======  ===================================================  ==========  ======
 
 In attempt 1 the hold inverter is four times longer and four times wider, so that its threshold sigma falls by four
@@ -114,7 +115,8 @@ DEM-6, DEM-7). That variant leaves 0.76 ns to the 5 ns bound and was not sampled
 
 Attempt 2 is the mend of section 2.3, and attempt 3 is the same design as drawn, with the two-finger units of the
 layout in the schematic and unit_array and npn_pair simulated from their extraction. Its 0.0263% meets the
-specification's 0.05% but misses the design aim of 0.025%. The three sigmas of attempts 1 to 3 lie within the
+specification's 0.05% but misses the design aim of 0.025%. Run S7 reads 0.0275% on the same units and switches,
+after the top cell gained the DEM_OK buffer, which changes the fixed-seed draws of the 30 samples. The three sigmas of attempts 1 to 3 lie within the
 spread that a 30-sample estimate has by itself (about 13% of sigma), and in each of them the outlying sample 11 sets
 much of the figure. The next step would be switches of 4u/1u with drain capacitors of 6u x 6u, which halve the
 switch share on the schematic but leave the overlap 0.8 ns from its bound at slow_cold and were not sampled.

@@ -184,7 +184,277 @@ The corners are listed below.
      - bcs
      - bcs (fast)
 
-@@ELECTRICAL@@
+4 Electrical characteristics
+----------------------------
+
+4.1 Binding rows
+~~~~~~~~~~~~~~~~
+
+The rows of the specification are listed below with the worst figure over the three corners and both settings of
+KSEL, where each occurred, and its source. "Extracted core" means that unit_array and npn_pair are simulated from
+their extracted layout (capacitance only) and the other leaves from their schematics with wire loads, with the
+sequencer in cosimulation. Every figure comes from run S7, a whole CI run on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 16 18 22
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Source
+   * - ratio_typical, averaged ratio against 6.000
+     - within 0.1%
+     - -0.0065%
+     - tt, k = 2
+     - extracted core
+   * - ratio_corners
+     - within 0.4%
+     - -0.0184%
+     - fast_hot, k = 2
+     - extracted core
+   * - ratio_mismatch, sigma of 30 samples
+     - at most 0.05%
+     - 0.0275%
+     - slow_cold, k = 2
+     - extracted core
+   * - function_typical, rotation and make-before-break errors
+     - 0
+     - 0
+     - tt, k = 1 and 2
+     - extracted core
+   * - function_corners
+     - 0
+     - 0
+     - every corner, k = 1 and 2
+     - extracted core
+   * - atest_match, ATEST against the unit's in-circuit current
+     - within 1%
+     - 0.0082%
+     - slow_cold
+     - extracted core
+   * - test_leakage, ratio shift with TEST_EN low
+     - within 0.02%
+     - -0.000036%
+     - fast_hot
+     - extracted core
+   * - startup, 95% of the bias current after a 10 us ramp
+     - at most 50 us
+     - 15.2 us
+     - slow_cold
+     - extracted core
+   * - bias_stability, phase margin of the PTAT loop
+     - at least 45 deg
+     - 85.3 deg
+     - slow_cold
+     - extracted core
+   * - supply_current, test mode off
+     - at most 8 uA
+     - 6.33 uA
+     - tt, k = 2
+     - extracted core and gate activity
+   * - model_agreement, per-position ratio of model against transistors
+     - within 0.05%
+     - 0.0075%
+     - slow_cold
+     - model and extracted core
+   * - modulator_noise (stretch), against matched units
+     - at most 1 dB
+     - -0.27 dB
+     - tt, k = 1 and 2
+     - model
+   * - logic_bench, failures of logic_tb
+     - 0
+     - 0 (466 checks)
+     - Icarus
+     - RTL and model
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     - Icarus
+     - RTL
+   * - flow_violations, routed sequencer
+     - 0
+     - 0
+     - routed layout
+     - OpenROAD flow
+   * - flow_setup_slack, 5% derate
+     - at least 0 ns
+     - 19.64 ns
+     - slow Liberty
+     - routed layout
+   * - flow_hold_slack, 5% derate
+     - at least 0 ns
+     - 0.15 ns
+     - fast Liberty
+     - routed layout
+
+The project's own rows, from the same run, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+   * - overlap_min, shortest make-before-break overlap
+     - at least 1 ns
+     - 3.00 ns
+     - fast_hot, k = 1
+   * - overlap_max, longest overlap
+     - at most 5 ns
+     - 3.70 ns
+     - slow_cold, k = 2
+   * - switch_current_dip, lowest switch current of a unit at an edge
+     - at least 50%
+     - 67.7%
+     - tt, k = 1
+   * - function_cold_fast, function at ff, 1.32 V, 0 C, high rhigh
+     - 0
+     - 0
+     - fast_hot at 0 C, k = 2
+   * - cycle_agreement, second judged cycle against the first
+     - within 20 ppm
+     - -0.85 ppm
+     - fast_hot, k = 2
+   * - leakage_null, two identical open copies
+     - within 20 ppm
+     - 0 ppm
+     - fast_hot
+   * - atest_code7, ATEST current at code 7
+     - within 1 nA
+     - 0.11 nA
+     - fast_hot
+
+4.2 Ratio over supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The averaged ratio error at typical process, k = 2, is plotted below against temperature at three supplies (run
+TS-2, ``make ratio-sweep``, extracted core). It stays between -0.017% and -0.003% over 0 C to 85 C and 1.08 V to
+1.32 V, and moves most at 85 C.
+
+.. image:: ratio_temperature.png
+   :width: 80%
+
+4.3 Start-up and bias loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias current during a 10 us supply ramp with EN tied to VDD is plotted below at slow_cold, the slowest corner
+(run DP-1, ``make datasheet-plots``, extracted core). It is the sum of the emitter currents of the sensing pair, and
+reaches 95% of its final 3.19 uA, averaged over a DEM period, 15.2 us after the ramp starts. The short dips are the
+DEM edges.
+
+.. image:: startup.png
+   :width: 80%
+
+The return ratio of the PTAT loop, broken at VBP, is plotted below at slow_cold (run DP-1, extracted core). Its DC
+gain there is 52.8 dB, its unity-gain frequency 165 kHz and its phase margin 85.3 degrees.
+
+.. image:: loop_gain.png
+   :width: 80%
+
+4.4 Real-number model
+~~~~~~~~~~~~~~~~~~~~~
+
+The model ``sopra_ratio_model`` (model/sopra_ratio_model.sv, described in doc/model.rst) runs the sequencer RTL and
+takes its unit currents, output resistances, transition charges and VBE nodes from block runs at each corner. The
+model bench compares its per-position ratios with the whole core's at k = 2, with three units skewed by 0.35 mV to
+0.7 mV of threshold so that the positions differ by about 2%. Its figures at each corner are listed below (run
+S7, extracted core against the model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ratio_dev_pct, worst position (limit 0.05%)
+     - 0.0053%
+     - 0.0075%
+     - -0.0038%
+   * - load term, model
+     - 0.042%
+     - 0.037%
+     - 0.036%
+   * - load term, transistors
+     - 0.042%
+     - 0.037%
+     - 0.036%
+   * - transition charge, largest share of a position
+     - 0.029%
+     - 0.027%
+     - 0.025%
+   * - charge after the 50 ns window, left out
+     - 0.020%
+     - 0.043%
+     - 0.008%
+   * - spread of the positions on the transistors
+     - 2.02%
+     - 2.01%
+     - 1.75%
+
+The per-position ratios at tt are plotted below (run DP-1), with the difference in ppm on the right axis, whose
+range is the limit of 0.05%.
+
+.. image:: model_positions.png
+   :width: 80%
+
+4.5 Modulator noise
+~~~~~~~~~~~~~~~~~~~
+
+The modulator bench drives an ideal incremental second-order charge-balancing modulator of 192 cycles (alpha = 14,
+decimated by two cascaded integrators) from the model, with the block runs of typical and a fixed-seed 1% unit
+mismatch. Each sample cycle integrates the cycle's mean DVBE and VBE1 at the ends of its DEM periods. 600
+conversions are spread from 0 C to 85 C, with the unit currents PTAT and the pair's saturation current following
+the textbook silicon law. The noise is the standard deviation of the conversion error about its mean, and the
+offset its mean, both in mK through the slope of temperature against the ideal ratio. The figures are listed below
+(run S7, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Scheme
+     - Noise (mK rms)
+     - Against matched (dB)
+     - Offset (mK)
+   * - matched units
+     - 10.8
+     - 0
+     - -2.6
+   * - DEM, k = 1
+     - 10.5
+     - -0.27
+     - 25.4
+   * - DEM, k = 2
+     - 10.5
+     - -0.27
+     - 25.4
+   * - DEM off (unit 0 single throughout)
+     - 13.6
+     - 2.01
+     - -1561.5
+   * - conventional DEM, one position a sample cycle
+     - 60.1
+     - 14.91
+     - 24.9
+
+.. image:: modulator_noise.png
+   :width: 70%
+
+With whole rotations in every sample cycle the noise stays at the level of matched units, and the offset of about
+28 mK against matched units comes from the 0.36% lower mean of the drawn unit currents, which moves VBE1, not from
+the ratio. A conventional DEM that moves one position per sample cycle raises the noise by about 15 dB, and DEM off
+leaves an offset of 1.56 K. Section 3.4 of "Architectural Solutions for Analog Imperfections in ΔΣ
+Analog-to-Digital Based Systems" reports, for 1% mismatch, 150 mK rms with a conventional DEM against 25 mK rms with
+whole rotations, a rise of 15.6 dB, and equal noise with DEM off and with the proposed scheme. The bench gives the
+same picture. Its matched noise is quantization alone, because the model is noiseless.
+
 5 Modes
 -------
 
@@ -289,25 +559,32 @@ sequencer's routed layout.
      - Corner, source, run
    * - make-before-break overlap, shortest
      - at least 1 ns
-     - @@OVERLAP_MIN@@
+     - 3.00 ns
+     - fast_hot, k = 1, extracted core, S7
    * - make-before-break overlap, longest
      - at most 5 ns
-     - @@OVERLAP_MAX@@
+     - 3.70 ns
+     - slow_cold, k = 2, extracted core, S7
    * - lowest total switch current of a unit at a DEM edge
      - at least 50%
-     - @@DIP@@
+     - 67.7%
+     - tt, k = 1, extracted core, S7
    * - routed sequencer, route violations
      - 0
-     - @@FLOW_VIOLATIONS@@
+     - 0
+     - routed layout, S7
    * - worst setup slack, 5% derate
      - at least 0 ns
-     - @@FLOW_SETUP@@
+     - 19.64 ns
+     - slow Liberty, routed layout, S7
    * - worst hold slack, 5% derate
      - at least 0 ns
-     - @@FLOW_HOLD@@
+     - 0.15 ns
+     - fast Liberty, routed layout, S7
    * - recovery and removal on the synchronised reset
      - at least 0 ns
-     - @@FLOW_RESET@@
+     - 999 ns and 0.20 ns
+     - slow and fast Liberty, routed layout, S7
 
 The flow constrains DEMCLK at 2.0 us, 9% faster than at k = 2, and SCLK as a clock of 14 DEMCLK periods from the
 same source. RST_N, TEST_EN and TEST_SEL reach only their first synchroniser stages, so they are bounded by a
@@ -345,7 +622,7 @@ listed below.
 unit_array and npn_pair are drawn by Magic scripts from the kit's device generators, with npn13G2 read from the
 kit's cells. Each unit source is two fingers in the row D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D, so that every unit has its
 centroid at the centre of the row, each unit's three switches sit together with S1 beside S6, and VBE1 runs between
-two VSS shields. The figures of the drawn cells, from ``signoff/core.toml`` (run @@CORE_RUN@@), are listed below.
+two VSS shields. The figures of the drawn cells, from ``signoff/core.toml`` (run S7), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +645,7 @@ two VSS shields. The figures of the drawn cells, from ``signoff/core.toml`` (run
      - 0 um
    * - S1 against S6 current into 0.70 V and 0.75 V
      - at most 200 ppm
-     - @@SWITCH_MATCH@@
+     - 130 ppm at slow_cold, 36 ppm at tt, 29 ppm at fast_hot (extracted unit_array)
    * - unit_array size
      -
      - 161 um x 24.2 um

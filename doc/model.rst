@@ -16,7 +16,8 @@ is high. Between two changes of routing, each bus current is I(V) = I0 - V/R sum
 the node equation C dV/dt = I - Is exp(V/(n Vt)) is solved exactly for each step, because it is linear in exp(-V/(n
 Vt)). A step ends at every rising DEMCLK edge and at every change of routing. At the transition into position p,
 the charges ``transition_charge_vbe1[p]`` and ``transition_charge_vbe2[p]`` enter the nodes at once and leave through
-the NPN pairs over the following steps. 300 conversions of 192 sample cycles at k = 2 take about 70 s in Icarus.
+the NPN pairs over the following steps. A run of the whole model over 10 conversions of 192 sample cycles at k = 2
+took 2.3 s in Icarus.
 
 A position's ratio is the charge into the VBE2 pair over the charge into the VBE1 pair in one DEM period, from one
 rising DEMCLK edge to the next, so the charge of a transition is counted to the position that it starts.
@@ -38,7 +39,7 @@ The ports follow the top cell, with real outputs in place of the analog pins, as
      - as on the top cell, with EN also the sequencer's reset
    * - DEM_OK
      - output
-     - open until the sequencer has its DEM_OK port, then one connection in the sequencer instance
+     - the sequencer's own DEM_OK
    * - I_VBE1, I_VBE2
      - real, A
      - unit current delivered into each VBE node
@@ -132,7 +133,9 @@ what the planted fault steer_pullup_long.patch shows.
 ---------
 
 The table below gives the figures of the model bench at each corner, from ``signoff sim signoff/sopra_ratio.toml
-model --corner CORNER`` at k = 2, with the CPU time of the whole command including the extraction.
+model --corner CORNER`` at k = 2 (run MB-1, with the other benches idle), with the CPU time of the whole command
+including the extraction. Run S7, the whole CI run, gave the same ratio_dev_pct, load and transition terms to the
+printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -168,4 +171,5 @@ model --corner CORNER`` at k = 2, with the CPU time of the whole command includi
      - 145
 
 The same bench gives 0.0054% at tt with the units unskewed (``make model-unskewed``), and 0.0025% at tt with
-k = 1 (``--at ksel=0``). With the planted fault steer_pullup_long.patch it gives 0.094% at tt.
+k = 1 (``--at ksel=0``), both in run MB-1. With the planted fault steer_pullup_long.patch it gives 0.094% at tt,
+0.087% at slow_cold and 0.073% at fast_hot (run S7).

@@ -59,28 +59,32 @@ a sample cycle, and at the third otherwise, while the routing holds with one uni
 
 ## 3 Results
 
-The figures come from run S4, a whole run of `.ci/run` on a fresh clone of main on 2026-12-21 with CI=true and an
-empty HOME. In the main configuration the drawn cells unit_array and npn_pair are simulated from their extracted
-layout (capacitance only) and the other leaves from their schematics, with wire loads, so the source column reads
-"extracted core". Run S5, the same on a fresh clone of the later commit that carries the corner studies
-and the screen yield, gave every figure of both configurations again to the printed digit. The worst figure over the corners and both settings of KSEL is given, with where it occurred.
+The figures come from run S7, a whole run of `.ci/run` on a fresh clone of main (commit 3e3fbcd) on 2026-12-21 with
+CI=true and an empty HOME, which ended with SIGNOFF PASS for both configurations. In the main configuration the
+drawn cells unit_array and npn_pair are simulated from their extracted layout (capacitance only) and the other leaves
+from their schematics, with wire loads, so the source column reads "extracted core". The worst figure over the
+corners and both settings of KSEL is given, with where it occurred. doc/datasheet.rst holds the same figures with
+the curves.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| ratio_typical | within 0.1% | -0.0065% | tt, k = 2 | extracted core, S4 |
-| ratio_corners | within 0.4% | -0.0184% | fast_hot, k = 2 | extracted core, S4 |
-| ratio_mismatch | sigma at most 0.05% | 0.0263% (30 samples) | slow_cold, k = 2 | extracted core, S4 |
-| function_typical | 0 errors | 0 | tt, k = 1 and 2 | extracted core, S4 |
-| function_corners | 0 errors | 0 | every corner, k = 1 and 2 | extracted core, S4 |
-| atest_match | within 1% | 0.0082% | slow_cold | extracted core, S4 |
-| test_leakage | within 0.02% | -0.000036% | fast_hot | extracted core, S4 |
-| startup | at most 50 us | 15.2 us | slow_cold | extracted core, S4 |
-| bias_stability | at least 45 deg | 85.3 deg | slow_cold | extracted core, S4 |
-| supply_current | at most 8 uA | 6.02 uA | tt, k = 2 | extracted core and gate activity, S4 |
-| logic_reset | 0 unknown | 0 | Icarus | RTL, S4 |
-| model_agreement | within 0.05% | not measured | | model not built |
-| modulator_noise (stretch) | at most 1 dB | not measured | | model not built |
-| logic_bench, flow rows | | not measured | | not built |
+| ratio_typical | within 0.1% | -0.0065% | tt, k = 2 | extracted core |
+| ratio_corners | within 0.4% | -0.0184% | fast_hot, k = 2 | extracted core |
+| ratio_mismatch | sigma at most 0.05% | 0.0275% (30 samples) | slow_cold, k = 2 | extracted core |
+| function_typical | 0 errors | 0 | tt, k = 1 and 2 | extracted core |
+| function_corners | 0 errors | 0 | every corner, k = 1 and 2 | extracted core |
+| atest_match | within 1% | 0.0082% | slow_cold | extracted core |
+| test_leakage | within 0.02% | -0.000036% | fast_hot | extracted core |
+| startup | at most 50 us | 15.2 us | slow_cold | extracted core |
+| bias_stability | at least 45 deg | 85.3 deg | slow_cold | extracted core |
+| supply_current | at most 8 uA | 6.33 uA | tt, k = 2 | extracted core and gate activity |
+| model_agreement | within 0.05% | 0.0075% | slow_cold | model against extracted core |
+| modulator_noise (stretch) | at most 1 dB | -0.27 dB | tt, k = 1 and 2 | model |
+| logic_bench | 0 failures | 0 (466 checks) | Icarus | RTL and model |
+| logic_reset | 0 unknown | 0 | Icarus | RTL |
+| flow_violations | 0 | 0 | routed sequencer | OpenROAD flow |
+| flow_setup_slack | at least 0 ns | 19.64 ns | slow Liberty, 5% derate | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.15 ns | fast Liberty, 5% derate | routed sequencer |
 
 The project's own rows of the main configuration are listed below, from the same run and source.
 
@@ -88,11 +92,29 @@ The project's own rows of the main configuration are listed below, from the same
 |---|---|---|---|
 | overlap_min | at least 1 ns | 3.00 ns | fast_hot, k = 1 |
 | overlap_max | at most 5 ns | 3.70 ns | slow_cold, k = 2 |
-| switch_current_dip | at least 50% | 67.7% | tt, k = 2 |
+| switch_current_dip | at least 50% | 67.7% | tt, k = 1 |
 | function_cold_fast | 0 errors | 0 | fast_hot at 0 C, k = 2 |
-| cycle_agreement | within 20 ppm | 0.73 ppm | fast_hot, k = 1 |
+| cycle_agreement | within 20 ppm | -0.85 ppm | fast_hot, k = 2 |
 | leakage_null | within 20 ppm | 0 ppm | fast_hot |
 | atest_code7 | within 1 nA | 0.11 nA | fast_hot |
+
+The four planted faults are caught in the same run. driver_strengths_swapped (steer_driver with its pull-up and
+pull-down strengths exchanged) gives 56 errors on function_typical, steer_pullup_long (the driver's pull-up drawn
+10 um long) moves model_agreement to 0.073% to 0.094% at the three corners, dem_ok_late_clear (DEM_OK cleared one
+DEM period late on a stopped SCLK) gives 4 failures on logic_bench, and unit_finger_swap in `signoff/core.toml`
+moves a unit's centroid by 4.95 um.
+
+The real-number model (model/sopra_ratio_model.sv, doc/model.rst) runs the sequencer RTL and takes its unit
+currents, output resistances, transition charges and VBE nodes from block runs at each corner. With three units
+skewed by 0.35 mV to 0.7 mV of threshold, so that the positions differ by 2%, its per-position ratios agree with
+the whole core's within 0.0053% at tt, 0.0075% at slow_cold and -0.0038% at fast_hot (k = 2), and the load term
+that the VBE nodes take is 0.036% to 0.042% of a position's charge on both sides. The modulator bench gives 10.8 mK
+rms of conversion noise with matched units, 10.5 mK with 1% mismatch and whole rotations at k = 1 and 2, 13.6 mK
+with DEM off (offset -1.56 K) and 60.1 mK with a conventional DEM that moves one position per sample cycle. The
+sequencer's bench logic_tb runs 466 checks on the RTL and the model together. The routed sequencer has 262 cells
+(62 flip-flops), with 999 ns of recovery slack at the slow corner and 0.20 ns of removal slack at the fast corner
+on the synchronised reset. The setup figure is the 20 ns bound that the constraints put on the asynchronous inputs
+into their first synchroniser stages.
 
 The overlap is counted while both switches of a unit carry more than 10% of its current. switch_current_dip is the
 lowest sum of a unit's switch currents at a DEM edge as a share of its mean, which function_errors counts as a float
@@ -100,12 +122,12 @@ below 50%. function_cold_fast keeps the crossed corner ff, 1.32 V, 0 C with high
 current is least and the first circuit floated at every transition (doc/corners.rst, section 2.3).
 
 The supply figure is the core's mean VDD current from the transistor-level transient (4.87 uA at k = 2), with the
-sequencer in cosimulation, plus the sequencer's own current (1.15 uA at k = 2, 0.59 uA at k = 1). That part comes
+sequencer in cosimulation, plus the sequencer's own current (1.47 uA at k = 2 with the k check). That part comes
 from another simulation: the Yosys-mapped sg13g2_stdcell netlist runs in Icarus over the same two cycles, and
 OpenSTA's report_power turns its activity into power with the typical Liberty. The transistor-level gate netlist
 could not be used, because the kit's flip-flops stop ngspice at clock edges (see doc/failures.rst).
 
-The headroom at slow_cold, from the operating point of the loop bench with all seven units on VBE2 (run S4,
+The headroom at slow_cold, from the operating point of the loop bench with all seven units on VBE2 (run S7,
 extracted core), is compared below with the budget of the plan.
 
 | Item | Figure | Budget |
@@ -120,15 +142,17 @@ The ratio's spread over mismatch comes mostly from the threshold difference betw
 the unit sources themselves. The hold inverter of the steering driver, whose offset moved the release of the old
 switch, set a further 0.011% until it was enlarged. The spread was 0.0306% in the first circuit (run S1), 0.0232%
 after that change on the schematic, and 0.0263% on the extracted core with the larger drain and VCAS capacitors
-(run S4). It meets the specification's limit of 0.05%, but not the design aim of 0.025%, which one sample with
-two units of about 2 sigma switch mismatch sets. doc/corners.rst gives the sensitivity run and every attempt.
+(run S4). Run S7 reads 0.0275%, after the top cell gained the DEM_OK buffer and the sequencer its k check. The units
+and switches are unchanged, but the fixed-seed draws follow the netlist's devices, so the 30 samples differ, and
+the change lies within the 13% standard error of a sigma from 30 samples. It meets the specification's limit of
+0.05%, but not the design aim of 0.025%, which one sample with two units of about 2 sigma switch mismatch sets. doc/corners.rst gives the sensitivity run and every attempt.
 
 ## 4 Drawn core
 
 unit_array and npn_pair are drawn by the Magic scripts in layout/ from the kit's device generators, with npn13G2
 read from the kit's cells. Each unit source is two fingers of 2 um by 8 um in the row D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D,
 each unit's three switches sit together with S1 beside S6, and VBE1 runs between two VSS shields. The NPN row is
-D Q1A Q2A Q2B Q1B D. `signoff/core.toml` judges both cells alone, with the figures below from run S4.
+D Q1A Q2A Q2B Q1B D. `signoff/core.toml` judges both cells alone, with the figures below from run S7.
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
@@ -170,9 +194,11 @@ design, whose log is build/screen/yield.log.
 
 ## 6 Time
 
-One ratio run at tt takes 77 s of analysis time and 11,219 time points at k = 1, and 112 s and 15,968 time points
-at k = 2 (run S4, extracted core, one ngspice thread). The whole of run S4, with DRC, LVS and extraction of the core,
-30 mismatch samples and both planted faults, took 22.2 minutes on 8 cores, and run S5 took 19.9 minutes.
+One ratio run at tt took 96 s of analysis time at k = 1 and 125 s at k = 2 in run S7, with the other benches
+running beside it (extracted core, one ngspice thread a run). The whole of run S7, with DRC, LVS and extraction of
+the core, 30 mismatch samples, the model and modulator benches, the logic flow and the four planted faults, took
+20.6 minutes (1234 s) on 8 cores. Runs S4 and S5, before the model, the sequencer bench and the flow, took 22.2 and
+19.9 minutes.
 
 ## 7 Set-up and use
 
@@ -187,6 +213,12 @@ Everything is built from source. On a fresh machine of this kind, these commands
 | `make sensitivity` | mismatch sensitivity at slow_cold, outside CI |
 | `make screen-yield` | screen yield over a mismatch run of the atest bench, outside CI (build/screen/yield.log) |
 | `make layout-pictures` | generates doc/unit_array.png and doc/npn_pair.png from the built GDS |
+| `make model` | runs the real-number model alone in Icarus with its typical parameters |
+| `make model-unskewed` | model bench at tt with the units left unskewed, outside CI |
+| `make logic-tb` | the sequencer's self-checking bench with the model in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
+| `make ratio-sweep` | ratio bench at tt over 0 C to 85 C at 1.08 V, 1.2 V and 1.32 V, outside CI (build/corners/sweep.log) |
+| `make datasheet-plots` | generates the datasheet curves doc/*.png from the sweep and from runs it makes (needs gnuplot) |
 
 CI runs `.ci/run`, which installs the system packages it needs, builds everything, runs `signoff run` whole on each
 configuration in `signoff/` (the drawn core in `signoff/core.toml`, then the whole circuit in
@@ -194,10 +226,10 @@ configuration in `signoff/` (the drawn core in `signoff/core.toml`, then the who
 
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
 `signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and the main
-configuration reads SIGNOFF OPEN until the model, the sequencer bench and the flow exist. It also needs ngspice 45 with
-d_cosim, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys with read_slang, tclsh with tcltest, and the
-IHP SG13G2 kit under `$PDK_ROOT`.
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Both
+configurations read SIGNOFF PASS in run S7. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
+KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
+tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet plots need gnuplot, outside CI.
 
 ## 8 Files
 
@@ -209,9 +241,11 @@ The source tree is organised as follows.
 | netlist/ | hand-written SPICE above the leaves: steer_bank, sopra_ratio (sopra_core and dem_logic) |
 | layout/ | Magic scripts of the drawn core, the centroid and switch-match scripts, the picture script |
 | rtl/ | DEM sequencer, its cosimulation top and build rules |
-| bench/ | ngspice benches, the deck runner that finds devices by net, the logic benches and the measurement scripts |
+| model/ | real-number model of the core and its own Icarus top |
+| flow/ | the OpenROAD flow script of the sequencer |
+| bench/ | ngspice benches, the deck runner that finds devices by net, the model and modulator benches, the logic benches and the measurement scripts |
 | tester/ | production screen and its yield script |
 | corners/ | configurations and benches of the corner studies and the screen yield, outside CI |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | own tests, their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design review, design failures, corner studies and the layout pictures |
+| doc/ | datasheet with its curves and plot script, model, design review, design failures, corner studies and the layout pictures |
