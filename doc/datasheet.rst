@@ -398,8 +398,10 @@ S7, extracted core against the model).
      - 2.01%
      - 1.75%
 
-The per-position ratios at tt are plotted below (run DP-1), with the difference in ppm on the right axis, whose
-range is the limit of 0.05%.
+With the units left unskewed the positions differ by 0.008% and the model agrees within 0.0054% at tt, where the
+load term falls to below 0.0001% (run MU-1, ``make model-unskewed`` on commit c51ad5c). The skewed bench therefore
+tests the unit currents and the load term that the unskewed one cannot see. The per-position ratios at tt are
+plotted below (run DP-1), with the difference in ppm on the right axis, whose range is the limit of 0.05%.
 
 .. image:: model_positions.png
    :width: 80%

@@ -108,7 +108,8 @@ The real-number model (model/sopra_ratio_model.sv, doc/model.rst) runs the seque
 currents, output resistances, transition charges and VBE nodes from block runs at each corner. With three units
 skewed by 0.35 mV to 0.7 mV of threshold, so that the positions differ by 2%, its per-position ratios agree with
 the whole core's within 0.0053% at tt, 0.0075% at slow_cold and -0.0038% at fast_hot (k = 2), and the load term
-that the VBE nodes take is 0.036% to 0.042% of a position's charge on both sides. The modulator bench gives 10.8 mK
+that the VBE nodes take is 0.036% to 0.042% of a position's charge on both sides. With the units unskewed the model
+agrees within 0.0054% at tt (run MU-1, `make model-unskewed`). The modulator bench gives 10.8 mK
 rms of conversion noise with matched units, 10.5 mK with 1% mismatch and whole rotations at k = 1 and 2, 13.6 mK
 with DEM off (offset -1.56 K) and 60.1 mK with a conventional DEM that moves one position per sample cycle. The
 sequencer's bench logic_tb runs 466 checks on the RTL and the model together. The routed sequencer has 262 cells
