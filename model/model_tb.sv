@@ -6,7 +6,7 @@
 `timescale 1ns / 1fs
 
 // The timing is that of the transistor benches: SCLK rises with a DEMCLK
-// rising edge, the lead-in of one sample cycle after the first restart is
+// rising edge, the settling sample cycle after the first restart is
 // discarded, and the next sample cycle is judged.
 module model_tb;
 
