@@ -592,7 +592,8 @@ The flow constrains DEMCLK at 2.0 us, 9% faster than at k = 2, and SCLK as a clo
 same source. RST_N, TEST_EN and TEST_SEL reach only their first synchroniser stages, so they are bounded by a
 maximum delay of 20 ns with no hold check, and KSEL is static. The outputs must settle within 50 ns of the DEMCLK
 rising edge. The setup figure is therefore the 20 ns bound on the asynchronous inputs, and the worst clocked setup
-path has far more slack.
+path has far more slack. Each corner is timed alone on the routed layout, with the parasitics that OpenRCX extracts
+once at nominal, so the wire delays are not cornered.
 
 7 Production screen
 -------------------

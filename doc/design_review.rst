@@ -185,3 +185,6 @@ in the runs so far, and each is a case for the next review.
    * - sequencer current
      - about 0.5 uA, with 0.15 uA for its clock buffers
      - 1.47 uA at k = 2 with the k check, from the mapped netlist's activity (62 flip-flops)
+   * - unit current at fast_hot
+     - 0.437 uA
+     - 0.449 uA in the model bench's DC run on the extracted core (0.445 uA to 0.452 uA with its skew)

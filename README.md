@@ -209,7 +209,7 @@ Everything is built from source. On a fresh machine of this kind, these commands
 |---|---|
 | `make all` | builds the leaf netlists, the cosimulation library, the gate netlist and the drawn core (GDS and centres in build/layout) |
 | `make ratio` | builds everything, then runs the ratio bench at typical |
-| `make check` | builds everything and runs the project's own tests (logic test in Icarus, synthesis, measurement, finder, centroid and screen scripts) |
+| `make check` | builds everything and runs the project's own tests (logic test in Icarus, synthesis, measurement, finder, centroid, screen, model, modulator and flow-report scripts) |
 | `make crossed` | crossed-corner study, outside CI (build/corners/crossed.log) |
 | `make sensitivity` | mismatch sensitivity at slow_cold, outside CI |
 | `make screen-yield` | screen yield over a mismatch run of the atest bench, outside CI (build/screen/yield.log) |
