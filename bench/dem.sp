@@ -22,7 +22,7 @@ RSEL0   test_source test_sel0 1k
 XCVBE1  vbe1 0 cap_cmim w=25.8u l=25.8u
 XCVBE2  vbe2 0 cap_cmim w=25.8u l=25.8u
 
-XDUT vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest vbe1 vbe2 dem_ok sopra_ratio
+XDUT vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest vbe1 vbe2 dem_ok phase sopra_ratio
 
 .csparam tjudge = {tjudge}
 .csparam tsample = {tsample}

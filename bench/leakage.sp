@@ -25,26 +25,30 @@ VHIGH   high_source 0 {vdd}
 RHIGH   high_source atest_high 1k
 
 * One sequencer drives all four cores, so that they share one time grid
-XLOGIC vdd 0 demclk_buf sclk_buf rst_n ksel_buf test_en_buf test_sel2_buf test_sel1_buf test_sel0_buf muxen_logic dem_ok_logic
+XLOGIC vdd 0 demclk_buf sclk_buf rst_n ksel_buf chop_buf test_en_buf test_sel2_buf test_sel1_buf test_sel0_buf muxen_logic
++ dem_ok_logic phase_logic
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s6_0 s6_1 s6_2 s6_3 s6_4 s6_5 s6_6 st_0 st_1 st_2 st_3 st_4 st_5 st_6 dem_logic
 
-XCORE_ZERO vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest_zero vbe1_zero vbe2_zero dem_ok_zero
-+ demclk_buf sclk_buf rst_n ksel_buf test_en_buf test_sel2_buf test_sel1_buf test_sel0_buf muxen_logic dem_ok_logic
+XCORE_ZERO vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest_zero vbe1_zero vbe2_zero dem_ok_zero phase_zero
++ demclk_buf sclk_buf rst_n ksel_buf chop_buf test_en_buf test_sel2_buf test_sel1_buf test_sel0_buf muxen_logic dem_ok_logic phase_logic
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s6_0 s6_1 s6_2 s6_3 s6_4 s6_5 s6_6 st_0 st_1 st_2 st_3 st_4 st_5 st_6 sopra_core
 XCVBE1_ZERO vbe1_zero 0 cap_cmim w=25.8u l=25.8u
 XCVBE2_ZERO vbe2_zero 0 cap_cmim w=25.8u l=25.8u
-XCORE_HIGH vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest_high vbe1_high vbe2_high dem_ok_high
-+ demclk_buf_high sclk_buf_high rst_n_high ksel_buf_high test_en_buf_high test_sel2_buf_high test_sel1_buf_high test_sel0_buf_high muxen_logic dem_ok_logic
+XCORE_HIGH vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest_high vbe1_high vbe2_high dem_ok_high phase_high
++ demclk_buf_high sclk_buf_high rst_n_high ksel_buf_high chop_buf_high test_en_buf_high test_sel2_buf_high test_sel1_buf_high test_sel0_buf_high muxen_logic
++ dem_ok_logic phase_logic
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s6_0 s6_1 s6_2 s6_3 s6_4 s6_5 s6_6 st_0 st_1 st_2 st_3 st_4 st_5 st_6 sopra_core
 XCVBE1_HIGH vbe1_high 0 cap_cmim w=25.8u l=25.8u
 XCVBE2_HIGH vbe2_high 0 cap_cmim w=25.8u l=25.8u
-XCORE_OPEN vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest_open vbe1_open vbe2_open dem_ok_open
-+ demclk_buf_open sclk_buf_open rst_n_open ksel_buf_open test_en_buf_open test_sel2_buf_open test_sel1_buf_open test_sel0_buf_open muxen_logic dem_ok_logic
+XCORE_OPEN vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest_open vbe1_open vbe2_open dem_ok_open phase_open
++ demclk_buf_open sclk_buf_open rst_n_open ksel_buf_open chop_buf_open test_en_buf_open test_sel2_buf_open test_sel1_buf_open test_sel0_buf_open muxen_logic
++ dem_ok_logic phase_logic
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s6_0 s6_1 s6_2 s6_3 s6_4 s6_5 s6_6 st_0 st_1 st_2 st_3 st_4 st_5 st_6 sopra_core
 XCVBE1_OPEN vbe1_open 0 cap_cmim w=25.8u l=25.8u
 XCVBE2_OPEN vbe2_open 0 cap_cmim w=25.8u l=25.8u
-XCORE_NULL vdd 0 en sclk demclk ksel test_en test_sel2 test_sel1 test_sel0 atest_null vbe1_null vbe2_null dem_ok_null
-+ demclk_buf_null sclk_buf_null rst_n_null ksel_buf_null test_en_buf_null test_sel2_buf_null test_sel1_buf_null test_sel0_buf_null muxen_logic dem_ok_logic
+XCORE_NULL vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest_null vbe1_null vbe2_null dem_ok_null phase_null
++ demclk_buf_null sclk_buf_null rst_n_null ksel_buf_null chop_buf_null test_en_buf_null test_sel2_buf_null test_sel1_buf_null test_sel0_buf_null muxen_logic
++ dem_ok_logic phase_logic
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s6_0 s6_1 s6_2 s6_3 s6_4 s6_5 s6_6 st_0 st_1 st_2 st_3 st_4 st_5 st_6 sopra_core
 XCVBE1_NULL vbe1_null 0 cap_cmim w=25.8u l=25.8u
 XCVBE2_NULL vbe2_null 0 cap_cmim w=25.8u l=25.8u

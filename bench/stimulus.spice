@@ -10,8 +10,9 @@
 .param tclock  = {0.5*tdem}
 .param tlead   = {tclock+3*tdem}
 .param tedge   = 2n
+.param cycles  = 3
 .param tjudge  = {tlead+tsample}
-.param tstop   = {tlead+3*tsample+0.5*tdem}
+.param tstop   = {tlead+cycles*tsample+0.5*tdem}
 
 * Supply
 VDD     vdd 0 {vdd}
@@ -19,6 +20,13 @@ VDD     vdd 0 {vdd}
 * Rate select through 1 kOhm
 VKSEL   ksel_source 0 {ksel*vdd}
 RKSEL   ksel_source ksel 1k
+
+* Chopping phase through 1 kOhm, at chop_first until tchop and at the other
+* level after it. Benches move it with SCLK's falling edge.
+.param chop_first = 0
+.param tchop      = 1
+VCHOP   chop_source 0 PWL(0 {chop_first*vdd} {tchop} {chop_first*vdd} {tchop+tedge} {(1-chop_first)*vdd})
+RCHOP   chop_source chop 1k
 
 * Coherent clocks: SCLK rises with a DEMCLK rising edge
 VSCLK   sclk_source 0 PULSE(0 {vdd} {tlead} {tedge} {tedge} {tsample/2-tedge} {tsample})

@@ -15,9 +15,11 @@ module sopra_ratio_model (
   input  logic       SCLK,
   input  logic       DEMCLK,
   input  logic       KSEL,
+  input  logic       CHOP,
   input  logic       TEST_EN,
   input  logic [2:0] TEST_SEL,
   output wire        DEM_OK,
+  output wire        PHASE,
   output real        I_VBE1,
   output real        I_VBE2,
   output real        I_ATEST,
@@ -198,13 +200,15 @@ module sopra_ratio_model (
     .SCLK     (SCLK),
     .RST_N    (EN),
     .KSEL     (KSEL),
+    .CHOP     (CHOP),
     .TEST_EN  (TEST_EN),
     .TEST_SEL (TEST_SEL),
     .S1       (s1),
     .S6       (s6),
     .ST       (st),
     .MUXEN    (muxen),
-    .DEM_OK   (DEM_OK)
+    .DEM_OK   (DEM_OK),
+    .PHASE    (PHASE)
   );
 
   // --------------------------------------------------------------------------

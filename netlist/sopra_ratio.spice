@@ -9,11 +9,13 @@
 * Top cell
 * ----------------------------------------------------------------------------
 
-.subckt sopra_ratio VDD VSS EN SCLK DEMCLK KSEL TEST_EN TEST_SEL2 TEST_SEL1 TEST_SEL0 ATEST VBE1 VBE2 DEM_OK
-XCORE   VDD VSS EN SCLK DEMCLK KSEL TEST_EN TEST_SEL2 TEST_SEL1 TEST_SEL0 ATEST VBE1 VBE2 DEM_OK
-+       DEMCLK_BUF SCLK_BUF RST_N KSEL_BUF TEST_EN_BUF TEST_SEL2_BUF TEST_SEL1_BUF TEST_SEL0_BUF MUXEN_LOGIC DEM_OK_LOGIC
+.subckt sopra_ratio VDD VSS EN SCLK DEMCLK KSEL CHOP TEST_EN TEST_SEL2 TEST_SEL1 TEST_SEL0 ATEST VBE1 VBE2 DEM_OK PHASE
+XCORE   VDD VSS EN SCLK DEMCLK KSEL CHOP TEST_EN TEST_SEL2 TEST_SEL1 TEST_SEL0 ATEST VBE1 VBE2 DEM_OK PHASE
++       DEMCLK_BUF SCLK_BUF RST_N KSEL_BUF CHOP_BUF TEST_EN_BUF TEST_SEL2_BUF TEST_SEL1_BUF TEST_SEL0_BUF MUXEN_LOGIC
++       DEM_OK_LOGIC PHASE_LOGIC
 +       S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S6_0 S6_1 S6_2 S6_3 S6_4 S6_5 S6_6 ST_0 ST_1 ST_2 ST_3 ST_4 ST_5 ST_6 sopra_core
-XLOGIC  VDD VSS DEMCLK_BUF SCLK_BUF RST_N KSEL_BUF TEST_EN_BUF TEST_SEL2_BUF TEST_SEL1_BUF TEST_SEL0_BUF MUXEN_LOGIC DEM_OK_LOGIC
+XLOGIC  VDD VSS DEMCLK_BUF SCLK_BUF RST_N KSEL_BUF CHOP_BUF TEST_EN_BUF TEST_SEL2_BUF TEST_SEL1_BUF TEST_SEL0_BUF MUXEN_LOGIC
++       DEM_OK_LOGIC PHASE_LOGIC
 +       S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S6_0 S6_1 S6_2 S6_3 S6_4 S6_5 S6_6 ST_0 ST_1 ST_2 ST_3 ST_4 ST_5 ST_6 dem_logic
 .ends sopra_ratio
 
@@ -21,8 +23,9 @@ XLOGIC  VDD VSS DEMCLK_BUF SCLK_BUF RST_N KSEL_BUF TEST_EN_BUF TEST_SEL2_BUF TES
 * Analog core with its buffers, steered by the sequencer's outputs
 * ----------------------------------------------------------------------------
 
-.subckt sopra_core VDD VSS EN SCLK DEMCLK KSEL TEST_EN TEST_SEL2 TEST_SEL1 TEST_SEL0 ATEST VBE1 VBE2 DEM_OK
-+       DEMCLK_BUF SCLK_BUF RST_N KSEL_BUF TEST_EN_BUF TEST_SEL2_BUF TEST_SEL1_BUF TEST_SEL0_BUF MUXEN_LOGIC DEM_OK_LOGIC
+.subckt sopra_core VDD VSS EN SCLK DEMCLK KSEL CHOP TEST_EN TEST_SEL2 TEST_SEL1 TEST_SEL0 ATEST VBE1 VBE2 DEM_OK PHASE
++       DEMCLK_BUF SCLK_BUF RST_N KSEL_BUF CHOP_BUF TEST_EN_BUF TEST_SEL2_BUF TEST_SEL1_BUF TEST_SEL0_BUF MUXEN_LOGIC
++       DEM_OK_LOGIC PHASE_LOGIC
 +       S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S6_0 S6_1 S6_2 S6_3 S6_4 S6_5 S6_6 ST_0 ST_1 ST_2 ST_3 ST_4 ST_5 ST_6
 
 * ----------------------------------------------------------------------------
@@ -33,6 +36,7 @@ XBUFEN      EN_BUF        EN        VDD VSS  sg13g2_buf_1
 XBUFSCLK    SCLK_BUF      SCLK      VDD VSS  sg13g2_buf_1
 XBUFDEMCLK  DEMCLK_BUF    DEMCLK    VDD VSS  sg13g2_buf_1
 XBUFKSEL    KSEL_BUF      KSEL      VDD VSS  sg13g2_buf_1
+XBUFCHOP    CHOP_BUF      CHOP      VDD VSS  sg13g2_buf_1
 XBUFTEST    TEST_EN_BUF   TEST_EN   VDD VSS  sg13g2_buf_1
 XBUFSEL2    TEST_SEL2_BUF TEST_SEL2 VDD VSS  sg13g2_buf_1
 XBUFSEL1    TEST_SEL1_BUF TEST_SEL1 VDD VSS  sg13g2_buf_1
@@ -47,6 +51,7 @@ XANDRST     RST_N         EN_BUF  BIAS_OK   VDD VSS  sg13g2_and2_1
 
 XBUFMUXEN   MUXEN         MUXEN_LOGIC       VDD VSS  sg13g2_buf_1
 XBUFDEMOK   DEM_OK        DEM_OK_LOGIC      VDD VSS  sg13g2_buf_1
+XBUFPHASE   PHASE         PHASE_LOGIC       VDD VSS  sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Analog blocks
@@ -78,29 +83,30 @@ XMUX    VDD VSS MUXEN TBUS ATEST                                      test_mux
 * Sequencer in cosimulation
 * ----------------------------------------------------------------------------
 
-.subckt dem_logic VDD VSS DEMCLK_BUF SCLK_BUF RST_N KSEL_BUF TEST_EN_BUF TEST_SEL2_BUF TEST_SEL1_BUF TEST_SEL0_BUF MUXEN_LOGIC DEM_OK_LOGIC
+.subckt dem_logic VDD VSS DEMCLK_BUF SCLK_BUF RST_N KSEL_BUF CHOP_BUF TEST_EN_BUF TEST_SEL2_BUF TEST_SEL1_BUF TEST_SEL0_BUF
++       MUXEN_LOGIC DEM_OK_LOGIC PHASE_LOGIC
 +       S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S6_0 S6_1 S6_2 S6_3 S6_4 S6_5 S6_6 ST_0 ST_1 ST_2 ST_3 ST_4 ST_5 ST_6
 
 * The bridges are referred to VSS, so that the logic levels follow the
 * core's own ground. The library is built by 'make cosim'.
-ALOGICIN  [%vd(TEST_SEL2_BUF VSS) %vd(TEST_SEL1_BUF VSS) %vd(TEST_SEL0_BUF VSS) %vd(TEST_EN_BUF VSS)
+ALOGICIN  [%vd(CHOP_BUF VSS) %vd(TEST_SEL2_BUF VSS) %vd(TEST_SEL1_BUF VSS) %vd(TEST_SEL0_BUF VSS) %vd(TEST_EN_BUF VSS)
 +          %vd(KSEL_BUF VSS) %vd(RST_N VSS) %vd(SCLK_BUF VSS) %vd(DEMCLK_BUF VSS)]
-+         [D_TEST_SEL2 D_TEST_SEL1 D_TEST_SEL0 D_TEST_EN D_KSEL D_RST_N D_SCLK D_DEMCLK]
++         [D_CHOP D_TEST_SEL2 D_TEST_SEL1 D_TEST_SEL0 D_TEST_EN D_KSEL D_RST_N D_SCLK D_DEMCLK]
 +         sopra_logic_in
 
-* Vector bits are listed most significant first: in_vec[7:0], out_vec[22:0].
+* Vector bits are listed most significant first: in_vec[8:0], out_vec[23:0].
 * The library sends S6 inverted, so that the operating point, taken before
 * the library first runs, already shows the reset state.
-ASEQ      [D_TEST_SEL2 D_TEST_SEL1 D_TEST_SEL0 D_TEST_EN D_KSEL D_RST_N D_SCLK D_DEMCLK]
-+         [D_DEM_OK D_MUXEN D_ST_6 D_ST_5 D_ST_4 D_ST_3 D_ST_2 D_ST_1 D_ST_0
+ASEQ      [D_CHOP D_TEST_SEL2 D_TEST_SEL1 D_TEST_SEL0 D_TEST_EN D_KSEL D_RST_N D_SCLK D_DEMCLK]
++         [D_PHASE D_DEM_OK D_MUXEN D_ST_6 D_ST_5 D_ST_4 D_ST_3 D_ST_2 D_ST_1 D_ST_0
 +          ~D_S6_6 ~D_S6_5 ~D_S6_4 ~D_S6_3 ~D_S6_2 ~D_S6_1 ~D_S6_0
 +          D_S1_6 D_S1_5 D_S1_4 D_S1_3 D_S1_2 D_S1_1 D_S1_0]
 +         sopra_sequencer
 
-ALOGICOUT [D_DEM_OK D_MUXEN D_ST_6 D_ST_5 D_ST_4 D_ST_3 D_ST_2 D_ST_1 D_ST_0
+ALOGICOUT [D_PHASE D_DEM_OK D_MUXEN D_ST_6 D_ST_5 D_ST_4 D_ST_3 D_ST_2 D_ST_1 D_ST_0
 +          D_S6_6 D_S6_5 D_S6_4 D_S6_3 D_S6_2 D_S6_1 D_S6_0
 +          D_S1_6 D_S1_5 D_S1_4 D_S1_3 D_S1_2 D_S1_1 D_S1_0]
-+         [%vd(DEM_OK_LOGIC VSS) %vd(MUXEN_LOGIC VSS) %vd(ST_6 VSS) %vd(ST_5 VSS) %vd(ST_4 VSS) %vd(ST_3 VSS) %vd(ST_2 VSS)
++         [%vd(PHASE_LOGIC VSS) %vd(DEM_OK_LOGIC VSS) %vd(MUXEN_LOGIC VSS) %vd(ST_6 VSS) %vd(ST_5 VSS) %vd(ST_4 VSS) %vd(ST_3 VSS) %vd(ST_2 VSS)
 +          %vd(ST_1 VSS) %vd(ST_0 VSS) %vd(S6_6 VSS) %vd(S6_5 VSS) %vd(S6_4 VSS) %vd(S6_3 VSS)
 +          %vd(S6_2 VSS) %vd(S6_1 VSS) %vd(S6_0 VSS) %vd(S1_6 VSS) %vd(S1_5 VSS) %vd(S1_4 VSS)
 +          %vd(S1_3 VSS) %vd(S1_2 VSS) %vd(S1_1 VSS) %vd(S1_0 VSS)]

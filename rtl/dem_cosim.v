@@ -3,11 +3,11 @@
 // Sequencer wrapper with one vector each way for d_cosim
 // ----------------------------------------------------------------------------
 
-// in_vec  = {TEST_SEL[2:0], TEST_EN, KSEL, RST_N, SCLK, DEMCLK}
-// out_vec = {DEM_OK, MUXEN, ST[6:0], ~S6[6:0], S1[6:0]}
+// in_vec  = {CHOP, TEST_SEL[2:0], TEST_EN, KSEL, RST_N, SCLK, DEMCLK}
+// out_vec = {PHASE, DEM_OK, MUXEN, ST[6:0], ~S6[6:0], S1[6:0]}
 module dem_cosim (
-  input  wire [7:0]  in_vec,
-  output wire [22:0] out_vec
+  input  wire [8:0]  in_vec,
+  output wire [23:0] out_vec
 );
 
   wire [6:0] s6;
@@ -17,13 +17,15 @@ module dem_cosim (
     .SCLK     (in_vec[1]),
     .RST_N    (in_vec[2]),
     .KSEL     (in_vec[3]),
+    .CHOP     (in_vec[8]),
     .TEST_EN  (in_vec[4]),
     .TEST_SEL (in_vec[7:5]),
     .S1       (out_vec[6:0]),
     .S6       (s6),
     .ST       (out_vec[20:14]),
     .MUXEN    (out_vec[21]),
-    .DEM_OK   (out_vec[22])
+    .DEM_OK   (out_vec[22]),
+    .PHASE    (out_vec[23])
   );
 
   // d_cosim holds every output at zero through the operating point. S6 leaves
@@ -46,6 +48,7 @@ module dem_cosim (
     sequencer.test_code        = 3'd7;
     sequencer.pointer          = 3'd0;
     sequencer.await_sample     = 1'b1;
+    sequencer.routed_zero      = 1'b0;
     sequencer.S1               = 7'b000_0000;
     sequencer.S6               = 7'b111_1111;
     sequencer.ST               = 7'b000_0000;
@@ -62,6 +65,10 @@ module dem_cosim (
     sequencer.toggle_last      = 1'b0;
     sequencer.check_armed      = 2'b00;
     sequencer.demclk_running   = 1'b1;
+    sequencer.chop_pipe        = 2'b00;
+    sequencer.phase            = 1'b0;
+    sequencer.phase_last       = 1'b0;
+    sequencer.PHASE            = 1'b0;
   end
 
 endmodule

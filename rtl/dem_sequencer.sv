@@ -10,13 +10,15 @@ module dem_sequencer (
   input  logic       SCLK,
   input  logic       RST_N,
   input  logic       KSEL,
+  input  logic       CHOP,
   input  logic       TEST_EN,
   input  logic [2:0] TEST_SEL,
   output logic [6:0] S1,
   output logic [6:0] S6,
   output logic [6:0] ST,
   output logic       MUXEN,
-  output logic       DEM_OK
+  output logic       DEM_OK,
+  output logic       PHASE
 );
 
   localparam logic [2:0] LAST_POSITION = 3'd6;
@@ -94,15 +96,16 @@ module dem_sequencer (
   // After reset and after test mode the pointer waits at position 0 for the
   // sample edge, so the first whole sample cycle already holds k rotations.
   // A sample edge restarts the rotation only when the DEM period that it
-  // closes was routed by the pointer at position 0 (S1 of unit 0 set). An
-  // edge that closes a test, reset or other period is passed over, and the
-  // pointer waits at position 0 for the next one.
+  // closes was routed by the pointer at position 0. An edge that closes a
+  // test, reset or other period is passed over, and the pointer waits at
+  // position 0 for the next one.
   logic [2:0] pointer;
   logic [2:0] pointer_next;
   logic       await_sample;
+  logic       routed_zero;
   logic       restart;
 
-  assign restart = sample_edge & S1[0];
+  assign restart = sample_edge & routed_zero;
 
   always_comb
     if (test_mode)                     pointer_next = pointer;
@@ -116,9 +119,11 @@ module dem_sequencer (
     if (!reset_n) begin
       pointer      <= 3'd0;
       await_sample <= 1'b1;
+      routed_zero  <= 1'b0;
     end else begin
       pointer      <= pointer_next;
       await_sample <= test_mode | (sample_edge ? ~restart : await_sample);
+      routed_zero  <= ~test_mode & (pointer_next == 3'd0);
     end
 
   // --------------------------------------------------------------------------
@@ -222,9 +227,49 @@ module dem_sequencer (
   assign DEM_OK = cycle_ok & demclk_running;
 
   // --------------------------------------------------------------------------
+  // Chopping phase
+  // --------------------------------------------------------------------------
+
+  // The sample edge is seen half a DEM period after the edge that begins its
+  // cycle, so a new phase is taken at the edge that the period count
+  // predicts, the 7k-th since the last cycle began. While the pointer waits
+  // at position 0 the phase follows CHOP at every edge, so the wait is
+  // already routed in the phase of the cycle that it begins. Test mode holds
+  // the phase. PHASE gives the phase of the cycle that DEM_OK judges and
+  // moves on the same edge as DEM_OK.
+  logic [1:0] chop_pipe;
+  logic       cycle_start;
+  logic       phase_load;
+  logic       phase;
+  logic       phase_next;
+  logic       phase_last;
+
+  always_ff @(posedge DEMCLK or negedge reset_n)
+    if (!reset_n) chop_pipe <= 2'b00;
+    else          chop_pipe <= {chop_pipe[0], CHOP};
+
+  assign cycle_start = ~await_sample & ~sample_edge & (count_closed == period_limit - 4'd1);
+  assign phase_load  = ~test_mode & ((await_sample & ~restart) | cycle_start);
+  assign phase_next  = phase_load ? chop_pipe[1] : phase;
+
+  always_ff @(posedge DEMCLK or negedge reset_n)
+    if (!reset_n) begin
+      phase      <= 1'b0;
+      phase_last <= 1'b0;
+      PHASE      <= 1'b0;
+    end else begin
+      phase <= phase_next;
+      if (phase_load)
+        phase_last <= phase;
+      if (sample_edge)
+        PHASE <= phase_last;
+    end
+
+  // --------------------------------------------------------------------------
   // Routing
   // --------------------------------------------------------------------------
 
+  // In the chopped phase the single unit feeds VBE2 and the other six VBE1.
   logic [6:0] unit_select;
   logic [6:0] test_select;
 
@@ -243,8 +288,8 @@ module dem_sequencer (
       ST    <= test_select;
       MUXEN <= 1'b1;
     end else begin
-      S1    <= unit_select;
-      S6    <= ~unit_select;
+      S1    <= phase_next ? ~unit_select : unit_select;
+      S6    <= phase_next ? unit_select : ~unit_select;
       ST    <= 7'b000_0000;
       MUXEN <= 1'b0;
     end
