@@ -16,8 +16,9 @@ foreach name {dem.dat dem.window} {
 set handle [open dem.window r]
 set window [string trim [read $handle]]
 close $handle
-if {[llength $window] != 3} {
-    error "dem.window holds '$window', not k, period and start"
+if {[llength $window] != 4} {
+    error "dem.window holds '$window', not k, period and the two starts"
 }
-lassign $window k period start
-dem::figures [dem::read_data dem.dat] $k $period $start 2
+lassign $window k period start change
+set data [dem::read_data dem.dat]
+dict merge [dem::figures $data $k $period $start 2] [dem::edge_figures $data $k $period $change]

@@ -18,6 +18,7 @@ module logic_tb_stimulus (
   output logic       SCLK,
   output logic       RST_N,
   output logic       KSEL,
+  output logic       CHOP,
   output logic       TEST_EN,
   output logic [2:0] TEST_SEL,
   output logic       observe,
@@ -47,6 +48,7 @@ module logic_tb_stimulus (
     SCLK             = 1'b0;
     RST_N            = 1'b1;
     KSEL             = 1'b0;
+    CHOP             = 1'b0;
     TEST_EN          = 1'b0;
     TEST_SEL         = 3'd0;
     observe          = 1'b0;
@@ -159,6 +161,40 @@ module logic_tb_stimulus (
   endtask
 
   // --------------------------------------------------------------------------
+  // Chopping input
+  // --------------------------------------------------------------------------
+
+  // A CHOP change is booked for a delay after the DEMCLK edge of a period,
+  // which may run into later periods, and the call returns at once. The
+  // booking is held in module variables, because Icarus does not keep a
+  // task's arguments for a process that it forks and leaves running.
+  bit  chop_booked = 1'b0;
+  bit  chop_value;
+  int  chop_period;
+  real chop_delay;
+
+  task automatic set_chop_at(input bit value, input int period, input real delay);
+    chop_value  = value;
+    chop_period = period;
+    chop_delay  = delay;
+    chop_booked = 1'b1;
+  endtask
+
+  always @(posedge DEMCLK)
+    if (chop_booked && period_index == chop_period) begin
+      chop_booked = 1'b0;
+      #(chop_delay * period_ns);
+      CHOP = chop_value;
+    end
+
+  // CHOP toggles at a random phase of the current period, clear of its edges
+  task automatic toggle_chop();
+    fork
+      #((0.1 + 0.8 * random_fraction()) * period_ns) CHOP = !CHOP;
+    join_none
+  endtask
+
+  // --------------------------------------------------------------------------
   // Test inputs
   // --------------------------------------------------------------------------
 
@@ -218,21 +254,25 @@ endmodule
 
 // Every observed period is classed from the routing outputs, and every
 // sample cycle is closed at the next period 0. A cycle is whole when its
-// periods hold positions 0 to 6 in turn, k times. DEM_OK is expected high
-// from period 1 of a cycle exactly when the cycle before was whole and
-// regular and the period 0 that follows it was routed at position 0, which
-// is the period that the sample edge closes.
+// periods hold positions 0 to 6 in turn, k times, the position being the
+// single unit's in either phase. DEM_OK is expected high from period 1 of a
+// cycle exactly when the cycle before was whole and regular and the period 0
+// that follows it was routed at position 0, which is the period that the
+// sample edge closes. PHASE must then give that cycle's phase.
 module logic_tb_checks (
   input logic       observe,
   input logic [4:0] period_index,
   input logic [1:0] rate,
   input logic       regular,
+  input logic       DEMCLK,
   input logic       RST_N,
+  input logic       CHOP,
   input logic [6:0] S1,
   input logic [6:0] S6,
   input logic [6:0] ST,
   input logic       MUXEN,
-  input logic       DEM_OK
+  input logic       DEM_OK,
+  input logic       PHASE
 );
 
   localparam int STATE_RESET   = 0;
@@ -249,22 +289,30 @@ module logic_tb_checks (
 
   localparam int MAX_PERIODS = 16;
   localparam int MAX_REPORTS = 30;
+  localparam int HISTORY     = 64;
 
   // --------------------------------------------------------------------------
   // Counters
   // --------------------------------------------------------------------------
 
-  int observations     = 0;
-  int unknown_outputs  = 0;
-  int exclusive_errors = 0;
-  int illegal_states   = 0;
-  int rotation_errors  = 0;
-  int code_errors      = 0;
-  int dem_ok_errors    = 0;
-  int dem_ok_judged    = 0;
-  int whole_cycles     = 0;
-  int cycle_count      = 0;
-  int reports          = 0;
+  int observations      = 0;
+  int unknown_outputs   = 0;
+  int exclusive_errors  = 0;
+  int illegal_states    = 0;
+  int rotation_errors   = 0;
+  int code_errors       = 0;
+  int dem_ok_errors     = 0;
+  int dem_ok_judged     = 0;
+  int whole_cycles      = 0;
+  int cycle_count       = 0;
+  int reports           = 0;
+  int chopped_periods   = 0;
+  int chopped_cycles    = 0;
+  int phase_errors      = 0;
+  int latency_errors    = 0;
+  int phase_move_errors = 0;
+  int phase_pin_errors  = 0;
+  int phase_pin_judged  = 0;
 
   bit [7:0] allowed_codes = 8'h00;
   bit [7:0] seen_codes    = 8'h00;
@@ -282,9 +330,13 @@ module logic_tb_checks (
   int  observed_state    = STATE_RESET;
   int  observed_position = -1;
   int  observed_code     = -1;
+  int  observed_phase    = 0;
+  int  previous_state    = STATE_RESET;
+  int  previous_phase    = 0;
 
   int  positions[MAX_PERIODS];
   int  states[MAX_PERIODS];
+  int  phases[MAX_PERIODS];
   int  recorded          = 0;
   bit  record_regular    = 1'b0;
 
@@ -294,6 +346,18 @@ module logic_tb_checks (
 
   bit  expected_ok       = 1'b0;
   bit  expectation_valid = 1'b0;
+
+  // Chopping phase: 0 straight (single unit on S1), 1 chopped (single unit
+  // on S6). A whole cycle that begins at DEMCLK rising edge n must hold the
+  // phase of CHOP as read at edge n - 2. CHOP reads low until the third
+  // edge after RST_N rises, the first that the sequencer clocks out of reset.
+  int  edge_count          = 0;
+  int  edges_since_release = 0;
+  bit  chop_read[HISTORY];
+  int  cycle_first_edge    = 0;
+  int  last_phase          = -1;
+  int  judged_phase        = -1;
+  int  phase_log[HISTORY];
 
   int  rise_cycle        = -1;
   int  rise_period       = -1;
@@ -338,19 +402,50 @@ module logic_tb_checks (
     return CLASS_BROKEN;
   endfunction
 
+  always @(posedge DEMCLK) begin
+    if (RST_N === 1'b1) edges_since_release++;
+    else                edges_since_release = 0;
+    chop_read[edge_count % HISTORY] = (edges_since_release >= 3) ? CHOP : 1'b0;
+    edge_count++;
+  end
+
+  // A whole cycle holds one phase, the one that CHOP set two edges before
+  // its first period.
+  task automatic judge_phase();
+    bit one_phase = 1'b1;
+    bit expected  = chop_read[(cycle_first_edge - 2 + HISTORY) % HISTORY];
+    last_phase = -1;
+    for (int j = 1; j < recorded && j < MAX_PERIODS; j++)
+      if (phases[j] != phases[0]) one_phase = 1'b0;
+    if (!one_phase) begin
+      phase_errors++;
+      report($sformatf("whole cycle not in one phase: %0d %0d %0d %0d %0d %0d %0d ...", phases[0], phases[1],
+                       phases[2], phases[3], phases[4], phases[5], phases[6]));
+    end else if (phases[0] != int'(expected)) begin
+      latency_errors++;
+      report($sformatf("cycle in phase %0d, CHOP read two edges before it %b", phases[0], expected));
+    end else begin
+      last_phase = phases[0];
+      if (last_phase == 1) chopped_cycles++;
+    end
+  endtask
+
   // A regular cycle routed by the pointer alone must be whole or idle.
   task automatic close_cycle();
     last_class   = cycle_class();
     last_regular = record_regular && recorded == 7 * rate;
+    last_phase   = -1;
     if (last_class == CLASS_WHOLE && last_regular) begin
       whole_cycles++;
       if (first_whole < 0) first_whole = cycle_count;
+      judge_phase();
     end
     if (judge_rotation && last_regular && last_class == CLASS_BROKEN) begin
       rotation_errors++;
       report($sformatf("cycle not whole: %0d %0d %0d %0d %0d %0d %0d ...", positions[0], positions[1],
                        positions[2], positions[3], positions[4], positions[5], positions[6]));
     end
+    phase_log[cycle_count % HISTORY] = last_phase;
     cycle_count++;
     recorded       = 0;
     record_regular = 1'b1;
@@ -360,10 +455,13 @@ module logic_tb_checks (
     bit routed_first = states[0] == STATE_NORMAL && positions[0] == 0;
     expectation_valid = last_regular && record_regular;
     expected_ok       = last_regular && record_regular && last_class == CLASS_WHOLE && routed_first;
+    judged_phase      = last_phase;
   endtask
 
+  // A reset also spoils the cycle in progress, even before its period 1
   always @(negedge RST_N) begin
-    expected_ok = 1'b0;
+    expected_ok    = 1'b0;
+    record_regular = 1'b0;
     #1;
     if (DEM_OK !== 1'b0) begin
       dem_ok_errors++;
@@ -380,7 +478,7 @@ module logic_tb_checks (
 
     if (period_index == 0) close_cycle();
 
-    if ((^{DEM_OK, MUXEN, ST, S6, S1}) === 1'bx) begin
+    if ((^{PHASE, DEM_OK, MUXEN, ST, S6, S1}) === 1'bx) begin
       unknown_outputs++;
       report("unknown output");
     end
@@ -398,6 +496,12 @@ module logic_tb_checks (
     end else if (!MUXEN && ST == 0 && one_hot_index(S1) >= 0 && one_hot_index(S1) < 7) begin
       observed_state    = STATE_NORMAL;
       observed_position = one_hot_index(S1);
+      observed_phase    = 0;
+    end else if (!MUXEN && ST == 0 && one_hot_index(S6) >= 0 && one_hot_index(S6) < 7) begin
+      observed_state    = STATE_NORMAL;
+      observed_position = one_hot_index(S6);
+      observed_phase    = 1;
+      chopped_periods++;
     end else if (MUXEN && S1 == 0 && ST == 0) begin
       observed_state = STATE_TEST;
       observed_code  = 7;
@@ -420,10 +524,21 @@ module logic_tb_checks (
       end
     end
 
+    // The phase moves only where a sample cycle may begin, at position 0
+    if (observed_state == STATE_NORMAL && previous_state == STATE_NORMAL &&
+        observed_phase != previous_phase && observed_position != 0) begin
+      phase_move_errors++;
+      report($sformatf("phase changed at position %0d", observed_position));
+    end
+    previous_state = observed_state;
+    if (observed_state == STATE_NORMAL) previous_phase = observed_phase;
+
     // Cycle record
+    if (period_index == 0) cycle_first_edge = edge_count - 1;
     if (recorded < MAX_PERIODS) begin
       positions[recorded] = observed_position;
       states[recorded]    = observed_state;
+      phases[recorded]    = (observed_state == STATE_NORMAL) ? observed_phase : -1;
     end
     recorded++;
     if (!regular) record_regular = 1'b0;
@@ -443,6 +558,15 @@ module logic_tb_checks (
         report($sformatf("DEM_OK %b, expected %b", DEM_OK, expected_ok));
       end
     end
+
+    // PHASE beside DEM_OK
+    if (judge_dem_ok && expectation_valid && expected_ok) begin
+      phase_pin_judged++;
+      if (judged_phase < 0 || PHASE !== judged_phase[0]) begin
+        phase_pin_errors++;
+        report($sformatf("PHASE %b, the judged cycle's phase %0d", PHASE, judged_phase));
+      end
+    end
   end
 
   // --------------------------------------------------------------------------
@@ -455,7 +579,12 @@ module logic_tb_checks (
   endtask
 
   function automatic bit outputs_known();
-    return (^{DEM_OK, MUXEN, ST, S6, S1}) !== 1'bx;
+    return (^{PHASE, DEM_OK, MUXEN, ST, S6, S1}) !== 1'bx;
+  endfunction
+
+  function automatic int phase_failures();
+    return phase_errors + latency_errors + phase_move_errors + phase_pin_errors + dem_ok_errors + rotation_errors +
+           exclusive_errors + illegal_states;
   endfunction
 
   // Restart the record of the first whole cycle and of the DEM_OK rise
@@ -479,6 +608,7 @@ module logic_tb;
   logic       sclk;
   logic       rst_n;
   logic       ksel;
+  logic       chop;
   logic       test_en;
   logic [2:0] test_sel;
   logic       observe;
@@ -492,12 +622,14 @@ module logic_tb;
   logic [6:0] st;
   logic       muxen;
   logic       dem_ok;
+  logic       phase;
 
   logic_tb_stimulus stimulus (
     .DEMCLK       (demclk),
     .SCLK         (sclk),
     .RST_N        (rst_n),
     .KSEL         (ksel),
+    .CHOP         (chop),
     .TEST_EN      (test_en),
     .TEST_SEL     (test_sel),
     .observe      (observe),
@@ -512,13 +644,15 @@ module logic_tb;
     .SCLK     (sclk),
     .RST_N    (rst_n),
     .KSEL     (ksel),
+    .CHOP     (chop),
     .TEST_EN  (test_en),
     .TEST_SEL (test_sel),
     .S1       (s1),
     .S6       (s6),
     .ST       (st),
     .MUXEN    (muxen),
-    .DEM_OK   (dem_ok)
+    .DEM_OK   (dem_ok),
+    .PHASE    (phase)
   );
 
   // --------------------------------------------------------------------------
@@ -526,6 +660,7 @@ module logic_tb;
   // --------------------------------------------------------------------------
 
   wire dem_ok_model;
+  wire phase_model;
   real current_vbe1;
   real current_vbe2;
   real current_atest;
@@ -537,9 +672,11 @@ module logic_tb;
     .SCLK     (sclk),
     .DEMCLK   (demclk),
     .KSEL     (ksel),
+    .CHOP     (chop),
     .TEST_EN  (test_en),
     .TEST_SEL (test_sel),
     .DEM_OK   (dem_ok_model),
+    .PHASE    (phase_model),
     .I_VBE1   (current_vbe1),
     .I_VBE2   (current_vbe2),
     .I_ATEST  (current_atest),
@@ -557,13 +694,16 @@ module logic_tb;
     end
   end
 
-  // In every period the model's routing and DEM_OK must be the sequencer's,
-  // and its bus currents the sums of the units routed to each bus. Every
-  // unit on exactly one path means that the three currents add up to all
-  // seven units. The 100 pA tolerance holds the output-resistance term while
-  // the model's nodes charge, and is far below the 4 nA between units.
-  int model_errors       = 0;
-  int model_observations = 0;
+  // In every period the model's routing, DEM_OK and PHASE must be the
+  // sequencer's, and its bus currents the sums of the units routed to each
+  // bus, so that a chopped period puts six units on I_VBE1 and one on
+  // I_VBE2. Every unit on exactly one path means that the three currents add
+  // up to all seven units. The 100 pA tolerance holds the output-resistance
+  // term while the model's nodes charge, and is far below the 4 nA between
+  // units.
+  int model_errors          = 0;
+  int model_observations    = 0;
+  int model_chopped_periods = 0;
 
   function automatic real routed(input logic [6:0] select);
     real total = 0.0;
@@ -575,7 +715,13 @@ module logic_tb;
   always @(posedge observe) begin
     bit wrong;
     model_observations++;
-    wrong = {model.s1, model.s6, model.st, model.muxen, dem_ok_model} !== {s1, s6, st, muxen, dem_ok};
+    wrong = {model.s1, model.s6, model.st, model.muxen, dem_ok_model, phase_model} !==
+            {s1, s6, st, muxen, dem_ok, phase};
+    if (rst_n === 1'b1 && !muxen && $countones(s6) == 1 && $countones(s1) == 6) begin
+      model_chopped_periods++;
+      wrong |= $abs(current_vbe1 - routed(~s6)) > 1e-10;
+      wrong |= $abs(current_vbe2 - routed(s6)) > 1e-10;
+    end
     if (rst_n === 1'b1) begin
       wrong |= $abs(current_vbe1 - routed(s1)) > 1e-10;
       wrong |= $abs(current_vbe2 - routed(s6)) > 1e-10;
@@ -584,9 +730,9 @@ module logic_tb;
     end
     if (wrong) begin
       if (model_errors < 10)
-        $display("  %0t model: routing %b %b %b %b, DEM_OK %b, currents %.4e %.4e %.4e; sequencer %b %b %b %b, DEM_OK %b",
-                 $time, model.s1, model.s6, model.st, model.muxen, dem_ok_model, current_vbe1, current_vbe2,
-                 current_atest, s1, s6, st, muxen, dem_ok);
+        $display({"  %0t model: routing %b %b %b %b, DEM_OK %b, PHASE %b, currents %.4e %.4e %.4e; ",
+                  "sequencer %b %b %b %b, DEM_OK %b, PHASE %b"}, $time, model.s1, model.s6, model.st, model.muxen,
+                 dem_ok_model, phase_model, current_vbe1, current_vbe2, current_atest, s1, s6, st, muxen, dem_ok, phase);
       model_errors++;
     end
   end
@@ -596,12 +742,15 @@ module logic_tb;
     .period_index (period_index),
     .rate         (rate),
     .regular      (regular),
+    .DEMCLK       (demclk),
     .RST_N        (rst_n),
+    .CHOP         (chop),
     .S1           (s1),
     .S6           (s6),
     .ST           (st),
     .MUXEN        (muxen),
-    .DEM_OK       (dem_ok)
+    .DEM_OK       (dem_ok),
+    .PHASE        (phase)
   );
 
   // --------------------------------------------------------------------------
@@ -624,6 +773,7 @@ module logic_tb;
   task automatic print_figures();
     $display("checks = %0d", passed + failed);
     $display("whole_cycles = %0d", checks.whole_cycles);
+    $display("chopped_cycles = %0d", checks.chopped_cycles);
     $display("dem_ok_judged = %0d", checks.dem_ok_judged);
     $display("observed_periods = %0d", checks.observations);
     $display("model_periods = %0d", model_observations);
@@ -651,6 +801,11 @@ module logic_tb;
     return 7 * k;
   endfunction
 
+  function automatic string mode();
+    if (chop) return $sformatf("k=%0d CHOP high", k);
+    return $sformatf("k=%0d", k);
+  endfunction
+
   // Cycles whole and DEM_OK high at every period, in steady rotation
   task automatic steady_rotation(input int cycles, input string name);
     int whole_before  = checks.whole_cycles;
@@ -661,9 +816,9 @@ module logic_tb;
       if (dem_ok !== 1'b1) low_periods++;
     end
     check(checks.whole_cycles == whole_before + cycles && checks.rotation_errors == errors_before,
-          $sformatf("k=%0d %s: %0d sample cycles of k whole rotations, each unit single exactly k times", k, name,
+          $sformatf("%s %s: %0d sample cycles of k whole rotations, each unit single exactly k times", mode(), name,
                     cycles));
-    check(low_periods == 0, $sformatf("k=%0d %s: DEM_OK high through %0d sample cycles of 7k periods", k, name,
+    check(low_periods == 0, $sformatf("%s %s: DEM_OK high through %0d sample cycles of 7k periods", mode(), name,
                                       cycles));
   endtask
 
@@ -686,38 +841,167 @@ module logic_tb;
   // Reset and test exit at every phase
   // --------------------------------------------------------------------------
 
+  // CHOP starts at either level and changes near the event, from just
+  // after the event period's DEMCLK edge to 2.6 periods after it.
+  real chop_delays[4] = '{0.1, 0.5, 1.3, 2.6};
+
   task automatic reset_sweep();
-    real phases[2] = '{0.2, 0.8};
+    real   phases[2] = '{0.2, 0.8};
+    bit    level;
+    real   delay;
+    string name;
     for (int period = 0; period < cycle_periods(); period++)
       for (int i = 0; i < 2; i++) begin
+        level = (period + i) % 2;
+        delay = chop_delays[(period + 3 * i) % 4];
+        set_chop(level);
         stimulus.assert_reset();
-        check(dem_ok === 1'b0 && s6 == 7'h7f && s1 == 0 && st == 0 && !muxen,
-              $sformatf("k=%0d reset holds S6 on all units and DEM_OK low", k));
+        check(dem_ok === 1'b0 && phase === 1'b0 && s6 == 7'h7f && s1 == 0 && st == 0 && !muxen,
+              $sformatf("%s reset holds S6 on all units, DEM_OK and PHASE low", mode()));
         stimulus.run_to_cycle_end();
         checks.mark_event();
-        stimulus.release_reset_at(period, phases[i]);
-        expect_first_whole(period,
-                           $sformatf("k=%0d reset released in period %0d at phase %.1f", k, period, phases[i]));
+        name = $sformatf("k=%0d reset released in period %0d at phase %.1f, CHOP %b to %b at %.1f", k, period,
+                         phases[i], level, !level, delay);
+        chop_event_check(name, 1'b1, period, phases[i], !level, delay);
       end
   endtask
 
   task automatic test_exit_sweep();
-    real phases[2] = '{0.2, 0.8};
+    real   phases[2] = '{0.2, 0.8};
+    bit    level;
+    real   delay;
+    string name;
     for (int period = 0; period < cycle_periods(); period++)
       for (int i = 0; i < 2; i++) begin
+        level = (period + i + 1) % 2;
+        delay = chop_delays[(period + 3 * i + 1) % 4];
         checks.allow_codes(8'hff);
         stimulus.TEST_SEL = 3'((period + i) % 8);
+        set_chop(level);
         stimulus.run_periods(3);
         stimulus.set_test_enable_at(1'b1, (period + 3) % cycle_periods(), 0.5);
         repeat (2) stimulus.run_to_cycle_end();
         stimulus.run_periods(2);
-        check(dem_ok === 1'b0 && muxen, $sformatf("k=%0d DEM_OK low after a sample cycle in test mode", k));
+        check(dem_ok === 1'b0 && muxen, $sformatf("%s DEM_OK low after a sample cycle in test mode", mode()));
         checks.mark_event();
-        stimulus.set_test_enable_at(1'b0, period, phases[i]);
-        expect_first_whole(period,
-                           $sformatf("k=%0d TEST_EN falls in period %0d at phase %.1f", k, period, phases[i]));
+        name = $sformatf("k=%0d TEST_EN falls in period %0d at phase %.1f, CHOP %b to %b at %.1f", k, period,
+                         phases[i], level, !level, delay);
+        chop_event_check(name, 1'b0, period, phases[i], !level, delay);
       end
     checks.allow_codes(8'h00);
+    set_chop(1'b0);
+    stimulus.run_to_cycle_end();
+  endtask
+
+  // Releases reset or clears TEST_EN in 'period' at 'phase', changes CHOP to
+  // 'level' 'delay' periods after that period's DEMCLK edge, and judges the
+  // first whole cycle. The cycles after it must be whole and in one phase
+  // each, the last in the new phase, with PHASE beside DEM_OK.
+  task automatic chop_event_check(input string name, input bit reset, input int period, input real phase,
+                                  input bit level, input real delay);
+    int failures_before = checks.phase_failures();
+    int judged_before   = checks.phase_pin_judged;
+    stimulus.set_chop_at(level, period, delay);
+    if (reset) stimulus.release_reset_at(period, phase);
+    else       stimulus.set_test_enable_at(1'b0, period, phase);
+    expect_first_whole(period, name);
+    stimulus.run_to_cycle_end();
+    stimulus.dem_period();
+    check(checks.phase_failures() == failures_before && checks.last_phase == int'(level) &&
+          checks.phase_pin_judged > judged_before,
+          $sformatf("%s: every whole cycle in one phase, the last in the new one, PHASE right", name));
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Chopping phase
+  // --------------------------------------------------------------------------
+
+  // CHOP moves half a period after the next DEMCLK edge, clear of it
+  task automatic set_chop(input bit level);
+    stimulus.set_chop_at(level, stimulus.period_index, 0.5);
+  endtask
+
+  // CHOP changed in every period of the sample cycle, just after the
+  // period's DEMCLK edge, in its middle and just before the next edge. Each
+  // change is given as the number of sample edges from it to the start of
+  // the first cycle in the new phase, which must be the next edge for a
+  // change more than two DEM periods before it and the one after otherwise.
+  // DEM_OK must stay high and PHASE must follow one cycle behind.
+  task automatic chop_sweep();
+    real   offsets[3] = '{0.001, 0.5, 0.999};
+    int    latency;
+    int    expected;
+    int    low_periods;
+    int    failures_before;
+    int    judged_before;
+    int    change_cycle;
+    bit    level;
+    bit    row_ok;
+    string row;
+
+    for (int i = 0; i < 3; i++) begin
+      row    = "";
+      row_ok = 1'b1;
+      for (int period = 0; period < cycle_periods(); period++) begin
+        stimulus.run_to_cycle_end();
+        failures_before = checks.phase_failures();
+        judged_before   = checks.phase_pin_judged;
+        low_periods     = 0;
+        level           = !chop;
+        change_cycle    = checks.cycle_count + 1;
+        stimulus.set_chop_at(level, period, offsets[i]);
+        repeat (4 * cycle_periods() + 1) begin
+          stimulus.dem_period();
+          if (dem_ok !== 1'b1) low_periods++;
+        end
+        latency = -1;
+        for (int cycle = change_cycle + 3; cycle > change_cycle; cycle--)
+          if (checks.phase_log[cycle % 64] == int'(level)) latency = cycle - change_cycle;
+        expected = (period <= cycle_periods() - 3) ? 1 : 2;
+        row      = {row, $sformatf(" %0d", latency)};
+        if (latency != expected || low_periods != 0 || checks.phase_failures() != failures_before ||
+            checks.phase_pin_judged < judged_before + 3 * cycle_periods())
+          row_ok = 1'b0;
+      end
+      check(row_ok, $sformatf({"k=%0d CHOP changed %.3f of a period after each DEMCLK edge acts at the next ",
+                               "sample edge, or the one after within two periods of it; DEM_OK high, PHASE right ",
+                               "(sample edges by period:%s)"}, k, offsets[i], row));
+    end
+  endtask
+
+  // CHOP toggled once in every cycle, then in every period
+  task automatic chop_toggling();
+    int low_periods     = 0;
+    int alternations    = 0;
+    int failures_before = checks.phase_failures();
+    int last            = checks.last_phase;
+
+    repeat (8) begin
+      stimulus.set_chop_at(!chop, 4, 0.3);
+      stimulus.run_to_cycle_end();
+      stimulus.dem_period();
+      if (dem_ok !== 1'b1) low_periods++;
+      if (checks.last_phase >= 0 && last >= 0 && checks.last_phase != last) alternations++;
+      last = checks.last_phase;
+      repeat (cycle_periods() - 1) begin
+        stimulus.dem_period();
+        if (dem_ok !== 1'b1) low_periods++;
+      end
+    end
+    check(low_periods == 0 && alternations >= 7 && checks.phase_failures() == failures_before,
+          $sformatf("k=%0d CHOP toggled every cycle: phases alternate, DEM_OK high, PHASE right", k));
+
+    low_periods     = 0;
+    failures_before = checks.phase_failures();
+    repeat (4 * cycle_periods()) begin
+      stimulus.toggle_chop();
+      stimulus.dem_period();
+      if (dem_ok !== 1'b1) low_periods++;
+    end
+    check(low_periods == 0 && checks.phase_failures() == failures_before,
+          $sformatf("k=%0d CHOP toggled every period: each cycle whole in the phase read two edges before it", k));
+    set_chop(1'b0);
+    repeat (2) stimulus.run_to_cycle_end();
   endtask
 
   // --------------------------------------------------------------------------
@@ -736,9 +1020,12 @@ module logic_tb;
   endtask
 
   task automatic test_codes();
-    int  code7_before;
-    int  errors_before;
-    bit  code7_routing = 1'b1;
+    int         code7_before;
+    int         errors_before;
+    bit         code7_routing = 1'b1;
+    bit         test_routing;
+    logic [2:0] codes[2] = '{3'd7, 3'd5};
+    logic [6:0] select;
 
     checks.allow_codes(8'h01 << 3);
     stimulus.TEST_SEL = 3'd3;
@@ -746,20 +1033,20 @@ module logic_tb;
     stimulus.set_test_enable_at(1'b1, 2, 0.3);
     stimulus.run_periods(4);
     check(checks.observed_state == 2 && checks.observed_code == 3 && muxen,
-          $sformatf("k=%0d test mode routes code 3 to ST with MUXEN", k));
+          $sformatf("%s test mode routes code 3 to ST with MUXEN", mode()));
 
     repeat (6) begin
-      step_code(3'd3, 3'd4, $sformatf("k=%0d TEST_SEL 3 to 4 at random phase, only 3 and 4 on ST", k));
-      step_code(3'd4, 3'd0, $sformatf("k=%0d TEST_SEL 4 to 0", k));
-      step_code(3'd0, 3'd7, $sformatf("k=%0d TEST_SEL 0 to 7 at random phase, only 0 and 7", k));
-      step_code(3'd7, 3'd3, $sformatf("k=%0d TEST_SEL 7 to 3 at random phase, only 7 and 3", k));
-      step_code(3'd3, 3'd6, $sformatf("k=%0d TEST_SEL 3 to 6", k));
-      step_code(3'd6, 3'd7, $sformatf("k=%0d TEST_SEL 6 to 7 at random phase, only 6 and 7", k));
-      step_code(3'd7, 3'd3, $sformatf("k=%0d TEST_SEL 7 to 3", k));
+      step_code(3'd3, 3'd4, $sformatf("%s TEST_SEL 3 to 4 at random phase, only 3 and 4 on ST", mode()));
+      step_code(3'd4, 3'd0, $sformatf("%s TEST_SEL 4 to 0", mode()));
+      step_code(3'd0, 3'd7, $sformatf("%s TEST_SEL 0 to 7 at random phase, only 0 and 7", mode()));
+      step_code(3'd7, 3'd3, $sformatf("%s TEST_SEL 7 to 3 at random phase, only 7 and 3", mode()));
+      step_code(3'd3, 3'd6, $sformatf("%s TEST_SEL 3 to 6", mode()));
+      step_code(3'd6, 3'd7, $sformatf("%s TEST_SEL 6 to 7 at random phase, only 6 and 7", mode()));
+      step_code(3'd7, 3'd3, $sformatf("%s TEST_SEL 7 to 3", mode()));
     end
 
     // Code 7 held
-    step_code(3'd3, 3'd7, $sformatf("k=%0d TEST_SEL 3 to 7", k));
+    step_code(3'd3, 3'd7, $sformatf("%s TEST_SEL 3 to 7", mode()));
     checks.allow_codes(8'h80);
     code7_before  = checks.code7_periods;
     errors_before = checks.code_errors;
@@ -768,8 +1055,25 @@ module logic_tb;
       if (!(s6 == 7'h7f && st == 0 && s1 == 0 && muxen)) code7_routing = 1'b0;
     end
     check(checks.code7_periods == code7_before + 20 && code7_routing && checks.code_errors == errors_before,
-          $sformatf("k=%0d code 7 holds S6 on all units, ST clear and MUXEN set for 20 DEM periods", k));
-    check(dem_ok === 1'b0, $sformatf("k=%0d DEM_OK low in test mode", k));
+          $sformatf("%s code 7 holds S6 on all units, ST clear and MUXEN set for 20 DEM periods", mode()));
+    check(dem_ok === 1'b0, $sformatf("%s DEM_OK low in test mode", mode()));
+
+    // CHOP toggled in every period, with code 7 and code 5
+    foreach (codes[i]) begin
+      if (codes[i] != 3'd7) step_code(3'd7, codes[i], $sformatf("%s TEST_SEL 7 to %0d", mode(), codes[i]));
+      checks.allow_codes(8'h01 << codes[i]);
+      select        = (codes[i] == 3'd7) ? 7'h00 : 7'h01 << codes[i];
+      errors_before = checks.code_errors;
+      test_routing  = 1'b1;
+      repeat (3 * cycle_periods()) begin
+        stimulus.toggle_chop();
+        stimulus.dem_period();
+        if (!(s1 == 0 && st == select && s6 == ~select && muxen)) test_routing = 1'b0;
+      end
+      check(test_routing && checks.code_errors == errors_before,
+            $sformatf("k=%0d test code %0d routing unchanged while CHOP toggles in every period", k, codes[i]));
+    end
+    set_chop(1'b0);
 
     stimulus.set_test_enable_at(1'b0, 4, 0.6);
     repeat (3) stimulus.run_to_cycle_end();
@@ -799,12 +1103,12 @@ module logic_tb;
       if (dem_ok !== 1'b0) high_periods++;
     end
     check(high_first && high_periods == 0,
-          $sformatf("k=%0d DEM_OK low from period 1 after a sample cycle of 7k%s1 DEM periods", k, sign));
+          $sformatf("%s DEM_OK low from period 1 after a sample cycle of 7k%s1 DEM periods", mode(), sign));
     stimulus.run_to_cycle_end();
     stimulus.set_cycle_length(cycle_periods());
     repeat (4) stimulus.run_to_cycle_end();
     stimulus.run_periods(2);
-    check(dem_ok === 1'b1, $sformatf("k=%0d DEM_OK back high after 7k%s1 periods", k, sign));
+    check(dem_ok === 1'b1, $sformatf("%s DEM_OK back high after 7k%s1 periods", mode(), sign));
     checks.judge_dem_ok   = 1'b1;
     checks.judge_rotation = 1'b1;
   endtask
@@ -827,11 +1131,11 @@ module logic_tb;
       if (dem_ok !== 1'b0) high_periods++;
     end
     check(high_periods == 0 && checks.rotation_errors == errors_before && checks.whole_cycles > whole_before,
-          $sformatf("k=%0d KSEL set for k=%0d: rotations whole, DEM_OK low", k, 3 - k));
+          $sformatf("%s KSEL set for k=%0d: rotations whole, DEM_OK low", mode(), 3 - k));
     stimulus.set_ksel(k == 2);
     repeat (2) stimulus.run_to_cycle_end();
     stimulus.run_periods(2);
-    check(dem_ok === 1'b1, $sformatf("k=%0d DEM_OK back high with KSEL restored", k));
+    check(dem_ok === 1'b1, $sformatf("%s DEM_OK back high with KSEL restored", mode()));
     checks.judge_dem_ok = 1'b1;
   endtask
 
@@ -869,15 +1173,15 @@ module logic_tb;
       last = checks.observed_position;
     end
     check(high_at_first && high_after == 0,
-          $sformatf("k=%0d SCLK stopped %s: DEM_OK high to period 1, low from period 2 of the missed cycle", k,
+          $sformatf("%s SCLK stopped %s: DEM_OK high to period 1, low from period 2 of the missed cycle", mode(),
                     level));
-    check(free_errors == 0, $sformatf("k=%0d SCLK stopped %s: the pointer runs free", k, level));
+    check(free_errors == 0, $sformatf("%s SCLK stopped %s: the pointer runs free", mode(), level));
 
     stimulus.sclk_rise_enable = 1'b1;
     stimulus.sclk_fall_enable = 1'b1;
     repeat (4) stimulus.run_to_cycle_end();
     stimulus.run_periods(2);
-    check(dem_ok === 1'b1, $sformatf("k=%0d DEM_OK back high after SCLK stopped %s", k, level));
+    check(dem_ok === 1'b1, $sformatf("%s DEM_OK back high after SCLK stopped %s", mode(), level));
     checks.judge_dem_ok   = 1'b1;
     checks.judge_rotation = 1'b1;
   endtask
@@ -912,15 +1216,15 @@ module logic_tb;
       if (checks.cycle_count >= fall_cycle && dem_ok !== 1'b0) high_after++;
     end
     check(held && s1 != 0 && (s1 | s6) == 7'h7f,
-          $sformatf("k=%0d DEMCLK stopped %s in period %0d: outputs frozen with the 1:6 split", k, level, period));
+          $sformatf("%s DEMCLK stopped %s in period %0d: outputs frozen with the 1:6 split", mode(), level, period));
     check(high_first && high_after == 0,
-          $sformatf("k=%0d DEMCLK stopped %s in period %0d: DEM_OK falls at SCLK rising edge %0d", k, level,
+          $sformatf("%s DEMCLK stopped %s in period %0d: DEM_OK falls at SCLK rising edge %0d", mode(), level,
                     period, fall_cycle - stop_cycle));
 
     stimulus.restart_demclk();
     repeat (4) stimulus.run_to_cycle_end();
     stimulus.run_periods(2);
-    check(dem_ok === 1'b1, $sformatf("k=%0d DEM_OK back high after DEMCLK stopped %s", k, level));
+    check(dem_ok === 1'b1, $sformatf("%s DEM_OK back high after DEMCLK stopped %s", mode(), level));
     checks.judge_dem_ok   = 1'b1;
     checks.judge_rotation = 1'b1;
   endtask
@@ -944,14 +1248,14 @@ module logic_tb;
     join_none
     stimulus.run_periods(2);
     check(checks.observed_state == 1 && checks.observed_position == 0,
-          $sformatf("k=%0d illegal pointer returns to position 0 in one period", k));
+          $sformatf("%s illegal pointer returns to position 0 in one period", mode()));
     stimulus.run_to_cycle_end();
     stimulus.run_periods(1);
     repeat (cycle_periods() - 1) begin
       stimulus.dem_period();
       if (dem_ok !== 1'b0) low_periods++;
     end
-    check(low_periods == 0 && dem_ok === 1'b0, $sformatf("k=%0d DEM_OK low after the cycle of a recovery", k));
+    check(low_periods == 0 && dem_ok === 1'b0, $sformatf("%s DEM_OK low after the cycle of a recovery", mode()));
     repeat (2) stimulus.run_to_cycle_end();
     checks.judge_rotation = 1'b1;
   endtask
@@ -970,7 +1274,7 @@ module logic_tb;
     join_none
     stimulus.run_to_cycle_end();
     stimulus.run_periods(2);
-    check(dem_ok === 1'b0, $sformatf("k=%0d DEM_OK low after a cycle in which the pointer skipped", k));
+    check(dem_ok === 1'b0, $sformatf("%s DEM_OK low after a cycle in which the pointer skipped", mode()));
     repeat (3) stimulus.run_to_cycle_end();
     checks.judge_rotation = 1'b1;
   endtask
@@ -983,7 +1287,8 @@ module logic_tb;
     #1;
     stimulus.RST_N = 1'b0;
     #1;
-    check(checks.outputs_known() && s6 == 7'h7f && dem_ok === 1'b0, "outputs known from reset at start-up");
+    check(checks.outputs_known() && s6 == 7'h7f && dem_ok === 1'b0 && phase === 1'b0,
+          "outputs known from reset at start-up");
 
     for (int value = 1; value <= 2; value++) begin
       int stop_periods[4];
@@ -996,7 +1301,7 @@ module logic_tb;
       stimulus.run_to_cycle_end();
       checks.mark_event();
       stimulus.release_reset_at(1, 0.4);
-      expect_first_whole(1, $sformatf("k=%0d start-up", k));
+      expect_first_whole(1, $sformatf("%s start-up", mode()));
       checks.judge_rotation = 1'b1;
       checks.judge_dem_ok   = 1'b1;
 
@@ -1007,32 +1312,51 @@ module logic_tb;
       steady_rotation(2, "after test exit sweep");
       test_codes();
       steady_rotation(2, "after test codes");
-      wrong_rate(+1);
-      wrong_rate(-1);
-      wrong_ksel();
-      steady_rotation(2, "after wrong rates");
-      stopped_sclk(1'b0);
-      stopped_sclk(1'b1);
-      steady_rotation(2, "after SCLK stops");
-      foreach (stop_periods[i]) begin
-        stopped_demclk(1'b1, stop_periods[i]);
-        stopped_demclk(1'b0, stop_periods[i]);
+      chop_sweep();
+      chop_toggling();
+      steady_rotation(2, "after CHOP changes");
+
+      // Clock faults and pointer upsets in either phase
+      for (int level = 0; level <= 1; level++) begin
+        set_chop(level);
+        repeat (2) stimulus.run_to_cycle_end();
+        wrong_rate(+1);
+        wrong_rate(-1);
+        wrong_ksel();
+        steady_rotation(2, "after wrong rates");
+        stopped_sclk(1'b0);
+        stopped_sclk(1'b1);
+        steady_rotation(2, "after SCLK stops");
+        foreach (stop_periods[i]) begin
+          stopped_demclk(1'b1, stop_periods[i]);
+          stopped_demclk(1'b0, stop_periods[i]);
+        end
+        steady_rotation(2, "after DEMCLK stops");
+        pointer_upset();
+        pointer_skip();
+        steady_rotation(2, "after pointer upsets");
       end
-      steady_rotation(2, "after DEMCLK stops");
-      pointer_upset();
-      pointer_skip();
-      steady_rotation(2, "after pointer upsets");
+      set_chop(1'b0);
+      repeat (2) stimulus.run_to_cycle_end();
     end
 
     check(checks.unknown_outputs == 0, "no unknown output after reset");
-    check(checks.exclusive_errors == 0 && checks.observations > 0,
-          $sformatf("exactly one of S1, S6 and ST per unit in every period (%0d periods)", checks.observations));
+    check(checks.exclusive_errors == 0 && checks.observations > 0 && checks.chopped_periods > 0,
+          $sformatf("exactly one of S1, S6 and ST per unit in every period (%0d periods, %0d chopped)",
+                    checks.observations, checks.chopped_periods));
     check(checks.illegal_states == 0, "every period shows a reset, normal or test state");
     check(checks.rotation_errors == 0, "every judged cycle routed by the pointer alone is whole or idle");
     check(checks.code_errors == 0, "only the old and new test codes on ST");
-    check(model_errors == 0 && model_observations > 0,
-          $sformatf("model routing, DEM_OK and bus currents as the sequencer's in every period (%0d periods)",
-                    model_observations));
+    check(checks.phase_errors == 0 && checks.chopped_cycles > 0,
+          $sformatf("every whole cycle in one phase (%0d chopped)", checks.chopped_cycles));
+    check(checks.latency_errors == 0, "every whole cycle in the phase of CHOP read two DEMCLK edges before it");
+    check(checks.phase_move_errors == 0, "the phase changes only at position 0");
+    check(checks.phase_pin_errors == 0 && checks.phase_pin_judged > 0,
+          $sformatf("PHASE gives the judged cycle's phase wherever DEM_OK is expected high (%0d periods)",
+                    checks.phase_pin_judged));
+    check(model_errors == 0 && model_observations > 0 && model_chopped_periods > 0,
+          $sformatf({"model routing, DEM_OK, PHASE and bus currents as the sequencer's in every period ",
+                     "(%0d periods, %0d chopped)"}, model_observations, model_chopped_periods));
     check(checks.dem_ok_errors == 0 && checks.dem_ok_judged > 0,
           $sformatf("DEM_OK as expected in every judged period (%0d judged)", checks.dem_ok_judged));
 

@@ -1,11 +1,21 @@
-ratio bench: DEM-averaged emitter-current ratio of the sensing pair
+ratio bench: DEM-averaged emitter-current ratio and sampled DVBE in both phases
 * ----------------------------------------------------------------------------
 * ratio.sp
-* Emitter-current ratio over two judged sample cycles
+* Emitter-current ratio and DVBE of a straight and a chopped cycle
 * ----------------------------------------------------------------------------
 
 .include ../netlist/sopra_ratio.spice
 .include stimulus.spice
+
+* Cycle 0 is the lead-in and cycle 1 is judged straight. CHOP rises halfway
+* through cycle 1, so cycle 2 carries the phase change and cycle 3, which
+* follows a chopped cycle, is judged chopped.
+.param cycles     = 4
+.param chop_first = 0
+.param tchop      = {tjudge+0.5*tsample}
+
+* A tight run for the null check of the DVBE samples, outside CI
+.param tight = 0
 
 * Enabled from the operating point on
 VEN     en_source 0 {vdd}
@@ -26,32 +36,65 @@ XDUT vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest 
 
 .csparam tjudge = {tjudge}
 .csparam tsample = {tsample}
+.csparam tdem = {tdem}
 .csparam tstop = {tstop}
+.csparam ksel = {ksel}
+.csparam vdd = {vdd}
+.csparam tight = {tight}
 
+.save v(vbe1) v(vbe2) v(dem_ok) v(phase)
 .save <<npn xdut.xcore.xnpn VBE1 ie>>
 .save <<npn xdut.xcore.xnpn VBE2 ie>>
 
 .control
-tran 1n $&tstop 0 20n
+if tight > 0
+  option reltol=1e-6
+  tran 1n $&tstop 0 5n
+else
+  tran 1n $&tstop 0 20n
+end
 rusage time tranpoints
 let ie1 = -<<npn xdut.xcore.xnpn VBE1 ie>>
 let ie2 = -<<npn xdut.xcore.xnpn VBE2 ie>>
 let t1 = tjudge
 let t2 = tjudge + tsample
 let t3 = tjudge + 2*tsample
+let t4 = tjudge + 3*tsample
 
-* Charges of each judged cycle
-meas tran q1_first integ ie1 from=$&t1 to=$&t2
-meas tran q2_first integ ie2 from=$&t1 to=$&t2
-meas tran q1_second integ ie1 from=$&t2 to=$&t3
-meas tran q2_second integ ie2 from=$&t2 to=$&t3
+* Emitter charges of the straight, the phase-change and the chopped cycle
+meas tran q1_straight integ ie1 from=$&t1 to=$&t2
+meas tran q2_straight integ ie2 from=$&t1 to=$&t2
+meas tran q1_change integ ie1 from=$&t2 to=$&t3
+meas tran q2_change integ ie2 from=$&t2 to=$&t3
+meas tran q1_chopped integ ie1 from=$&t3 to=$&t4
+meas tran q2_chopped integ ie2 from=$&t3 to=$&t4
 
-* Figures
-let ratio_err_first_pct = 100*(q2_first/q1_first/6 - 1)
-let ratio_err_second_pct = 100*(q2_second/q1_second/6 - 1)
-let ratio_err_pct = 100*((q2_first+q2_second)/(q1_first+q1_second)/6 - 1)
-let cycle_agreement_ppm = 1e4*(ratio_err_second_pct - ratio_err_first_pct)
-let unit_current_ua = 1e6*(q1_first+q2_first)/(7*tsample)
+* DEM_OK and PHASE one and a half DEM periods after the sample edges that
+* close the straight and the phase-change cycle
+let tpin_straight = t2 + 1.5*tdem
+let tpin_change = t3 + 1.5*tdem
+meas tran ok_straight find v(dem_ok) at=$&tpin_straight
+meas tran phase_straight find v(phase) at=$&tpin_straight
+meas tran ok_change find v(dem_ok) at=$&tpin_change
+meas tran phase_change find v(phase) at=$&tpin_change
+
+* Figures, each phase as the six-unit side's charge over the single side's
+let ratio_err_pct = 100*(q2_straight/q1_straight/6 - 1)
+let ratio_chopped_err_pct = 100*(q1_chopped/q2_chopped/6 - 1)
+let ratio_change_err_pct = 100*(q1_change/q2_change/6 - 1)
+let unit_current_ua = 1e6*(q1_straight+q2_straight)/(7*tsample)
 let window_start_us = 1e6*t1
-print ratio_err_pct ratio_err_first_pct ratio_err_second_pct cycle_agreement_ppm unit_current_ua window_start_us
+let half = vdd/2
+let pin_errors = (ok_straight lt half) + (phase_straight gt half) + (ok_change lt half) + (phase_change lt half)
+print ratio_err_pct ratio_chopped_err_pct ratio_change_err_pct unit_current_ua window_start_us pin_errors
+
+* VBE samples for bench/ratio.tcl
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+let vbe1 = v(vbe1)
+let vbe2 = v(vbe2)
+wrdata ratio.dat vbe1 vbe2
+let k = ksel + 1
+echo "$&k $&tsample $&t1 $&t3" > ratio.window
 .endc

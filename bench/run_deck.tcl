@@ -206,6 +206,6 @@ if {$post_path ne {}} {
         fail $result
     }
     dict for {name value} $result {
-        puts [format "%-16s = %.6g" $name $value]
+        puts [format "%-20s = %.9g" $name $value]
     }
 }

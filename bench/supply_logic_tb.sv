@@ -13,16 +13,18 @@ module supply_logic_tb;
   logic       sclk     = 1'b0;
   logic       rst_n    = 1'b1;
   logic       ksel     = 1'b0;
+  logic       chop     = 1'b0;
   logic       test_en  = 1'b0;
   logic [2:0] test_sel = 3'd0;
+  wire        phase;
 
   real   dem_period;
   int    k;
   string vcd_path;
 
   dem_sequencer dut (
-    .DEMCLK(demclk), .SCLK(sclk), .RST_N(rst_n), .KSEL(ksel), .TEST_EN(test_en),
-    .\TEST_SEL[0] (test_sel[0]), .\TEST_SEL[1] (test_sel[1]), .\TEST_SEL[2] (test_sel[2])
+    .DEMCLK(demclk), .SCLK(sclk), .RST_N(rst_n), .KSEL(ksel), .CHOP(chop), .TEST_EN(test_en),
+    .\TEST_SEL[0] (test_sel[0]), .\TEST_SEL[1] (test_sel[1]), .\TEST_SEL[2] (test_sel[2]), .PHASE(phase)
   );
 
   // Clocks as in the transistor benches: DEMCLK from half a period, SCLK

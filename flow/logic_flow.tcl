@@ -64,7 +64,7 @@ export FAST_LIB_FILES = @FAST@
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 
-export CTS_CLUSTER_SIZE  = 8
+export CTS_CLUSTER_SIZE  = 10
 export CTS_BUF_DISTANCE  = 100
 export HOLD_SLACK_MARGIN = 0.15
 
@@ -154,11 +154,11 @@ set_false_path -hold -from [get_ports RST_N]
 # The synchronised reset leaves the second stage on DEMCLK, so recovery and
 # removal at every clear pin that it drives are timed with no exception.
 
-# TEST_EN and TEST_SEL change at any phase and each enters the first stage
-# of a two-stage synchroniser on DEMCLK. Their paths are held under 20 ns,
-# with no hold check.
-set_max_delay 20 -ignore_clock_latency -from [get_ports {TEST_EN TEST_SEL[*]}]
-set_false_path -hold -from [get_ports {TEST_EN TEST_SEL[*]}]
+# TEST_EN, TEST_SEL and CHOP change at any phase and each enters the first
+# stage of a two-stage synchroniser on DEMCLK. Their paths are held under
+# 20 ns, with no hold check.
+set_max_delay 20 -ignore_clock_latency -from [get_ports {TEST_EN TEST_SEL[*] CHOP}]
+set_false_path -hold -from [get_ports {TEST_EN TEST_SEL[*] CHOP}]
 
 # KSEL is a static setting, so no path from it is timed
 set_false_path -from [get_ports KSEL]
@@ -167,8 +167,9 @@ set_false_path -from [get_ports KSEL]
 # Outputs
 # ----------------------------------------------------------------------------
 
-# The outputs drive the steer drivers directly, with no register after
-# them. Each must settle within 50 ns of the DEMCLK rising edge.
+# The routing outputs drive the steer drivers directly, with no register
+# after them, and DEM_OK and PHASE leave the core through buffers. Each
+# output must settle within 50 ns of the DEMCLK rising edge.
 set_output_delay -clock DEMCLK -max [expr {$clk_period - 50}] [all_outputs]
 set_output_delay -clock DEMCLK -min 0 [all_outputs]
 }]

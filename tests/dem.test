@@ -157,6 +157,76 @@ test dem-5.5 {a break before make dips to zero} -body {
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Phase-change edge and end-of-period samples
+# ----------------------------------------------------------------------------
+
+# Three cycles after a lead-in of phase FIRST, the first of them in the other
+# phase, judged at the edge that opens it
+proc measure_edge {name k first args} {
+    global folder
+    set path [file join $folder $name.dat]
+    set period 7e-6
+    set next [expr {1 - $first}]
+    dem_waveform::write $path -k $k -period $period -cycles 3 -phases [list $first $next $next $next] {*}$args
+    return [dem::edge_figures [dem::read_data $path] $k $period $period]
+}
+
+test dem-6.1 {chopped to straight at k = 1: five units switch with a 2 ns overlap} -body {
+    set result [measure_edge edge1 1 1]
+    list [dict get $result edge_errors] [dict get $result edge_switching] [dict get $result edge_phase] \
+        [near [dict get $result edge_overlap_min_ns] 2.0 0.01] [near [dict get $result edge_dvbe_mv] 46.3 0.01]
+} -result {0 5 0 1 1}
+
+test dem-6.2 {straight to chopped at k = 2 reads the chopped phase} -body {
+    set result [measure_edge edge2 2 0]
+    list [dict get $result edge_errors] [dict get $result edge_switching] [dict get $result edge_phase] \
+        [near [dict get $result edge_dvbe_mv] 46.3 0.01]
+} -result {0 5 1 1}
+
+test dem-6.3 {a break at the phase change floats the five units} -body {
+    set result [measure_edge edge_gap 1 1 -gap {7 3e-9}]
+    list [dict get $result edge_floats] [dict get $result edge_overlap_max_ns] [near [dict get $result edge_dip_pct] 0.0 0.01]
+} -result {5 0.0 1}
+
+test dem-6.4 {a slow phase change reads its own overlap} -body {
+    set result [measure_edge edge_slow 1 1 -ramps {7 5e-9}]
+    list [near [dict get $result edge_overlap_min_ns] 4.0 0.01] [near [dict get $result edge_overlap_max_ns] 4.0 0.01]
+} -result {1 1}
+
+test dem-6.5 {no phase change at the edge is a rotation error} -body {
+    global folder
+    set path [file join $folder edge_none.dat]
+    dem_waveform::write $path -k 1 -period 7e-6 -cycles 3
+    expr {[dict get [dem::edge_figures [dem::read_data $path] 1 7e-6 7e-6] edge_rotation_errors] >= 2}
+} -result 1
+
+test dem-6.6 {an end sample 2% off is one error, 0.5% is none} -body {
+    list [dict get [measure_edge edge_dvbe 1 1 -dvbe {9 1.02}] edge_dvbe_errors] \
+        [dict get [measure_edge edge_dvbe_small 1 1 -dvbe {9 1.005}] edge_dvbe_errors]
+} -result {1 0}
+
+test dem-6.7 {end samples of a chopped cycle read in the chopped sense only} -body {
+    global folder
+    set path [file join $folder chopped.dat]
+    dem_waveform::write $path -k 1 -period 7e-6 -cycles 2 -phases {1 1 1} -dvbe {8 1.1}
+    set data [dem::read_data $path]
+    set samples [dem::end_samples $data 1 7e-6 7e-6 1]
+    list [llength $samples] [near [lindex $samples 1] 0.05093 1e-6] [near [lindex $samples 0] 0.0463 1e-6] \
+        [catch {dem::sample_spread [dem::end_samples $data 1 7e-6 7e-6 0]}]
+} -result {7 1 1 1}
+
+test dem-6.8 {the worst end sample is found in both orders} -body {
+    set early [dem::sample_spread {0.9 1.0 1.0 1.05 1.05}]
+    set late  [dem::sample_spread {1.05 1.05 1.0 1.0 0.9}]
+    list [near [lindex $early 0] 1.0 1e-12] [near [lindex $early 1] -0.1 1e-12] [near [lindex $late 1] -0.1 1e-12]
+} -result {1 1 1}
+
+test dem-6.9 {a sample outside the data fails} -body {
+    global folder
+    dem::end_samples [dem::read_data [file join $folder clean1.dat]] 1 7e-6 21e-6 0
+} -returnCodes error -match glob -result {no sample at*}
+
+# ----------------------------------------------------------------------------
 # Broken input
 # ----------------------------------------------------------------------------
 

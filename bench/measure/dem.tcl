@@ -16,13 +16,15 @@ namespace eval dem {
     variable float_share   0.5
     variable overlap_share 0.1
     variable dvbe_limit    0.01
+    variable sample_lead   10e-9
 }
 
 # ----------------------------------------------------------------------------
 # Input
 # ----------------------------------------------------------------------------
 
-proc dem::read_data {path} {
+# Named columns of a wrdata file, checked row by row
+proc dem::read_columns {path wanted} {
     if {![file readable $path]} {
         error "no data file $path"
     }
@@ -34,11 +36,6 @@ proc dem::read_data {path} {
     }
 
     set names [string tolower [lindex $lines 0]]
-    variable units
-    set wanted {time vbe1 vbe2}
-    for {set unit 0} {$unit < $units} {incr unit} {
-        lappend wanted i1_$unit i6_$unit it_$unit
-    }
     foreach name $wanted {
         set column [lsearch -exact $names $name]
         if {$column < 0} {
@@ -72,6 +69,15 @@ proc dem::read_data {path} {
         set previous $time
     }
     return [array get columns]
+}
+
+proc dem::read_data {path} {
+    variable units
+    set wanted {time vbe1 vbe2}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        lappend wanted i1_$unit i6_$unit it_$unit
+    }
+    return [read_columns $path $wanted]
 }
 
 # ----------------------------------------------------------------------------
@@ -158,6 +164,64 @@ proc dem::lowest {times values from to} {
         }
     }
     return $low
+}
+
+# Linear interpolation of a column at one time within the data
+proc dem::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "no sample at $time s, the data cover [lindex $times 0] s to [lindex $times end] s"
+    }
+    set n [expr {max(1, [lsearch -sorted -real -bisect $times $time] + 1)}]
+    set n [expr {min($n, [llength $times] - 1)}]
+    set t0 [lindex $times [expr {$n - 1}]]
+    set t1 [lindex $times $n]
+    set v0 [lindex $values [expr {$n - 1}]]
+    set v1 [lindex $values $n]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# DVBE at the end of each DEM period of one cycle, as a modulator samples
+# it, a sample lead before the next edge. PHASE 0 takes VBE2 - VBE1, the
+# chopped phase 1 takes VBE1 - VBE2, so either is the six-unit side less
+# the single-unit side. Returns the samples.
+proc dem::end_samples {data k period start phase} {
+    variable sample_lead
+    array set columns $data
+    if {$k != 1 && $k != 2} {
+        error "k must be 1 or 2, not $k"
+    }
+    if {$phase ni {0 1}} {
+        error "phase must be 0 or 1, not $phase"
+    }
+    set positions [expr {7 * $k}]
+    set step [expr {$period / $positions}]
+    set samples {}
+    for {set position 0} {$position < $positions} {incr position} {
+        set time [expr {$start + ($position + 1) * $step - $sample_lead}]
+        set vbe1 [value_at $columns(time) $columns(vbe1) $time]
+        set vbe2 [value_at $columns(time) $columns(vbe2) $time]
+        lappend samples [expr {$phase ? $vbe1 - $vbe2 : $vbe2 - $vbe1}]
+    }
+    return $samples
+}
+
+# Mean of the samples and the worst departure of one from it, as a share
+proc dem::sample_spread {samples} {
+    set mean [expr {[tcl::mathop::+ {*}$samples] / double([llength $samples])}]
+    if {$mean <= 0} {
+        error "the sampled DVBE has a mean of $mean V"
+    }
+    set worst 0.0
+    foreach value $samples {
+        set departure [expr {$value / $mean - 1.0}]
+        if {abs($departure) > abs($worst)} {
+            set worst $departure
+        }
+    }
+    return [list $mean $worst]
 }
 
 # ----------------------------------------------------------------------------
@@ -321,6 +385,167 @@ proc dem::figures {data k period start cycles} {
         dict set result dvbe_cycle[expr {$cycle + 1}]_mv [expr {1000.0 * [lindex $dvbe_means $cycle]}]
     }
     return $result
+}
+
+# ----------------------------------------------------------------------------
+# Phase-change edge
+# ----------------------------------------------------------------------------
+
+# Units on VBE1 over one position, by the share of their mean current
+proc dem::vbe1_side {times columns means from to} {
+    variable units
+    upvar 1 $columns column
+    upvar 1 $means mean
+    set side {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set share [expr {[integral $times $column(i1_$unit) $from $to] / ($mean($unit) * ($to - $from))}]
+        if {$share > 0.5} {
+            lappend side $unit
+        }
+    }
+    return $side
+}
+
+# Phase of a position from its VBE1 side: 0 with one unit there, 1 with six
+proc dem::side_phase {side} {
+    switch -- [llength $side] {
+        1       { return 0 }
+        6       { return 1 }
+        default { return -1 }
+    }
+}
+
+# Figures of the sample cycle that begins at START with a new phase: the
+# edge at START, where five units change side at once, and the cycle
+# after it, whose DVBE is judged from its end-of-period samples because the
+# swing of both nodes spoils the first position's mean.
+proc dem::edge_figures {data k period start} {
+    variable units
+    variable float_share
+    variable overlap_share
+    variable dvbe_limit
+    array set columns $data
+
+    if {$k != 1 && $k != 2} {
+        error "k must be 1 or 2, not $k"
+    }
+    set times $columns(time)
+    set positions [expr {7 * $k}]
+    set step [expr {$period / $positions}]
+    set stop [expr {$start + $period}]
+    set ahead [expr {$start - $step}]
+    if {[lindex $times 0] > $ahead || [lindex $times end] < $stop} {
+        error "the data cover [lindex $times 0] s to [lindex $times end] s, not $ahead s to $stop s"
+    }
+
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set total($unit) {}
+        foreach a $columns(i1_$unit) b $columns(i6_$unit) c $columns(it_$unit) {
+            lappend total($unit) [expr {$a + $b + $c}]
+        }
+        set mean($unit) [expr {[integral $times $total($unit) $ahead $stop] / ($stop - $ahead)}]
+        if {$mean($unit) <= 0} {
+            error "unit $unit carries no current around the phase change"
+        }
+    }
+
+    # Phase of the position before the edge and of every position after it
+    set before [vbe1_side $times columns mean $ahead $start]
+    set old_phase [side_phase $before]
+    set rotation_errors 0
+    set floats 0
+    set dip_edge Inf
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set served($unit) 0
+    }
+    for {set position 0} {$position < $positions} {incr position} {
+        set from [expr {$start + $position * $step}]
+        set to   [expr {$from + $step}]
+        set side [vbe1_side $times columns mean $from $to]
+        set phase [side_phase $side]
+        if {$position == 0} {
+            set new_phase $phase
+            set after $side
+        }
+        if {$phase < 0 || $phase != $new_phase} {
+            incr rotation_errors
+        } elseif {$phase == 0} {
+            incr served([lindex $side 0])
+        } else {
+            for {set unit 0} {$unit < $units} {incr unit} {
+                if {$unit ni $side} {
+                    incr served($unit)
+                }
+            }
+        }
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set share [expr {[lowest $times $total($unit) $from $to] / $mean($unit)}]
+            if {$share < $float_share} {
+                incr floats
+            }
+            if {$position == 0} {
+                set dip_edge [expr {min($dip_edge, $share)}]
+            }
+        }
+    }
+    for {set unit 0} {$unit < $units} {incr unit} {
+        if {$served($unit) != $k} {
+            incr rotation_errors
+        }
+    }
+    if {$old_phase < 0 || $new_phase < 0 || $old_phase == $new_phase} {
+        incr rotation_errors
+    }
+
+    # Overlap of every unit that changes side at the edge
+    set switching {}
+    foreach unit [lsort -unique -integer [concat $before $after]] {
+        if {($unit in $before) != ($unit in $after)} {
+            lappend switching $unit
+        }
+    }
+    if {[llength $switching] != 5} {
+        incr rotation_errors
+    }
+    set overlaps {}
+    foreach unit $switching {
+        set level [expr {$overlap_share * $mean($unit)}]
+        set longest 0.0
+        foreach pair {{i1 i6} {i1 it} {i6 it}} {
+            lassign $pair first second
+            set time [both_above $times $columns(${first}_$unit) $columns(${second}_$unit) $level \
+                [expr {$start - 0.5 * $step}] [expr {$start + 0.5 * $step}]]
+            set longest [expr {max($longest, $time)}]
+        }
+        lappend overlaps $longest
+    }
+    if {[llength $overlaps] == 0} {
+        error "no unit changes side at the edge at $start s"
+    }
+
+    # End-of-period DVBE of the new phase
+    set dvbe_phase [expr {$new_phase == 1 ? 1 : 0}]
+    lassign [sample_spread [end_samples $data $k $period $start $dvbe_phase]] dvbe_mean dvbe_worst
+    set samples_wrong 0
+    foreach value [end_samples $data $k $period $start $dvbe_phase] {
+        if {abs($value / $dvbe_mean - 1.0) > $dvbe_limit} {
+            incr samples_wrong
+        }
+    }
+
+    return [dict create \
+        edge_errors [expr {$rotation_errors + $floats + $samples_wrong}] \
+        edge_rotation_errors $rotation_errors \
+        edge_floats $floats \
+        edge_dvbe_errors $samples_wrong \
+        edge_dip_pct [expr {100.0 * $dip_edge}] \
+        edge_overlap_min_ns [expr {1e9 * [tcl::mathfunc::min {*}$overlaps]}] \
+        edge_overlap_max_ns [expr {1e9 * [tcl::mathfunc::max {*}$overlaps]}] \
+        edge_switching [llength $switching] \
+        edge_phase $new_phase \
+        edge_dvbe_mv [expr {1000.0 * $dvbe_mean}] \
+        edge_dvbe_worst_pct [expr {100.0 * $dvbe_worst}] \
+        edge_start_us [expr {1e6 * $start}]]
 }
 
 # ----------------------------------------------------------------------------

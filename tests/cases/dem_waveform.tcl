@@ -13,6 +13,8 @@
 #   -gap        {POSITION GAP ...}: the old switch stops GAP s before the new one starts
 #   -order      list of units in rotation order
 #   -dvbe       {POSITION FACTOR ...}: DVBE of a position scaled by FACTOR
+#   -phases     phase of each cycle from the lead-in on, 0 straight and 1
+#               chopped (the single unit on VBE2, the other six on VBE1)
 #   -garble     {ROW TEXT}: a row replaced by TEXT
 #   -drop       a column name left out
 
@@ -24,7 +26,7 @@ proc dem_waveform::unit_current {unit} {
 
 proc dem_waveform::write {path args} {
     array set option {-k 1 -period 7e-6 -cycles 2 -ramp 2.5e-9 -ramps {} -gap {} -order {0 1 2 3 4 5 6}
-                      -dvbe {} -garble {} -drop {}}
+                      -dvbe {} -phases {} -garble {} -drop {}}
     array set option $args
     set k $option(-k)
     set positions [expr {7 * $k}]
@@ -34,9 +36,17 @@ proc dem_waveform::write {path args} {
     array set gaps $option(-gap)
     array set dvbe $option(-dvbe)
 
-    # Single unit of each position
+    # Single unit and the units on VBE1 of each position
     for {set position 0} {$position < $total} {incr position} {
         set single($position) [lindex $option(-order) [expr {$position % 7}]]
+        set cycle [expr {$position / $positions}]
+        set phase($position) [expr {$cycle < [llength $option(-phases)] ? [lindex $option(-phases) $cycle] : 0}]
+        set side1($position) {}
+        for {set unit 0} {$unit < 7} {incr unit} {
+            if {($unit == $single($position)) != $phase($position)} {
+                lappend side1($position) $unit
+            }
+        }
     }
 
     # Sample times: coarse, and fine around each edge
@@ -49,6 +59,7 @@ proc dem_waveform::write {path args} {
         for {set n 0} {$n <= 200} {incr n} {
             lappend times [expr {$edge + 0.5e-9 + $n * 0.05e-9}]
         }
+        lappend times [expr {$edge + $step - 2e-9}]
     }
     lappend times [expr {$total * $step}]
     set times [lsort -real -unique $times]
@@ -85,8 +96,7 @@ proc dem_waveform::write {path args} {
             set gap $gaps($position)
         }
         set start [expr {$edge + 1e-9}]
-        set new $single($position)
-        set old [expr {$position > 0 ? $single([expr {$position - 1}]) : $new}]
+        set previous [expr {$position > 0 ? $position - 1 : $position}]
 
         # Share of the new side, and of the old side, at this time
         set rise [expr {($time - $start - $gap) / $ramp}]
@@ -96,18 +106,17 @@ proc dem_waveform::write {path args} {
         set values [list $time]
         for {set unit 0} {$unit < 7} {incr unit} {
             set current [unit_current $unit]
-            set on1 [expr {$unit == $new ? $rise : 0.0}]
-            if {$unit == $old && $old != $new} {
-                set on1 $fall
-            } elseif {$unit == $new && $old == $new} {
-                set on1 1.0
-            }
-            if {$unit == $new && $old != $new} {
-                set on6 [expr {$gap > 0 ? ($time < $start ? 1.0 : 0.0) : 1.0 - $rise}]
-            } elseif {$unit == $old && $old != $new} {
-                set on6 $rise
-            } else {
+            set before [expr {$unit in $side1($previous)}]
+            set after  [expr {$unit in $side1($position)}]
+            if {$before == $after} {
+                set on1 [expr {double($after)}]
                 set on6 [expr {1.0 - $on1}]
+            } elseif {$after} {
+                set on1 $rise
+                set on6 $fall
+            } else {
+                set on1 $fall
+                set on6 $rise
             }
             lappend values [expr {$current * $on1}] [expr {$current * $on6}] 0.0
         }
@@ -115,7 +124,11 @@ proc dem_waveform::write {path args} {
         if {[info exists dvbe($position)]} {
             set factor $dvbe($position)
         }
-        lappend values 0.62 [expr {0.62 + 0.0463 * $factor}]
+        if {$phase($position)} {
+            lappend values [expr {0.62 + 0.0463 * $factor}] 0.62
+        } else {
+            lappend values 0.62 [expr {0.62 + 0.0463 * $factor}]
+        }
 
         set line {}
         foreach value $values flag $keep {

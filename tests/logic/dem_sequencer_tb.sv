@@ -14,6 +14,7 @@ module dem_sequencer_tb;
   localparam int  STATE_ILLEGAL    = 3;
   localparam int  MAX_PERIODS      = 14;
   localparam int  MAX_REPORTS      = 20;
+  localparam int  HISTORY          = 64;
 
   // --------------------------------------------------------------------------
   // Device under test
@@ -23,24 +24,30 @@ module dem_sequencer_tb;
   logic       sclk     = 1'b0;
   logic       rst_n    = 1'b1;
   logic       ksel     = 1'b0;
+  logic       chop     = 1'b0;
   logic       test_en  = 1'b0;
   logic [2:0] test_sel = 3'd0;
   logic [6:0] s1;
   logic [6:0] s6;
   logic [6:0] st;
   logic       muxen;
+  logic       dem_ok;
+  logic       phase_pin;
 
   dem_sequencer dut (
     .DEMCLK   (demclk),
     .SCLK     (sclk),
     .RST_N    (rst_n),
     .KSEL     (ksel),
+    .CHOP     (chop),
     .TEST_EN  (test_en),
     .TEST_SEL (test_sel),
     .S1       (s1),
     .S6       (s6),
     .ST       (st),
-    .MUXEN    (muxen)
+    .MUXEN    (muxen),
+    .DEM_OK   (dem_ok),
+    .PHASE    (phase_pin)
   );
 
   // --------------------------------------------------------------------------
@@ -83,6 +90,11 @@ module dem_sequencer_tb;
     return 7 * k;
   endfunction
 
+  function automatic string mode();
+    if (chop) return $sformatf("k=%0d CHOP high", k);
+    return $sformatf("k=%0d", k);
+  endfunction
+
   task automatic set_k(input int value);
     k         = value;
     ksel      = (value == 2);
@@ -101,6 +113,7 @@ module dem_sequencer_tb;
   task automatic dem_period_held(input real high_hold_ns, input real low_hold_ns);
     global_period++;
     demclk = 1'b1;
+    read_chop();
     if (sclk_running && period_in_cycle == 0)
       sclk = 1'b1;
     if (period_in_cycle == (periods_per_cycle() + 1) / 2)
@@ -148,6 +161,27 @@ module dem_sequencer_tb;
   bit       cycle_normal;
   int       cycle_positions[MAX_PERIODS];
 
+  // Chopping phase: 0 straight (single unit on S1), 1 chopped (single unit
+  // on S6). A sample cycle that begins at the DEMCLK edge of global period g
+  // must be routed wholly in the phase of CHOP as read at edge g - 2. CHOP
+  // reads low until the third edge after RST_N rises, the first that the
+  // sequencer clocks out of reset.
+  int       edges_since_release = 0;
+  bit       chop_read[HISTORY];
+  int       observed_phase      = 0;
+  int       previous_phase      = 0;
+  int       cycle_phases[MAX_PERIODS];
+  int       cycle_first_period  = 0;
+  int       last_cycle_phase    = -1;
+  int       phase_errors        = 0;
+  int       latency_errors      = 0;
+  int       phase_move_errors   = 0;
+  int       phase_pin_errors    = 0;
+  int       vouch_errors        = 0;
+  int       phase_reads         = 0;
+  int       closed_cycles       = 0;
+  int       chopped_periods     = 0;
+
   // Sweep judging: from the cycle of an event on, every cycle in which the
   // pointer moves must be whole, and once the rotation runs it must not stop.
   bit       sweep_judging    = 1'b0;
@@ -168,10 +202,20 @@ module dem_sequencer_tb;
     return index;
   endfunction
 
+  task automatic read_chop();
+    if (rst_n === 1'b1) edges_since_release++;
+    else                edges_since_release = 0;
+    chop_read[global_period % HISTORY] = (edges_since_release >= 3) ? chop : 1'b0;
+  endtask
+
+  function automatic bit expected_phase(input int first_period);
+    return chop_read[(first_period - 2 + HISTORY) % HISTORY];
+  endfunction
+
   task automatic observe();
     logic [6:0] all_units = 7'h7f;
 
-    if (unknown({muxen, st, s6, s1})) begin
+    if (unknown({phase_pin, dem_ok, muxen, st, s6, s1})) begin
       unknown_outputs++;
       report("unknown output");
     end
@@ -188,6 +232,12 @@ module dem_sequencer_tb;
     end else if (!muxen && st == 0 && one_hot_index(s1) >= 0 && one_hot_index(s1) < 7) begin
       observed_state    = STATE_NORMAL;
       observed_position = one_hot_index(s1);
+      observed_phase    = 0;
+    end else if (!muxen && st == 0 && one_hot_index(s6) >= 0 && one_hot_index(s6) < 7) begin
+      observed_state    = STATE_NORMAL;
+      observed_position = one_hot_index(s6);
+      observed_phase    = 1;
+      chopped_periods++;
     end else if (muxen && s1 == 0 && st == 0) begin
       observed_state = STATE_TEST;
       observed_code  = 7;
@@ -216,13 +266,36 @@ module dem_sequencer_tb;
       end
     end
 
+    // The phase moves only where a sample cycle may begin, at position 0
+    if (observed_state == STATE_NORMAL && previous_state == STATE_NORMAL &&
+        observed_phase != previous_phase && observed_position != 0) begin
+      phase_move_errors++;
+      report($sformatf("phase changed at position %0d", observed_position));
+    end
+
+    // DEM_OK vouches for a whole cycle in one phase, and PHASE names it
+    if (period_in_cycle == 1 && dem_ok === 1'b1 && last_cycle_phase != -2) begin
+      phase_reads++;
+      if (last_cycle_phase < 0) begin
+        vouch_errors++;
+        report("DEM_OK high after a cycle that was not whole in one phase");
+      end else if (phase_pin !== last_cycle_phase[0]) begin
+        phase_pin_errors++;
+        report($sformatf("PHASE %b after a cycle in phase %0d", phase_pin, last_cycle_phase));
+      end
+    end
+
     // Sample cycle record
-    if (period_in_cycle == 0)
-      cycle_normal = sclk_running;
+    if (period_in_cycle == 0) begin
+      cycle_normal       = sclk_running;
+      cycle_first_period = global_period;
+    end
     if (observed_state != STATE_NORMAL || !sclk_running)
       cycle_normal = 1'b0;
     cycle_positions[period_in_cycle] = observed_position;
+    cycle_phases[period_in_cycle]    = (observed_state == STATE_NORMAL) ? observed_phase : -1;
     previous_state = observed_state;
+    if (observed_state == STATE_NORMAL) previous_phase = observed_phase;
   endtask
 
   // Every sample cycle spent wholly in normal mode must run 0, 1, 2, ... from
@@ -230,12 +303,18 @@ module dem_sequencer_tb;
   // scenario throws out of phase on purpose is skipped.
   task automatic close_cycle();
     int count[7];
+    int errors_before = rotation_errors;
+    bit one_phase;
+    closed_cycles++;
+    last_cycle_phase = -1;
     if (skipped_cycles > 0) begin
       skipped_cycles--;
+      last_cycle_phase = -2;
       return;
     end
     if (sweep_judging) judge_sweep_cycle();
     if (!cycle_normal) return;
+    judge_cycle_phase(one_phase);
     judged_cycles++;
     for (int unit = 0; unit < 7; unit++) count[unit] = 0;
     for (int j = 0; j < periods_per_cycle(); j++) begin
@@ -250,6 +329,27 @@ module dem_sequencer_tb;
         rotation_errors++;
         report($sformatf("unit %0d served %0d times in a cycle, k = %0d", unit, count[unit], k));
       end
+    if (one_phase && rotation_errors == errors_before) last_cycle_phase = cycle_phases[0];
+  endtask
+
+  // A whole cycle holds one phase, the one that CHOP set two edges before
+  // its first period.
+  task automatic judge_cycle_phase(output bit one_phase);
+    one_phase = 1'b1;
+    for (int j = 1; j < periods_per_cycle(); j++)
+      if (cycle_phases[j] != cycle_phases[0]) one_phase = 1'b0;
+    if (!one_phase) begin
+      phase_errors++;
+      report($sformatf("cycle not in one phase: %0d %0d %0d %0d %0d %0d %0d ...", cycle_phases[0],
+                       cycle_phases[1], cycle_phases[2], cycle_phases[3], cycle_phases[4], cycle_phases[5],
+                       cycle_phases[6]));
+      return;
+    end
+    if (cycle_phases[0] != expected_phase(cycle_first_period)) begin
+      latency_errors++;
+      report($sformatf("cycle in phase %0d, CHOP read two edges before it %b", cycle_phases[0],
+                       expected_phase(cycle_first_period)));
+    end
   endtask
 
   task automatic judge_sweep_cycle();
@@ -375,8 +475,8 @@ module dem_sequencer_tb;
       if (i == 5) period = periods_per_cycle() - 1;
       if (i == 6) period = periods_per_cycle() - 3;
       release_reset_at(period, phases[i]);
-      expect_whole_cycle($sformatf("k=%0d first whole cycle after reset released at period %0d, phase %.3f",
-                                   k, period, phases[i]));
+      expect_whole_cycle($sformatf("%s first whole cycle after reset released at period %0d, phase %.3f",
+                                   mode(), period, phases[i]));
       run_to_cycle_end();
     end
   endtask
@@ -386,7 +486,7 @@ module dem_sequencer_tb;
     int errors_before = rotation_errors;
     repeat (4) run_to_cycle_end();
     check(judged_cycles == judged_before + 4 && rotation_errors == errors_before,
-          $sformatf("k=%0d four seamless sample cycles of k whole rotations", k));
+          $sformatf("%s four seamless sample cycles of k whole rotations", mode()));
   endtask
 
   task automatic enter_test(input logic [2:0] code);
@@ -416,7 +516,7 @@ module dem_sequencer_tb;
     run_periods(5);
     enter_test(3'd2);
     check(observed_state == STATE_TEST && observed_code == 2 && muxen,
-          $sformatf("k=%0d test mode routes code 2 to ST", k));
+          $sformatf("%s test mode routes code 2 to ST", mode()));
 
     errors_before = code_errors;
     repeat (6) begin
@@ -431,7 +531,7 @@ module dem_sequencer_tb;
       run_periods(4);
     end
     check(code_errors == errors_before && !seen_codes[5],
-          $sformatf("k=%0d code sampled once is never taken", k));
+          $sformatf("%s code sampled once is never taken", mode()));
 
     seen_codes       = 8'h00;
     allowed_codes[5] = 1'b1;
@@ -445,17 +545,17 @@ module dem_sequencer_tb;
     join_none
     run_periods(8);
     check(seen_codes[5] && observed_code == 2,
-          $sformatf("k=%0d code sampled twice is taken", k));
+          $sformatf("%s code sampled twice is taken", mode()));
 
     // Steps at random phase
     repeat (4) begin
       step_code(3'd2, 3'd3, "test code 2 to 3");
-      step_code(3'd3, 3'd4, $sformatf("k=%0d test code 3 to 4, only 3 and 4 on ST", k));
+      step_code(3'd3, 3'd4, $sformatf("%s test code 3 to 4, only 3 and 4 on ST", mode()));
       step_code(3'd4, 3'd0, "test code 4 to 0");
-      step_code(3'd0, 3'd7, $sformatf("k=%0d test code 0 to 7, only 0 and 7", k));
-      step_code(3'd7, 3'd3, $sformatf("k=%0d test code 7 to 3, only 7 and 3", k));
+      step_code(3'd0, 3'd7, $sformatf("%s test code 0 to 7, only 0 and 7", mode()));
+      step_code(3'd7, 3'd3, $sformatf("%s test code 7 to 3, only 7 and 3", mode()));
       step_code(3'd3, 3'd6, "test code 3 to 6");
-      step_code(3'd6, 3'd7, $sformatf("k=%0d test code 6 to 7, only 6 and 7", k));
+      step_code(3'd6, 3'd7, $sformatf("%s test code 6 to 7, only 6 and 7", mode()));
       step_code(3'd7, 3'd2, "test code 7 to 2");
     end
 
@@ -465,10 +565,10 @@ module dem_sequencer_tb;
     allowed_codes = 8'h80;
     run_periods(20);
     check(code7_periods == 20 && s6 == 7'h7f && st == 0 && s1 == 0 && muxen,
-          $sformatf("k=%0d code 7 holds S6 on all units with MUXEN for 20 periods", k));
+          $sformatf("%s code 7 holds S6 on all units with MUXEN for 20 periods", mode()));
 
-    leave_test($sformatf("k=%0d first whole cycle after leaving test mode", k));
-    check(hold_errors == 0, $sformatf("k=%0d pointer holds in test mode", k));
+    leave_test($sformatf("%s first whole cycle after leaving test mode", mode()));
+    check(hold_errors == 0, $sformatf("%s pointer holds in test mode", mode()));
   endtask
 
   task automatic illegal_pointer();
@@ -479,7 +579,7 @@ module dem_sequencer_tb;
     skipped_cycles = 2;
     run_periods(2);
     check(observed_state == STATE_NORMAL && observed_position == 0,
-          $sformatf("k=%0d illegal pointer returns to position 0 in one period", k));
+          $sformatf("%s illegal pointer returns to position 0 in one period", mode()));
     run_to_cycle_end();
     run_to_cycle_end();
     steady_rotation();
@@ -504,7 +604,7 @@ module dem_sequencer_tb;
       end
     join_none
     dem_period_held(period_ns * 10.0, period_ns * 10.0);
-    check(still, $sformatf("k=%0d stopped DEMCLK freezes the outputs", k));
+    check(still, $sformatf("%s stopped DEMCLK freezes the outputs", mode()));
     run_to_cycle_end();
 
     // SCLK stopped, then restarted out of phase
@@ -516,13 +616,13 @@ module dem_sequencer_tb;
       if (observed_state != STATE_NORMAL || observed_position != (last + 1) % 7) free_errors++;
       last = observed_position;
     end
-    check(free_errors == 0 && last != 6, $sformatf("k=%0d stopped SCLK lets the pointer run free", k));
+    check(free_errors == 0 && last != 6, $sformatf("%s stopped SCLK lets the pointer run free", mode()));
     sclk_running    = 1'b1;
     period_in_cycle = 0;
     skipped_cycles  = 1;
     run_periods(2);
     check(observed_state == STATE_NORMAL && observed_position == 0,
-          $sformatf("k=%0d sample edge out of phase sends the pointer to wait at position 0", k));
+          $sformatf("%s sample edge out of phase sends the pointer to wait at position 0", mode()));
     run_to_cycle_end();
     steady_rotation();
   endtask
@@ -561,8 +661,8 @@ module dem_sequencer_tb;
             test_en = 1'b0;
           end
         join_none
-        judge_sweep($sformatf("k=%0d TEST_EN falls in period %0d at phase %.1f, whole cycles after it",
-                              k, period, phases[i]));
+        judge_sweep($sformatf("%s TEST_EN falls in period %0d at phase %.1f, whole cycles after it",
+                              mode(), period, phases[i]));
       end
   endtask
 
@@ -573,9 +673,228 @@ module dem_sequencer_tb;
         assert_reset();
         start_sweep();
         release_reset_at(period, phases[i]);
-        judge_sweep($sformatf("k=%0d reset released in period %0d at phase %.1f, whole cycles after it",
-                              k, period, phases[i]));
+        judge_sweep($sformatf("%s reset released in period %0d at phase %.1f, whole cycles after it",
+                              mode(), period, phases[i]));
       end
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Chopping phase
+  // --------------------------------------------------------------------------
+
+  function automatic int phase_failures();
+    return phase_errors + latency_errors + phase_move_errors + phase_pin_errors + vouch_errors + rotation_errors +
+           exclusive_errors + illegal_states;
+  endfunction
+
+  // Runs one sample cycle and counts the periods in which DEM_OK is low
+  task automatic run_cycle_counting(inout int low_periods);
+    do begin
+      dem_period();
+      if (dem_ok !== 1'b1) low_periods++;
+    end while (period_in_cycle != 0);
+  endtask
+
+  // CHOP changed in every period of the sample cycle, just after the period's
+  // DEMCLK edge, in its middle and just before the next edge. Each change
+  // is given as the number of sample edges from the change to the start of
+  // the first cycle in the new phase. DEM_OK must stay high throughout.
+  task automatic chop_latency_sweep();
+    real   offsets[3] = '{0.001, 0.5, 0.999};
+    int    latency;
+    int    expected;
+    int    low_periods;
+    int    failures_before;
+    int    reads_before;
+    int    change_cycle;
+    bit    level;
+    bit    row_ok;
+    string row;
+
+    for (int i = 0; i < 3; i++) begin
+      row    = "";
+      row_ok = 1'b1;
+      for (int period = 0; period < periods_per_cycle(); period++) begin
+        run_to_cycle_end();
+        failures_before = phase_failures();
+        reads_before    = phase_reads;
+        low_periods     = 0;
+        latency         = -1;
+        level           = ~chop;
+        change_cycle    = closed_cycles;
+        fork
+          begin
+            wait (period_in_cycle == period && demclk);
+            #(offsets[i] * period_ns);
+            chop = level;
+          end
+        join_none
+        repeat (4) begin
+          run_cycle_counting(low_periods);
+          if (latency < 0 && last_cycle_phase == int'(level)) latency = closed_cycles - change_cycle - 1;
+        end
+        expected = (period <= periods_per_cycle() - 3) ? 1 : 2;
+        row      = {row, $sformatf(" %0d", latency)};
+        if (latency != expected || low_periods != 0 || phase_failures() != failures_before ||
+            phase_reads != reads_before + 4)
+          row_ok = 1'b0;
+      end
+      $display("  k=%0d CHOP change %.3f of a period after DEMCLK rises, sample edges to the new phase by period:%s",
+               k, offsets[i], row);
+      check(row_ok, $sformatf({"k=%0d CHOP changed %.3f of a period after each DEMCLK edge acts at the next ",
+                              "sample edge, or the one after within two periods of it; DEM_OK high"}, k, offsets[i]));
+    end
+  endtask
+
+  // CHOP toggled once in every cycle, and then in every period
+  task automatic chop_toggling();
+    int low_periods  = 0;
+    int alternations = 0;
+    int failures_before;
+    int reads_before;
+    int last;
+
+    run_to_cycle_end();
+    failures_before = phase_failures();
+    reads_before    = phase_reads;
+    last            = last_cycle_phase;
+    repeat (6) begin
+      fork
+        begin
+          #((3.0 + random_fraction()) * period_ns);
+          chop = ~chop;
+        end
+      join_none
+      run_cycle_counting(low_periods);
+      if (last_cycle_phase >= 0 && last >= 0 && last_cycle_phase != last) alternations++;
+      last = last_cycle_phase;
+    end
+    check(low_periods == 0 && alternations >= 5 && phase_failures() == failures_before &&
+          phase_reads == reads_before + 6,
+          $sformatf("k=%0d CHOP toggled every cycle: phases alternate, cycles whole, DEM_OK high, PHASE right", k));
+
+    low_periods     = 0;
+    failures_before = phase_failures();
+    reads_before    = phase_reads;
+    repeat (4) begin
+      repeat (periods_per_cycle()) begin
+        fork
+          #((0.2 + 0.6 * random_fraction()) * period_ns) chop = ~chop;
+        join_none
+        dem_period();
+        if (dem_ok !== 1'b1) low_periods++;
+      end
+    end
+    check(low_periods == 0 && phase_failures() == failures_before && phase_reads == reads_before + 4,
+          $sformatf("k=%0d CHOP toggled every period: each cycle whole in the phase read two edges before it", k));
+    chop = 1'b0;
+    repeat (2) run_to_cycle_end();
+  endtask
+
+  // In test mode CHOP changes nothing: every code keeps its routing
+  task automatic chop_in_test_mode();
+    int         wrong = 0;
+    logic [6:0] select;
+    for (int code = 0; code < 8; code++) begin
+      enter_test(3'(code));
+      select = (code == 7) ? 7'h00 : 7'h01 << code;
+      repeat (3 * periods_per_cycle()) begin
+        fork
+          #((0.1 + 0.8 * random_fraction()) * period_ns) chop = ~chop;
+        join_none
+        dem_period();
+        if (!(muxen && s1 == 0 && st == select && s6 == ~select)) wrong++;
+      end
+      chop = 1'b0;
+      leave_test($sformatf("k=%0d first whole cycle after test code %0d with CHOP toggling", k, code));
+    end
+    check(wrong == 0, $sformatf("k=%0d test routing of codes 0 to 7 unchanged while CHOP toggles", k));
+  endtask
+
+  // CHOP changed near the reset release or the fall of TEST_EN, from 2.5 DEM
+  // periods before it to 2.5 after it, from either level, with the release
+  // in every period of the sample cycle early and late. At most two cycles
+  // may wait, and the four or more after them must run whole, each in one
+  // phase, the last in the new one.
+  localparam int OFFSETS = 5;
+  real chop_offsets[OFFSETS] = '{-2.5, -1.0, 0.3, 1.0, 2.5};
+
+  task automatic judge_chop_sweep(input bit level, input int failures_before, input string name);
+    int reads_before = phase_reads;
+    repeat (6) run_to_cycle_end();
+    check(sweep_errors == 0 && sweep_running && sweep_waits <= 2 && sweep_rotations >= 4 &&
+          phase_failures() == failures_before && phase_reads >= reads_before + 3 &&
+          last_cycle_phase == int'(level), name);
+    sweep_judging = 1'b0;
+  endtask
+
+  task automatic sweep_chop_reset_release();
+    real phases[2] = '{0.2, 0.8};
+    int  failures_before;
+    bit  level;
+    int  reset_wrong = 0;
+    for (int period = 0; period < periods_per_cycle(); period++)
+      for (int i = 0; i < 2; i++)
+        for (int offset = 0; offset < OFFSETS; offset++) begin
+          chop  = (period + i + offset) % 2;
+          level = ~chop;
+          assert_reset();
+          if (!(s1 == 0 && st == 0 && s6 == 7'h7f && !muxen)) reset_wrong++;
+          start_sweep();
+          failures_before = phase_failures();
+          fork
+            begin
+              wait (period_in_cycle == period && demclk);
+              #((phases[i] + chop_offsets[offset] + 3.0) * period_ns);
+              chop = level;
+            end
+            begin
+              wait (period_in_cycle == period && demclk);
+              #((phases[i] + 3.0) * period_ns);
+              rst_n = 1'b1;
+            end
+          join_none
+          while (!rst_n) dem_period();
+          judge_chop_sweep(level, failures_before,
+                           $sformatf({"k=%0d reset released in period %0d at phase %.1f, CHOP to %b %.1f ",
+                                      "periods from it: cycles whole, one phase each"}, k,
+                                     (period + 3) % periods_per_cycle(), phases[i], level, chop_offsets[offset]));
+        end
+    check(reset_wrong == 0, $sformatf("k=%0d reset routes all seven units to S6 at either level of CHOP", k));
+    chop = 1'b0;
+  endtask
+
+  task automatic sweep_chop_test_exit();
+    real phases[2] = '{0.2, 0.8};
+    int  failures_before;
+    bit  level;
+    for (int period = 0; period < periods_per_cycle(); period++)
+      for (int i = 0; i < 2; i++)
+        for (int offset = 0; offset < OFFSETS; offset++) begin
+          chop  = (period + i + offset) % 2;
+          level = ~chop;
+          enter_test(3'((period + offset) % 8));
+          start_sweep();
+          failures_before = phase_failures();
+          fork
+            begin
+              wait (period_in_cycle == period && demclk);
+              #((phases[i] + chop_offsets[offset] + 3.0) * period_ns);
+              chop = level;
+            end
+            begin
+              wait (period_in_cycle == period && demclk);
+              #((phases[i] + 3.0) * period_ns);
+              test_en = 1'b0;
+            end
+          join_none
+          while (test_en) dem_period();
+          judge_chop_sweep(level, failures_before,
+                           $sformatf({"k=%0d TEST_EN falls in period %0d at phase %.1f, CHOP to %b %.1f ",
+                                      "periods from it: cycles whole, one phase each"}, k,
+                                     (period + 3) % periods_per_cycle(), phases[i], level, chop_offsets[offset]));
+        end
+    chop = 1'b0;
   endtask
 
   // --------------------------------------------------------------------------
@@ -587,28 +906,54 @@ module dem_sequencer_tb;
     #1;
     check(!unknown({muxen, st, s6, s1}) && s6 == 7'h7f, "outputs known from reset at start-up");
 
+    // Every scenario with CHOP held low, then held high
+    for (int level = 0; level <= 1; level++)
+      for (int value = 1; value <= 2; value++) begin
+        set_k(value);
+        chop = level;
+        assert_reset();
+        release_reset_at(1, 0.4);
+        expect_whole_cycle($sformatf("%s first whole cycle after start-up reset", mode()));
+        steady_rotation();
+        reset_phases();
+        steady_rotation();
+        test_mode_checks();
+        steady_rotation();
+        illegal_pointer();
+        stopped_clocks();
+        sweep_test_exit();
+        sweep_reset_release();
+        steady_rotation();
+      end
+
+    // CHOP changes
     for (int value = 1; value <= 2; value++) begin
       set_k(value);
+      chop = 1'b0;
       assert_reset();
       release_reset_at(1, 0.4);
-      expect_whole_cycle($sformatf("k=%0d first whole cycle after start-up reset", k));
+      expect_whole_cycle($sformatf("k=%0d first whole cycle before the CHOP changes", k));
       steady_rotation();
-      reset_phases();
-      steady_rotation();
-      test_mode_checks();
-      steady_rotation();
-      illegal_pointer();
-      stopped_clocks();
-      sweep_test_exit();
-      sweep_reset_release();
+      chop_latency_sweep();
+      chop_toggling();
+      chop_in_test_mode();
+      sweep_chop_reset_release();
+      sweep_chop_test_exit();
       steady_rotation();
     end
 
     check(unknown_outputs == 0, "no unknown output after reset");
-    check(exclusive_errors == 0, "exactly one of S1, S6 and ST per unit in every period");
+    check(exclusive_errors == 0 && chopped_periods > 0,
+          $sformatf("exactly one of S1, S6 and ST per unit in every period (%0d chopped)", chopped_periods));
     check(illegal_states == 0, "every period shows a reset, normal or test state");
     check(rotation_errors == 0, $sformatf("every normal sample cycle whole (%0d judged)", judged_cycles));
     check(code_errors == 0, "only old and new test codes on ST");
+    check(phase_errors == 0, "every whole sample cycle in one phase");
+    check(latency_errors == 0, "every whole sample cycle in the phase of CHOP read two DEMCLK edges before it");
+    check(phase_move_errors == 0, "the phase changes only at position 0");
+    check(vouch_errors == 0, "DEM_OK high only after a whole cycle in one phase");
+    check(phase_pin_errors == 0 && phase_reads > 0,
+          $sformatf("PHASE gives the phase of the cycle that DEM_OK judges (%0d reads)", phase_reads));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "dem_sequencer_tb failed");

@@ -1,0 +1,31 @@
+# ----------------------------------------------------------------------------
+# ratio.tcl
+# Sampled DVBE figures from the run of bench/ratio.sp
+# ----------------------------------------------------------------------------
+
+# Sourced by bench/run_deck.tcl in the run folder after a clean run. The
+# result is the dict of figures, in uV.
+
+source [file join $root bench measure dem.tcl]
+
+foreach name {ratio.dat ratio.window} {
+    if {![file readable $name] || [file mtime $name] < $started} {
+        error "the run wrote no $name"
+    }
+}
+set handle [open ratio.window r]
+set window [string trim [read $handle]]
+close $handle
+if {[llength $window] != 4} {
+    error "ratio.window holds '$window', not k, period and the two starts"
+}
+lassign $window k period straight_start chopped_start
+
+set data [dem::read_columns ratio.dat {time vbe1 vbe2}]
+lassign [dem::sample_spread [dem::end_samples $data $k $period $straight_start 0]] straight
+lassign [dem::sample_spread [dem::end_samples $data $k $period $chopped_start 1]] chopped
+dict create \
+    dvbe_straight_uv [expr {1e6 * $straight}] \
+    dvbe_chopped_uv  [expr {1e6 * $chopped}] \
+    dvbe_mean_uv     [expr {0.5e6 * ($straight + $chopped)}] \
+    dvbe_split_uv    [expr {0.5e6 * ($straight - $chopped)}]
