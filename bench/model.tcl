@@ -165,8 +165,7 @@ set figures [list \
     cycle_ratio_core_err_pct [expr {100.0 * ($cycle_core / 6 - 1)}] \
     node_capacitance1_pf     [expr {1e12 * [dict get $parameters node_capacitance_vbe1]}] \
     node_capacitance2_pf     [expr {1e12 * [dict get $parameters node_capacitance_vbe2]}] \
-    ideality1                [dict get $parameters ideality_vbe1] \
-    ideality2                [dict get $parameters ideality_vbe2] \
+    ideality                 [dict get $parameters ideality_vbe1] \
     window_start_us          [expr {1e6 * $judged}] \
     core_cpu_s               [seconds $core_log]]
 for {set unit 0} {$unit < $units} {incr unit} {

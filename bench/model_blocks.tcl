@@ -7,12 +7,18 @@
 # bench/measure/model.tcl, in a script that defines fail.
 
 # Runs one deck of the bench in the run folder and returns its log. Each of
-# 'overrides' is a .param line put after the corner's, so that it wins.
-proc simulate {deck {overrides {}}} {
+# 'overrides' is a .param line put after the corner's, so that it wins. A
+# run given its own name keeps its deck and log under that name.
+proc simulate {deck {overrides {}} {name {}}} {
     global root env
     cd $root
-    if {[catch {run_deck::prepare [file join $root bench $deck.sp]} name]} {
-        fail $name
+    if {[catch {run_deck::prepare [file join $root bench $deck.sp]} prepared]} {
+        fail $prepared
+    }
+    if {$name eq {}} {
+        set name $prepared
+    } else {
+        file rename -force [file join $env(SIGNOFF_DIR) $prepared.sp] [file join $env(SIGNOFF_DIR) $name.sp]
     }
     if {[llength $overrides] > 0} {
         set path [file join $env(SIGNOFF_DIR) $name.sp]
@@ -45,17 +51,18 @@ proc seconds {log} {
 
 # Unit currents, output resistances and VBE nodes from a DC run of
 # unit_array into the NPN pair, then the transition charges from a
-# steering run of unit_array with steer_bank at DEM rate k. Returns a dict
-# with the model's parameters and, under 'whole', the transition charges
-# over whole periods.
-proc block_parameters {k {overrides {}}} {
+# steering run of unit_array with steer_bank at DEM rate k, and from a
+# second one in the chopped phase when chopped is set. Returns a dict with
+# the model's parameters and, under 'whole', the straight transition
+# charges over whole periods.
+proc block_parameters {k {overrides {}} {chopped 0}} {
     global env
     set folder $env(SIGNOFF_DIR)
     set units $model::units
 
     set started [clock seconds]
     simulate model_units $overrides
-    set wanted {position shift v1 v2 bus1 bus2 low1 low2 high1 high2}
+    set wanted {position shift v1 v2 bus1 bus2}
     for {set unit 0} {$unit < $units} {incr unit} {
         lappend wanted s1_$unit s6_$unit st_$unit
     }
@@ -72,10 +79,24 @@ proc block_parameters {k {overrides {}}} {
     # beyond the unit currents over the first 50 ns, ten times the longest
     # overlap that the function rows allow, which also holds the settling of
     # the unit drains. The rest of the period is left to the unit currents.
-    set started [clock seconds]
-    simulate model_steer $overrides
     set dem_period [expr {30.517578125e-6 / (7 * $k)}]
     set transition_window 50e-9
+    if {$chopped} {
+        set started [clock seconds]
+        simulate model_steer [list {*}$overrides {.param chop = 1}] model_steer_chopped
+        set path [file join $folder model_steer_chopped.dat]
+        if {[catch {
+            file rename -force [fresh [file join $folder model_steer.dat] $started] $path
+            set steer [model::read_table $path time {time bus1 bus2 emitter1 emitter2 vbe1 vbe2} 1]
+            set parameters [dict merge $parameters [model::transition_charges $parameters $steer \
+                [expr {7 * $dem_period - 1e-9}] $dem_period $transition_window 1]]
+        } message]} {
+            fail $message
+        }
+    }
+
+    set started [clock seconds]
+    simulate model_steer $overrides
     if {[catch {
         set steer [model::read_table [fresh [file join $folder model_steer.dat] $started] time \
             {time bus1 bus2 emitter1 emitter2 vbe1 vbe2} 1]

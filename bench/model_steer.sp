@@ -10,8 +10,15 @@ model_steer bench: charge of each transition between the buses for the model
 
 * k = 2 unless the row sets ksel
 .param ksel    = 1
+.param chop    = 0
 .param tbridge = 100p
 .param tstop   = {14*tdem}
+
+* Switch levels of the single unit and of the six
+.param s1_one  = {(1-chop)*vdd}
+.param s1_six  = {chop*vdd}
+.param s6_one  = {chop*vdd}
+.param s6_six  = {(1-chop)*vdd}
 
 .csparam tdem  = {tdem}
 .csparam tstop = {tstop}
@@ -31,21 +38,22 @@ XSTART  vdd 0 enb vbp start                                           startup
 * ----------------------------------------------------------------------------
 
 * The sequencer's pattern from position 0 on, moving one place at each
-* multiple of tdem, with the edges of the logic's output bridges
-VS1_0   s1_0 0 PULSE({vdd} 0 {1*tdem} {tbridge} {tbridge} {6*tdem-tbridge} {7*tdem})
-VS1_1   s1_1 0 PULSE(0 {vdd} {1*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS1_2   s1_2 0 PULSE(0 {vdd} {2*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS1_3   s1_3 0 PULSE(0 {vdd} {3*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS1_4   s1_4 0 PULSE(0 {vdd} {4*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS1_5   s1_5 0 PULSE(0 {vdd} {5*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS1_6   s1_6 0 PULSE(0 {vdd} {6*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS6_0   s6_0 0 PULSE(0 {vdd} {1*tdem} {tbridge} {tbridge} {6*tdem-tbridge} {7*tdem})
-VS6_1   s6_1 0 PULSE({vdd} 0 {1*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS6_2   s6_2 0 PULSE({vdd} 0 {2*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS6_3   s6_3 0 PULSE({vdd} 0 {3*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS6_4   s6_4 0 PULSE({vdd} 0 {4*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS6_5   s6_5 0 PULSE({vdd} 0 {5*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
-VS6_6   s6_6 0 PULSE({vdd} 0 {6*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+* multiple of tdem, with the edges of the logic's output bridges. With chop
+* set the single unit feeds VBE2 through S6 and the other six feed VBE1.
+VS1_0   s1_0 0 PULSE({s1_one} {s1_six} {1*tdem} {tbridge} {tbridge} {6*tdem-tbridge} {7*tdem})
+VS1_1   s1_1 0 PULSE({s1_six} {s1_one} {1*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_2   s1_2 0 PULSE({s1_six} {s1_one} {2*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_3   s1_3 0 PULSE({s1_six} {s1_one} {3*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_4   s1_4 0 PULSE({s1_six} {s1_one} {4*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_5   s1_5 0 PULSE({s1_six} {s1_one} {5*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS1_6   s1_6 0 PULSE({s1_six} {s1_one} {6*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_0   s6_0 0 PULSE({s6_one} {s6_six} {1*tdem} {tbridge} {tbridge} {6*tdem-tbridge} {7*tdem})
+VS6_1   s6_1 0 PULSE({s6_six} {s6_one} {1*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_2   s6_2 0 PULSE({s6_six} {s6_one} {2*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_3   s6_3 0 PULSE({s6_six} {s6_one} {3*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_4   s6_4 0 PULSE({s6_six} {s6_one} {4*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_5   s6_5 0 PULSE({s6_six} {s6_one} {5*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
+VS6_6   s6_6 0 PULSE({s6_six} {s6_one} {6*tdem} {tbridge} {tbridge} {tdem-tbridge} {7*tdem})
 VST     st 0 0
 
 XSTEER  vdd 0 vcas

@@ -10,7 +10,6 @@ model_units bench: unit currents, output resistance and VBE nodes for the model
 * Position 0 to 6 puts that unit on VBE1 and the others on VBE2, position 7
 * puts all seven on TBUS at 0.70 V. Position and bus shift are swept as
 * voltages, so that each point starts from the one before.
-.param check = 0.4u
 
 * ----------------------------------------------------------------------------
 * Supply, bias and drivers
@@ -78,19 +77,7 @@ XCVBE2  vbe2 0 cap_cmim w=25.8u l=25.8u
 IAC1    0 vbe1 DC 0 AC 1
 IAC2    0 vbe2 DC 0 AC 1
 
-* ----------------------------------------------------------------------------
-* Pairs for the slope of each side
-* ----------------------------------------------------------------------------
-
-XLOW    low1 low2 0                                                   npn_pair
-ILOW1   0 low1 {0.98*check}
-ILOW2   0 low2 {0.98*6*check}
-XHIGH   high1 high2 0                                                 npn_pair
-IHIGH1  0 high1 {1.02*check}
-IHIGH2  0 high2 {1.02*6*check}
-
 .save v(position) v(shift) v(bus1) v(bus2) i(eshift1) i(eshift2)
-.save v(low1) v(low2) v(high1) v(high2)
 .save <<switch xarr G1_0 ids>> <<switch xarr G1_1 ids>> <<switch xarr G1_2 ids>> <<switch xarr G1_3 ids>>
 .save <<switch xarr G1_4 ids>> <<switch xarr G1_5 ids>> <<switch xarr G1_6 ids>>
 .save <<switch xarr G6_0 ids>> <<switch xarr G6_1 ids>> <<switch xarr G6_2 ids>> <<switch xarr G6_3 ids>>
@@ -119,10 +106,6 @@ let v1 = v(bus1)
 let v2 = v(bus2)
 let bus1 = i(eshift1)
 let bus2 = i(eshift2)
-let low1 = v(low1)
-let low2 = v(low2)
-let high1 = v(high1)
-let high2 = v(high2)
 let s1_0 = <<switch xarr G1_0 ids>>
 let s1_1 = <<switch xarr G1_1 ids>>
 let s1_2 = <<switch xarr G1_2 ids>>
@@ -144,7 +127,7 @@ let st_3 = <<switch xarr GT_3 ids>>
 let st_4 = <<switch xarr GT_4 ids>>
 let st_5 = <<switch xarr GT_5 ids>>
 let st_6 = <<switch xarr GT_6 ids>>
-wrdata model_units.dat shift v1 v2 bus1 bus2 low1 low2 high1 high2
+wrdata model_units.dat shift v1 v2 bus1 bus2
 + s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s6_0 s6_1 s6_2 s6_3 s6_4 s6_5 s6_6 st_0 st_1 st_2 st_3 st_4 st_5 st_6
 
 * Node capacitance at position 0

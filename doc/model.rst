@@ -2,11 +2,11 @@ Real-number model
 =================
 
 The real-number model ``sopra_ratio_model`` (model/sopra_ratio_model.sv) stands for the core in logic and system
-benches, where a transistor run would be too long. It runs the sequencer RTL itself, so its positions and test
-routing are those of the logic. Each unit carries its own current through each switch, with the output resistance
-seen through that switch, and each transition moves its own charge into the buses. Both VBE nodes are held as a
-diode-connected pair with its node capacitance, so the charge that a node takes when its voltage moves between
-positions is counted as the transistors count it. The model runs in Icarus (``iverilog -g2012``).
+benches, where a transistor run would be too long. It runs the sequencer RTL itself, so its positions, chopping
+phase and test routing are those of the logic. Each unit carries its own current through each switch, with the
+output resistance seen through that switch, and each transition moves its own charge into the buses. Both VBE nodes
+are held as a diode-connected pair with its node capacitance, so the charge that a node takes when its voltage moves
+between positions is counted as the transistors count it. The model runs in Icarus (``iverilog -g2012``).
 
 1 Operation
 -----------
@@ -14,15 +14,42 @@ positions is counted as the transistors count it. The model runs in Icarus (``iv
 The sequencer's reset is EN alone, so BIAS_OK is taken as immediate and the units carry their current as soon as EN
 is high. Between two changes of routing, each bus current is I(V) = I0 - V/R summed over the units on that bus, and
 the node equation C dV/dt = I - Is exp(V/(n Vt)) is solved exactly for each step, because it is linear in exp(-V/(n
-Vt)). A step ends at every rising DEMCLK edge and at every change of routing. At the transition into position p,
-the charges ``transition_charge_vbe1[p]`` and ``transition_charge_vbe2[p]`` enter the nodes at once and leave through
-the NPN pairs over the following steps. A run of the whole model over 10 conversions of 192 sample cycles at k = 2
-took 2.3 s in Icarus.
+Vt)). The output resistance term is taken again at the voltage that the step reaches, because a node settles early
+in a long step. A step ends at every rising DEMCLK edge and at every change of routing. At the transition into
+position p, the charges ``transition_charge_vbe1[p]`` and ``transition_charge_vbe2[p]`` enter the nodes at once and
+leave through the NPN pairs over the following steps. The 600 conversions of the modulator bench, with four model
+runs each, took 23 s in Icarus with the parameters of run MC-2.
 
-A position's ratio is the charge into the VBE2 pair over the charge into the VBE1 pair in one DEM period, from one
-rising DEMCLK edge to the next, so the charge of a transition is counted to the position that it starts.
+A position's ratio is the charge into the pair of the six units over the charge into the pair of the single unit in
+one DEM period, from one rising DEMCLK edge to the next, so the charge of a transition is counted to the position
+that it starts.
 
-2 Ports
+2 Chopping
+----------
+
+CHOP reaches the sequencer unchanged, and the sequencer sets the phase of whole sample cycles. In the chopped phase
+the single unit feeds VBE2 through S6 and the other six feed VBE1 through S1. The model takes the phase from the
+routing itself: the single unit is the one alone on S1 (straight) or alone on S6 (chopped), and reset and test
+routing have none. The bus currents follow the switches that are on, so in the chopped phase the six units on VBE1
+carry ``unit_current_vbe1`` with the output resistance through S1, taken at the six units' voltage. Each node keeps
+its own saturation current and capacitance whichever role it has, so a mismatch of the pair changes sign in ΔVBE
+with the phase.
+
+A transition within the chopped phase moves ``chopped_transition_charge_vbe1[p]`` and
+``chopped_transition_charge_vbe2[p]``. These come from the steering run repeated in the chopped phase
+(model_steer.sp with ``chop = 1``), which only the modulator bench runs. The model bench judges the straight phase
+alone and leaves them out of its parameter file, so that the chopped steering run adds no CPU time to it, and a
+chopped transition then stops the model with an error. The edge that changes the phase moves no transition charge,
+because no steering run holds it. The swing of both nodes by ΔVBE at that edge is left to the node equation. The
+modulator bench finds the end of period samples of the first chopped cycle equal to those of the next one within
+0.0001 µV (run MC-2).
+
+Two inputs of the chopped phase are taken from the straight block runs, because the operating points exist only
+in the straight phase. The unit currents and output resistances through each switch are extrapolated linearly to
+the other bus voltage, 47 mV away. The leakage of each bus is kept from the straight phase, although its off
+switches change. It is 1.75 pA on VBE1 and -0.50 pA on VBE2 at tt (run MC-1), below 5e-6 of a unit current.
+
+3 Ports
 -------
 
 The ports follow the top cell, with real outputs in place of the analog pins, as listed below.
@@ -37,9 +64,15 @@ The ports follow the top cell, with real outputs in place of the analog pins, as
    * - EN, SCLK, DEMCLK, KSEL, TEST_EN, TEST_SEL[2:0]
      - input
      - as on the top cell, with EN also the sequencer's reset
+   * - CHOP
+     - input
+     - high selects the chopped phase from the next whole sample cycle, through the sequencer's synchroniser
    * - DEM_OK
      - output
      - the sequencer's own DEM_OK
+   * - PHASE
+     - output
+     - the sequencer's own PHASE, the phase of the cycle that DEM_OK judges
    * - I_VBE1, I_VBE2
      - real, A
      - unit current delivered into each VBE node
@@ -53,15 +86,17 @@ The ports follow the top cell, with real outputs in place of the analog pins, as
 The model also offers, for other benches, the charges of the last whole DEM period, set at each rising DEMCLK edge
 before the event ``period_done``: ``period_charge_vbe1`` and ``period_charge_vbe2`` (into the NPN pairs),
 ``period_bus_charge_vbe1`` and ``period_bus_charge_vbe2`` (from the units), ``period_load_vbe1`` and
-``period_load_vbe2`` (taken by the nodes) and ``period_unit`` (the single unit of that period).
+``period_load_vbe2`` (taken by the nodes), ``period_unit`` (the single unit of that period) and ``period_chopped``
+(its phase).
 
-3 Parameters
+4 Parameters
 ------------
 
 Every parameter is a plain ``real`` of the module, with a typical value until a bench sets it by hierarchical
 assignment or loads a file of ``name value`` lines with ``+model_parameters=FILE``. A file must give every
-parameter, and an unknown name or a garbled line ends the simulation. A parameter set during a run acts from the
-next change of routing. The parameters and the block runs of the model bench that give them are listed below.
+parameter, except that the chopped transition charges may be left out as a whole. An unknown name, a garbled line
+or part of the chopped charges ends the simulation. A parameter set during a run acts from the next change of
+routing. The parameters and the block runs that give them are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -88,12 +123,15 @@ next change of routing. The parameters and the block runs of the model bench tha
    * - transition_charge_vbe1[0..6], transition_charge_vbe2[0..6]
      - C
      - bus charge beyond the unit currents over the first 50 ns of each position of the steering run
+   * - chopped_transition_charge_vbe1[0..6], chopped_transition_charge_vbe2[0..6]
+     - C
+     - the same from the steering run in the chopped phase, modulator bench only
+   * - ideality_vbe1, ideality_vbe2
+     - 
+     - one slope for both sides, the mean over the positions of ΔVBE over ln of the bus current ratio
    * - saturation_current_vbe1, saturation_current_vbe2
      - A
      - bus current over exp(V/(n Vt)) at the operating points
-   * - ideality_vbe1, ideality_vbe2
-     - 
-     - slope of a check pair between 0.98 and 1.02 of 0.4 µA (of 2.4 µA on the VBE2 side)
    * - node_capacitance_vbe1, node_capacitance_vbe2
      - F
      - imaginary part of each node's admittance at 10 MHz, with the 1 pF sampling load
@@ -101,7 +139,15 @@ next change of routing. The parameters and the block runs of the model bench tha
      - °C
      - the corner's
 
-4 Model bench
+The slope is the secant between the working points of one unit and of six units, because in the chopped phase each
+side works at the other side's current. The two sides of npn_pair are drawn alike, so one law through both points
+holds on both sides in both phases, and the saturation currents of the two sides come out equal. Before chopping,
+each side's slope came from a check pair at its own current, 1.0235 on VBE1 and 1.0246 on VBE2 at tt. Those laws
+hold only in the straight phase. With them and the pair matched, the modulator testbench read the chopped ΔVBE
+-216 µV to +537 µV away from the straight one from 2 °C to 83 °C (run MC-D). With the secant of 1.0239 on the
+parameters of run MC-2 it reads 0.22 µV away at every temperature.
+
+5 Model bench
 -------------
 
 The command bench ``model`` (bench/model.tcl) runs at each corner, with unit_array and npn_pair from their layout
@@ -117,11 +163,12 @@ and the other leaves from their schematics:
 
 Units 1, 4 and 5 are skewed by threshold offsets of +0.7 mV, -0.7 mV and +0.35 mV on both fingers in every run
 (bench/model_skew.spice), so that the positions differ by about 2%. The bench judges k = 2, where the load term is
-largest, and prints ``ratio_dev_pct``, the worst signed deviation of the model's ratio from the transistors' over the
-14 DEM periods of the cycle, in %. ``load_term_pct`` is the largest share of a period's charge that a node takes in
-the model (``load_term_core_pct`` on the transistors), ``transition_term_pct`` the largest share that a transition
-charge makes, and ``untracked_term_pct`` the largest share that the steering run puts after the 50 ns window and
-the unit currents leave out.
+largest, in the straight phase with CHOP held low, and prints ``ratio_dev_pct``, the worst signed deviation of the
+model's ratio from the transistors' over the 14 DEM periods of the cycle, in %. ``load_term_pct`` is the largest
+share of a period's charge that a node takes in the model (``load_term_core_pct`` on the transistors),
+``transition_term_pct`` the largest share that a transition charge makes, and ``untracked_term_pct`` the largest
+share that the steering run puts after the 50 ns window and the unit currents leave out. The chopped phase is not
+compared with the transistors in this bench.
 
 The transition window is 50 ns, ten times the longest overlap that the function rows allow. After it, the steering
 run's bus charges differ from the unit currents mainly by a slow recovery of VCAS, which is nearly common to all
@@ -129,22 +176,44 @@ units. Taking the whole period as the window instead changed ratio_dev_pct by 0.
 corners, in the bench's first runs. A transition that goes on beyond the window is missing from the model, which is
 what the planted fault steer_pullup_long.patch shows.
 
-5 Results
+6 Results
 ---------
 
-The table below gives the figures of the model bench at each corner, from ``signoff sim signoff/sopra_ratio.toml
-model --corner CORNER`` at k = 2 (run MB-1, with the other benches idle), with the CPU time of the whole command
-including the extraction. Run S7, the whole CI run, gave the same ratio_dev_pct, load and transition terms to the
-printed digit.
+The runs named in this document are listed below. Each ran one ngspice thread beside other benches on a shared
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Run
+     - What was run
+   * - MB-1
+     - the model bench at every corner, before chopping, with the other benches idle
+   * - MC-0
+     - the model bench at tt before the changes of sections 1, 2 and 4, with CHOP held low
+   * - MC-1
+     - the model bench at tt on the present model
+   * - MC-2
+     - the modulator bench at tt on the present model
+   * - MC-D
+     - the modulator bench's block runs at tt with each side's own slope, outside signoff on the header and netlist
+       of run MC-0, then the modulator testbench on their parameters
+
+The table below gives the figures of the model bench at k = 2 from ``signoff sim signoff/sopra_ratio.toml model
+--corner CORNER``, with the CPU time of the whole command including the extraction. The tt column is run MC-1, made
+on the present model with the shared slope and the output resistance term taken at the end of each step, with other
+benches running beside it. The slow_cold and fast_hot columns are run MB-1, made before those two changes, and were
+not rerun.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
+     - tt (MC-1)
+     - slow_cold (MB-1)
+     - fast_hot (MB-1)
    * - ratio_dev_pct (limit ±0.05)
      - 0.0053
      - 0.0075
@@ -166,10 +235,74 @@ printed digit.
      - 2.01
      - 1.75
    * - CPU time, s
-     - 143
+     - 232
      - 133
      - 145
 
-The same bench gives 0.0054% at tt with the units unskewed (``make model-unskewed``), and 0.0025% at tt with
-k = 1 (``--at ksel=0``), both in run MB-1. With the planted fault steer_pullup_long.patch it gives 0.094% at tt,
-0.087% at slow_cold and 0.073% at fast_hot (run S7).
+Run MC-0, the same bench before the change, read 0.00531%. Recomputed from its block runs and core, the secant alone
+left ratio_dev_pct unchanged to the printed digit. Run MB-1 gave 0.0054% at tt with the units unskewed (``make
+model-unskewed``) and 0.0025% at tt with k = 1 (``--at ksel=0``), and run S7 gave 0.094% at tt, 0.087% at slow_cold
+and 0.073% at fast_hot with the planted fault steer_pullup_long.patch. These were not rerun on the present model.
+
+7 Chopping in the modulator bench
+---------------------------------
+
+The modulator bench (bench/modulator.tcl) converts each temperature once more with the pair mismatched, as two half
+conversions of 192 cycles at k = 1 with the units' 1% mismatch. CHOP moves at the falling SCLK edge in the third
+sample cycle after the first sample edge. The bench judges the third cycle as the straight half and the first
+chopped cycle that follows a chopped one as the chopped half, each only once DEM_OK and PHASE have vouched for it,
+so the sequencer's own latency sets where the phase changes. In the chopped half the modulator reads ΔVBE as VBE1
+less VBE2 and VBE as VBE2, and the two readings are averaged. Without chopping both halves are straight.
+
+Each npn13G2 of the kit's statistical model draws its area from agauss(1, σ), with σ read from the kit's HBT
+mismatch library (0.1). The bench counts the N devices on each side of npn_pair in the netlist that it simulates,
+draws each side's saturation current once from a fixed seed with a sigma of σ/√N, and passes N and σ to the
+testbench (+pair_devices, +area_sigma). The figures printed for the chopping and their values from run MC-2
+(``signoff sim signoff/sopra_ratio.toml modulator --corner tt``, 126 s of CPU time with the chopped steering run)
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Figure
+     - Meaning
+     - MC-2
+   * - pair_devices
+     - npn13G2 on each side of npn_pair
+     - 2
+   * - pair_area_error1_pct, pair_area_error2_pct
+     - drawn area error of each side
+     - -2.566, -1.971
+   * - pair_log_ratio
+     - ln(Is1/Is2) of the draw
+     - -0.0061
+   * - chop_off_dvbe_shift_uv, chop_on_dvbe_shift_uv
+     - ΔVBE moved by the pair mismatch, straight and mean of both halves
+     - -169.74, 0.11
+   * - chop_off_vbe_shift_uv, chop_on_vbe_shift_uv
+     - VBE moved by the pair mismatch, the same way
+     - 724.0, 639.1
+   * - chop_off_offset_mk, chop_on_offset_mk
+     - conversion offset against matched units and pair
+     - -660.1, -136.6
+   * - chop_off_noise_mk, chop_on_noise_mk
+     - rms of the conversion error about its offset
+     - 21.7, 23.8
+   * - chop_first_cycle_uv
+     - largest change of an end of period ΔVBE sample from the first chopped cycle to the next
+     - 0.0000
+
+The straight ΔVBE moves by n Vt ln(Is1/Is2), and the mean of the two halves keeps none of it. The chopped offset
+that remains comes from the units' mismatch at k = 1 (offset_k1_mk, 26.2 mK) and from the mean area error of both
+sides, which moves VBE alike in both halves (-2.27% here, so VBE is 0.64 mV higher). Chopping cannot remove the VBE
+term, and the one-point trim of the converter does. The noise figure is the rms about the mean over 0 °C to 85 °C,
+so it also holds the part of the error that changes with temperature, and that part dominates both chopping figures
+in this draw. With the pair matched (``+area_error1=0 +area_error2=0`` on the parameters of run MC-2) the testbench
+reads 9.66 mK with chopping against 10.08 mK without.
+
+The mean of two readings is not the reading of the mean ΔVBE, because the modulator's ratio αΔVBE/(VBE + αΔVBE) is
+curved in ΔVBE. The chopped offset therefore keeps a term in the square of ln(Is1/Is2), -39 mK at ln(Is1/Is2) = 0.04
+with the model's typical parameters (tests/modulator.test). At the kit's sigma of 0.1 for ln(Is1/Is2) with two
+devices a side this is about -0.24 K, scaled as the square by hand. The draw of run MC-2 is small (-0.061 sigma) and
+leaves 1 mK of it.

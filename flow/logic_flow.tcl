@@ -64,8 +64,12 @@ export FAST_LIB_FILES = @FAST@
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 
-export CTS_CLUSTER_SIZE  = 10
+# With 68 flip-flops the clock tree's root would drive 16 leaf buffers
+# against the fanout limit of 8, so buffers are also placed at its branching
+# points. CTS_ARGS replaces the flow's own arguments, which it repeats.
+export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
+export CTS_ARGS          = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 8 -branching_point_buffers_distance 1
 export HOLD_SLACK_MARGIN = 0.15
 
 export MAKE_TRACKS   = @FOLDER@/make_tracks.tcl

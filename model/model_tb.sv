@@ -7,7 +7,10 @@
 
 // The timing is that of the transistor benches: SCLK rises with a DEMCLK
 // rising edge, the settling sample cycle after the first restart is
-// discarded, and the next sample cycle is judged.
+// discarded, and the next sample cycle is judged. CHOP is held from reset
+// on, but it passes its synchroniser only after the first cycle has begun.
+// That cycle is straight, so a chopped run judges the third cycle, after
+// the phase change.
 module model_tb;
 
   localparam real SAMPLE_PERIOD = 30517.578125;
@@ -16,9 +19,11 @@ module model_tb;
   logic       sclk;
   logic       demclk;
   logic       ksel;
+  logic       chop;
   logic       test_en;
   logic [2:0] test_sel;
   wire        dem_ok;
+  wire        phase;
   real        i_vbe1;
   real        i_vbe2;
   real        i_atest;
@@ -30,9 +35,11 @@ module model_tb;
     .SCLK     (sclk),
     .DEMCLK   (demclk),
     .KSEL     (ksel),
+    .CHOP     (chop),
     .TEST_EN  (test_en),
     .TEST_SEL (test_sel),
     .DEM_OK   (dem_ok),
+    .PHASE    (phase),
     .I_VBE1   (i_vbe1),
     .I_VBE2   (i_vbe2),
     .I_ATEST  (i_atest),
@@ -52,15 +59,19 @@ module model_tb;
 
   initial begin
     int select;
+    int chopped;
     if (!$value$plusargs("ksel=%d", select)) select = 1;
     if (select != 0 && select != 1) $fatal(1, "ksel must be 0 or 1, not %0d", select);
+    if (!$value$plusargs("chop=%d", chopped)) chopped = 0;
+    if (chopped != 0 && chopped != 1) $fatal(1, "chop must be 0 or 1, not %0d", chopped);
     ksel        = select[0];
     k           = select + 1;
     dem_period  = SAMPLE_PERIOD / (7 * k);
     clock_start = 0.5 * dem_period;
     lead        = clock_start + 3 * dem_period;
-    judged      = lead + SAMPLE_PERIOD;
+    judged      = lead + (chopped + 1) * SAMPLE_PERIOD;
 
+    chop     = chopped[0];
     test_en  = 1'b0;
     test_sel = 3'd0;
     sclk     = 1'b0;
@@ -89,15 +100,20 @@ module model_tb;
   // Judged periods
   // --------------------------------------------------------------------------
 
+  // The ratio is the six units' side over the single unit's
   initial begin
-    int window;
+    int  window;
+    real ratio;
     window = 0;
     #0;
     while (window < 7 * k) begin
       @(model.period_done);
       if ($realtime - dem_period < judged - 0.5 * dem_period) continue;
-      $display("window %0d %0d %.9f %.12e %.12e %.12e %.12e %.12e %.12e", window, model.period_unit,
-               model.period_charge_vbe2 / model.period_charge_vbe1,
+      if (model.period_chopped !== chop)
+        $fatal(1, "judged period %0d is not in the phase that CHOP sets", window);
+      ratio = chop ? model.period_charge_vbe1 / model.period_charge_vbe2
+                   : model.period_charge_vbe2 / model.period_charge_vbe1;
+      $display("window %0d %0d %.9f %.12e %.12e %.12e %.12e %.12e %.12e", window, model.period_unit, ratio,
                model.period_charge_vbe1, model.period_charge_vbe2,
                model.period_bus_charge_vbe1, model.period_bus_charge_vbe2,
                model.period_load_vbe1, model.period_load_vbe2);

@@ -51,9 +51,12 @@ module sopra_ratio_model (
   real leakage_vbe2;
 
   // Charge beyond the unit currents that the transition into position p
-  // (unit p becomes the single unit) moves into each bus
-  real transition_charge_vbe1 [0:UNITS-1];
-  real transition_charge_vbe2 [0:UNITS-1];
+  // (unit p becomes the single unit) moves into each bus, in the straight
+  // and in the chopped phase
+  real transition_charge_vbe1         [0:UNITS-1];
+  real transition_charge_vbe2         [0:UNITS-1];
+  real chopped_transition_charge_vbe1 [0:UNITS-1];
+  real chopped_transition_charge_vbe2 [0:UNITS-1];
 
   // NPN pair and node of each side
   real saturation_current_vbe1;
@@ -67,13 +70,15 @@ module sopra_ratio_model (
   // Typical values, until a bench loads its own
   initial begin
     for (int unit = 0; unit < UNITS; unit++) begin
-      unit_current_vbe1[unit]      = 0.4e-6;
-      unit_current_vbe2[unit]      = 0.4e-6;
-      unit_current_test[unit]      = 0.4e-6;
-      output_resistance_vbe1[unit] = 4e11;
-      output_resistance_vbe2[unit] = 4e11;
-      transition_charge_vbe1[unit] = 0.0;
-      transition_charge_vbe2[unit] = 0.0;
+      unit_current_vbe1[unit]              = 0.4e-6;
+      unit_current_vbe2[unit]              = 0.4e-6;
+      unit_current_test[unit]              = 0.4e-6;
+      output_resistance_vbe1[unit]         = 4e11;
+      output_resistance_vbe2[unit]         = 4e11;
+      transition_charge_vbe1[unit]         = 0.0;
+      transition_charge_vbe2[unit]         = 0.0;
+      chopped_transition_charge_vbe1[unit] = 0.0;
+      chopped_transition_charge_vbe2[unit] = 0.0;
     end
     reference_voltage_vbe1  = 0.623;
     reference_voltage_vbe2  = 0.670;
@@ -94,11 +99,15 @@ module sopra_ratio_model (
 
   // One 'name value' pair a line, arrays as name[index]. '#' starts a
   // comment. An unknown name, a garbled line or a missing parameter ends
+  // the simulation. The chopped transition charges may be left out as a
+  // whole, by a bench that never chops, and a chopped transition then ends
   // the simulation.
-  localparam int SCALARS = 11;
-  localparam int ARRAYS  = 7;
+  localparam int SCALARS        = 11;
+  localparam int ARRAYS         = 9;
+  localparam int CHOPPED_ARRAYS = 2;
   bit scalar_given [0:SCALARS-1];
   bit array_given  [0:ARRAYS-1][0:UNITS-1];
+  bit chopped_loaded = 1'b1;
 
   // Icarus can't take a string as a case expression, so names are compared
   // one by one
@@ -140,6 +149,10 @@ module sopra_ratio_model (
     else if (base == "output_resistance_vbe2") begin output_resistance_vbe2[index] = value; array_given[4][index] = 1'b1; end
     else if (base == "transition_charge_vbe1") begin transition_charge_vbe1[index] = value; array_given[5][index] = 1'b1; end
     else if (base == "transition_charge_vbe2") begin transition_charge_vbe2[index] = value; array_given[6][index] = 1'b1; end
+    else if (base == "chopped_transition_charge_vbe1")
+      begin chopped_transition_charge_vbe1[index] = value; array_given[7][index] = 1'b1; end
+    else if (base == "chopped_transition_charge_vbe2")
+      begin chopped_transition_charge_vbe2[index] = value; array_given[8][index] = 1'b1; end
     else $fatal(1, "model parameter %s is unknown", name);
   endtask
 
@@ -171,12 +184,17 @@ module sopra_ratio_model (
     end
     $fclose(file);
 
-    // Every parameter must be given
+    // Every parameter must be given, the chopped ones all or none
     for (int n = 0; n < SCALARS; n++)
       if (!scalar_given[n]) $fatal(1, "%s gives no scalar parameter %0d", path, n);
-    for (int n = 0; n < ARRAYS; n++)
+    for (int n = 0; n < ARRAYS - CHOPPED_ARRAYS; n++)
       for (int unit = 0; unit < UNITS; unit++)
         if (!array_given[n][unit]) $fatal(1, "%s misses array parameter %0d of unit %0d", path, n, unit);
+    chopped_loaded = array_given[ARRAYS - CHOPPED_ARRAYS][0];
+    for (int n = ARRAYS - CHOPPED_ARRAYS; n < ARRAYS; n++)
+      for (int unit = 0; unit < UNITS; unit++)
+        if (array_given[n][unit] != chopped_loaded)
+          $fatal(1, "%s gives part of the chopped transition charges", path);
   endtask
 
   initial begin
@@ -291,6 +309,7 @@ module sopra_ratio_model (
   real  period_load_vbe1;
   real  period_load_vbe2;
   int   period_unit;
+  bit   period_chopped;
   event period_done;
 
   real mark_vbe1;
@@ -299,6 +318,7 @@ module sopra_ratio_model (
   real mark_bus_vbe2;
   real last_time;
   int  single_unit;
+  bit  single_chopped;
 
   function automatic int one_hot_unit(input logic [UNITS-1:0] select);
     int found;
@@ -311,7 +331,22 @@ module sopra_ratio_model (
     return found;
   endfunction
 
-  // Moves both nodes from last_time to now with the routing held
+  // The single unit is alone on S1 in the straight phase and alone on S6 in
+  // the chopped phase. Reset and test routing have none.
+  task automatic find_single(output int unit, output bit chopped);
+    unit    = one_hot_unit(s1);
+    chopped = 1'b0;
+    if (unit < 0) begin
+      unit    = one_hot_unit(s6);
+      chopped = (unit >= 0);
+    end
+  endtask
+
+  // Moves both nodes from last_time to now with the routing held. The
+  // output resistance term is taken again at the voltage that the step
+  // reaches, because a node settles early in a long step. After a phase
+  // change both nodes move by DVBE, and the term taken at the start would
+  // hold the wrong current for the whole period.
   task automatic advance();
     real now;
     real step;
@@ -324,11 +359,17 @@ module sopra_ratio_model (
     current = base_vbe1 - conductance_vbe1 * VBE1;
     voltage = node_step(VBE1, current, step, saturation_current_vbe1,
                         ideality_vbe1 * thermal_voltage(), node_capacitance_vbe1);
+    current = base_vbe1 - conductance_vbe1 * voltage;
+    voltage = node_step(VBE1, current, step, saturation_current_vbe1,
+                        ideality_vbe1 * thermal_voltage(), node_capacitance_vbe1);
     bus_charge_vbe1     += current * step;
     emitter_charge_vbe1 += current * step - node_capacitance_vbe1 * (voltage - VBE1);
     VBE1 = voltage;
 
     current = base_vbe2 - conductance_vbe2 * VBE2;
+    voltage = node_step(VBE2, current, step, saturation_current_vbe2,
+                        ideality_vbe2 * thermal_voltage(), node_capacitance_vbe2);
+    current = base_vbe2 - conductance_vbe2 * voltage;
     voltage = node_step(VBE2, current, step, saturation_current_vbe2,
                         ideality_vbe2 * thermal_voltage(), node_capacitance_vbe2);
     bus_charge_vbe2     += current * step;
@@ -339,17 +380,28 @@ module sopra_ratio_model (
   endtask
 
   // New routing: the transition's charge goes into each node at once and
-  // leaves through its NPN pair over the following steps
+  // leaves through its NPN pair over the following steps. A change of phase
+  // moves no transition charge, and its swing of both nodes is left to the
+  // node equation.
   task automatic route();
-    int unit;
-    unit = one_hot_unit(s1);
-    if (EN === 1'b1 && unit >= 0 && single_unit >= 0 && unit == (single_unit + 1) % UNITS) begin
-      VBE1                += transition_charge_vbe1[unit] / node_capacitance_vbe1;
-      VBE2                += transition_charge_vbe2[unit] / node_capacitance_vbe2;
-      bus_charge_vbe1     += transition_charge_vbe1[unit];
-      bus_charge_vbe2     += transition_charge_vbe2[unit];
+    int  unit;
+    bit  chopped;
+    real charge_vbe1;
+    real charge_vbe2;
+    find_single(unit, chopped);
+    if (EN === 1'b1 && unit >= 0 && single_unit >= 0 && chopped == single_chopped
+        && unit == (single_unit + 1) % UNITS) begin
+      if (chopped && !chopped_loaded)
+        $fatal(1, "chopped transition at %0t without chopped transition charges", $realtime);
+      charge_vbe1      = chopped ? chopped_transition_charge_vbe1[unit] : transition_charge_vbe1[unit];
+      charge_vbe2      = chopped ? chopped_transition_charge_vbe2[unit] : transition_charge_vbe2[unit];
+      VBE1            += charge_vbe1 / node_capacitance_vbe1;
+      VBE2            += charge_vbe2 / node_capacitance_vbe2;
+      bus_charge_vbe1 += charge_vbe1;
+      bus_charge_vbe2 += charge_vbe2;
     end
-    single_unit = unit;
+    single_unit    = unit;
+    single_chopped = chopped;
     sum_currents();
     I_VBE1 = base_vbe1 - conductance_vbe1 * VBE1;
     I_VBE2 = base_vbe2 - conductance_vbe2 * VBE2;
@@ -372,8 +424,10 @@ module sopra_ratio_model (
     period_charge_vbe1  = 0.0;
     period_charge_vbe2  = 0.0;
     period_unit         = -1;
+    period_chopped      = 1'b0;
     last_time           = 0.0;
     single_unit         = -1;
+    single_chopped      = 1'b0;
     base_vbe1           = 0.0;
     base_vbe2           = 0.0;
     conductance_vbe1    = 0.0;
@@ -394,12 +448,12 @@ module sopra_ratio_model (
     period_load_vbe1       = period_bus_charge_vbe1 - period_charge_vbe1;
     period_load_vbe2       = period_bus_charge_vbe2 - period_charge_vbe2;
     period_unit            = single_unit;
+    period_chopped         = single_chopped;
     mark_vbe1              = emitter_charge_vbe1;
     mark_vbe2              = emitter_charge_vbe2;
     mark_bus_vbe1          = bus_charge_vbe1;
     mark_bus_vbe2          = bus_charge_vbe2;
     -> period_done;
   end
-
 
 endmodule

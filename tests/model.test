@@ -15,7 +15,7 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
-set wanted {position shift v1 v2 bus1 bus2 low1 low2 high1 high2}
+set wanted {position shift v1 v2 bus1 bus2}
 for {set unit 0} {$unit < 7} {incr unit} {
     lappend wanted s1_$unit s6_$unit st_$unit
 }
@@ -34,12 +34,13 @@ proc parameters {name args} {
 # Operating points
 # ----------------------------------------------------------------------------
 
+# The single unit's side sits near 0.0265 ln(0.4 uA / 2e-17 A) = 0.62855 V
 test model-1.1 {unit currents come back to the bus references} -body {
     set result [parameters clean]
     list [near [dict get $result unit_current_vbe1\[1\]] [model_tables::current1 1] 1e-9] \
         [near [dict get $result unit_current_vbe2\[5\]] [model_tables::current2 5] 1e-9] \
         [near [dict get $result unit_current_test\[6\]] [expr {0.99 * [model_tables::current1 6]}] 1e-9] \
-        [near [dict get $result reference_voltage_vbe1] 0.62 1e-9]
+        [near [dict get $result reference_voltage_vbe1] 0.62855 1e-5]
 } -result {1 1 1 1}
 
 test model-1.2 {output resistance of each switch} -body {
@@ -57,9 +58,11 @@ test model-1.4 {ideality and saturation current of each side} -body {
     set result [parameters clean]
     set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
     list [near [dict get $result ideality_vbe1] [expr {0.0265 / $thermal}] 1e-9] \
-        [near [dict get $result ideality_vbe2] [expr {1.01 * 0.0265 / $thermal}] 1e-9] \
+        [near [dict get $result ideality_vbe2] [expr {0.0265 / $thermal}] 1e-9] \
+        [near [dict get $result saturation_current_vbe1] 2e-17 1e-8] \
+        [near [dict get $result saturation_current_vbe2] 2e-17 1e-8] \
         [near [dict get $result node_capacitance_vbe2] 1.06e-12 1e-12]
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 test model-1.5 {a position left out fails} -body {
     parameters skipped -skip 4
@@ -67,7 +70,7 @@ test model-1.5 {a position left out fails} -body {
 
 test model-1.6 {a garbled value fails} -body {
     parameters garbled -garble {5 {4 0 0.62 0.67 nan}}
-} -returnCodes error -match glob -result {line 6 of * has 5 values, not 31}
+} -returnCodes error -match glob -result {line 6 of * has 5 values, not 27}
 
 test model-1.7 {a missing column fails} -body {
     parameters dropped -drop s6_3
@@ -76,6 +79,10 @@ test model-1.7 {a missing column fails} -body {
 test model-1.8 {a missing file fails} -body {
     model::read_table [file join $folder none.dat] position {position}
 } -returnCodes error -match glob -result {no data file *}
+
+test model-1.9 {a position with its bus currents exchanged fails} -body {
+    parameters swapped -swap 3
+} -returnCodes error -match glob -result {position 2 carries * A on VBE1 and * A on VBE2}
 
 # ----------------------------------------------------------------------------
 # Transition charges
@@ -97,6 +104,26 @@ test model-2.1 {each transition's charge is recovered with its sign} -body {
     }
     set found
 } -result {1 1 1 1 1 1 1}
+
+test model-2.6 {chopped: each transition's charge is recovered under its chopped name} -body {
+    set parameters [parameters clean]
+    model_tables::steer [file join $folder chopped.dat] $step $charges 1
+    set data [model::read_table [file join $folder chopped.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    set result [model::transition_charges $parameters $data 0.0 $step 100e-9 1]
+    set found [dict exists $result transition_charge_vbe1\[0\]]
+    for {set position 0} {$position < 7} {incr position} {
+        lassign [lindex $charges $position] q1 q2
+        lappend found [expr {abs([dict get $result chopped_transition_charge_vbe1\[$position\]] - $q1) < 2e-19
+            && abs([dict get $result chopped_transition_charge_vbe2\[$position\]] - $q2) < 2e-19}]
+    }
+    set found
+} -result {0 1 1 1 1 1 1 1}
+
+test model-2.7 {chopped data read as straight leave the unit currents in the charges} -body {
+    set data [model::read_table [file join $folder chopped.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    set result [model::transition_charges [parameters clean] $data 0.0 $step 100e-9]
+    expr {abs([dict get $result transition_charge_vbe1\[0\]]) > 1e-13}
+} -result 1
 
 test model-2.2 {a window that ends inside a transition takes part of its charge} -body {
     set data [model::read_table [file join $folder steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
@@ -179,5 +206,60 @@ test model-4.3 {units out of order fail} -body {
 test model-4.4 {a garbled window fails} -body {
     model::read_windows "window 0 0 5.98 8.7e-13 x 1 1 1 1\n" 1
 } -returnCodes error -match glob -result {model window line holds no number*}
+
+# ----------------------------------------------------------------------------
+# Sensing pair mismatch
+# ----------------------------------------------------------------------------
+
+proc case {name} {
+    global here
+    set handle [open [file join $here cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc library {draw} {
+    global folder
+    set path [file join $folder hbt.lib]
+    model_tables::hbt_library $path $draw
+    return [case_text $path]
+}
+
+proc case_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test model-5.1 {two npn13G2 a side in the extracted npn_pair} -body {
+    model::pair_devices [case npn_pair_extracted.spice]
+} -result 2
+
+test model-5.2 {a side short of a device fails, VBE2 side} -body {
+    model::pair_devices [regsub -line {^X5 .*$} [case npn_pair_extracted.spice] {}]
+} -returnCodes error -result {npn_pair has 2 npn13G2 on VBE1 and 1 on VBE2}
+
+test model-5.3 {a side short of a device fails, VBE1 side} -body {
+    model::pair_devices [regsub -line {^X0 .*$} [case npn_pair_extracted.spice] {}]
+} -returnCodes error -result {npn_pair has 1 npn13G2 on VBE1 and 2 on VBE2}
+
+test model-5.4 {area sigma of npn13G2, not of the subcircuit before it} -body {
+    list [model::area_sigma [library {agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))}]] \
+        [model::area_sigma [library {agauss(1,0.05,(mm_ok!=1?0:1))}]]
+} -result {0.1 0.05}
+
+test model-5.5 {a draw given as three sigma fails} -body {
+    model::area_sigma [library {agauss(1, 0.3, 3)}]
+} -returnCodes error -match glob -result {npn13G2 of the HBT mismatch library has no area draw *}
+
+test model-5.6 {a library without npn13G2 fails} -body {
+    model::area_sigma [string map {{npn13G2 c b e bn} {npn13G2v c b e bn}} [library {agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))}]]
+} -returnCodes error -result {the HBT mismatch library has no subcircuit npn13G2}
+
+test model-5.7 {a sigma that is no number fails} -body {
+    model::area_sigma [library {agauss(1, x1, (mm_ok != 1 ? 0 : 1))}]
+} -returnCodes error -result {npn13G2 of the HBT mismatch library draws its area with a sigma of x1}
 
 cleanupTests

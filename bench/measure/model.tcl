@@ -4,11 +4,11 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] dem.tcl]
+source [file join [file dirname [file normalize [info script]]] probes.tcl]
 
 namespace eval model {
     variable units 7
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    variable check_spread [expr {log(1.02 / 0.98)}]
 }
 
 # ----------------------------------------------------------------------------
@@ -149,7 +149,6 @@ proc model::point {name position shifted} {
 # Rows are keyed by position (0 to 6 on the buses, 7 on TBUS) and shift.
 proc model::unit_parameters {table nodes temperature} {
     variable units
-    variable check_spread
     array set column $table
 
     set rows [llength $column(position)]
@@ -229,17 +228,26 @@ proc model::unit_parameters {table nodes temperature} {
         set leakage2 [expr {$leakage2 + ([point bus2 $position 0] - $carried) / $units}]
     }
 
-    # NPN pair of each side: slope from the two check pairs at 0.98 and 1.02
-    # of the check current, saturation current from the working pair
+    # NPN pair: one slope for both sides, the secant between the single
+    # unit's working point and the six units', so that each side's law holds
+    # at both currents and in both phases. The sides are drawn alike.
     set thermal [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
     set result [dict create temperature $temperature \
         reference_voltage_vbe1 $reference1 reference_voltage_vbe2 $reference2 \
         leakage_vbe1 $leakage1 leakage_vbe2 $leakage2]
-    foreach side {1 2} {
-        set slope [expr {([point high$side 0 0] - [point low$side 0 0]) / $check_spread}]
-        if {$slope <= 0} {
-            error "the check pair of side $side gives no slope"
+    set slope 0.0
+    for {set position 0} {$position < $units} {incr position} {
+        set bus1 [point bus1 $position 0]
+        set bus2 [point bus2 $position 0]
+        if {$bus1 <= 0 || $bus2 <= $bus1} {
+            error "position $position carries $bus1 A on VBE1 and $bus2 A on VBE2"
         }
+        set slope [expr {$slope + ([point v2 $position 0] - [point v1 $position 0]) / log($bus2 / $bus1) / $units}]
+    }
+    if {$slope <= 0} {
+        error "the NPN pair gives no slope between its working points"
+    }
+    foreach side {1 2} {
         set saturation 0.0
         for {set position 0} {$position < $units} {incr position} {
             set saturation [expr {$saturation + [point bus$side $position 0] * exp(-[point v$side $position 0] / $slope) / $units}]
@@ -262,26 +270,27 @@ proc model::unit_parameters {table nodes temperature} {
     return $result
 }
 
-# Bus current of a position as the model holds it, at a voltage of each bus
-proc model::bus_currents {parameters position voltage1 voltage2} {
+# Bus current of a position as the model holds it, at a voltage of each bus.
+# The single unit feeds VBE1 through S1, or VBE2 through S6 when chopped.
+proc model::bus_currents {parameters position voltage1 voltage2 {chopped 0}} {
     variable units
-    set current1 [expr {[dict get $parameters unit_current_vbe1\[$position\]]
-        - ($voltage1 - [dict get $parameters reference_voltage_vbe1]) / [dict get $parameters output_resistance_vbe1\[$position\]]
-        + [dict get $parameters leakage_vbe1]}]
+    set current1 [dict get $parameters leakage_vbe1]
     set current2 [dict get $parameters leakage_vbe2]
     for {set unit 0} {$unit < $units} {incr unit} {
-        if {$unit != $position} {
-            set current2 [expr {$current2 + [dict get $parameters unit_current_vbe2\[$unit\]]
-                - ($voltage2 - [dict get $parameters reference_voltage_vbe2]) / [dict get $parameters output_resistance_vbe2\[$unit\]]}]
-        }
+        set side [expr {($unit == $position) == !$chopped ? 1 : 2}]
+        set voltage [set voltage$side]
+        set current$side [expr {[set current$side] + [dict get $parameters unit_current_vbe$side\[$unit\]]
+            - ($voltage - [dict get $parameters reference_voltage_vbe$side])
+            / [dict get $parameters output_resistance_vbe$side\[$unit\]]}]
     }
     return [list $current1 $current2]
 }
 
 # Transition charges from the bus currents of one rotation, window n of
 # length step holding position n: the bus charge over the first length of
-# each window less the model's unit currents at the mean bus voltages there
-proc model::transition_charges {parameters data start step length} {
+# each window less the model's unit currents at the mean bus voltages there.
+# The names are those of the chopped phase when chopped is set.
+proc model::transition_charges {parameters data start step length {chopped 0}} {
     variable units
     if {$length <= 0 || $length > $step} {
         error "a transition window of $length s does not fit a position of $step s"
@@ -297,13 +306,52 @@ proc model::transition_charges {parameters data start step length} {
         set to [expr {$from + $length}]
         set voltage1 [expr {[dem::integral $times $column(vbe1) $from $to] / $length}]
         set voltage2 [expr {[dem::integral $times $column(vbe2) $from $to] / $length}]
-        lassign [bus_currents $parameters $position $voltage1 $voltage2] current1 current2
-        dict set result transition_charge_vbe1\[$position\] \
+        lassign [bus_currents $parameters $position $voltage1 $voltage2 $chopped] current1 current2
+        set prefix [expr {$chopped ? "chopped_transition_charge" : "transition_charge"}]
+        dict set result ${prefix}_vbe1\[$position\] \
             [expr {[dem::integral $times $column(bus1) $from $to] - $current1 * $length}]
-        dict set result transition_charge_vbe2\[$position\] \
+        dict set result ${prefix}_vbe2\[$position\] \
             [expr {[dem::integral $times $column(bus2) $from $to] - $current2 * $length}]
     }
     return $result
+}
+
+# ----------------------------------------------------------------------------
+# Sensing pair mismatch
+# ----------------------------------------------------------------------------
+
+# npn13G2 instances on each side of npn_pair in a netlist. Each instance
+# takes its own area draw, so the count sets the sides' mismatch.
+proc model::pair_devices {netlist} {
+    set count1 [llength [probes::find_npn $netlist VBE1]]
+    set count2 [llength [probes::find_npn $netlist VBE2]]
+    if {$count1 != $count2} {
+        error "npn_pair has $count1 npn13G2 on VBE1 and $count2 on VBE2"
+    }
+    return $count1
+}
+
+# Sigma of the area of one npn13G2 in the kit's HBT mismatch library, from
+# its line qarea='agauss(1, SIGMA, (mm_ok != 1 ? 0 : 1))'
+proc model::area_sigma {library} {
+    variable number
+    if {![regexp -nocase -indices {\n\.subckt\s+npn13G2\s} \n$library found]} {
+        error "the HBT mismatch library has no subcircuit npn13G2"
+    }
+    set body [string range \n$library [lindex $found 1] end]
+    set end [string first "\n.ends" [string tolower $body]]
+    if {$end < 0} {
+        error "subcircuit npn13G2 of the HBT mismatch library has no .ends"
+    }
+    set body [string range $body 0 $end]
+    set pattern {\n\s*\.param\s+qarea\s*=\s*'agauss\(\s*1\s*,\s*([^,\s]+)\s*,\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\s*\)'}
+    if {![regexp $pattern $body -> sigma]} {
+        error "npn13G2 of the HBT mismatch library has no area draw agauss(1, SIGMA, (mm_ok != 1 ? 0 : 1))"
+    }
+    if {![regexp $number $sigma] || $sigma <= 0 || $sigma >= 1} {
+        error "npn13G2 of the HBT mismatch library draws its area with a sigma of $sigma"
+    }
+    return $sigma
 }
 
 # ----------------------------------------------------------------------------
