@@ -133,6 +133,18 @@ ratio-sweep: all
 	set -o pipefail; signoff sim corners/sweep.toml ratio --corner $(subst $(space),$(comma),$(SWEEP)) \
 	    --samples 0 --at ksel=1 -j $(STUDY_JOBS) --out build/corners/sweep 2>&1 | tee build/corners/sweep.log
 
+# Null check of the sampled DVBE: the nominal ratio run at slow_cold, k = 2,
+# at the bench's tolerance and at reltol 1e-6 with a 5 ns step
+.PHONY: dvbe-null
+
+dvbe-null: all
+	@mkdir -p build/corners
+	set -o pipefail; { \
+	    signoff sim $(CONFIG) ratio --corner slow_cold --samples 0 --at ksel=1 --out build/corners/dvbe_null/bench && \
+	    signoff sim $(CONFIG) ratio --corner slow_cold --samples 0 --at ksel=1 --at tight=1 --out build/corners/dvbe_null/tight && \
+	    tclsh corners/dvbe_null.tcl build/corners/dvbe_null/bench build/corners/dvbe_null/tight; \
+	} 2>&1 | tee build/corners/dvbe_null.log
+
 # ----------------------------------------------------------------------------
 # Datasheet plots (outside CI)
 # ----------------------------------------------------------------------------
