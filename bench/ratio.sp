@@ -9,8 +9,10 @@ ratio bench: DEM-averaged emitter-current ratio and sampled DVBE in both phases
 
 * Cycle 0 is the lead-in and cycle 1 is judged straight. CHOP rises halfway
 * through cycle 1, so cycle 2 carries the phase change and cycle 3, which
-* follows a chopped cycle, is judged chopped.
-.param cycles     = 4
+* follows a chopped cycle, is judged chopped. A mismatch sample stops after
+* cycle 2 and takes its chopped DVBE from that cycle's end-of-period
+* samples, which have settled by then.
+.param cycles     = {4-mismatch_sample}
 .param chop_first = 0
 .param tchop      = {tjudge+0.5*tsample}
 
@@ -41,6 +43,7 @@ XDUT vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest 
 .csparam ksel = {ksel}
 .csparam vdd = {vdd}
 .csparam tight = {tight}
+.csparam mismatch_sample = {mismatch_sample}
 
 .save v(vbe1) v(vbe2) v(dem_ok) v(phase)
 .save <<npn xdut.xcore.xnpn VBE1 ie>>
@@ -61,32 +64,39 @@ let t2 = tjudge + tsample
 let t3 = tjudge + 2*tsample
 let t4 = tjudge + 3*tsample
 
-* Emitter charges of the straight, the phase-change and the chopped cycle
+* Emitter charges of the straight cycle
 meas tran q1_straight integ ie1 from=$&t1 to=$&t2
 meas tran q2_straight integ ie2 from=$&t1 to=$&t2
-meas tran q1_change integ ie1 from=$&t2 to=$&t3
-meas tran q2_change integ ie2 from=$&t2 to=$&t3
-meas tran q1_chopped integ ie1 from=$&t3 to=$&t4
-meas tran q2_chopped integ ie2 from=$&t3 to=$&t4
-
-* DEM_OK and PHASE one and a half DEM periods after the sample edges that
-* close the straight and the phase-change cycle
-let tpin_straight = t2 + 1.5*tdem
-let tpin_change = t3 + 1.5*tdem
-meas tran ok_straight find v(dem_ok) at=$&tpin_straight
-meas tran phase_straight find v(phase) at=$&tpin_straight
-meas tran ok_change find v(dem_ok) at=$&tpin_change
-meas tran phase_change find v(phase) at=$&tpin_change
-
-* Figures, each phase as the six-unit side's charge over the single side's
 let ratio_err_pct = 100*(q2_straight/q1_straight/6 - 1)
-let ratio_chopped_err_pct = 100*(q1_chopped/q2_chopped/6 - 1)
-let ratio_change_err_pct = 100*(q1_change/q2_change/6 - 1)
 let unit_current_ua = 1e6*(q1_straight+q2_straight)/(7*tsample)
 let window_start_us = 1e6*t1
-let half = vdd/2
-let pin_errors = (ok_straight lt half) + (phase_straight gt half) + (ok_change lt half) + (phase_change lt half)
-print ratio_err_pct ratio_chopped_err_pct ratio_change_err_pct unit_current_ua window_start_us pin_errors
+print ratio_err_pct unit_current_ua window_start_us
+let chopped_start = t2
+
+if mismatch_sample = 0
+  * Emitter charges of the phase-change and the chopped cycle
+  meas tran q1_change integ ie1 from=$&t2 to=$&t3
+  meas tran q2_change integ ie2 from=$&t2 to=$&t3
+  meas tran q1_chopped integ ie1 from=$&t3 to=$&t4
+  meas tran q2_chopped integ ie2 from=$&t3 to=$&t4
+
+  * DEM_OK and PHASE one and a half DEM periods after the sample edges that
+  * close the straight and the phase-change cycle
+  let tpin_straight = t2 + 1.5*tdem
+  let tpin_change = t3 + 1.5*tdem
+  meas tran ok_straight find v(dem_ok) at=$&tpin_straight
+  meas tran phase_straight find v(phase) at=$&tpin_straight
+  meas tran ok_change find v(dem_ok) at=$&tpin_change
+  meas tran phase_change find v(phase) at=$&tpin_change
+
+  * Each phase as the six-unit side's charge over the single side's
+  let ratio_chopped_err_pct = 100*(q1_chopped/q2_chopped/6 - 1)
+  let ratio_change_err_pct = 100*(q1_change/q2_change/6 - 1)
+  let half = vdd/2
+  let pin_errors = (ok_straight lt half) + (phase_straight gt half) + (ok_change lt half) + (phase_change lt half)
+  print ratio_chopped_err_pct ratio_change_err_pct pin_errors
+  let chopped_start = t3
+end
 
 * VBE samples for bench/ratio.tcl
 set wr_singlescale
@@ -96,5 +106,5 @@ let vbe1 = v(vbe1)
 let vbe2 = v(vbe2)
 wrdata ratio.dat vbe1 vbe2
 let k = ksel + 1
-echo "$&k $&tsample $&t1 $&t3" > ratio.window
+echo "$&k $&tsample $&t1 $&chopped_start" > ratio.window
 .endc

@@ -24,8 +24,17 @@ lassign $window k period straight_start chopped_start
 set data [dem::read_columns ratio.dat {time vbe1 vbe2}]
 lassign [dem::sample_spread [dem::end_samples $data $k $period $straight_start 0]] straight
 lassign [dem::sample_spread [dem::end_samples $data $k $period $chopped_start 1]] chopped
-dict create \
+set figures [dict create \
     dvbe_straight_uv [expr {1e6 * $straight}] \
     dvbe_chopped_uv  [expr {1e6 * $chopped}] \
     dvbe_mean_uv     [expr {0.5e6 * ($straight + $chopped)}] \
-    dvbe_split_uv    [expr {0.5e6 * ($straight - $chopped)}]
+    dvbe_split_uv    [expr {0.5e6 * ($straight - $chopped)}]]
+
+# A nominal run also reads the phase-change cycle, which a mismatch sample
+# takes as its chopped cycle
+set change_start [expr {$straight_start + $period}]
+if {$chopped_start > $change_start + 0.5 * $period} {
+    lassign [dem::sample_spread [dem::end_samples $data $k $period $change_start 1]] change
+    dict set figures dvbe_change_uv [expr {1e6 * $change}]
+}
+set figures

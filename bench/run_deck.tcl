@@ -84,6 +84,12 @@ proc run_deck::prepare {deck_path} {
     # The corner's and the row's .param lines go last as well, because the last
     # .param wins over the defaults that the deck and its stimulus hold.
     set parameters [lsearch -all -inline -regexp [split $header \n] {^\s*\.param\s}]
+
+    # A mismatch sample is told so, for a deck that runs less of what only
+    # the nominal run needs
+    if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne {}} {
+        lappend parameters ".param mismatch_sample=1"
+    }
     set spares {}
     for {set n 0} {$n < 100} {incr n} {
         lappend spares signoff_spare$n=0

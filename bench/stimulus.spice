@@ -11,6 +11,7 @@
 .param tlead   = {tclock+3*tdem}
 .param tedge   = 2n
 .param cycles  = 3
+.param mismatch_sample = 0
 .param tjudge  = {tlead+tsample}
 .param tstop   = {tlead+cycles*tsample+0.5*tdem}
 

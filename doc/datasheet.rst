@@ -37,8 +37,9 @@ The blocks and the signals between them are shown below.
      SCLK   ──►┌───────────▼───┐ S[20:0] ┌────────────┴─┐   ┌──────┴──────────┴┐ ┌┴─────────┐
      DEMCLK ──►│ dem_sequencer ├────────►│ steer_bank   │   │ npn_pair         │ │ test_mux ├──► ATEST
      KSEL   ──►│ SystemVerilog │ MUXEN   │ 21 drivers   │   │ 2 + 2 npn13G2    │ └──────────┘
-     TEST_* ──►└───────┬───────┘────────►└──────────────┘   └──────────────────┘
-                       └────────────────────────────────────────────────────────────► DEM_OK
+     CHOP   ──►│               │────────►└──────────────┘   └──────────────────┘
+     TEST_* ──►└───────┬───────┘
+                       └──────────────────────────────────────────────────► DEM_OK, PHASE
 
 The blocks are listed below.
 
@@ -100,6 +101,9 @@ The top cell ``sopra_ratio`` has the pins listed below. Digital inputs are CMOS 
    * - KSEL
      - input
      - low for k = 1, high for k = 2
+   * - CHOP
+     - input
+     - high for the chopped phase, taken at the start of a sample cycle
    * - TEST_EN
      - input
      - high freezes the pointer and routes the selected unit to ATEST
@@ -115,6 +119,9 @@ The top cell ``sopra_ratio`` has the pins listed below. Digital inputs are CMOS 
    * - DEM_OK
      - output
      - high while the last sample cycle held exactly 7k DEM periods routed by the pointer
+   * - PHASE
+     - output
+     - phase of the sample cycle that DEM_OK judges, high for chopped
 
 3 Operating conditions
 ----------------------

@@ -28,8 +28,9 @@ The blocks and the signals between them are shown below.
   SCLK   ──►┌───────────▼───┐ S[20:0] ┌────────────┴─┐   ┌──────┴──────────┴┐ ┌┴─────────┐
   DEMCLK ──►│ dem_sequencer ├────────►│ steer_bank   │   │ npn_pair         │ │ test_mux ├──► ATEST
   KSEL   ──►│ SystemVerilog │ MUXEN   │ 21 drivers   │   │ 2 + 2 npn13G2    │ └──────────┘
-  TEST_* ──►└───────┬───────┘────────►└──────────────┘   └──────────────────┘
-                    └────────────────────────────────────────────────────────────► DEM_OK
+  CHOP   ──►│               │────────►└──────────────┘   └──────────────────┘
+  TEST_* ──►└───────┬───────┘
+                    └──────────────────────────────────────────────────► DEM_OK, PHASE
 ```
 
 ## 2 Ports
@@ -44,11 +45,13 @@ on VDD.
 | SCLK | input | sample clock, 32.768 kHz |
 | DEMCLK | input | DEM clock, 7k times SCLK, rising with SCLK |
 | KSEL | input | low for k = 1, high for k = 2 |
+| CHOP | input | high for the chopped phase, taken at the start of a sample cycle |
 | TEST_EN | input | high freezes the pointer and routes the selected unit to ATEST |
 | TEST_SEL2..0 | input | unit code 0 to 6; code 7 selects no unit |
 | ATEST | analog | test output, forced to 0.70 V by the tester |
 | VBE1, VBE2 | analog | the sensing pair fed by one and by six units |
 | DEM_OK | output | high while the last sample cycle held exactly 7k DEM periods routed by the pointer |
+| PHASE | output | phase of the sample cycle that DEM_OK judges, high for chopped |
 
 The sequencer counts the DEM periods between two sample edges against 7k, as set by KSEL. DEM_OK rises one DEM
 period after the sample edge that ends the first whole cycle after reset or test mode, and is low after any sample
