@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # npn_pair.tcl
-# Drawn npn13G2 sensing pair, order D Q1A Q2A Q2B Q1B D
+# Drawn npn13G2 sensing pair, ten devices a side
 # ----------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -9,11 +9,18 @@ file mkdir $root/build/layout
 cd $root/build/layout
 
 set top   npn_pair
-set order {QDUMMY0 Q1A Q2A Q2B Q1B QDUMMY1}
+set order {QDUMMY0 Q1A Q2A Q2B Q1B Q1C Q2C Q2D Q1D Q1E Q2E Q2F Q1F
+           Q1G Q2G Q2H Q1H Q1I Q2I Q2J Q1J QDUMMY1}
 set pitch 6.56
 
 # Net of each device's collector and base
-array set net {QDUMMY0 VSS Q1A VBE1 Q2A VBE2 Q2B VBE2 Q1B VBE1 QDUMMY1 VSS}
+foreach device $order {
+    switch -glob -- $device {
+        Q1?     { set net($device) VBE1 }
+        Q2?     { set net($device) VBE2 }
+        default { set net($device) VSS }
+    }
+}
 
 # The kit's own cell, kept as it is in the library
 gds readonly true

@@ -33,7 +33,8 @@ set extracted "[case npn_pair_extracted.spice][case unit_array_extracted.spice]"
 
 test probes-1.1 {schematic npn13G2 on each bus by name} -body {
     list [probes::find_npn $schematic VBE1] [probes::find_npn $schematic vbe2]
-} -result {{{XQ1A npn13G2} {XQ1B npn13G2}} {{XQ2A npn13G2} {XQ2B npn13G2}}}
+} -result [list [lmap letter {A B C D E F G H I J} {list XQ1$letter npn13G2}] \
+                [lmap letter {A B C D E F G H I J} {list XQ2$letter npn13G2}]]
 
 test probes-1.2 {extracted npn13G2 renamed, continuation line joined} -body {
     list [probes::find_npn $extracted VBE1] [probes::find_npn $extracted VBE2]
@@ -53,7 +54,7 @@ test probes-1.4 {unit source by its drain net, parallel devices kept} -body {
 
 test probes-2.1 {schematic emitter sum keeps the schematic names} -body {
     probes::expand {let ie1 = -<<npn xdut.xcore.xnpn VBE1 ie>>} $schematic
-} -result {let ie1 = -(@q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie])}
+} -result "let ie1 = -([join [lmap letter {a b c d e f g h i j} {string cat @q.xdut.xcore.xnpn.xq1 $letter .qnpn13g2\[ie\]}] { + }])"
 
 test probes-2.2 {extracted emitters listed on a .save line} -body {
     probes::expand {.save <<npn xcore_open.xnpn VBE2 ie>> v(vbe2)} $extracted

@@ -27,7 +27,7 @@ The blocks and the signals between them are shown below.
                 BIAS_OK │            ▼             │            │          │
   SCLK   ──►┌───────────▼───┐ S[20:0] ┌────────────┴─┐   ┌──────┴──────────┴┐ ┌┴─────────┐
   DEMCLK ──►│ dem_sequencer ├────────►│ steer_bank   │   │ npn_pair         │ │ test_mux ├──► ATEST
-  KSEL   ──►│ SystemVerilog │ MUXEN   │ 21 drivers   │   │ 2 + 2 npn13G2    │ └──────────┘
+  KSEL   ──►│ SystemVerilog │ MUXEN   │ 21 drivers   │   │ 10 + 10 npn13G2  │ └──────────┘
   CHOP   ──►│               │────────►└──────────────┘   └──────────────────┘
   TEST_* ──►└───────┬───────┘
                     └──────────────────────────────────────────────────► DEM_OK, PHASE
