@@ -122,6 +122,23 @@ crossed: all
 	    test $$? -eq 0 -a $$loop -eq 0; \
 	} 2>&1 | tee build/corners/crossed.log
 
+# Pair sizing for chopping: 30 fixed-seed mismatch samples of 2 to 10
+# devices a side at slow_cold, then of the drawn npn_pair at slow_cold and tt
+PAIR_SIZES := 2,4,6,8,10
+
+.PHONY: pair-sizing
+
+pair-sizing: netlists
+	@mkdir -p build/corners
+	set -o pipefail; { \
+	    signoff sim corners/pair.toml pair_sizing --corner slow_cold --samples 30 --at devices=$(PAIR_SIZES) \
+	        -j $(STUDY_JOBS) --out build/corners/pair_sizes; \
+	    sizes=$$?; \
+	    signoff sim corners/pair.toml pair_sizing --corner slow_cold,tt --samples 30 \
+	        -j $(STUDY_JOBS) --out build/corners/pair_leaf; \
+	    test $$? -eq 0 -a $$sizes -eq 0; \
+	} 2>&1 | tee build/corners/pair_sizing.log
+
 # Averaged ratio over temperature at both supply ends and 1.2 V, typical
 # process, k = 2, for the datasheet's ratio plot
 SWEEP := $(foreach v,1v08 1v2 1v32,$(foreach t,0 27 55 85,tt_$(v)_$(t)c))

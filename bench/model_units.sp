@@ -69,6 +69,12 @@ VTBUS   tbus 0 0.7
 
 XNPN    vbe1 vbe2 0                                                   npn_pair
 
+* At position 7 every unit is on TBUS, and the pair at zero current stalls
+* the operating point on its self-heating nodes, so a unit's current feeds
+* each side there. It is zero at positions 0 to 6.
+BFEED1  0 vbe1 I = 0.4u*(v(position) > 6.5)
+BFEED2  0 vbe2 I = 0.4u*(v(position) > 6.5)
+
 * Modulator sampling load, 1.00 pF each
 XCVBE1  vbe1 0 cap_cmim w=25.8u l=25.8u
 XCVBE2  vbe2 0 cap_cmim w=25.8u l=25.8u

@@ -6,7 +6,7 @@ corners of process, supply and temperature. They run outside CI, from the config
 and the make targets ``sensitivity`` and ``crossed``. Every figure below comes from schematic simulations with the
 wire loads of the schematics, except where a run is said to use the extracted core (unit_array and npn_pair from
 their layout, the other leaves from their schematics). Each figure names the run that gave it, on one ngspice thread
-a run, and the commands of the runs are listed in section 3.
+a run, and the commands of the runs are listed in section 4.
 
 1 Mismatch margin
 -----------------
@@ -298,7 +298,40 @@ place of the schematic's 3 fF estimate. The case stays in CI as the own row func
 signoff/sopra_ratio.toml (the dem bench at fast_hot with temp = 0 and k = 2, which is the crossed corner
 fast_cold_high), and the own row switch_current_dip prints the lowest share at every corner.
 
-3 Runs
+3 Pair size for the chopping mode
+---------------------------------
+
+The mean of the straight and the chopped DVBE loses the pair's saturation-current mismatch but keeps the drop of
+the five-unit current difference across the mean series resistance of the two sides, and their self-heating. Both
+scale with each device's random area (the kit draws 10% a device) and with the unit current. The pair was sized by
+a DC study of both phases, ``make pair-sizing`` (corners/pair.toml, corners/pair_sizing.sp), which holds the switch
+gates at their static levels for each of the 7 positions of each phase, averages DVBE over the positions, and runs
+30 fixed-seed mismatch samples at slow_cold for each size. The sizes tried are listed below with the transient
+figures of the ratio bench for the first and the chosen size. The headroom figures are the lowest over the
+samples, against 150 mV and 120 mV.
+
+========  ==============  ===============  =============  ============  ==============  ========
+Devices   Chopped mean,   Straight DVBE,   VBE2, seven    Unit source   Cascode switch  Run
+a side    sigma/mean      sigma            units          VSD           VSD
+========  ==============  ===============  =============  ============  ==============  ========
+2         6.4e-5          1.92 mV          718 mV         180.9 mV      124.8 mV        PS-2
+4         3.7e-5          1.81 mV          702 mV         181.1 mV      139.9 mV        PS-2
+6         2.3e-5          1.52 mV          692 mV         181.2 mV      150.4 mV        PS-2
+8         1.7e-5          1.26 mV          686 mV         181.3 mV      157.5 mV        PS-2
+10        1.3e-5          1.08 mV          680 mV         181.3 mV      162.7 mV        PS-2
+2         1.10e-4         2.35 mV                                                       CM-2
+10        1.48e-5         0.94 mV                                                       CM-10
+========  ==============  ===============  =============  ============  ==============  ========
+
+The transient reads higher than the DC study, because its unit current spreads more over its samples (8.8% sigma
+against 5.5%), and the chopped mean follows the unit current through the pair's series resistance (108 uV per uA
+with two devices a side, correlation 0.92 over the samples of CM-2, and 14.5 uV per uA with ten). Each side is ten
+npn13G2 in the row D A B B A A B B A ... A B B A D, 144 um long. Doubling the devices lowers VBE by about 18 mV,
+which the switch headroom gains. The drawn pair carries 47.7 fF of wiring on its nodes (run S10), and the
+end-of-period samples of a phase-change cycle read within 0.08 uV of the cycle after it at every corner (run
+S10), so the VBE nodes still settle within a DEM period.
+
+4 Runs
 ------
 
 The runs named above were made with the commands below, from the project's root, with build/sim/NAME or
@@ -307,6 +340,11 @@ build/corners/NAME as the output folder.
 =========  =========================================================================================================
 Run        Command
 =========  =========================================================================================================
+PS-1, 2    ``signoff sim corners/pair.toml pair_sizing --corner slow_cold --samples 30 -j 2`` at each size, two seed
+           sets
+CM-2       ``signoff sim signoff/sopra_ratio.toml ratio --corner slow_cold --samples 30 --at ksel=1 -j 6``, two
+           npn13G2 a side, extracted core
+CM-10      as CM-2, ten npn13G2 a side
 SENS-1     ``signoff sim corners/sensitivity.toml sensitivity --corner slow_cold --schematic --samples 0``
 SENS-2     as SENS-1, with switches of 4u/1u
 SENS-F     ``make sensitivity``, final sizes

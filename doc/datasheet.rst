@@ -65,7 +65,7 @@ The blocks are listed below.
      - delayed-release gate driver from VDD to VCAS, 21 instances in steer_bank
      - xschem schematic
    * - npn_pair
-     - two npn13G2 in parallel on each side, row D Q1A Q2A Q2B Q1B D
+     - ten npn13G2 in parallel on each side, in the row D A B B A A B B A ... A B B A D
      - schematic, drawn and extracted
    * - test_mux
      - transmission gate from TBUS to ATEST
@@ -550,6 +550,91 @@ listed below.
      - low two DEM periods after the missing sample edge, while the pointer runs free
    * - DEMCLK stopped
      - low at the second or third SCLK rising edge after the stop, while the routing holds the 1:6 split
+   * - change of CHOP
+     - stays high, because every cycle on either side of the change is whole
+
+5.4 Chopping
+~~~~~~~~~~~~
+
+CHOP swaps the roles of the two sides of the sensing pair for whole sample cycles. In the straight phase (PHASE
+low) the single unit feeds VBE1 through its S1 switch and the other six feed VBE2 through S6. In the chopped phase
+the single unit feeds VBE2 through S6 and the other six feed VBE1 through S1. The rotation is the same in both
+phases, so no analog hardware is added. The modulator reads the six-unit side less the single side in each phase.
+
+.. code-block:: text
+
+   straight   DVBE_A = VBE2 - VBE1 = n VT ln(6 Is1 / Is2)
+   chopped    DVBE_B = VBE1 - VBE2 = n VT ln(6 Is2 / Is1)
+
+The mean of the two loses the pair's saturation-current mismatch, and to first order also the difference between
+a unit's S1 and S6 switches, which enters the two phases with opposite signs. What remains is the drop of the
+five-unit current difference across the mean series resistance of the two sides, and their self-heating, both
+scaled by each device's random area and by the unit current, which is why each side is ten npn13G2 in parallel.
+
+CHOP is synchronised by two DEMCLK flip-flops. The sequencer sees a sample edge only half a DEM period after the
+edge that begins the cycle, so it takes a new phase at the DEMCLK edge that its period count predicts as the start
+of a cycle, the 7k-th since the last one began. The rules that follow from this are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Phase
+   * - CHOP changes more than two DEM periods before an SCLK rising edge
+     - from the cycle that begins at that edge
+   * - CHOP changes within the last two DEM periods before an SCLK rising edge
+     - from the cycle after it
+   * - CHOP changes with an SCLK edge, rising or falling
+     - from the next cycle, one sample period later at most
+   * - pointer waiting at position 0 after reset or test mode
+     - follows CHOP at every DEM edge, so the cycle that the wait begins is wholly one phase
+   * - first cycle after reset that begins within four DEMCLK edges of the release
+     - straight, because CHOP is read as low until it has passed its synchroniser
+   * - test mode
+     - CHOP is ignored, and the routing is that of section 5.2
+   * - reset
+     - all seven units on VBE2, PHASE low
+
+PHASE is registered on the same DEMCLK edge as DEM_OK, one DEM period after the sample edge, and gives the phase of
+the cycle that DEM_OK judges. A modulator that reads both at each sample edge therefore knows the phase of every
+cycle that it accepts, and DEM_OK stays high across a change of phase.
+
+A change of phase swings both VBE nodes by DVBE, the node that carried six units falling and the other rising, and
+about 1.1 pF x 47 mV moves through the pair in the first position of the new phase. The emitter-current ratio of
+that cycle is therefore -0.59% (tt, k = 2, run S10), and the mean DVBE of its first position about 3%
+off. The end-of-period samples have settled, and those of the phase-change cycle read within 0.08 uV of the
+following cycle's at every corner (run S10). Five units change side at a phase change, against two at an ordinary
+DEM edge, and the rows of that edge are given in section 6.
+
+The DVBE figures are taken as the modulator samples the nodes, 10 ns before each DEMCLK rising edge, and averaged
+over the 7k samples of a cycle. Their spread over the 30 fixed-seed mismatch samples of the ratio bench at
+slow_cold, k = 2, is listed below (run S10, extracted core). The temperature error is the spread times the
+corner's 273.15 K.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Sigma
+     - Sigma/mean (limit)
+     - At 273.15 K
+   * - DVBE, straight phase alone
+     - 941 uV
+     - 2.19e-2
+     - 6.0 K
+   * - mean of the straight and the chopped DVBE
+     - 0.64 uV
+     - 1.48e-5 (2e-5)
+     - 4.0 mK
+
+The mean DVBE sits above VT ln 6 by the series-resistance drop and the pair's ideality, 1.09 mV at tt (run
+S10), which a one-point trim removes. Most of what the mean keeps over mismatch follows the unit current, whose
+spread is set by the bias (8.8% sigma at slow_cold), through the pair's series resistance. With the
+pair's two npn13G2 a side the chopped spread was 1.10e-4 (run CM-2), and doc/corners.rst gives each size that was
+tried. The null check of the measurement, the same nominal run at reltol 1e-6 with a 5 ns step against the
+bench's 1e-4 and 20 ns, differs by 0.0006 uV (``make dvbe-null``, run NL-1).
 
 6 Timing
 --------
@@ -661,7 +746,7 @@ two VSS shields. The figures of the drawn cells, from ``signoff/core.toml`` (run
      - 161 um x 24.2 um
    * - npn_pair size
      -
-     - 39.4 um x 9.4 um
+     - 144.3 um x 9.4 um
 
 .. image:: unit_array.png
    :width: 100%

@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had no part in it, given
 locked limits and the plan. They worked concrete cases by hand, and no simulation was run for the review. A second
 reading of the plan added the cases S1 to S3. A third reading, of the plan's sections on the drawn core, the model,
 the production screen and the sequencer's checks, given the project as built, added T1 to T5. The cases U1 to U4
-were found while the model, the k check and the flow were built, and are kept here with the others. The table below
+were found while the model, the k check and the flow were built, and are kept here with the others. A review of the
+finished design added V1 to V4, and a reading of the work beyond the specification added X1 to X5. The cases of the
+chopping mode (V3, V4, X1, X2, X3, X5) are covered here, and V1, V2 and X4 are not built yet. The table below
 keeps each failing case with its severity, the fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
 
 .. list-table::
@@ -24,8 +26,8 @@ keeps each failing case with its severity, the fix and the test or run that cove
        positions {1, 0, 1, 2, 3, 4, 5}. The ratio reads 1.3% to 1.5% high on a sound circuit.
      - Every transient bench starts from the operating point with EN high, discards everything up to one whole
        sample cycle after the first restart and judges the next two whole cycles.
-     - The ratio and dem benches print each judged cycle and the window start. The ratio bench prints the
-       agreement of the two cycles in ppm (limit 20 ppm).
+     - The ratio and dem benches print the window start. The dem bench judges two straight cycles after a phase
+       change and prints their agreement in ppm (cycle_agreement, limit 20 ppm).
      - exists
    * - R2
      - high
@@ -154,6 +156,53 @@ keeps each failing case with its severity, the fix and the test or run that cove
      - Every SCLK-domain flip-flop is cleared by the synchronised reset and released through its own two stages.
      - logic_flow reports recovery and removal on every clear pin that the synchronised reset drives.
      - exists
+   * - V3
+     - high
+     - DVBE carries the pair's saturation-current mismatch, which DEM and every ratio row leave untouched. With the
+       kit's 10% area sigma a device, DVBE has a sigma of about 2.6 mV, some 17 K at 300 K.
+     - A chopping mode swaps the roles of the two sides at sample edges through the existing switches, so the mean
+       of the two phases' DVBE loses the Is mismatch and the S1 against S6 switch offsets.
+     - dvbe_chopped_spread, sigma/mean of the mean DVBE over the 30 mismatch samples of ratio_mismatch (limit
+       2e-5), with the straight spread printed beside it (dvbe_straight_spread).
+     - exists
+   * - V4
+     - medium
+     - Chopped figures added as new runs would push CI past the CPU that a machine of two cores gives.
+     - The chopped figures come from the ratio and dem runs with one added cycle each, and a mismatch sample ends
+       after the phase-change cycle, so it adds none.
+     - The CPU time of ``.ci/run`` on a clean clone, written in the README.
+     - exists
+   * - X1
+     - high
+     - A phase change swings both VBE nodes by DVBE, so the emitter ratio of that cycle reads about -0.5% and its
+       first position's mean DVBE about 3% off on a sound circuit.
+     - The locked ratio and function rows judge straight cycles that follow a straight cycle, the chopped ratio
+       is judged on a chopped cycle that follows a chopped one, and the phase-change edge has rows of its own.
+     - chopped_typical, chopped_corners, and chop_edge_function, chop_edge_dip and chop_edge_overlap_min/max from
+       the dem bench's phase change at every corner and both k.
+     - exists
+   * - X2
+     - high
+     - Taking the worse of the two phases as the ratio would shrink the sigma of ratio_mismatch, because the switch
+       term enters the phases with opposite signs.
+     - ratio.ratio_err_pct stays the straight phase. The chopped phase prints its own figure.
+     - ratio_mismatch on the straight figure, chopped_typical and chopped_corners on ratio_chopped_err_pct.
+     - exists
+   * - X3
+     - high
+     - The swap leaves the area-scaled series resistance and self-heating of the pair, about 5e-5 of DVBE at
+       slow_cold with two devices a side, above the 2e-5 aim. The DVBE measurement had no null check at the 1 uV
+       level.
+     - The pair is resized before the row is written, and a null check compares the nominal run at a tight
+       tolerance.
+     - Each pair size with its spread in doc/corners.rst (ten npn13G2 a side chosen), ``make dvbe-null``.
+     - exists
+   * - X5
+     - medium
+     - Every new figure run in CI at every corner would take CI to 210 to 290 CPU minutes.
+     - New rows run only where they bind, and sweeps are make targets with recorded results.
+     - The wall and CPU time of ``.ci/run`` in the README.
+     - exists
 
 Departures from the plan
 ------------------------
@@ -184,7 +233,7 @@ in the runs so far, and each is a case for the next review.
      - VSS added for the wire loads and the drain capacitors
    * - sequencer current
      - about 0.5 uA, with 0.15 uA for its clock buffers
-     - 1.47 uA at k = 2 with the k check, from the mapped netlist's activity (62 flip-flops)
+     - 1.63 uA at k = 2 with the k check and CHOP, from the mapped netlist's activity (68 flip-flops)
    * - unit current at fast_hot
      - 0.437 uA
      - 0.449 uA in the model bench's DC run on the extracted core (0.445 uA to 0.452 uA with its skew)

@@ -107,6 +107,17 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    missing step. Antenna violations are now read from the router's metrics, and its DRC count must agree with its
    report.
 
+3.12 CHOP missed the first cycle after the start
+   The first dem run with a chopped lead-in was straight throughout. The cosimulated sequencer leaves its reset two
+   DEMCLK edges after the start and CHOP needs two more through its synchroniser, which is held in reset with the
+   rest, but the stimulus brought the first sample edge at the fourth edge. The dem bench now brings it at the
+   seventh, and the datasheet states that a first cycle that begins within four edges of the release is straight.
+
+3.13 Clock root over its fanout limit
+   With the six flip-flops of the chopping mode the sequencer has 68, and the flow's clock tree gave its root
+   buffer 16 leaf buffers against the constraint's fanout of 8, at both corners. A larger sink cluster did not
+   change the tree. Buffers at the tree's branching points split the root, at 31 clock buffers instead of 17.
+
 4 Benches
 ---------
 
@@ -135,6 +146,15 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    Once the atest bench became a command bench, signoff kept its output in command.log and no longer in run.log, so
    the yield script found no samples. It now reads command.log, and its tests write their samples there.
 
+4.6 Comparison read as a redirection
+   The first ratio run with the pin check stopped with no pin_errors vector, because ngspice's control language
+   took '<' in a let line as a redirection. The comparisons are written lt and gt.
+
+4.7 Null check took nan for a number
+   The first comparison script of the DVBE null check tested its figures with Tcl's string is double, which
+   accepts nan, and its own test with a garbled figure caught it. It now uses the numeric pattern of the other
+   readers.
+
 5 Corners and mismatch
 ----------------------
 
@@ -156,6 +176,14 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    the new one conducted. Note that at this current the VCAS step is half the cause, unlike at tt (1.3). The VCAS
    capacitor was raised to 4 pF and the drain capacitors to 4.5 um square, and the lowest switch current on the
    extracted core is now 65% of the unit current there.
+
+5.4 Chopped DVBE spread with two npn13G2 a side
+   With the pair of two npn13G2 a side the mean of the straight and chopped DVBE had a sigma/mean of 1.10e-4 over
+   the 30 mismatch samples at slow_cold, k = 2 (run CM-2), against the row's 2e-5. It followed the unit current
+   closely (correlation 0.92, 108 uV per uA), whose spread of 8.8% comes from the bias, through the series
+   resistance of the pair, and the rest was the random area of each device. A DC study of both phases (make
+   pair-sizing) gave 6.4e-5 to 7.6e-5 for two devices a side, 3.7e-5 for four, 2.3e-5 for six, 1.7e-5 for eight
+   and 1.3e-5 for ten. Each side is now ten npn13G2, which reads 1.48e-5 in the transient (run S10).
 
 6 Drawn core
 ------------
@@ -221,3 +249,21 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    The first check of the model's bus currents in logic_tb allowed 1 pA, but the model's nodes start at 0 V and
    the output-resistance term of seven units is about 12 pA until they charge. The tolerance is now 100 pA, far
    below the 4 nA that the bench sets between units.
+
+7.8 Chopped DVBE off with a slope for each node
+   The model's diode law held an ideality for each node, fitted at that node's own straight current. In the
+   chopped phase each node carries the other current, and the chopped DVBE of a matched pair read -216 uV to
+   +537 uV off the straight one. Both nodes now share one slope, the secant through the one-unit and the six-unit
+   working points, which leaves 0.22 uV.
+
+7.9 Output resistance held over a phase change
+   The model held each bus's output-resistance term at the voltage where a routing began, so after a phase change
+   the 47 mV swing of both nodes kept the wrong current for a whole period, about 1.1 uV of DVBE. The term is now
+   taken at the voltage that each step ends on.
+
+7.10 Model's DC run stalled with the larger pair
+   With ten npn13G2 a side the model's DC run at tt stopped at its last point, position 7 with both buses 30 mV
+   lower, where every unit is on TBUS and the pair carries no current, and the node admittance after it found no
+   operating point either. More gmin and source steps, or the sweep run backwards, failed the same way. A current
+   of one unit now feeds each side at position 7 alone, where only the test currents are read, and the run takes
+   28 s instead of 140 s.

@@ -7,6 +7,11 @@ single unit one place per DEM clock period, and the DEM clock runs at exactly 7k
 so every sample cycle holds exactly k whole rotations (k = 1 or 2, set by KSEL). Averaged over a sample cycle the
 emitter-current ratio is 6 whatever the unit mismatch.
 
+A CHOP input swaps the roles of the two sides for whole sample cycles: in the chopped phase the single unit feeds
+VBE2 and the other six feed VBE1. The mean of the two phases' ΔVBE loses the saturation-current mismatch of the
+sensing pair, which neither DEM nor the current ratio can see, and PHASE gives the phase of each cycle that DEM_OK
+vouches for.
+
 The steering switches are cascodes, not switches in triode. An on switch has its gate at VCAS and works saturated,
 so the unit drain sits at the same voltage whichever side it feeds. During the make-before-break overlap a unit's
 current is shared between two saturated switches, and VBE2 is never shorted to VBE1.
@@ -49,7 +54,7 @@ on VDD.
 | TEST_EN | input | high freezes the pointer and routes the selected unit to ATEST |
 | TEST_SEL2..0 | input | unit code 0 to 6; code 7 selects no unit |
 | ATEST | analog | test output, forced to 0.70 V by the tester |
-| VBE1, VBE2 | analog | the sensing pair fed by one and by six units |
+| VBE1, VBE2 | analog | the sensing pair, fed by one and by six units, swapped in the chopped phase |
 | DEM_OK | output | high while the last sample cycle held exactly 7k DEM periods routed by the pointer |
 | PHASE | output | phase of the sample cycle that DEM_OK judges, high for chopped |
 
@@ -62,63 +67,99 @@ a sample cycle, and at the third otherwise, while the routing holds with one uni
 
 ## 3 Results
 
-The figures come from run S7, a whole run of `.ci/run` on a fresh clone of main (commit 3e3fbcd) on 2026-12-21 with
-CI=true and an empty HOME, which ended with SIGNOFF PASS for both configurations. In the main configuration the
-drawn cells unit_array and npn_pair are simulated from their extracted layout (capacitance only) and the other leaves
-from their schematics, with wire loads, so the source column reads "extracted core". The worst figure over the
-corners and both settings of KSEL is given, with where it occurred. doc/datasheet.rst holds the same figures with
-the curves.
+The figures come from run S10, a whole run of `.ci/run` on a fresh clone of main (commit 5e795a6) on 2026-12-21 with
+CI=true and an empty HOME, with the pair of ten npn13G2 a side. Both configurations were judged in it, and every
+row of the main configuration was met except model_agreement, whose block run at tt stopped at an operating point
+(doc/failures.rst, 7.10). The model and modulator figures at tt therefore come from runs MT-1 and MD-1, the same
+benches run alone at tt after the fix. In the main configuration the drawn cells unit_array and npn_pair are
+simulated from their extracted layout (capacitance only) and the other leaves from their schematics, with wire
+loads, so the source column reads "extracted core". The worst figure over the corners and both settings of KSEL is
+given, with where it occurred. doc/datasheet.rst holds the same figures with the curves.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| ratio_typical | within 0.1% | -0.0065% | tt, k = 2 | extracted core |
-| ratio_corners | within 0.4% | -0.0184% | fast_hot, k = 2 | extracted core |
-| ratio_mismatch | sigma at most 0.05% | 0.0275% (30 samples) | slow_cold, k = 2 | extracted core |
+| ratio_typical | within 0.1% | -0.0049% | tt, k = 2 | extracted core |
+| ratio_corners | within 0.4% | -0.0160% | fast_hot, k = 2 | extracted core |
+| ratio_mismatch | sigma at most 0.05% | 0.0196% (30 samples) | slow_cold, k = 2 | extracted core |
 | function_typical | 0 errors | 0 | tt, k = 1 and 2 | extracted core |
 | function_corners | 0 errors | 0 | every corner, k = 1 and 2 | extracted core |
-| atest_match | within 1% | 0.0082% | slow_cold | extracted core |
-| test_leakage | within 0.02% | -0.000036% | fast_hot | extracted core |
+| atest_match | within 1% | 0.0045% | fast_hot | extracted core |
+| test_leakage | within 0.02% | -0.000061% | fast_hot | extracted core |
 | startup | at most 50 us | 15.2 us | slow_cold | extracted core |
 | bias_stability | at least 45 deg | 85.3 deg | slow_cold | extracted core |
-| supply_current | at most 8 uA | 6.33 uA | tt, k = 2 | extracted core and gate activity |
-| model_agreement | within 0.05% | 0.0075% | slow_cold | model against extracted core |
-| modulator_noise (stretch) | at most 1 dB | -0.27 dB | tt, k = 1 and 2 | model |
-| logic_bench | 0 failures | 0 (466 checks) | Icarus | RTL and model |
+| supply_current | at most 8 uA | 6.50 uA | tt, k = 2 | extracted core and gate activity |
+| model_agreement | within 0.05% | -0.0077% | fast_hot | model against extracted core |
+| modulator_noise (stretch) | at most 1 dB | -0.18 dB | tt | model |
+| logic_bench | 0 failures | 0 (668 checks) | Icarus | RTL and model |
 | logic_reset | 0 unknown | 0 | Icarus | RTL |
 | flow_violations | 0 | 0 | routed sequencer | OpenROAD flow |
-| flow_setup_slack | at least 0 ns | 19.64 ns | slow Liberty, 5% derate | routed sequencer |
-| flow_hold_slack | at least 0 ns | 0.15 ns | fast Liberty, 5% derate | routed sequencer |
+| flow_setup_slack | at least 0 ns | 19.63 ns | slow Liberty, 5% derate | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.14 ns | fast Liberty, 5% derate | routed sequencer |
 
 The project's own rows of the main configuration are listed below, from the same run and source.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | overlap_min | at least 1 ns | 3.00 ns | fast_hot, k = 1 |
-| overlap_max | at most 5 ns | 3.70 ns | slow_cold, k = 2 |
+| overlap_max | at most 5 ns | 3.69 ns | slow_cold, k = 2 |
 | switch_current_dip | at least 50% | 67.7% | tt, k = 1 |
 | function_cold_fast | 0 errors | 0 | fast_hot at 0 C, k = 2 |
-| cycle_agreement | within 20 ppm | -0.85 ppm | fast_hot, k = 2 |
-| leakage_null | within 20 ppm | 0 ppm | fast_hot |
+| cycle_agreement | within 20 ppm | -0.36 ppm | slow_cold, k = 2 |
+| leakage_null | within 20 ppm | -0.36 ppm | fast_hot |
 | atest_code7 | within 1 nA | 0.11 nA | fast_hot |
+| chopped_typical | within 0.1% | -0.0032% | tt, k = 2 |
+| chopped_corners | within 0.4% | -0.0149% | fast_hot, k = 2 |
+| phase_pins | 0 errors | 0 | every corner, k = 1 and 2 |
+| dvbe_chopped_spread | sigma/mean at most 2e-5 | 1.48e-5 (0.64 uV, 4.0 mK at 273 K) | slow_cold, k = 2 |
+| dvbe_straight_spread (stretch) | sigma/mean at most 2e-5 | 2.19e-2 (941 uV, 6.0 K at 273 K) | slow_cold, k = 2 |
+| chop_edge_function | 0 errors | 0 | every corner, k = 1 and 2 |
+| chop_edge_dip | at least 50% | 62.2% | tt, k = 1 |
+| chop_edge_overlap_min | at least 1 ns | 3.01 ns | fast_hot, k = 2 |
+| chop_edge_overlap_max | at most 5 ns | 3.69 ns | slow_cold, k = 1 |
 
-The four planted faults are caught in the same run. driver_strengths_swapped (steer_driver with its pull-up and
-pull-down strengths exchanged) gives 56 errors on function_typical, steer_pullup_long (the driver's pull-up drawn
-10 um long) moves model_agreement to 0.073% to 0.094% at the three corners, dem_ok_late_clear (DEM_OK cleared one
-DEM period late on a stopped SCLK) gives 4 failures on logic_bench, and unit_finger_swap in `signoff/core.toml`
-moves a unit's centroid by 4.95 um.
+The straight spread row is a stretch row, printed beside the chopped one and gating nothing, because the straight
+phase alone carries the saturation-current mismatch of the pair, which only chopping removes.
+
+Three of the four planted faults are caught in the same run. driver_strengths_swapped (steer_driver with its
+pull-up and pull-down strengths exchanged) gives 56 errors on function_typical, dem_ok_late_clear (DEM_OK cleared
+one DEM period late on a stopped SCLK) gives 8 failures on logic_bench, and unit_finger_swap in `signoff/core.toml`
+moves a unit's centroid by 4.95 um. steer_pullup_long (the driver's pull-up drawn 10 um long) could not be judged in
+S10, because model_agreement itself gave no value at tt. @PULLUP@
+
+The chopping mode swaps the roles of the two sides for whole sample cycles (doc/datasheet.rst, section 5.4). The
+ratio bench judges a straight cycle, a phase-change cycle and a chopped cycle that follows it, and reads VBE1 and
+VBE2 10 ns before every DEMCLK rising edge, as the modulator samples them. A mismatch sample ends after the
+phase-change cycle and takes its chopped DVBE from that cycle's end-of-period samples, which read within 0.08 uV
+of the following cycle's at every corner in the nominal runs. The sampled DVBE is listed below for the nominal
+runs of S10 at k = 2.
+
+| Corner | Straight | Chopped | Mean | Mean above VT ln 6 |
+|---|---|---|---|---|
+| tt | 47429.04 uV | 47429.13 uV | 47429.09 uV | 1085 uV |
+| slow_cold | 42972.07 uV | 42972.13 uV | 42972.10 uV | 796 uV |
+| fast_hot | 57135.91 uV | 57135.92 uV | 57135.92 uV | 1836 uV |
+
+The mean sits above VT ln 6 mostly through the ideality of npn13G2 (about 1.02), which a one-point trim removes.
+Over mismatch the straight DVBE has a sigma of 941 uV, from the pair's saturation currents, and the mean of both
+phases 0.64 uV, which follows the unit current through the pair's series resistance (14.5 uV per uA over the
+samples, against a unit-current sigma of 8.8% set by the bias). With two npn13G2 a side the chopped spread was
+1.10e-4 (run CM-2), and doc/corners.rst, section 3, gives every size that was tried. The null check of the
+measurement (``make dvbe-null``) compares the nominal run at slow_cold, k = 2, with the same run at reltol 1e-6 and
+a 5 ns step, and its largest difference is 0.0006 uV (run NL-1).
 
 The real-number model (model/sopra_ratio_model.sv, doc/model.rst) runs the sequencer RTL and takes its unit
-currents, output resistances, transition charges and VBE nodes from block runs at each corner. With three units
-skewed by 0.35 mV to 0.7 mV of threshold, so that the positions differ by 2%, its per-position ratios agree with
-the whole core's within 0.0053% at tt, 0.0075% at slow_cold and -0.0038% at fast_hot (k = 2), and the load term
-that the VBE nodes take is 0.036% to 0.042% of a position's charge on both sides. With the units unskewed the model
-agrees within 0.0054% at tt (run MU-1, `make model-unskewed`). The modulator bench gives 10.8 mK
-rms of conversion noise with matched units, 10.5 mK with 1% mismatch and whole rotations at k = 1 and 2, 13.6 mK
-with DEM off (offset -1.56 K) and 60.1 mK with a conventional DEM that moves one position per sample cycle. The
-sequencer's bench logic_tb runs 466 checks on the RTL and the model together. The routed sequencer has 262 cells
-(62 flip-flops), with 999 ns of recovery slack at the slow corner and 0.20 ns of removal slack at the fast corner
-on the synchronised reset. The setup figure is the 20 ns bound that the constraints put on the asynchronous inputs
-into their first synchroniser stages.
+currents, output resistances, transition charges and VBE nodes from block runs at each corner. Its pair swaps its
+roles with the phase, with the chopped transition charges from a chopped steering run. With three units skewed by
+0.35 mV to 0.7 mV of threshold, so that the positions differ by 2%, its per-position ratios agree with the whole
+core's within 0.0043% at tt (run MT-1), 0.0063% at slow_cold and -0.0077% at fast_hot (S10, k = 2). The
+modulator bench (run MD-1) gives 9.8 mK rms of conversion noise with matched units, 9.6 mK with 1%
+mismatch and whole rotations, 19.5 (offset -1.43 K) mK with DEM off and 59.7 mK with a conventional DEM that moves one
+position per sample cycle. With the pair's saturation currents drawn from the kit's area sigma, system-level
+chopping (two half conversions with CHOP toggled, averaged) moves the offset from -262 mK to -47 mK, with 11.2 mK of noise either way, for one draw of ten devices a side. What chopping leaves is the common area error of both sides, which moves VBE1, and the unit term of k = 1, both for the one-point trim.
+The sequencer's bench logic_tb runs 668 checks on the RTL and the model together, 502 of its cycles chopped. The
+routed sequencer has 357 cells (68 flip-flops), with 999 ns of recovery slack at the slow corner and 0.20 ns of
+removal slack at the fast corner on the synchronised reset. The setup figure is the 20 ns bound that the
+constraints put on the asynchronous inputs into their first synchroniser stages.
 
 The overlap is counted while both switches of a unit carry more than 10% of its current. switch_current_dip is the
 lowest sum of a unit's switch currents at a DEM edge as a share of its mean, which function_errors counts as a float
@@ -126,20 +167,20 @@ below 50%. function_cold_fast keeps the crossed corner ff, 1.32 V, 0 C with high
 current is least and the first circuit floated at every transition (doc/corners.rst, section 2.3).
 
 The supply figure is the core's mean VDD current from the transistor-level transient (4.87 uA at k = 2), with the
-sequencer in cosimulation, plus the sequencer's own current (1.47 uA at k = 2 with the k check). That part comes
+sequencer in cosimulation, plus the sequencer's own current (1.63 uA at k = 2 with the k check and CHOP). That part comes
 from another simulation: the Yosys-mapped sg13g2_stdcell netlist runs in Icarus over the same two cycles, and
 OpenSTA's report_power turns its activity into power with the typical Liberty. The transistor-level gate netlist
 could not be used, because the kit's flip-flops stop ngspice at clock edges (see doc/failures.rst).
 
-The headroom at slow_cold, from the operating point of the loop bench with all seven units on VBE2 (run S7,
+The headroom at slow_cold, from the operating point of the loop bench with all seven units on VBE2 (run S10,
 extracted core), is compared below with the budget of the plan.
 
 | Item | Figure | Budget |
 |---|---|---|
-| unit source VSD | 206 mV | at least 150 mV |
-| cascode switch VSD | 152 mV | at least 120 mV |
+| unit source VSD | 207 mV | at least 150 mV |
+| cascode switch VSD | 190 mV | at least 120 mV |
 | NMOS tail VDS | 400 mV | fits under VBE1 |
-| VBE2 (seven units) | 721 mV | about 734 mV |
+| VBE2 (seven units) | 683 mV | about 734 mV |
 
 The ratio's spread over mismatch comes mostly from the threshold difference between a unit's S1 and S6 switches
 (about 0.020% of sigma), because an on switch moves the unit drain by its own offset. DEM cancels the mismatch of
@@ -156,7 +197,7 @@ the change lies within the 13% standard error of a sigma from 30 samples. It mee
 unit_array and npn_pair are drawn by the Magic scripts in layout/ from the kit's device generators, with npn13G2
 read from the kit's cells. Each unit source is two fingers of 2 um by 8 um in the row D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D,
 each unit's three switches sit together with S1 beside S6, and VBE1 runs between two VSS shields. The NPN row is
-D Q1A Q2A Q2B Q1B D. `signoff/core.toml` judges both cells alone, with the figures below from run S7.
+ten npn13G2 a side in the pattern D A B B A A B B A ... A B B A D. `signoff/core.toml` judges both cells alone, with the figures below from run S7.
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
@@ -166,7 +207,7 @@ D Q1A Q2A Q2B Q1B D. `signoff/core.toml` judges both cells alone, with the figur
 | npn_centroid, Q1 against Q2 centroid | at most 0.05 um | 0 um | layout |
 | switch_match, S1 against S6 into 0.70 V and 0.75 V | at most 200 ppm | 130 ppm at slow_cold (36 at tt, 29 at fast_hot) | extracted unit_array |
 | unit_array size | | 161 um x 24.2 um, 274 fF of wiring | layout |
-| npn_pair size | | 39.4 um x 9.4 um, 11 fF of wiring | layout |
+| npn_pair size | | 144.3 um x 9.4 um, 47.7 fF of wiring | layout |
 
 The centroid rows read each device's centre as drawn, because the extraction holds no gradient and a simulated row
 can't see a broken common centroid. The planted fault unit_finger_swap exchanges two fingers of units 0 and 1, keeps
@@ -222,6 +263,8 @@ Everything is built from source. On a fresh machine of this kind, these commands
 | `make logic-tb` | the sequencer's self-checking bench with the model in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow |
 | `make ratio-sweep` | ratio bench at tt over 0 C to 85 C at 1.08 V, 1.2 V and 1.32 V, outside CI (build/corners/sweep.log) |
+| `make pair-sizing` | DC study of the pair's size for the chopping mode, outside CI (build/corners/pair_sizing.log) |
+| `make dvbe-null` | null check of the sampled ΔVBE against a tight run, outside CI (build/corners/dvbe_null.log) |
 | `make datasheet-plots` | generates the datasheet curves doc/*.png from the sweep and from runs it makes (needs gnuplot) |
 
 CI runs `.ci/run`, which installs the system packages it needs, builds everything, runs `signoff run` whole on each
