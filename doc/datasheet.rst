@@ -200,7 +200,9 @@ The corners are listed below.
 The rows of the specification are listed below with the worst figure over the three corners and both settings of
 KSEL, where each occurred, and its source. "Extracted core" means that unit_array and npn_pair are simulated from
 their extracted layout (capacitance only) and the other leaves from their schematics with wire loads, with the
-sequencer in cosimulation. Every figure comes from run S7, a whole CI run on a fresh clone.
+sequencer in cosimulation. The figures come from run S10, a whole CI run on a fresh clone, except the model's at tt
+and the modulator's, which come from runs MT-1 and MD-1 of the same benches after the fix of doc/failures.rst,
+7.10. The specification's ratio rows judge the straight phase.
 
 .. list-table::
    :header-rows: 1
@@ -213,17 +215,17 @@ sequencer in cosimulation. Every figure comes from run S7, a whole CI run on a f
      - Source
    * - ratio_typical, averaged ratio against 6.000
      - within 0.1%
-     - -0.0065%
+     - -0.0049%
      - tt, k = 2
      - extracted core
    * - ratio_corners
      - within 0.4%
-     - -0.0184%
+     - -0.0160%
      - fast_hot, k = 2
      - extracted core
    * - ratio_mismatch, sigma of 30 samples
      - at most 0.05%
-     - 0.0275%
+     - 0.0196%
      - slow_cold, k = 2
      - extracted core
    * - function_typical, rotation and make-before-break errors
@@ -238,12 +240,12 @@ sequencer in cosimulation. Every figure comes from run S7, a whole CI run on a f
      - extracted core
    * - atest_match, ATEST against the unit's in-circuit current
      - within 1%
-     - 0.0082%
-     - slow_cold
+     - 0.0045%
+     - fast_hot
      - extracted core
-   * - test_leakage, ratio shift with TEST_EN low
+   * - test_leakage, ratio shift from the test path
      - within 0.02%
-     - -0.000036%
+     - -0.000061%
      - fast_hot
      - extracted core
    * - startup, 95% of the bias current after a 10 us ramp
@@ -258,46 +260,46 @@ sequencer in cosimulation. Every figure comes from run S7, a whole CI run on a f
      - extracted core
    * - supply_current, test mode off
      - at most 8 uA
-     - 6.33 uA
+     - 6.50 uA
      - tt, k = 2
      - extracted core and gate activity
-   * - model_agreement, per-position ratio of model against transistors
+   * - model_agreement, per-position ratio
      - within 0.05%
-     - 0.0075%
-     - slow_cold
+     - -0.0077%
+     - fast_hot
      - model and extracted core
    * - modulator_noise (stretch), against matched units
      - at most 1 dB
-     - -0.27 dB
+     - -0.18 dB
      - tt, k = 1 and 2
-     - model
-   * - logic_bench, failures of logic_tb
+     - model, run MD-1
+   * - logic_bench, failures
      - 0
-     - 0 (466 checks)
+     - 0 (668 checks)
      - Icarus
      - RTL and model
-   * - logic_reset, unknown outputs after reset
+   * - logic_reset, unknown outputs
      - 0
      - 0
      - Icarus
      - RTL
-   * - flow_violations, routed sequencer
+   * - flow_violations
      - 0
      - 0
      - routed layout
      - OpenROAD flow
    * - flow_setup_slack, 5% derate
      - at least 0 ns
-     - 19.64 ns
+     - 19.63 ns
      - slow Liberty
      - routed layout
    * - flow_hold_slack, 5% derate
      - at least 0 ns
-     - 0.15 ns
+     - 0.14 ns
      - fast Liberty
      - routed layout
 
-The project's own rows, from the same run, are listed below.
+The project's own rows are listed below, from the same run on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -307,40 +309,76 @@ The project's own rows, from the same run, are listed below.
      - Limit
      - Worst figure
      - Where
-   * - overlap_min, shortest make-before-break overlap
+   * - overlap_min
      - at least 1 ns
      - 3.00 ns
      - fast_hot, k = 1
-   * - overlap_max, longest overlap
+   * - overlap_max
      - at most 5 ns
-     - 3.70 ns
+     - 3.69 ns
      - slow_cold, k = 2
-   * - switch_current_dip, lowest switch current of a unit at an edge
+   * - switch_current_dip
      - at least 50%
      - 67.7%
      - tt, k = 1
-   * - function_cold_fast, function at ff, 1.32 V, 0 C, high rhigh
+   * - function_cold_fast
      - 0
      - 0
      - fast_hot at 0 C, k = 2
-   * - cycle_agreement, second judged cycle against the first
+   * - cycle_agreement, two straight cycles after a phase change
      - within 20 ppm
-     - -0.85 ppm
-     - fast_hot, k = 2
+     - -0.36 ppm
+     - slow_cold, k = 2
    * - leakage_null, two identical open copies
      - within 20 ppm
-     - 0 ppm
+     - -0.36 ppm
      - fast_hot
    * - atest_code7, ATEST current at code 7
      - within 1 nA
      - 0.11 nA
      - fast_hot
+   * - chopped_typical, chopped cycle's ratio against 6.000
+     - within 0.1%
+     - -0.0032%
+     - tt, k = 2
+   * - chopped_corners
+     - within 0.4%
+     - -0.0149%
+     - fast_hot, k = 2
+   * - phase_pins, DEM_OK and PHASE levels
+     - 0
+     - 0
+     - every corner, k = 1 and 2
+   * - dvbe_chopped_spread, sigma/mean of the two phases' mean DVBE
+     - at most 2e-5
+     - 1.48e-5
+     - slow_cold, k = 2
+   * - dvbe_straight_spread (stretch), sigma/mean of the straight DVBE
+     - at most 2e-5
+     - 2.19e-2
+     - slow_cold, k = 2
+   * - chop_edge_function, phase-change cycle
+     - 0
+     - 0
+     - every corner, k = 1 and 2
+   * - chop_edge_dip, at the phase-change edge
+     - at least 50%
+     - 62.2%
+     - tt, k = 1
+   * - chop_edge_overlap_min
+     - at least 1 ns
+     - 3.01 ns
+     - fast_hot, k = 2
+   * - chop_edge_overlap_max
+     - at most 5 ns
+     - 3.69 ns
+     - slow_cold, k = 1
 
 4.2 Ratio over supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The averaged ratio error at typical process, k = 2, is plotted below against temperature at three supplies (run
-TS-2, ``make ratio-sweep``, extracted core). It stays between -0.017% and -0.003% over 0 C to 85 C and 1.08 V to
+TS-2, ``make ratio-sweep``, extracted core, with the earlier pair of two npn13G2 a side). It stays between -0.017% and -0.003% over 0 C to 85 C and 1.08 V to
 1.32 V, and moves most at 85 C.
 
 .. image:: ratio_temperature.png
@@ -370,7 +408,7 @@ The model ``sopra_ratio_model`` (model/sopra_ratio_model.sv, described in doc/mo
 takes its unit currents, output resistances, transition charges and VBE nodes from block runs at each corner. The
 model bench compares its per-position ratios with the whole core's at k = 2, with three units skewed by 0.35 mV to
 0.7 mV of threshold so that the positions differ by about 2%. Its figures at each corner are listed below (run
-S7, extracted core against the model).
+MT-1 at tt and S10 at the other corners, extracted core against the model).
 
 .. list-table::
    :header-rows: 1
@@ -381,20 +419,20 @@ S7, extracted core against the model).
      - slow_cold
      - fast_hot
    * - ratio_dev_pct, worst position (limit 0.05%)
-     - 0.0053%
-     - 0.0075%
-     - -0.0038%
+     - 0.0043%
+     - 0.0063%
+     - -0.0077%
    * - load term, model
-     - 0.042%
+     - 0.044%
+     - 0.039%
      - 0.037%
-     - 0.036%
    * - load term, transistors
-     - 0.042%
+     - 0.044%
+     - 0.039%
      - 0.037%
-     - 0.036%
    * - transition charge, largest share of a position
      - 0.029%
-     - 0.027%
+     - 0.028%
      - 0.025%
    * - charge after the 50 ns window, left out
      - 0.020%
@@ -408,7 +446,7 @@ S7, extracted core against the model).
 With the units left unskewed the positions differ by 0.008% and the model agrees within 0.0054% at tt, where the
 load term falls to below 0.0001% (run MU-1, ``make model-unskewed`` on commit c51ad5c). The skewed bench therefore
 tests the unit currents and the load term that the unskewed one cannot see. The per-position ratios at tt are
-plotted below (run DP-1), with the difference in ppm on the right axis, whose range is the limit of 0.05%.
+plotted below (run DP-1, before the chopping mode), with the difference in ppm on the right axis, whose range is the limit of 0.05%.
 
 .. image:: model_positions.png
    :width: 80%
@@ -422,7 +460,7 @@ mismatch. Each sample cycle integrates the cycle's mean DVBE and VBE1 at the end
 conversions are spread from 0 C to 85 C, with the unit currents PTAT and the pair's saturation current following
 the textbook silicon law. The noise is the standard deviation of the conversion error about its mean, and the
 offset its mean, both in mK through the slope of temperature against the ideal ratio. The figures are listed below
-(run S7, model).
+(run MD-1, model, with the block runs of the pair of ten npn13G2 a side).
 
 .. list-table::
    :header-rows: 1
@@ -433,36 +471,64 @@ offset its mean, both in mK through the slope of temperature against the ideal r
      - Against matched (dB)
      - Offset (mK)
    * - matched units
-     - 10.8
+     - 9.8
      - 0
-     - -2.6
+     - -2.9
    * - DEM, k = 1
-     - 10.5
-     - -0.27
-     - 25.4
+     - 9.6
+     - -0.18
+     - 25.1
    * - DEM, k = 2
-     - 10.5
-     - -0.27
-     - 25.4
+     - 9.6
+     - -0.18
+     - 25.1
    * - DEM off (unit 0 single throughout)
-     - 13.6
-     - 2.01
-     - -1561.5
+     - 19.5
+     - 5.98
+     - -1428.5
    * - conventional DEM, one position a sample cycle
-     - 60.1
-     - 14.91
-     - 24.9
+     - 59.7
+     - 15.71
+     - 21.9
 
 .. image:: modulator_noise.png
    :width: 70%
 
+The plot comes from run DP-1, before the chopping mode and the pair of ten npn13G2 a side.
+
 With whole rotations in every sample cycle the noise stays at the level of matched units, and the offset of about
-28 mK against matched units comes from the 0.36% lower mean of the drawn unit currents, which moves VBE1, not from
-the ratio. A conventional DEM that moves one position per sample cycle raises the noise by about 15 dB, and DEM off
-leaves an offset of 1.56 K. Section 3.4 of "Architectural Solutions for Analog Imperfections in ΔΣ
+28 mK against matched units comes from the lower mean of the drawn unit currents, which moves VBE1, not from
+the ratio. A conventional DEM that moves one position per sample cycle raises the noise by about 16 dB, and DEM off
+leaves an offset of 1.43 K. Section 3.4 of "Architectural Solutions for Analog Imperfections in ΔΣ
 Analog-to-Digital Based Systems" reports, for 1% mismatch, 150 mK rms with a conventional DEM against 25 mK rms with
 whole rotations, a rise of 15.6 dB, and equal noise with DEM off and with the proposed scheme. The bench gives the
 same picture. Its matched noise is quantization alone, because the model is noiseless.
+
+The bench also converts with system-level chopping, as in section 3.3.1 of the same work: each conversion is two
+half conversions at k = 1 with CHOP toggled through the model's pin, and the two results are averaged. The pair's
+saturation currents are drawn from a fixed seed with the kit's 10% area sigma a device, ten devices a side. The
+figures are listed below (run MD-1, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Conversion
+     - DVBE shift (uV)
+     - Offset (mK)
+     - Noise (mK rms)
+   * - straight only
+     - -74.9
+     - -261.6
+     - 11.2
+   * - chopped, mean of two halves
+     - 0.11
+     - -47.0
+     - 11.2
+
+What chopping leaves is the common area error of both sides, which moves VBE1 (284 uV here) and needs the
+one-point trim, and the unit term of k = 1. Averaging two conversions also leaves a term in the square of
+ln(Is1/Is2), which is small for ten devices a side.
 
 5 Modes
 -------
@@ -654,34 +720,49 @@ sequencer's routed layout.
    * - make-before-break overlap, shortest
      - at least 1 ns
      - 3.00 ns
-     - fast_hot, k = 1, extracted core, S7
+     - fast_hot, k = 1, extracted core, S10
    * - make-before-break overlap, longest
      - at most 5 ns
-     - 3.70 ns
-     - slow_cold, k = 2, extracted core, S7
+     - 3.69 ns
+     - slow_cold, k = 2, extracted core, S10
    * - lowest total switch current of a unit at a DEM edge
      - at least 50%
      - 67.7%
-     - tt, k = 1, extracted core, S7
+     - tt, k = 1, extracted core, S10
+   * - overlap at the phase-change edge, shortest
+     - at least 1 ns
+     - 3.01 ns
+     - fast_hot, k = 2, extracted core, S10
+   * - overlap at the phase-change edge, longest
+     - at most 5 ns
+     - 3.69 ns
+     - slow_cold, k = 1, extracted core, S10
+   * - lowest total switch current at the phase-change edge
+     - at least 50%
+     - 62.2%
+     - tt, k = 1, extracted core, S10
    * - routed sequencer, route violations
      - 0
      - 0
-     - routed layout, S7
+     - routed layout, S10
    * - worst setup slack, 5% derate
      - at least 0 ns
-     - 19.64 ns
-     - slow Liberty, routed layout, S7
+     - 19.63 ns
+     - slow Liberty, routed layout, S10
    * - worst hold slack, 5% derate
      - at least 0 ns
-     - 0.15 ns
-     - fast Liberty, routed layout, S7
+     - 0.14 ns
+     - fast Liberty, routed layout, S10
    * - recovery and removal on the synchronised reset
      - at least 0 ns
      - 999 ns and 0.20 ns
-     - slow and fast Liberty, routed layout, S7
+     - slow and fast Liberty, routed layout, S10
+
+At a phase change five units change side at once, against two at an ordinary DEM edge, and their falling gates
+step VCAS further, so the lowest switch current there is about 5% of the unit current below the ordinary edges'.
 
 The flow constrains DEMCLK at 2.0 us, 9% faster than at k = 2, and SCLK as a clock of 14 DEMCLK periods from the
-same source. RST_N, TEST_EN and TEST_SEL reach only their first synchroniser stages, so they are bounded by a
+same source. RST_N, TEST_EN, TEST_SEL and CHOP reach only their first synchroniser stages, so they are bounded by a
 maximum delay of 20 ns with no hold check, and KSEL is static. The outputs must settle within 50 ns of the DEMCLK
 rising edge. The setup figure is therefore the 20 ns bound on the asynchronous inputs, and the worst clocked setup
 path has far more slack. Each corner is timed alone on the routed layout, with the parasitics that OpenRCX extracts
@@ -717,7 +798,8 @@ listed below.
 unit_array and npn_pair are drawn by Magic scripts from the kit's device generators, with npn13G2 read from the
 kit's cells. Each unit source is two fingers in the row D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D, so that every unit has its
 centroid at the centre of the row, each unit's three switches sit together with S1 beside S6, and VBE1 runs between
-two VSS shields. The figures of the drawn cells, from ``signoff/core.toml`` (run S7), are listed below.
+two VSS shields. The NPN row holds ten npn13G2 a side in the pattern D A B B A A B B A ... A B B A D, so that both
+sides share one centroid. The figures of the drawn cells, from ``signoff/core.toml`` (run S10), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -740,7 +822,7 @@ two VSS shields. The figures of the drawn cells, from ``signoff/core.toml`` (run
      - 0 um
    * - S1 against S6 current into 0.70 V and 0.75 V
      - at most 200 ppm
-     - 130 ppm at slow_cold, 36 ppm at tt, 29 ppm at fast_hot (extracted unit_array)
+     - 130 ppm at slow_cold, 29 ppm at fast_hot (extracted unit_array)
    * - unit_array size
      -
      - 161 um x 24.2 um

@@ -196,8 +196,9 @@ the change lies within the 13% standard error of a sigma from 30 samples. It mee
 
 unit_array and npn_pair are drawn by the Magic scripts in layout/ from the kit's device generators, with npn13G2
 read from the kit's cells. Each unit source is two fingers of 2 um by 8 um in the row D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D,
-each unit's three switches sit together with S1 beside S6, and VBE1 runs between two VSS shields. The NPN row is
-ten npn13G2 a side in the pattern D A B B A A B B A ... A B B A D. `signoff/core.toml` judges both cells alone, with the figures below from run S7.
+each unit's three switches sit together with S1 beside S6, and VBE1 runs between two VSS shields. The NPN row
+holds ten npn13G2 a side in the pattern D A B B A A B B A ... A B B A D, 22 devices with the dummies.
+`signoff/core.toml` judges both cells alone, with the figures below from run S10.
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
@@ -205,7 +206,7 @@ ten npn13G2 a side in the pattern D A B B A A B B A ... A B B A D. `signoff/core
 | LVS | match | both cells match | layout |
 | unit_centroid, worst unit's centroid offset | at most 0.05 um | 0 um | layout |
 | npn_centroid, Q1 against Q2 centroid | at most 0.05 um | 0 um | layout |
-| switch_match, S1 against S6 into 0.70 V and 0.75 V | at most 200 ppm | 130 ppm at slow_cold (36 at tt, 29 at fast_hot) | extracted unit_array |
+| switch_match, S1 against S6 into 0.70 V and 0.75 V | at most 200 ppm | 130 ppm at slow_cold (29 at fast_hot) | extracted unit_array |
 | unit_array size | | 161 um x 24.2 um, 274 fF of wiring | layout |
 | npn_pair size | | 144.3 um x 9.4 um, 47.7 fF of wiring | layout |
 
