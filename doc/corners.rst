@@ -304,32 +304,43 @@ fast_cold_high), and the own row switch_current_dip prints the lowest share at e
 The mean of the straight and the chopped DVBE loses the pair's saturation-current mismatch but keeps the drop of
 the five-unit current difference across the mean series resistance of the two sides, and their self-heating. Both
 scale with each device's random area (the kit draws 10% a device) and with the unit current. The pair was sized by
-a DC study of both phases, ``make pair-sizing`` (corners/pair.toml, corners/pair_sizing.sp), which holds the switch
-gates at their static levels for each of the 7 positions of each phase, averages DVBE over the positions, and runs
-30 fixed-seed mismatch samples at slow_cold for each size. The sizes tried are listed below with the transient
-figures of the ratio bench for the first and the chosen size. The headroom figures are the lowest over the
-samples, against 150 mV and 120 mV.
+a DC study of both phases, ``make pair-sizing`` (corners/pair.toml, corners/pair_sizing.sp). It holds the switch
+gates at their static levels and takes the 7 positions of each phase in one DC sweep, so that each point starts
+from the one before, with ngspice's transient fallback turned off. It averages DVBE over the positions and runs 30
+fixed-seed mismatch samples at slow_cold for each size, and for the drawn leaf at slow_cold and tt. The sizes tried
+are listed below with the transient figures of the ratio bench for the first and the chosen size. The headroom
+figures are the lowest over the samples, against 150 mV and 120 mV, and VBE2 is the nominal figure.
 
-========  ==============  ===============  =============  ============  ==============  ========
-Devices   Chopped mean,   Straight DVBE,   VBE2, seven    Unit source   Cascode switch  Run
-a side    sigma/mean      sigma            units          VSD           VSD
-========  ==============  ===============  =============  ============  ==============  ========
-2         6.4e-5          1.92 mV          718 mV         180.9 mV      124.8 mV        PS-2
-4         3.7e-5          1.81 mV          702 mV         181.1 mV      139.9 mV        PS-2
-6         2.3e-5          1.52 mV          692 mV         181.2 mV      150.4 mV        PS-2
-8         1.7e-5          1.26 mV          686 mV         181.3 mV      157.5 mV        PS-2
-10        1.3e-5          1.08 mV          680 mV         181.3 mV      162.7 mV        PS-2
-2         1.10e-4         2.35 mV                                                       CM-2
-10        1.48e-5         0.94 mV                                                       CM-10
-========  ==============  ===============  =============  ============  ==============  ========
+==========  ==============  ===============  =============  ============  ==============  ========
+Devices     Chopped mean,   Straight DVBE,   VBE2, seven    Unit source   Cascode switch  Run
+a side      sigma/mean      sigma            units          VSD           VSD
+==========  ==============  ===============  =============  ============  ==============  ========
+2           7.16e-5         2.59 mV          721.4 mV       180.9 mV      126.3 mV        PS-8
+4           3.25e-5         1.90 mV          704.7 mV       181.1 mV      142.4 mV        PS-8
+6           2.09e-5         1.34 mV          695.0 mV       181.2 mV      151.4 mV        PS-8
+8           1.58e-5         1.11 mV          688.1 mV       181.3 mV      158.0 mV        PS-8
+10          1.21e-5         0.996 mV         682.7 mV       181.4 mV      163.6 mV        PS-8
+10, drawn   1.27e-5         0.936 mV         682.7 mV       181.4 mV      165.0 mV        PS-8
+10, at tt   6.64e-6         1.03 mV          631.8 mV       220.8 mV      289.7 mV        PS-8
+2           1.10e-4         2.35 mV                                                       CM-2
+10          1.48e-5         0.94 mV                                                       CM-10
+==========  ==============  ===============  =============  ============  ==============  ========
 
-The transient reads higher than the DC study, because its unit current spreads more over its samples (8.8% sigma
-against 5.5%), and the chopped mean follows the unit current through the pair's series resistance (108 uV per uA
-with two devices a side, correlation 0.92 over the samples of CM-2, and 14.5 uV per uA with ten). Each side is ten
-npn13G2 in the row D A B B A A B B A ... A B B A D, 144 um long. Doubling the devices lowers VBE by about 18 mV,
-which the switch headroom gains. The drawn pair carries 47.7 fF of wiring on its nodes (run S10), and the
-end-of-period samples of a phase-change cycle read within 0.08 uV of the cycle after it at every corner (run
-S10), so the VBE nodes still settle within a DEM period.
+The spread falls about as 1/N, not as N^-1.5 as the random area alone would give. The unit current varies between
+samples through the bias (5.5% sigma at slow_cold in the DC study, 8.8% over the transient's samples), and the
+chopped mean follows it through the pair's series resistance and self-heating, at about 186/N uV per uA in the DC
+study (correlation 0.90) and 14.5 uV per uA over CM-10. With that part removed the rest is 5.2e-6 at ten a side.
+Six a side was therefore too close to the row, eight left 21% of margin in the DC study and ten leaves 40%, and the
+transient, whose unit current spreads more, reads 1.48e-5. Each side is ten npn13G2 in the row
+D A B B A A B B A ... A B B A D, 144 um long. The loop bench at slow_cold on the extracted pair (run LOOP-3) gives
+a unit source VSD of 206.9 mV, a switch VSD of 190.4 mV and VBE2 of 682.7 mV, with the phase margin unchanged at
+85.3 deg. The drawn pair carries 47.7 fF of wiring on its nodes (run S10), and the end-of-period samples of a
+phase-change cycle read within 0.08 uV of the cycle after it at every corner (run S10), so the VBE nodes still
+settle within a DEM period.
+
+The decks of section 1 (corners/sensitivity.sp and corners/ratio_offset.sp) still name the pair's devices as the
+two-a-side pair had them, so with ten a side they read only four of the twenty devices. They were not rerun with
+the new pair, and their figures in section 1 stand for the design they were run on.
 
 4 Runs
 ------
@@ -340,8 +351,8 @@ build/corners/NAME as the output folder.
 =========  =========================================================================================================
 Run        Command
 =========  =========================================================================================================
-PS-1, 2    ``signoff sim corners/pair.toml pair_sizing --corner slow_cold --samples 30 -j 2`` at each size, two seed
-           sets
+PS-8       ``make pair-sizing STUDY_JOBS=2``, every size at slow_cold and the drawn leaf at slow_cold and tt
+LOOP-3     ``signoff sim signoff/sopra_ratio.toml loop --corner slow_cold``, ten npn13G2 a side, extracted core
 CM-2       ``signoff sim signoff/sopra_ratio.toml ratio --corner slow_cold --samples 30 --at ksel=1 -j 6``, two
            npn13G2 a side, extracted core
 CM-10      as CM-2, ten npn13G2 a side

@@ -182,8 +182,19 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    the 30 mismatch samples at slow_cold, k = 2 (run CM-2), against the row's 2e-5. It followed the unit current
    closely (correlation 0.92, 108 uV per uA), whose spread of 8.8% comes from the bias, through the series
    resistance of the pair, and the rest was the random area of each device. A DC study of both phases (make
-   pair-sizing) gave 6.4e-5 to 7.6e-5 for two devices a side, 3.7e-5 for four, 2.3e-5 for six, 1.7e-5 for eight
-   and 1.3e-5 for ten. Each side is now ten npn13G2, which reads 1.48e-5 in the transient (run S10).
+   pair-sizing, run PS-8) gave 7.2e-5 for two devices a side, 3.3e-5 for four, 2.1e-5 for six, 1.6e-5 for eight
+   and 1.2e-5 for ten. Each side is now ten npn13G2, which reads 1.48e-5 in the transient (run S10).
+
+5.5 Transient fallback in the sizing study
+   At reltol 1e-8 and vntol 1e-9, 44 of the 2940 tight operating points of the first sizing runs fell back to
+   ngspice's transient operating point and came out up to 0.37 uV off in the chopped mean, which the study's own
+   null check caught at 0.26 uV to 0.61 uV. The fallback is now turned off, each phase's positions are one DC sweep
+   that starts every point from the one before, and the tight run uses reltol 1e-7 and vntol 1e-7.
+
+5.6 Operating points failing from scratch
+   With the fallback off, about one point in 1000 to 2000 that was solved from scratch failed at the tight
+   tolerances, and the seven-unit point with VBE1 idle failed even at reltol 1e-4 in 2 of 150 samples. The sweep
+   now reaches that point through the positions, with a 1e14 Ohm shunt at it.
 
 6 Drawn core
 ------------

@@ -36,9 +36,17 @@ test probes-1.1 {schematic npn13G2 on each bus by name} -body {
 } -result [list [lmap letter {A B C D E F G H I J} {list XQ1$letter npn13G2}] \
                 [lmap letter {A B C D E F G H I J} {list XQ2$letter npn13G2}]]
 
+# Ten devices a side, as extraction numbers them along the row
+set extracted_vbe1 {X0 X3 X6 X8 X10 X12 X14 X16 X18 X20}
+set extracted_vbe2 {X2 X5 X7 X9 X11 X13 X15 X17 X19 X21}
+
+proc emitters {path devices} {
+    return [lmap device $devices {string cat @q. $path . [string tolower $device] .qnpn13g2\[ie\]}]
+}
+
 test probes-1.2 {extracted npn13G2 renamed, continuation line joined} -body {
     list [probes::find_npn $extracted VBE1] [probes::find_npn $extracted VBE2]
-} -result {{{X0 npn13g2} {X3 npn13g2}} {{X2 npn13g2} {X5 npn13g2}}}
+} -result [list [lmap device $extracted_vbe1 {list $device npn13g2}] [lmap device $extracted_vbe2 {list $device npn13g2}]]
 
 test probes-1.3 {extracted switch by its gate net} -body {
     list [probes::find_switch $extracted G6_5] [probes::find_switch $extracted gt_3]
@@ -58,11 +66,11 @@ test probes-2.1 {schematic emitter sum keeps the schematic names} -body {
 
 test probes-2.2 {extracted emitters listed on a .save line} -body {
     probes::expand {.save <<npn xcore_open.xnpn VBE2 ie>> v(vbe2)} $extracted
-} -result {.save @q.xcore_open.xnpn.x2.qnpn13g2[ie] @q.xcore_open.xnpn.x5.qnpn13g2[ie] v(vbe2)}
+} -result ".save [join [emitters xcore_open.xnpn $extracted_vbe2]] v(vbe2)"
 
 test probes-2.3 {two markers on one line, other lines untouched} -body {
     probes::expand "* title\nlet d = <<npn x.y VBE2 ie>> - <<npn x.y VBE1 ie>>\n.end" $extracted
-} -result "* title\nlet d = (@q.x.y.x2.qnpn13g2\[ie\] + @q.x.y.x5.qnpn13g2\[ie\]) - (@q.x.y.x0.qnpn13g2\[ie\] + @q.x.y.x3.qnpn13g2\[ie\])\n.end"
+} -result "* title\nlet d = ([join [emitters x.y $extracted_vbe2] { + }]) - ([join [emitters x.y $extracted_vbe1] { + }])\n.end"
 
 test probes-2.4 {switch marker reads the PSP device inside the kit's subcircuit} -body {
     list [probes::expand {let i6_5 = <<switch xdut.xcore.xarr G6_5 ids>>} $extracted] \

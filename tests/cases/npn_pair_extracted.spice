@@ -14,7 +14,23 @@ X3 VBE1 VBE1
 + VSS VSS npn13g2 nx=1
 X4 VSS VSS VSS VSS npn13g2 nx=1
 X5 VBE2 VBE2 VSS VSS npn13g2 nx=1
-Cw0 VBE1 VBE2 5.317e-17
-Cw1 VBE1 VSS 5.5971e-15
-Cw2 VBE2 VSS 5.46769e-15
+X6 VBE1 VBE1 VSS VSS npn13g2 nx=1
+X7 VBE2 VBE2 VSS VSS npn13g2 nx=1
+X8 VBE1 VBE1 VSS VSS npn13g2 nx=1
+X9 VBE2 VBE2 VSS VSS npn13g2 nx=1
+X10 VBE1 VBE1 VSS VSS npn13g2 nx=1
+X11 VBE2 VBE2 VSS VSS npn13g2 nx=1
+X12 VBE1 VBE1 VSS VSS npn13g2 nx=1
+X13 VBE2 VBE2 VSS VSS npn13g2 nx=1
+X14 VBE1 VBE1 VSS VSS npn13g2 nx=1
+X15 VBE2 VBE2 VSS VSS npn13g2 nx=1
+X16 VBE1 VBE1 VSS VSS npn13g2 nx=1
+X17 VBE2 VBE2 VSS VSS npn13g2 nx=1
+X18 VBE1 VBE1 VSS VSS npn13g2 nx=1
+X19 VBE2 VBE2 VSS VSS npn13g2 nx=1
+X20 VBE1 VBE1 VSS VSS npn13g2 nx=1
+X21 VBE2 VBE2 VSS VSS npn13g2 nx=1
+Cw0 VBE1 VBE2 2.6585e-16
+Cw1 VBE1 VSS 2.38896e-14
+Cw2 VBE2 VSS 2.35711e-14
 .ends npn_pair
