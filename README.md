@@ -71,7 +71,9 @@ The figures come from run S10, a whole run of `.ci/run` on a fresh clone of main
 CI=true and an empty HOME, with the pair of ten npn13G2 a side. Both configurations were judged in it, and every
 row of the main configuration was met except model_agreement, whose block run at tt stopped at an operating point
 (doc/failures.rst, 7.10). The model and modulator figures at tt therefore come from runs MT-1 and MD-1, the same
-benches run alone at tt after the fix. In the main configuration the drawn cells unit_array and npn_pair are
+benches run alone at tt after the fix. Run S11, the whole of `.ci/run` on a fresh clone of the fix (commit 4f13920),
+ended with SIGNOFF PASS for both configurations and gave every row the figure of S10, with model_agreement at
+0.0043% at tt as in MT-1. In the main configuration the drawn cells unit_array and npn_pair are
 simulated from their extracted layout (capacitance only) and the other leaves from their schematics, with wire
 loads, so the source column reads "extracted core". The worst figure over the corners and both settings of KSEL is
 given, with where it occurred. doc/datasheet.rst holds the same figures with the curves.
@@ -120,11 +122,11 @@ The project's own rows of the main configuration are listed below, from the same
 The straight spread row is a stretch row, printed beside the chopped one and gating nothing, because the straight
 phase alone carries the saturation-current mismatch of the pair, which only chopping removes.
 
-Three of the four planted faults are caught in the same run. driver_strengths_swapped (steer_driver with its
-pull-up and pull-down strengths exchanged) gives 56 errors on function_typical, dem_ok_late_clear (DEM_OK cleared
-one DEM period late on a stopped SCLK) gives 8 failures on logic_bench, and unit_finger_swap in `signoff/core.toml`
-moves a unit's centroid by 4.95 um. steer_pullup_long (the driver's pull-up drawn 10 um long) could not be judged in
-S10, because model_agreement itself gave no value at tt. @PULLUP@
+The four planted faults are caught in run S11, on the fix of the model's DC run. driver_strengths_swapped
+(steer_driver with its pull-up and pull-down strengths exchanged) gives 56 errors on function_typical,
+steer_pullup_long (the driver's pull-up drawn 10 um long) moves model_agreement to 0.070% to 0.094% at the three
+corners, dem_ok_late_clear (DEM_OK cleared one DEM period late on a stopped SCLK) gives 8 failures on logic_bench,
+and unit_finger_swap in `signoff/core.toml` moves a unit's centroid by 4.95 um.
 
 The chopping mode swaps the roles of the two sides for whole sample cycles (doc/datasheet.rst, section 5.4). The
 ratio bench judges a straight cycle, a phase-change cycle and a chopped cycle that follows it, and reads VBE1 and
@@ -240,11 +242,34 @@ design, whose log is build/screen/yield.log.
 
 ## 6 Time
 
-One ratio run at tt took 96 s of analysis time at k = 1 and 125 s at k = 2 in run S7, with the other benches
-running beside it (extracted core, one ngspice thread a run). The whole of run S7, with DRC, LVS and extraction of
-the core, 30 mismatch samples, the model and modulator benches, the logic flow and the four planted faults, took
-20.6 minutes (1234 s) on 8 cores. Runs S4 and S5, before the model, the sequencer bench and the flow, took 22.2 and
-19.9 minutes.
+Run S11, the whole of `.ci/run` on a fresh clone of commit 4f13920 with CI=true and an empty HOME on 8 cores, ended
+with SIGNOFF PASS for both configurations, all four planted faults caught and 198 own Tcl tests and the Icarus
+tests passed. It took 36.1 minutes of wall time and 212.8 CPU minutes (user 12,704 s, system 62 s). Both are over
+the project's budget of 30 minutes on 8 cores and 200 CPU minutes, and the budget stands open in signoff/pending.
+The time of each bench in S11, from the time stamps of its run folders (one ngspice thread a run, eight runs at
+once), is listed below.
+
+| Bench | Runs | Each | Total |
+|---|---|---|---|
+| ratio, 6 nominal runs of 4 cycles and 30 mismatch samples of 3 | 36 | 198 s | 118.6 min |
+| dem, both k at three corners and function_cold_fast | 7 | 233 s | 27.2 min |
+| model, three corners | 3 | 224 s | 11.2 min |
+| leakage, four cores on one sequencer | 1 | 623 s | 10.4 min |
+| atest | 3 | 177 s | 8.9 min |
+| supply | 2 | 180 s | 6.0 min |
+| startup | 3 | 98 s | 4.9 min |
+| logic_flow, two threads | 1 | 146 s | 2.4 min |
+| modulator | 1 | 122 s | 2.0 min |
+| loop, logic_tb, logic_reset | 5 | | 0.2 min |
+| planted faults (dem twice, model three times, logic_tb) | 6 | | 7.9 min of wall time |
+
+One ratio run at tt took 172 s of analysis time at k = 1 and 250 s at k = 2 in S11 (14,471 and 20,922 time
+points), and a mismatch sample 182 s to 200 s (about 15,500 points). That is about 12 ms a time point, against
+8 ms in run S7, whose whole run took 20.6 minutes. The chopping mode adds one cycle to the nominal ratio runs and
+to the dem runs and none to the mismatch samples, about 12 CPU minutes at S11's speed, so most of the rise since
+S7 is the slower time point. Run alone on the same host after S11, the deck of one mismatch sample took 13.6 ms a
+time point with the pair of ten npn13G2 a side and 13.3 ms with the earlier pair of two (runs SP-10 and SP-2), so
+the larger pair costs about 2% and the host accounts for the rest.
 
 ## 7 Set-up and use
 
