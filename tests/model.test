@@ -233,17 +233,17 @@ proc case_text {path} {
     return $text
 }
 
-test model-5.1 {two npn13G2 a side in the extracted npn_pair} -body {
+test model-5.1 {ten npn13G2 a side in the extracted npn_pair} -body {
     model::pair_devices [case npn_pair_extracted.spice]
-} -result 2
+} -result 10
 
 test model-5.2 {a side short of a device fails, VBE2 side} -body {
     model::pair_devices [regsub -line {^X5 .*$} [case npn_pair_extracted.spice] {}]
-} -returnCodes error -result {npn_pair has 2 npn13G2 on VBE1 and 1 on VBE2}
+} -returnCodes error -result {npn_pair has 10 npn13G2 on VBE1 and 9 on VBE2}
 
 test model-5.3 {a side short of a device fails, VBE1 side} -body {
     model::pair_devices [regsub -line {^X0 .*$} [case npn_pair_extracted.spice] {}]
-} -returnCodes error -result {npn_pair has 1 npn13G2 on VBE1 and 2 on VBE2}
+} -returnCodes error -result {npn_pair has 9 npn13G2 on VBE1 and 10 on VBE2}
 
 test model-5.4 {area sigma of npn13G2, not of the subcircuit before it} -body {
     list [model::area_sigma [library {agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))}]] \
