@@ -191,8 +191,11 @@ switch, set a further 0.011% until it was enlarged. The spread was 0.0306% in th
 after that change on the schematic, and 0.0263% on the extracted core with the larger drain and VCAS capacitors
 (run S4). Run S7 reads 0.0275%, after the top cell gained the DEM_OK buffer and the sequencer its k check. The units
 and switches are unchanged, but the fixed-seed draws follow the netlist's devices, so the 30 samples differ, and
-the change lies within the 13% standard error of a sigma from 30 samples. It meets the specification's limit of
-0.05%, but not the design aim of 0.025%, which one sample with two units of about 2 sigma switch mismatch sets. doc/corners.rst gives the sensitivity run and every attempt.
+the change lies within the 13% standard error of a sigma from 30 samples. Runs S10 and S11 read 0.0196%, with the
+ratio judged on one straight cycle and the draws moved again by the chopping mode's devices, again with the units
+and switches unchanged. The specification's limit of 0.05% is met in every run. The design aim of 0.025% is met in
+S10 and S11 but was missed in S7 with other draws of the same devices, so it is not taken as reached.
+doc/corners.rst gives the sensitivity run and every attempt.
 
 ## 4 Drawn core
 
@@ -300,7 +303,7 @@ configuration in `signoff/` (the drawn core in `signoff/core.toml`, then the who
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
 `signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Both
-configurations read SIGNOFF PASS in run S7. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
+configurations read SIGNOFF PASS in run S11. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
 KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
 tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet plots need gnuplot, outside CI.
 
@@ -318,7 +321,7 @@ The source tree is organised as follows.
 | flow/ | the OpenROAD flow script of the sequencer |
 | bench/ | ngspice benches, the deck runner that finds devices by net, the model and modulator benches, the logic benches and the measurement scripts |
 | tester/ | production screen and its yield script |
-| corners/ | configurations and benches of the corner studies and the screen yield, outside CI |
+| corners/ | configurations and benches of the corner studies, the screen yield, the pair sizing study and the DVBE null check, outside CI |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | own tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet with its curves and plot script, model, design review, design failures, corner studies and the layout pictures |
