@@ -7,7 +7,7 @@ dem bench: whole circuit with the sequencer, rotation, floats and overlap
 .include ../netlist/sopra_ratio.spice
 .include stimulus.spice
 
-* The lead-in cycle 0 is chopped. CHOP falls halfway through it, so cycle 1
+* The settling cycle 0 is chopped. CHOP falls halfway through it, so cycle 1
 * opens with the phase change, where five units change side at once, and
 * cycles 2 and 3 are judged straight. The sequencer leaves its reset two DEM
 * periods after the start and CHOP takes two more through its synchroniser,

@@ -1,7 +1,7 @@
 model_steer bench: charge of each transition between the buses for the model
 * ----------------------------------------------------------------------------
 * model_steer.sp
-* One rotation of unit_array with steer_bank after a lead-in rotation
+* One rotation of unit_array with steer_bank after a settling rotation
 * ----------------------------------------------------------------------------
 
 .include ../netlist/steer_bank.spice

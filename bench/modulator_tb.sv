@@ -158,7 +158,7 @@ module modulator_tb;
   // cycle, so the sequencer's own latency decides where the phase changes.
   task automatic run_model(input int k, input bit toggle);
     real dem_period;
-    real lead;
+    real settle;
     real start;
     real offset;
     int  cycles;
@@ -179,7 +179,7 @@ module modulator_tb;
     model.VBE2 = model.reference_voltage_vbe2;
     en = 1'b1;
     start   = $realtime;
-    lead    = start + 0.5 * dem_period + 3 * dem_period;
+    settle  = start + 0.5 * dem_period + 3 * dem_period;
     periods = (cycles + 1) * 7 * k;
     for (cycle = 0; cycle < RUN_CYCLES; cycle++) begin
       chopped_count[cycle]  = 0;
@@ -203,7 +203,7 @@ module modulator_tb;
       end
       forever begin
         @(model.period_done);
-        cycle = $floor(($realtime - lead - 0.5 * dem_period) / SAMPLE_PERIOD);
+        cycle = $floor(($realtime - settle - 0.5 * dem_period) / SAMPLE_PERIOD);
         if (cycle >= 0 && cycle < cycles) begin
           if (model.period_unit < 0)
             $fatal(1, "sample cycle %0d holds a period without a single unit at %0t", cycle, $realtime);
@@ -216,8 +216,8 @@ module modulator_tb;
           sample_count[cycle][unit]++;
           if (model.period_chopped) chopped_count[cycle]++;
         end
-        cycle  = $floor(($realtime - lead - 2.0 * dem_period) / SAMPLE_PERIOD + 0.5) - 1;
-        offset = $realtime - lead - (cycle + 1) * SAMPLE_PERIOD - 2.0 * dem_period;
+        cycle  = $floor(($realtime - settle - 2.0 * dem_period) / SAMPLE_PERIOD + 0.5) - 1;
+        offset = $realtime - settle - (cycle + 1) * SAMPLE_PERIOD - 2.0 * dem_period;
         if (cycle >= 0 && cycle < cycles && offset > -0.25 * dem_period && offset < 0.25 * dem_period) begin
           reported_phase[cycle] = (phase === 1'b1);
           reported_ok[cycle]    = (dem_ok === 1'b1);

@@ -7,7 +7,7 @@ ratio bench: DEM-averaged emitter-current ratio and sampled DVBE in both phases
 .include ../netlist/sopra_ratio.spice
 .include stimulus.spice
 
-* Cycle 0 is the lead-in and cycle 1 is judged straight. CHOP rises halfway
+* Cycle 0 settles the start and cycle 1 is judged straight. CHOP rises halfway
 * through cycle 1, so cycle 2 carries the phase change and cycle 3, which
 * follows a chopped cycle, is judged chopped. A mismatch sample stops after
 * cycle 2 and takes its chopped DVBE from that cycle's end-of-period

@@ -54,7 +54,7 @@ module supply_logic_tb;
     join_none
   end
 
-  // Reset, lead-in cycle, then two judged cycles dumped
+  // Reset, settling cycle, then two judged cycles dumped
   initial begin
     #1 rst_n = 1'b0;
     #1 rst_n = 1'b1;

@@ -108,7 +108,7 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    report.
 
 3.12 CHOP missed the first cycle after the start
-   The first dem run with a chopped lead-in was straight throughout. The cosimulated sequencer leaves its reset two
+   The first dem run with a chopped settling cycle was straight throughout. The cosimulated sequencer leaves its reset two
    DEMCLK edges after the start and CHOP needs two more through its synchroniser, which is held in reset with the
    rest, but the stimulus brought the first sample edge at the fourth edge. The dem bench now brings it at the
    seventh, and the datasheet states that a first cycle that begins within four edges of the release is straight.

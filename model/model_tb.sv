@@ -50,7 +50,7 @@ module model_tb;
   int  k;
   real dem_period;
   real clock_start;
-  real lead;
+  real settle;
   real judged;
 
   // --------------------------------------------------------------------------
@@ -68,8 +68,8 @@ module model_tb;
     k           = select + 1;
     dem_period  = SAMPLE_PERIOD / (7 * k);
     clock_start = 0.5 * dem_period;
-    lead        = clock_start + 3 * dem_period;
-    judged      = lead + (chopped + 1) * SAMPLE_PERIOD;
+    settle      = clock_start + 3 * dem_period;
+    judged      = settle + (chopped + 1) * SAMPLE_PERIOD;
 
     chop     = chopped[0];
     test_en  = 1'b0;
@@ -91,7 +91,7 @@ module model_tb;
   initial begin
     #0;
     for (int edge_count = 0; ; edge_count++) begin
-      #(lead + 0.5 * edge_count * SAMPLE_PERIOD - $realtime);
+      #(settle + 0.5 * edge_count * SAMPLE_PERIOD - $realtime);
       sclk = (edge_count % 2 == 0);
     end
   end

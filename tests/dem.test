@@ -160,7 +160,7 @@ test dem-5.5 {a break before make dips to zero} -body {
 # Phase-change edge and end-of-period samples
 # ----------------------------------------------------------------------------
 
-# Three cycles after a lead-in of phase FIRST, the first of them in the other
+# Three cycles after a settling cycle of phase FIRST, the first of them in the other
 # phase, judged at the edge that opens it
 proc measure_edge {name k first args} {
     global folder

@@ -16,7 +16,7 @@ namespace eval dem {
     variable float_share   0.5
     variable overlap_share 0.1
     variable dvbe_limit    0.01
-    variable sample_lead   10e-9
+    variable sample_advance   10e-9
 }
 
 # ----------------------------------------------------------------------------
@@ -184,11 +184,11 @@ proc dem::value_at {times values time} {
 }
 
 # DVBE at the end of each DEM period of one cycle, as a modulator samples
-# it, a sample lead before the next edge. PHASE 0 takes VBE2 - VBE1, the
+# it, a sample advance before the next edge. PHASE 0 takes VBE2 - VBE1, the
 # chopped phase 1 takes VBE1 - VBE2, so either is the six-unit side less
 # the single-unit side. Returns the samples.
 proc dem::end_samples {data k period start phase} {
-    variable sample_lead
+    variable sample_advance
     array set columns $data
     if {$k != 1 && $k != 2} {
         error "k must be 1 or 2, not $k"
@@ -200,7 +200,7 @@ proc dem::end_samples {data k period start phase} {
     set step [expr {$period / $positions}]
     set samples {}
     for {set position 0} {$position < $positions} {incr position} {
-        set time [expr {$start + ($position + 1) * $step - $sample_lead}]
+        set time [expr {$start + ($position + 1) * $step - $sample_advance}]
         set vbe1 [value_at $columns(time) $columns(vbe1) $time]
         set vbe2 [value_at $columns(time) $columns(vbe2) $time]
         lappend samples [expr {$phase ? $vbe1 - $vbe2 : $vbe2 - $vbe1}]

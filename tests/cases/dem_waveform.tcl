@@ -7,13 +7,13 @@
 # ideal rotation. Options:
 #   -k          rotations a cycle (1 or 2)
 #   -period     sample period, s
-#   -cycles     whole cycles written after one lead-in cycle
+#   -cycles     whole cycles written after one settling cycle
 #   -ramp       current ramp at each transition, s (overlap by the 10% rule is 0.8 of it)
 #   -ramps      {POSITION RAMP ...}: other ramps at given absolute positions
 #   -gap        {POSITION GAP ...}: the old switch stops GAP s before the new one starts
 #   -order      list of units in rotation order
 #   -dvbe       {POSITION FACTOR ...}: DVBE of a position scaled by FACTOR
-#   -phases     phase of each cycle from the lead-in on, 0 straight and 1
+#   -phases     phase of each cycle from the settling one on, 0 straight and 1
 #               chopped (the single unit on VBE2, the other six on VBE1)
 #   -garble     {ROW TEXT}: a row replaced by TEXT
 #   -drop       a column name left out
