@@ -180,3 +180,33 @@ datasheet-plots: all
 	signoff sim signoff/sopra_ratio.toml model --corner tt --out build/plots/model
 	signoff sim signoff/sopra_ratio.toml modulator --corner tt --out build/plots/modulator
 	tclsh doc/plot.tcl build/plots doc
+
+# ----------------------------------------------------------------------------
+# Sign-off cost (outside CI)
+# ----------------------------------------------------------------------------
+
+# Where the time points of a ratio and a dem run at slow_cold, k = 2, fall
+.PHONY: step-study cost-table null-compare
+
+step-study: all
+	@mkdir -p build/corners
+	set -o pipefail; { \
+	    signoff sim $(CONFIG) ratio dem --corner slow_cold --samples 0 --at ksel=1 -j 2 --out build/corners/steps && \
+	    for bench in ratio dem; do \
+	        echo "---- $$bench"; \
+	        tclsh corners/step_study.tcl build/corners/steps/spec/$$bench/slow_cold_ksel_1/$$bench.dat 2 || exit 1; \
+	    done; \
+	} 2>&1 | tee build/corners/step_study.log
+
+# Runs, time points and analysis time per bench of a whole CI run
+SIGNOFF_RUN ?= build/signoff
+
+cost-table:
+	tclsh corners/cost_table.tcl $(SIGNOFF_RUN)
+
+# Every figure of two whole CI runs compared against its floor, given the
+# build/signoff folders of the reference and of the change
+null-compare:
+	@test -n "$(REFERENCE)" -a -n "$(CHANGE)" || { echo "usage: make null-compare REFERENCE=DIR CHANGE=DIR"; exit 2; }
+	@mkdir -p build/corners
+	tclsh corners/null_compare.tcl $(REFERENCE) $(CHANGE) build/corners/null_compare.log

@@ -56,6 +56,7 @@ XDUT vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest 
 
 .control
 tran 1n $&tend 0 20n
+rusage time tranpoints
 let ie1 = -<<npn xdut.xcore.xnpn VBE1 ie>>
 let iatest = i(vatest)
 

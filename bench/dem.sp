@@ -11,10 +11,13 @@ dem bench: whole circuit with the sequencer, rotation, floats and overlap
 * opens with the phase change, where five units change side at once, and
 * cycles 2 and 3 are judged straight. The sequencer leaves its reset two DEM
 * periods after the start and CHOP takes two more through its synchroniser,
-* so the first sample edge comes six periods in, not three.
+* so the first sample edge comes six periods in, not three. Cycle 0 is a
+* whole sample cycle, because the sequencer takes the new phase at the
+* cycle start that its period count predicts.
 .param cycles     = 4
 .param chop_first = 1
 .param tlead      = {tclock+6*tdem}
+.param tsettle    = {tsample}
 .param tchop      = {tlead+0.5*tsample}
 
 * Enabled from the operating point on
@@ -67,6 +70,7 @@ XDUT vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest 
 
 .control
 tran 1n $&tstop 0 20n
+rusage time tranpoints
 
 * The two straight cycles must agree, or the phase change has not settled
 let ie1 = -<<npn xdut.xcore.xnpn VBE1 ie>>

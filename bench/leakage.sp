@@ -68,6 +68,7 @@ XCVBE2_NULL vbe2_null 0 cap_cmim w=25.8u l=25.8u
 
 .control
 tran 1n $&tstop 0 20n
+rusage time tranpoints
 let t1 = tjudge
 let t3 = tjudge + 2*tsample
 let ie1_zero = -<<npn xcore_zero.xnpn VBE1 ie>>

@@ -76,10 +76,10 @@ if {[catch {
         error "model_core.window holds '$window'"
     }
     # echo prints six digits, so the window is taken from the stimulus's
-    # timing and only checked against the deck's
+    # timing, after one settling rotation, and only checked against the deck's
     lassign $window -> printed_start printed_step
     set step $dem_period
-    set judged [expr {0.5 * $step + 3 * $step + 30.517578125e-6}]
+    set judged [expr {0.5 * $step + 3 * $step + 7 * $step}]
     if {abs($printed_step / $step - 1) > 1e-5 || abs($printed_start / $judged - 1) > 1e-5} {
         error "the core ran a DEM period of $printed_step s from $printed_start s, not $step s from $judged s"
     }

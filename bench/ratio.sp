@@ -49,6 +49,29 @@ XDUT vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest 
 .save <<npn xdut.xcore.xnpn VBE1 ie>>
 .save <<npn xdut.xcore.xnpn VBE2 ie>>
 
+* Switch currents of every unit, found by gate net, for the phase-change edge
+.save <<switch xdut.xcore.xarr G1_0 ids>>
+.save <<switch xdut.xcore.xarr G6_0 ids>>
+.save <<switch xdut.xcore.xarr GT_0 ids>>
+.save <<switch xdut.xcore.xarr G1_1 ids>>
+.save <<switch xdut.xcore.xarr G6_1 ids>>
+.save <<switch xdut.xcore.xarr GT_1 ids>>
+.save <<switch xdut.xcore.xarr G1_2 ids>>
+.save <<switch xdut.xcore.xarr G6_2 ids>>
+.save <<switch xdut.xcore.xarr GT_2 ids>>
+.save <<switch xdut.xcore.xarr G1_3 ids>>
+.save <<switch xdut.xcore.xarr G6_3 ids>>
+.save <<switch xdut.xcore.xarr GT_3 ids>>
+.save <<switch xdut.xcore.xarr G1_4 ids>>
+.save <<switch xdut.xcore.xarr G6_4 ids>>
+.save <<switch xdut.xcore.xarr GT_4 ids>>
+.save <<switch xdut.xcore.xarr G1_5 ids>>
+.save <<switch xdut.xcore.xarr G6_5 ids>>
+.save <<switch xdut.xcore.xarr GT_5 ids>>
+.save <<switch xdut.xcore.xarr G1_6 ids>>
+.save <<switch xdut.xcore.xarr G6_6 ids>>
+.save <<switch xdut.xcore.xarr GT_6 ids>>
+
 .control
 if tight > 0
   option reltol=1e-6
@@ -104,7 +127,33 @@ set wr_vecnames
 option numdgt=12
 let vbe1 = v(vbe1)
 let vbe2 = v(vbe2)
-wrdata ratio.dat vbe1 vbe2
+* A nominal run adds the switch currents for the phase-change edge
+if mismatch_sample = 0
+  let i1_0 = <<switch xdut.xcore.xarr G1_0 ids>>
+  let i6_0 = <<switch xdut.xcore.xarr G6_0 ids>>
+  let it_0 = <<switch xdut.xcore.xarr GT_0 ids>>
+  let i1_1 = <<switch xdut.xcore.xarr G1_1 ids>>
+  let i6_1 = <<switch xdut.xcore.xarr G6_1 ids>>
+  let it_1 = <<switch xdut.xcore.xarr GT_1 ids>>
+  let i1_2 = <<switch xdut.xcore.xarr G1_2 ids>>
+  let i6_2 = <<switch xdut.xcore.xarr G6_2 ids>>
+  let it_2 = <<switch xdut.xcore.xarr GT_2 ids>>
+  let i1_3 = <<switch xdut.xcore.xarr G1_3 ids>>
+  let i6_3 = <<switch xdut.xcore.xarr G6_3 ids>>
+  let it_3 = <<switch xdut.xcore.xarr GT_3 ids>>
+  let i1_4 = <<switch xdut.xcore.xarr G1_4 ids>>
+  let i6_4 = <<switch xdut.xcore.xarr G6_4 ids>>
+  let it_4 = <<switch xdut.xcore.xarr GT_4 ids>>
+  let i1_5 = <<switch xdut.xcore.xarr G1_5 ids>>
+  let i6_5 = <<switch xdut.xcore.xarr G6_5 ids>>
+  let it_5 = <<switch xdut.xcore.xarr GT_5 ids>>
+  let i1_6 = <<switch xdut.xcore.xarr G1_6 ids>>
+  let i6_6 = <<switch xdut.xcore.xarr G6_6 ids>>
+  let it_6 = <<switch xdut.xcore.xarr GT_6 ids>>
+  wrdata ratio.dat i1_0 i6_0 it_0 i1_1 i6_1 it_1 i1_2 i6_2 it_2 i1_3 i6_3 it_3 i1_4 i6_4 it_4 i1_5 i6_5 it_5 i1_6 i6_6 it_6 vbe1 vbe2
+else
+  wrdata ratio.dat vbe1 vbe2
+end
 let k = ksel + 1
 echo "$&k $&tsample $&t1 $&chopped_start" > ratio.window
 .endc

@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------
 
 # Sourced by bench/run_deck.tcl in the run folder after a clean run. The
-# result is the dict of figures, in uV.
+# result is the dict of figures: DVBE in uV, and in a nominal run the
+# figures of the straight to chopped edge.
 
 source [file join $root bench measure dem.tcl]
 
@@ -36,5 +37,8 @@ set change_start [expr {$straight_start + $period}]
 if {$chopped_start > $change_start + 0.5 * $period} {
     lassign [dem::sample_spread [dem::end_samples $data $k $period $change_start 1]] change
     dict set figures dvbe_change_uv [expr {1e6 * $change}]
+
+    # Straight to chopped edge, where five units move from VBE2 to VBE1
+    set figures [dict merge $figures [dem::edge_figures [dem::read_data ratio.dat] $k $period $change_start]]
 }
 set figures

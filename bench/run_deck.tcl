@@ -117,13 +117,14 @@ set numdgt=10"
 # Simulation
 # ----------------------------------------------------------------------------
 
-# Runs a prepared deck in the run folder and returns its log. The working
-# folder is the run folder afterwards.
+# Runs a prepared deck in the run folder and returns its log, with the
+# deck's user and system CPU seconds in DECK.cpu. The working folder is the
+# run folder afterwards.
 proc run_deck::simulate {deck_name} {
     global env
     set folder $env(SIGNOFF_DIR)
     cd $folder
-    set status [catch {exec ngspice -b $deck_name.sp >& $deck_name.log} message]
+    set status [catch {exec /usr/bin/time -f {%U %S} -o $deck_name.cpu ngspice -b $deck_name.sp >& $deck_name.log} message]
     set log [read_text $deck_name.log log]
     if {$status} {
         error "ngspice failed ($message), see [file join $folder $deck_name.log]"

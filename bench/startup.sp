@@ -57,6 +57,7 @@ XDUT vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest 
 
 .control
 tran 1n $&tstop 0 20n
+rusage time tranpoints
 let half_vdd = 0.5*v(vdd)
 meas tran bias_ok_s when v(xdut.xcore.bias_ok)=half_vdd rise=1 td=0.5u
 let bias_ok_us = 1e6*bias_ok_s

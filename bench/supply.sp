@@ -38,6 +38,7 @@ XDUT vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest 
 
 .control
 tran 1n $&tstop 0 20n
+rusage time tranpoints
 let t1 = tjudge
 let t3 = tjudge + 2*tsample
 let idd = -i(vdd)

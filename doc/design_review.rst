@@ -7,7 +7,9 @@ reading of the plan added the cases S1 to S3. A third reading, of the plan's sec
 the production screen and the sequencer's checks, given the project as built, added T1 to T5. The cases U1 to U4
 were found while the model, the k check and the flow were built, and are kept here with the others. A review of the
 finished design added V1 to V4, and a reading of the work beyond the specification added X1 to X5. The cases of the
-chopping mode (V3, V4, X1, X2, X3, X5) are covered here, and V1, V2 and X4 are not built yet. The table below
+chopping mode (V3, V4, X1, X2, X3, X5) are covered here, and V1, V2 and X4 are not built yet. A review of the landed
+chopping mode added Y1 to Y7, of which Y1 to Y4 and Y7 are covered here, and Y5 and Y6, the drawn wiring of the
+pair, are not built yet. The table below
 keeps each failing case with its severity, the fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
 
 .. list-table::
@@ -24,10 +26,13 @@ keeps each failing case with its severity, the fix and the test or run that cove
      - high
      - A two-cycle ratio or dem run starts with VBE1 charging its load from about 0.33 V and with a first cycle of
        positions {1, 0, 1, 2, 3, 4, 5}. The ratio reads 1.3% to 1.5% high on a sound circuit.
-     - Every transient bench starts from the operating point with EN high, discards everything up to one whole
-       sample cycle after the first restart and judges the next two whole cycles.
+     - Every transient bench starts from the operating point with EN high and discards one whole rotation after
+       the first restart, which ends on the last position as a whole cycle does, and judges the whole cycles
+       after it. The dem bench settles for a whole chopped cycle, which its phase change needs.
      - The ratio and dem benches print the window start. The dem bench judges two straight cycles after a phase
-       change and prints their agreement in ppm (cycle_agreement, limit 20 ppm).
+       change and prints their agreement in ppm (cycle_agreement, limit 20 ppm). A mismatch sample settled for one
+       rotation reads the ratio of one settled for a whole cycle to every printed digit (doc/corners.rst,
+       section 4.3).
      - exists
    * - R2
      - high
@@ -202,6 +207,48 @@ keeps each failing case with its severity, the fix and the test or run that cove
      - Every new figure run in CI at every corner would take CI to 210 to 290 CPU minutes.
      - New rows run only where they bind, and sweeps are make targets with recorded results.
      - The wall and CPU time of ``.ci/run`` in the README.
+     - exists
+   * - Y1
+     - high
+     - The clean-clone CI run took 268 CPU minutes and 43 minutes of wall time on 8 cores, past the landing's 120
+       minutes on two cores, and a budget in CPU minutes moves by a factor of two with the host.
+     - The cost is the CPU time of ``.ci/run`` over that of a fixed reference deck run at its start and end. The
+       settling cycle is one rotation, the runs stop at the last judged edge, KLU solves the matrices and the
+       clock sources have 50 ps edges.
+     - The cost quotient that ``.ci/run`` prints, of runs B-1 and N-1 in doc/corners.rst, section 4, and the
+       pending row budget:ci_time.
+     - exists
+   * - Y2
+     - high
+     - A budget in time points is no sounder, because a point's cost differs between decks by a factor of four
+       and grows with every drawn leaf, and several benches print no points.
+     - The quotient of Y1 is the budget. Points per bench are printed for diagnosis only.
+     - The cost table of ``make cost-table`` in the README, section 6.
+     - exists
+   * - Y3
+     - medium
+     - A null check of one corner and k misses the mismatch samples, the rows judged only at tt or fast_hot, and
+       the dips, which move with the time grid.
+     - Two whole CI runs compared figure by figure, every run of every configuration and fault, always against
+       the reference, each kind of figure against its own floor.
+     - ``make null-compare`` on runs B-1 and N-1, doc/corners.rst, section 4.3.
+     - exists
+   * - Y4
+     - medium
+     - Only the chopped to straight edge was judged, and neither edge at function_cold_fast's crossed corner,
+       where the unit current is least.
+     - The nominal ratio run saves the switch currents and gives the straight to chopped edge's figures, and
+       both edges have rows at every corner and at ff, 1.32 V, 0 C with rhigh at wcs.
+     - chop_entry_function, chop_entry_dip and chop_entry_overlap_min/max, and the eight rows ending in
+       _cold_fast, in signoff/sopra_ratio.toml.
+     - exists
+   * - Y7
+     - medium
+     - Two corner studies named the devices of the two-a-side pair, five datasheet curves came from runs before the
+       chopping mode, and the pair's schematic gave no reason for ten devices a side.
+     - Each study and curve rerun on the design as it is, and the reason written beside the devices.
+     - ``make sensitivity``, ``make ratio-sweep`` and ``make datasheet-plots``, with their runs in
+       doc/corners.rst and doc/datasheet.rst.
      - exists
 
 Departures from the plan
