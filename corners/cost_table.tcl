@@ -61,7 +61,8 @@ proc cost_table::measure {folder} {
         set text [read $handle]
         close $handle
         if {$extension eq ".cpu"} {
-            if {![regexp {^\s*([0-9.]+)\s+([0-9.]+)\s*$} $text -> user system]} {
+            # time writes a line of its own before the seconds of a run that failed
+            if {![regexp -line {^\s*([0-9.]+)\s+([0-9.]+)\s*$} $text -> user system]} {
                 error "$path holds no user and system seconds"
             }
             set analysis [expr {$analysis + $user + $system}]

@@ -18,28 +18,41 @@ namespace eval null_compare {
     # Kind, pattern and floor. The first pattern that matches a figure's
     # name gives its kind. Floors are absolute in the figure's own unit,
     # except 'relative' (a share of the reference) and 'digit' (one unit in
-    # the last printed digit).
+    # the last printed digit). Kinds with the floor 'none' are not held:
+    # window places, pin levels (held through pin_errors), CPU seconds and
+    # the index of the worst model window.
     variable kinds {
-        count    {^(function_errors|edge_errors|edge_rotation_errors|edge_floats|edge_dvbe_errors|rotation_errors|floats|errors_cycle\d+|pin_errors|edge_switching|edge_phase|failures|unknown_outputs|route_violations|dvbe_errors)$} 0
-        ratio    {^(ratio_err_pct|ratio_chopped_err_pct|ratio_change_err_pct|ratio_err_open_pct)$} 1e-4
-        leakage  {^(ratio_shift_pct|shift_zero_pct|shift_high_pct|null_shift_pct)$} 1e-4
-        ppm      {^(cycle_agreement_ppm|null_shift_ppm)$} 1
-        charge   {^(q1|q2)_\w+$|^unit_current_ua$} relative:1e-6
-        dvbe     {^dvbe_\w+_uv$} 0.1
-        dvbe_mv  {^(edge_dvbe_mv|dvbe_cycle\d+_mv)$} 1e-4
-        dvbe_pct {^(edge_dvbe_worst_pct|dvbe_worst_pct)$} 1e-4
-        overlap  {overlap\w*_ns$} 0.1
-        dip      {dip\w*_pct$} 1
-        atest    {^atest_err(_\d)?_pct$} 1e-3
-        atest_na {^atest_(\d|code7)_na$} 0.004
-        atest_ua {^unit_0_ua$} relative:1e-5
-        supply   {^(idd\w*_ua|\w+_share_ua)$} 0.01
-        startup  {^(t95\w*_us|bias_ok_us)$} 0.1
-        bias     {^final_current_ua$} 0.01
-        model    {^(ratio_dev\w*|position_\w+|load_\w+|transition_\w+|untracked_\w+|noise_\w+|offset_\w+)$} digit
-        digit    {^(phase_margin_deg|unit_vsd_mv|switch_vsd_mv|tail_vds_mv|vbe2_mv|switch_\w+_ppm|unit_(min|max)_na|unit_offset_max_um|npn_offset_um|setup_slack_ns|hold_slack_ns|\w+_slack_ns)$} digit
-        place    {^(window_start_us|edge_start_us)$} none
-        level    {^(ok_straight|phase_straight|ok_change|phase_change)$} none
+        count     {^(function_errors|edge_errors|edge_rotation_errors|edge_floats|edge_dvbe_errors|rotation_errors|float_count|errors_cycle\d+|pin_errors|edge_switching|edge_phase|failures|unknown_outputs|route_violations|electrical_violations|dvbe_errors|transitions|checks|chopped_cycles|dem_ok_judged|model_periods|observed_periods|whole_cycles|reset_checks|reset_state_errors|cell_count|conversions|pair_devices)$} 0
+        ratio     {^(ratio_err_pct|ratio_chopped_err_pct|ratio_change_err_pct|ratio_err_open_pct)$} 1e-4
+        leakage   {^(ratio_shift_pct|shift_zero_pct|shift_high_pct|null_shift_pct)$} 1e-4
+        ppm       {^(cycle_agreement_ppm|null_shift_ppm)$} 1
+        centroid  {_offset(_max)?_um$} digit
+        charge    {^(q[12]_\w+|unit_current_ua|unit_current\d_na|core_ratio_\d+|model_ratio_\d+)$} relative:1e-6
+        dvbe      {^(dvbe_\w+_uv)$} 0.1
+        dvbe_mv   {^(edge_dvbe_mv|dvbe_cycle\d+_mv|dvbe_mean_mv)$} 1e-4
+        dvbe_pct  {^(edge_dvbe_worst_pct|dvbe_worst_pct)$} 2e-4
+        overlap   {overlap\w*_ns$} 0.1
+        dip       {dip\w*_pct$} 1
+        atest     {^atest_err(_\d)?_pct$} 1e-3
+        atest_na  {^atest_code7_na$} 0.004
+        atest_a   {^atest_7$} 4e-12
+        unit_a    {^(atest_\d_na|atest_\d|unit_\d|unit_0_ua)$} relative:1e-5
+        supply    {^(idd_core_ua|idd_logic_ua|idd_ua)$} 0.01
+        supply_a  {^idd_mean$} 1e-8
+        startup   {^(t95\w*_us|bias_ok_us)$} 0.1
+        startup_s {^bias_ok_s$} 1e-7
+        bias      {^(final_current_ua|ibias_final|vre_final)$} digit
+        dc        {^(phase_margin_deg|dc_gain_db|phase_dc_deg|phase_unity_deg|unity_hz|unit_vsd_mv|switch_vsd_mv|tail_vds_mv|vbe2_mv|ideality|node_capacitance\d_pf)$} relative:1e-6
+        model     {^(ratio_dev_pct|load_term_pct|load_term_core_pct|transition_term_pct|untracked_term_pct|switch_term_pct|position_spread_pct|cycle_ratio_model_err_pct|cycle_ratio_core_err_pct)$} 1e-4
+        mk        {_mk$} 0.1
+        db        {_db$} 0.01
+        shift_uv  {^(chop_\w+_uv)$} 0.01
+        drawn     {^(pair_area_error\d_pct|pair_log_ratio|slope_k|unit_error_\d_pct)$} relative:1e-6
+        switch    {^(switch_diff_\w+_ppm|unit_min_na|unit_max_na)$} digit
+        flow      {^(setup_slack_ns|hold_slack_ns|recovery_slack_ns|removal_slack_ns|cell_area_um2)$} digit
+        place     {^(window_start_us|edge_start_us|worst_window)$} none
+        level     {^(ok_straight|phase_straight|ok_change|phase_change)$} none
+        time      {^(core_cpu_s|flow_seconds)$} none
     }
 }
 

@@ -6,7 +6,7 @@ corners of process, supply and temperature. They run outside CI, from the config
 and the make targets ``sensitivity`` and ``crossed``. Every figure below comes from schematic simulations with the
 wire loads of the schematics, except where a run is said to use the extracted core (unit_array and npn_pair from
 their layout, the other leaves from their schematics). Each figure names the run that gave it, on one ngspice thread
-a run, and the commands of the runs are listed in section 4.
+a run, and the commands of the runs are listed in section 5.
 
 1 Mismatch margin
 -----------------
@@ -342,7 +342,102 @@ The decks of section 1 (corners/sensitivity.sp and corners/ratio_offset.sp) stil
 two-a-side pair had them, so with ten a side they read only four of the twenty devices. They were not rerun with
 the new pair, and their figures in section 1 stand for the design they were run on.
 
-4 Runs
+4 Sign-off cost
+---------------
+
+4.1 Cost quotient
+~~~~~~~~~~~~~~~~~
+
+The cost of a CI run is the user and system CPU time of ``.ci/run`` from the build to the end of ``make check``,
+divided by the CPU time of the fixed reference deck tests/cases/reference.sp. The deck is a 1 ms transient of kit
+MOS devices and an npn13G2 (about 117,000 time points, 15 s to 19 s here), which ``.ci/run`` runs alone before the
+build and again after the tests, and whose mean is the divisor. The host moves the time a point costs by a factor of
+two from day to day, and the quotient cancels that to first order. The reference is run B-1, today's main before this
+step, on a fresh clone with the reference deck run beside it by hand.
+
+========  ============  ==============  ==============  =========  ============  =================================
+Run       Commit        Run CPU         Reference deck  Quotient   Wall time     Note
+========  ============  ==============  ==============  =========  ============  =================================
+B-1       4f841f9       14,680 s        17.49 s,        857        46.6 min      up to four experiment runs beside
+                        (244.7 min)     16.76 s                                  it for most of its time
+N-1       @N1@
+========  ============  ==============  ==============  =========  ============  =================================
+
+4.2 Where the points go
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The accepted time steps of the nominal ratio and dem runs at slow_cold, k = 2, and of mismatch sample 1 of the ratio
+bench, all of run B-1, are counted below by where they fall and by size (``make step-study`` and
+corners/step_study.tcl). A step belongs to a DEMCLK edge when it ends within 0.1 us after it.
+
+==============================  ============  ============  ============
+Steps                           ratio         dem           ratio,
+                                                            sample 1
+==============================  ============  ============  ============
+simulated                       130.8 us      137.3 us      100.3 us
+accepted steps                  16,399        17,095        12,909
+at the 20 ns maximum            6,177         6,505         4,751
+after a DEMCLK rising edge      7,522         7,766         6,093
+after a DEMCLK falling edge     2,630         2,743         2,009
+before the first edge           13            13            13
+elsewhere                       57            68            43
+per rising edge                 125           123           132
+per falling edge                44            44            44
+under 10 ps                     2,013         2,052         1,603
+10 ps to 100 ps                 4,853         5,086         4,223
+100 ps to 1 ns                  1,925         1,989         1,289
+1 ns to 10 ns                   1,243         1,271         884
+10 ns and over                  6,365         6,697         4,910
+==============================  ============  ============  ============
+
+The steps at the maximum cover 95% of the time but cost little. With ngspice's ``rusage all`` on the first 20 us of a
+sample, the matrix load, which is the evaluation of the devices, takes 88% of the transient time, factoring and
+solving 8%, and a point takes 3.0 Newton iterations, with 17% of the points rejected. After a rising edge the steps
+fall to 5 ps to 20 ps while the DEMCLK buffer, the bridges of the cosimulated sequencer and the steering drivers
+switch (about 70 steps in the first 2 ns), and then grow again over the drivers' make-before-break overlap and the
+settling of VBE1 and VBE2 (about 60 steps to 100 ns). A falling edge moves only the DEMCLK buffer and the sample
+flip-flops, about 30 steps within its 2 ns edge and 14 more to regain the maximum.
+
+4.3 Attempts
+~~~~~~~~~~~~
+
+Each attempt was first run on the deck of mismatch sample 1 of B-1 (slow_cold, k = 2) by hand, and compared with it.
+The CPU times of runs T-1 were taken with each deck on a core of its own. The shift of the ratio is in ppm of the
+ratio, and that of the sampled DVBE in uV. The ratio moves in steps of 0.108 ppm, because ngspice's measure keeps
+seven significant digits of each emitter charge.
+
+=======  ==========================================  ========  ==========  ==========  ==========  ============
+Attempt  Change                                      Points    CPU         Ratio       DVBE mean   Result
+=======  ==========================================  ========  ==========  ==========  ==========  ============
+0        none (the deck of B-1)                      15,741    238 s       0           0           reference
+1        maximum step 50 ns                          12,840    207 s +     -5.52       -0.0004     failed
+1        maximum step 100 ns                         12,003    201 s +     -14.7       -0.0015     failed
+1        maximum step 200 ns                         11,608    194 s +     -25.3       -0.0052     failed
+2        settling for one rotation, not a whole      13,283    208 s       0           +0.0000     kept
+         sample cycle
+3        as 2, with KLU                              13,313    194 s       +0.108      +0.0001     kept
+4        as 3, clock source edges of 0.2 ns          12,839    188 s       0           -0.0000     dropped
+4        as 3, clock source edges of 0.1 ns          12,608    159 s *     +0.65       -0.0001     dropped
+4        as 3, clock source edges of 50 ps           12,737    151 s *     0           -0.0000     dropped
+5        as 3, the run ends at the last judged edge  13,171    168 s *     +0.108      +0.0001     kept
+=======  ==========================================  ========  ==========  ==========  ==========  ============
+
+The CPU times marked + were taken beside run B-1, where the unchanged deck took 224 s, and those marked * with fewer
+runs beside them, so neither is comparable with the others. Attempt 1 saves points mostly where they are cheap, and the quiet stretches after each edge, where VCAS and the unit drains still
+recover, are integrated less well, so the ratio moves past the null check's 1 ppm. Attempt 2 is exact to every
+printed digit, because one rotation ends on position 6 as a whole cycle does, and the state at the first judged edge
+and the steps after it are those of the longer run. The dem bench keeps its whole chopped settling cycle, because the
+sequencer takes the new phase at the cycle start that its period count predicts. KLU solves the same matrices, and
+moves the ratio by one step of the measure. Faster clock edges saved up to 10% but move every DEM transition by the
+change in the DEMCLK buffer's delay, which the whole cycle cancels but a single position does not. The model bench's
+per-position ratios moved by up to 8 ppm (ratio_dev_pct from 0.0043% to -0.0040% at tt, run CONF-1), past the
+model's floor, so the edges stay at 2 ns. Attempt 5 is exact, because the run before the last judged edge is
+unchanged.
+
+The whole-run null check of attempts 2, 3 and 5 together is run N-1 against B-1, made with ``make null-compare``.
+@NULL@
+
+5 Runs
 ------
 
 The runs named above were made with the commands below, from the project's root, with build/sim/NAME or

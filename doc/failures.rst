@@ -278,3 +278,16 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    operating point either. More gmin and source steps, or the sweep run backwards, failed the same way. A current
    of one unit now feeds each side at position 7 alone, where only the test currents are read, and the run takes
    28 s instead of 140 s.
+
+7.11 Model window fixed to a whole settling cycle
+   The model bench checks that the core ran its judged cycle from the start that the stimulus gives, and held
+   that start as the lead plus one sample cycle. With the settling cycle shortened to one rotation the check
+   stopped the bench at every corner. The start is now the lead plus seven DEM periods, which is one rotation at
+   either k.
+
+7.12 Faster clock edges moved the model's positions
+   Clock sources with 50 ps edges in place of 2 ns cut the points of a mismatch sample by 4% and its CPU by up to
+   10%, and left the cycle's ratio within 0.14 ppm. The DEMCLK buffer then switches earlier, so every DEM
+   transition moves against the fixed position windows, and the model bench's per-position ratios moved by up to
+   8 ppm (worst position from 7 to 12, ratio_dev_pct from 0.0043% to -0.0040% at tt). The clock sources keep
+   their 2 ns edges.

@@ -158,7 +158,7 @@ and the other leaves from their schematics:
 - model_steer.sp: the same blocks with the sampling loads, driven from position 0 through two rotations, of which
   the second gives the transition charges;
 - the model in Icarus with those parameters, over the same judged cycle as the core;
-- model_core.sp: the whole core with the sequencer in d_cosim, judged over one sample cycle after the first settling cycle
+- model_core.sp: the whole core with the sequencer in d_cosim, judged over one sample cycle after a settling rotation
   that every transient bench discards.
 
 Units 1, 4 and 5 are skewed by threshold offsets of +0.7 mV, -0.7 mV and +0.35 mV on both fingers in every run
