@@ -104,13 +104,21 @@ CROSSED := slow_hot_low,slow_hot_high,fast_cold_high,fast_cold_low,slow_cold_cro
 
 .PHONY: sensitivity crossed
 
+# DC shares by device group at slow_cold, then the transient ratio without
+# offsets, with every S1 switch at +5 mV and with one MHOLDN at +21 mV
 sensitivity: all
-	signoff sim corners/sensitivity.toml sensitivity --corner slow_cold --schematic --samples 0 \
-	    --out build/corners/sensitivity
-	signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0 \
-	    --at ksel=1 --at s1_offset=0,0.005 -j 2 --out build/corners/ratio_offset
-	signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0 \
-	    --at ksel=1 --at hold_offset=0.021 --out build/corners/ratio_offset_hold
+	@mkdir -p build/corners
+	set -o pipefail; { \
+	    signoff sim corners/sensitivity.toml sensitivity --corner slow_cold --schematic --samples 0 \
+	        --out build/corners/sensitivity; \
+	    shares=$$?; \
+	    signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0 \
+	        --at ksel=1 --at s1_offset=0,0.005 -j $(STUDY_JOBS) --out build/corners/ratio_offset; \
+	    switches=$$?; \
+	    signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0 \
+	        --at ksel=1 --at hold_offset=0.021 --out build/corners/ratio_offset_hold; \
+	    test $$? -eq 0 -a $$shares -eq 0 -a $$switches -eq 0; \
+	} 2>&1 | tee build/corners/sensitivity.log
 
 crossed: all
 	@mkdir -p build/corners

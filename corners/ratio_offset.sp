@@ -50,8 +50,17 @@ XDUT vdd 0 en sclk demclk ksel chop test_en test_sel2 test_sel1 test_sel0 atest 
 .csparam holdp_offset = {holdp_offset}
 .csparam pulldown_offset = {pulldown_offset}
 
+* Emitter currents of the ten npn13G2 of each side, by schematic name
 .save @q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie]
++     @q.xdut.xcore.xnpn.xq1c.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1d.qnpn13g2[ie]
++     @q.xdut.xcore.xnpn.xq1e.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1f.qnpn13g2[ie]
++     @q.xdut.xcore.xnpn.xq1g.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1h.qnpn13g2[ie]
++     @q.xdut.xcore.xnpn.xq1i.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq1j.qnpn13g2[ie]
 .save @q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq2b.qnpn13g2[ie]
++     @q.xdut.xcore.xnpn.xq2c.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq2d.qnpn13g2[ie]
++     @q.xdut.xcore.xnpn.xq2e.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq2f.qnpn13g2[ie]
++     @q.xdut.xcore.xnpn.xq2g.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq2h.qnpn13g2[ie]
++     @q.xdut.xcore.xnpn.xq2i.qnpn13g2[ie] @q.xdut.xcore.xnpn.xq2j.qnpn13g2[ie]
 
 .control
 * Offsets
@@ -85,8 +94,16 @@ alter @n.xdut.xcore.xsteer.xdrv1_0.xmpulldown.nsg13_lv_nmos[delvto] = $&pulldown
 
 tran 1n $&tstop 0 20n
 rusage time tranpoints
-let ie1 = -(@q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq1b.qnpn13g2[ie])
-let ie2 = -(@q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie] + @q.xdut.xcore.xnpn.xq2b.qnpn13g2[ie])
+
+* Emitter currents of each side
+let ie1 = -(@q.xdut.xcore.xnpn.xq1a.qnpn13g2[ie])
+let ie2 = -(@q.xdut.xcore.xnpn.xq2a.qnpn13g2[ie])
+foreach member b c d e f g h i j
+  set ie1_path = "@q.xdut.xcore.xnpn.xq1{$member}.qnpn13g2[ie]"
+  set ie2_path = "@q.xdut.xcore.xnpn.xq2{$member}.qnpn13g2[ie]"
+  let ie1 = ie1 - $ie1_path
+  let ie2 = ie2 - $ie2_path
+end
 let t1 = tjudge
 let t2 = tjudge + tsample
 let t3 = tjudge + 2*tsample

@@ -76,6 +76,10 @@ setplot const
 * Device lists
 * ----------------------------------------------------------------------------
 
+* The pair is ten npn13G2 a side, XQ1A to XQ1J on VBE1 and XQ2A to XQ2J on
+* VBE2. Its two dummies carry no current and are left out.
+set pair_members = ( a b c d e f g h i j )
+
 * Groups: 0 S1 switch, 1 S6 switch, 2 unit source, 3 npn pair, 4 bias.
 * The kit's delvto sigma is its coefficient (sg13g2_lv_pmos_delvto_mm,
 * sg13g2_lv_nmos_delvto_mm) over the root of the gate area in um2, and an
@@ -85,7 +89,7 @@ compose mos_coefficient values 2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 
 +                              2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3
 +                              2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 2.2e-3 3.9e-3 3.9e-3
 +                              3.9e-3 2.2e-3 3.9e-3 2.2e-3 3.9e-3
-compose npn_group values 3 3 3 3 4 4 4 4 4 4 4
+compose npn_group values 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 4 4 4 4 4 4 4
 set mos_devices = ( xarr.xms1_0.nsg13_lv_pmos xarr.xms1_1.nsg13_lv_pmos xarr.xms1_2.nsg13_lv_pmos
 +                   xarr.xms1_3.nsg13_lv_pmos xarr.xms1_4.nsg13_lv_pmos xarr.xms1_5.nsg13_lv_pmos
 +                   xarr.xms1_6.nsg13_lv_pmos xarr.xms6_0.nsg13_lv_pmos xarr.xms6_1.nsg13_lv_pmos
@@ -98,7 +102,12 @@ set mos_devices = ( xarr.xms1_0.nsg13_lv_pmos xarr.xms1_1.nsg13_lv_pmos xarr.xms
 +                   xbias.xmn1.nsg13_lv_nmos xbias.xmn2.nsg13_lv_nmos xbias.xmt.nsg13_lv_nmos
 +                   xbias.xmpn.nsg13_lv_pmos xbias.xmnd.nsg13_lv_nmos xbias.xmsr.nsg13_lv_pmos
 +                   xbias.xmnc.nsg13_lv_nmos )
-set npn_devices = ( xnpn.xq1a.qnpn13g2 xnpn.xq1b.qnpn13g2 xnpn.xq2a.qnpn13g2 xnpn.xq2b.qnpn13g2
+set npn_devices = ( xnpn.xq1a.qnpn13g2 xnpn.xq1b.qnpn13g2 xnpn.xq1c.qnpn13g2 xnpn.xq1d.qnpn13g2
++                   xnpn.xq1e.qnpn13g2 xnpn.xq1f.qnpn13g2 xnpn.xq1g.qnpn13g2 xnpn.xq1h.qnpn13g2
++                   xnpn.xq1i.qnpn13g2 xnpn.xq1j.qnpn13g2
++                   xnpn.xq2a.qnpn13g2 xnpn.xq2b.qnpn13g2 xnpn.xq2c.qnpn13g2 xnpn.xq2d.qnpn13g2
++                   xnpn.xq2e.qnpn13g2 xnpn.xq2f.qnpn13g2 xnpn.xq2g.qnpn13g2 xnpn.xq2h.qnpn13g2
++                   xnpn.xq2i.qnpn13g2 xnpn.xq2j.qnpn13g2
 +                   xbias.xqa.qnpn13g2 xbias.xqb1.qnpn13g2 xbias.xqb2.qnpn13g2 xbias.xqb3.qnpn13g2
 +                   xbias.xqb4.qnpn13g2 xbias.xqb5.qnpn13g2 xbias.xqb6.qnpn13g2 )
 let npn_sigma = 0.1
@@ -112,12 +121,12 @@ setplot const
 let q1 = 0
 let q2 = 0
 foreach p 0 1 2 3 4 5 6
-  set q1a = "@q.xpos{$p}.xnpn.xq1a.qnpn13g2[ie]"
-  set q1b = "@q.xpos{$p}.xnpn.xq1b.qnpn13g2[ie]"
-  set q2a = "@q.xpos{$p}.xnpn.xq2a.qnpn13g2[ie]"
-  set q2b = "@q.xpos{$p}.xnpn.xq2b.qnpn13g2[ie]"
-  let q1 = q1 - $q1a - $q1b
-  let q2 = q2 - $q2a - $q2b
+  foreach member $pair_members
+    set q1_path = "@q.xpos{$p}.xnpn.xq1{$member}.qnpn13g2[ie]"
+    set q2_path = "@q.xpos{$p}.xnpn.xq2{$member}.qnpn13g2[ie]"
+    let q1 = q1 - $q1_path
+    let q2 = q2 - $q2_path
+  end
 end
 let nominal_err_pct = 100*(q2/q1/6 - 1)
 let unit_asymmetry_ppm = vector(7)*0
@@ -158,12 +167,12 @@ foreach device $mos_devices
     let q1 = 0
     let q2 = 0
     foreach p 0 1 2 3 4 5 6
-      set q1a = "@q.xpos{$p}.xnpn.xq1a.qnpn13g2[ie]"
-      set q1b = "@q.xpos{$p}.xnpn.xq1b.qnpn13g2[ie]"
-      set q2a = "@q.xpos{$p}.xnpn.xq2a.qnpn13g2[ie]"
-      set q2b = "@q.xpos{$p}.xnpn.xq2b.qnpn13g2[ie]"
-      let q1 = q1 - $q1a - $q1b
-      let q2 = q2 - $q2a - $q2b
+      foreach member $pair_members
+        set q1_path = "@q.xpos{$p}.xnpn.xq1{$member}.qnpn13g2[ie]"
+        set q2_path = "@q.xpos{$p}.xnpn.xq2{$member}.qnpn13g2[ie]"
+        let q1 = q1 - $q1_path
+        let q2 = q2 - $q2_path
+      end
     end
     let errors[side] = 100*(q2/q1/6 - 1)
     destroy all
@@ -200,12 +209,12 @@ foreach device $npn_devices
     let q1 = 0
     let q2 = 0
     foreach p 0 1 2 3 4 5 6
-      set q1a = "@q.xpos{$p}.xnpn.xq1a.qnpn13g2[ie]"
-      set q1b = "@q.xpos{$p}.xnpn.xq1b.qnpn13g2[ie]"
-      set q2a = "@q.xpos{$p}.xnpn.xq2a.qnpn13g2[ie]"
-      set q2b = "@q.xpos{$p}.xnpn.xq2b.qnpn13g2[ie]"
-      let q1 = q1 - $q1a - $q1b
-      let q2 = q2 - $q2a - $q2b
+      foreach member $pair_members
+        set q1_path = "@q.xpos{$p}.xnpn.xq1{$member}.qnpn13g2[ie]"
+        set q2_path = "@q.xpos{$p}.xnpn.xq2{$member}.qnpn13g2[ie]"
+        let q1 = q1 - $q1_path
+        let q2 = q2 - $q2_path
+      end
     end
     let errors[side] = 100*(q2/q1/6 - 1)
     destroy all

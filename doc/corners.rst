@@ -17,8 +17,13 @@ a run, and the commands of the runs are listed in section 4.
 DEM cancels the mismatch of the unit sources themselves. What it leaves is any change of a unit's current with the
 side that it feeds, so the averaged ratio error is close to the mean over the seven units of
 (I_S6 - I_S1)/I_unit, where I_S1 and I_S6 are the unit's currents through its S1 and S6 switches. At slow_cold the
-sensitivity bench gives -0.00854% for the ratio from seven operating points and -0.00871% for that mean (run
-SENS-1), both from the 47 mV between VBE2 and VBE1.
+sensitivity bench gives -0.00540% for the ratio from seven operating points and -0.00646% for that mean (run
+SENS-10, schematic of the design as it is, with ten npn13G2 a side), both from the 43 mV between VBE2 and VBE1. On
+the first cut, with two npn13G2 a side, the same bench gave -0.00854% and -0.00871% (run SENS-1). The larger pair
+makes most of the difference. The same deck on the present schematic with the pair cut back to two a side gives
+-0.00816% and -0.00833% (run SENS-D2). The pair of ten a side sits 39 mV lower and leaves 37 mV more across the
+switches (run PS-8), and a switch further into saturation passes less of the step between the sides to the unit
+drain, which fits the smaller error.
 
 Two paths turn mismatch into such a difference. An on switch conducts in weak to moderate inversion with its gate at
 VCAS, so an offset of its threshold moves the unit drain by the same amount, and the unit's output conductance turns
@@ -35,19 +40,30 @@ The sensitivity bench (corners/sensitivity.sp) holds seven copies of the analog 
 single unit with its gate lines tied to VCAS or VDD, and takes the averaged ratio from their DC emitter currents.
 Each device is offset by one sigma of the kit's mismatch model either way, alike in all copies. That sigma is
 2.2 mV um over the root of the gate area for sg13_lv_pmos, 3.9 mV um for sg13_lv_nmos, and 10% of the area for
-npn13G2. A group's share is the quadrature sum of its devices' ratio shifts. The figures at slow_cold are listed
-below (run SENS-1). The bench holds no driver, so they hold for the first cut and the final sizes alike.
+npn13G2. A group's share is the quadrature sum of its devices' ratio shifts. The bench offsets every device of each
+side of the pair, XQ1A to XQ1J and XQ2A to XQ2J, and leaves out the two dummies, which carry no current. The figures
+at slow_cold are listed below from run SENS-10, on the schematic with ten npn13G2 a side, beside the shares of run
+SENS-1 on the first cut with two a side. The bench holds no driver, so the hold inverter of attempt 1 does not move
+them.
 
-==============  =======  ==============  ================  ==========
-Group           Devices  Device sigma    Sensitivity       Share
-==============  =======  ==============  ================  ==========
-S1 switch       7        2.2 mV          +0.00162 %/mV     0.00942%
-S6 switch       7        2.2 mV          -0.00163 %/mV     0.00949%
-unit source     7        0.39 mV         +0.000032 %/mV    0.00003%
-npn13G2 pair    4        10% of area                       0.00051%
-bias            18       0.39 to 2.2 mV                    0.00055%
-total                                                      0.0134%
-==============  =======  ==============  ================  ==========
+==============  ==========  ==============  ================  ==========  ==========
+Group           Devices     Device sigma    Sensitivity       Share       Share
+                                            (SENS-10)         (SENS-10)   (SENS-1)
+==============  ==========  ==============  ================  ==========  ==========
+S1 switch       7           2.2 mV          +0.00153 %/mV     0.00890%    0.00942%
+S6 switch       7           2.2 mV          -0.00154 %/mV     0.00896%    0.00949%
+unit source     7           0.39 mV         +0.000023 %/mV    0.00002%    0.00003%
+npn13G2 pair    20 (was 4)  10% of area                       0.00017%    0.00051%
+bias            18          0.39 to 2.2 mV                    0.00052%    0.00055%
+total                                                         0.0126%     0.0134%
+==============  ==========  ==============  ================  ==========  ==========
+
+The pair's share falls because a 10% area error of one device moves its side's area by 1% with ten a side, against
+5% with two, and the twenty shifts add in quadrature. It falls about as the root of the devices a side (0.00051%
+times the root of 2/10 is 0.00023%). The switch shares fall by 5.5%, and most of that came with the schematic's
+changes since the first cut, not with the pair. One S1 switch of unit 0 gives 0.00338% and its S6 switch -0.00341%
+on the present schematic with two npn13G2 a side (run SENS-D2), against 0.00336% and -0.00339% with ten a side (run
+SENS-10) and about 0.00356% and -0.00359% a switch on the first cut.
 
 The DC figures leave out the transitions and the drivers. Transient runs of the ratio bench at slow_cold and k = 2
 were therefore made with chosen threshold offsets (corners/ratio_offset.sp). Their shifts from the same bench without
@@ -153,9 +169,28 @@ unit source VSD                           205.8 mV            slow_cold     LOOP
 cascode switch VSD                        152.9 mV            slow_cold     LOOP-1
 ========================================  ==================  ============  ===========
 
-``make sensitivity`` on the final sizes (run SENS-F) prints the DC figures of section 1.2 again. Its transient
-runs give -0.0121% without offsets, +0.0731% with all seven S1 switches at +5 mV (a shift of +0.0852%, 1.51 times the
-DC one) and -0.0124% with MHOLDN of one driver at +21 mV.
+``make sensitivity`` on the final sizes with two npn13G2 a side (run SENS-F) printed the DC figures of section 1.2
+again. Its transient runs gave -0.0121% without offsets, +0.0731% with all seven S1 switches at +5 mV (a shift
+of +0.0852%, 1.51 times the DC one) and -0.0124% with MHOLDN of one driver at +21 mV.
+
+The study was run again on the schematic of the design as it is, with ten npn13G2 a side, whose decks sum the
+emitter currents of all ten devices of each side. The DC figures are those of run SENS-10 in section 1.2, and the
+transient figures at slow_cold and k = 2 are listed below, with an S6 row added.
+
+=======================================================  ===========  ===========  =============  ======
+Offset, final sizes, ten npn13G2 a side                  Ratio error  Shift        DC shift       Run
+=======================================================  ===========  ===========  =============  ======
+none                                                     -0.00927%                                TR-13
+all seven S1 switches, +5 mV                             +0.0785%     +0.0878%     +0.0535%       TR-14
+all seven S6 switches, +5 mV                             -0.0975%     -0.0882%     -0.0539%       TR-16
+MHOLDN of the S1 driver of unit 0, +21 mV (3 sigma)      -0.00960%    -0.00033%                   TR-15
+=======================================================  ===========  ===========  =============  ======
+
+The error without offsets moves from -0.0121% to -0.00927%, about as far as the DC error of section 1.1, whose
+change comes mostly with the larger pair. The transient shifts of the switches are now 1.64 times the DC ones on
+either side, against 1.51 in SENS-F and 1.47 on the first cut, so the switch share in the transient is 0.0207%
+against 0.0196% on the first cut. The cause of the higher factor was not traced. The MHOLDN shift is the same as
+in SENS-F and TR-9. The two judged cycles of every run agree within 0.37 ppm.
 
 The loop bench holds no driver, so its headroom figures are those of the first cut. One ratio run at k = 2 took
 136.5 s of CPU time with 16,007 time points at tt (run RT-1), and 143.7 s with 15,399 time points at slow_cold (the
@@ -358,7 +393,14 @@ CM-2       ``signoff sim signoff/sopra_ratio.toml ratio --corner slow_cold --sam
 CM-10      as CM-2, ten npn13G2 a side
 SENS-1     ``signoff sim corners/sensitivity.toml sensitivity --corner slow_cold --schematic --samples 0``
 SENS-2     as SENS-1, with switches of 4u/1u
-SENS-F     ``make sensitivity``, final sizes
+SENS-F     ``make sensitivity``, final sizes, two npn13G2 a side
+SENS-10    as SENS-1, on the design as it is with ten npn13G2 a side, the first step of ``make sensitivity``
+SENS-D2    the deck of SENS-10 rerun by hand with npn_pair cut to XQ1A, XQ1B, XQ2A and XQ2B, for the nominal point and
+           the S1 and S6 switches of unit 0 alone
+TR-13, 14  ``signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0 --at ksel=1
+           --at s1_offset=0,0.005 -j 2``, ten npn13G2 a side, the second step of ``make sensitivity``
+TR-15      as TR-13 with ``--at hold_offset=0.021`` in place of s1_offset, the third step of ``make sensitivity``
+TR-16      as TR-13 with ``--at s6_offset=0.005`` in place of s1_offset
 TR-1..8    ``signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0
            --at ksel=1 --at NAME=VALUE``, with s1_offset, s6_offset, unit_offset, pullup_offset, hold_offset,
            holdp_offset, pulldown_offset and delayn_offset, first-cut sizes, against run S1-SC

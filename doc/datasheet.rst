@@ -377,9 +377,12 @@ The project's own rows are listed below, from the same run on the extracted core
 4.2 Ratio over supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The averaged ratio error at typical process, k = 2, is plotted below against temperature at three supplies (run
-TS-2, ``make ratio-sweep``, extracted core, with the earlier pair of two npn13G2 a side). It stays between -0.017% and -0.003% over 0 C to 85 C and 1.08 V to
-1.32 V, and moves most at 85 C.
+The averaged ratio error at typical process, k = 2, is plotted below against temperature at three supplies, for the
+straight cycle and for the chopped cycle that follows a chopped one (run TS-10, ``make ratio-sweep``, extracted core
+with ten npn13G2 a side). Over 0 C to 85 C and 1.08 V to 1.32 V the straight error stays between -0.0120%
+and +0.0043%, and the chopped one between -0.0111% and +0.0063%. Both fall by 0.004% to 0.007% from 55 C to 85 C,
+and the chopped error sits 0.0009% to 0.0020% above the straight one at every point. Both errors are positive only
+at 1.32 V and 0 C. At 1.2 V and 27 C the sweep reads -0.0049% straight and -0.0032% chopped, the figures of S10.
 
 .. image:: ratio_temperature.png
    :width: 80%
@@ -388,14 +391,16 @@ TS-2, ``make ratio-sweep``, extracted core, with the earlier pair of two npn13G2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bias current during a 10 us supply ramp with EN tied to VDD is plotted below at slow_cold, the slowest corner
-(run DP-1, ``make datasheet-plots``, extracted core). It is the sum of the emitter currents of the sensing pair, and
-reaches 95% of its final 3.19 uA, averaged over a DEM period, 15.2 us after the ramp starts. The short dips are the
-DEM edges.
+(run DP-10, ``make datasheet-plots``, extracted core with ten npn13G2 a side). It is the sum of the emitter currents
+of the sensing pair, and reaches 95% of its final 3.19 uA, averaged over a DEM period, 15.2 us after the ramp starts.
+The short dips are the DEM edges. The larger swing at 45.8 us is a phase change, because the start-up bench leaves
+CHOP undriven. The pin floats to 0.55 V, its buffer reads it high, and the core enters the chopped phase at the
+second sample edge (Design failures, section 4.8). It comes after the 95% point and leaves the final current as it is.
 
 .. image:: startup.png
    :width: 80%
 
-The return ratio of the PTAT loop, broken at VBP, is plotted below at slow_cold (run DP-1, extracted core). Its DC
+The return ratio of the PTAT loop, broken at VBP, is plotted below at slow_cold (run DP-10, extracted core). Its DC
 gain there is 52.8 dB, its unity-gain frequency 165 kHz and its phase margin 85.3 degrees.
 
 .. image:: loop_gain.png
@@ -445,8 +450,10 @@ MT-1 at tt and S10 at the other corners, extracted core against the model).
 
 With the units left unskewed the positions differ by 0.008% and the model agrees within 0.0054% at tt, where the
 load term falls to below 0.0001% (run MU-1, ``make model-unskewed`` on commit c51ad5c). The skewed bench therefore
-tests the unit currents and the load term that the unskewed one cannot see. The per-position ratios at tt are
-plotted below (run DP-1, before the chopping mode), with the difference in ppm on the right axis, whose range is the limit of 0.05%.
+tests the unit currents and the load term that the unskewed one cannot see. The per-position ratios of the skewed
+bench at tt, k = 2, are plotted below for the model and the extracted core (run DP-10), with the difference in ppm
+on the right axis, whose range is the limit of 0.05%. The worst position differs by 0.0043%, as in MT-1, and the
+positions spread by 2.02%.
 
 .. image:: model_positions.png
    :width: 80%
@@ -494,7 +501,8 @@ offset its mean, both in mK through the slope of temperature against the ideal r
 .. image:: modulator_noise.png
    :width: 70%
 
-The plot comes from run DP-1, before the chopping mode and the pair of ten npn13G2 a side.
+The plot comes from run DP-10, the same bench on the model with the block runs of the extracted core at tt, which
+gives every figure of MD-1 in the tables of this section again.
 
 With whole rotations in every sample cycle the noise stays at the level of matched units, and the offset of about
 28 mK against matched units comes from the lower mean of the drawn unit currents, which moves VBE1, not from

@@ -155,6 +155,15 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    accepts nan, and its own test with a garbled figure caught it. It now uses the numeric pattern of the other
    readers.
 
+4.8 CHOP left undriven in the start-up bench
+   The start-up curve of run DP-10 swung at 45.8 us, the second sample edge. The start-up bench drives the test pins
+   but has no source on CHOP, which the other benches take from the shared stimulus. The pin floated to 0.55 V at
+   slow_cold, its input buffer read it high, and the core entered the chopped phase at that edge (run DIAG-SU, the
+   start-up deck of DP-10 rerun by hand with CHOP, its buffer and the S lines saved). The startup row is
+   not moved, because the change comes after the 95% point and both phases carry the same bias current. The bench
+   is to tie CHOP low through 1 kOhm as it does the test pins. Until then the datasheet's start-up curve shows the
+   phase change.
+
 5 Corners and mismatch
 ----------------------
 

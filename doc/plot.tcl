@@ -90,16 +90,19 @@ file mkdir $output [file join $runs data]
 
 set log [read_file [file join $runs sweep.log]]
 set curves {}
+set colour 0
 foreach supply {1v08 1v2 1v32} {
     set rows {}
     foreach temperature {0 27 55 85} {
         set figures [log_figures $log ratio tt_${supply}_${temperature}c]
-        lappend rows [list $temperature [figure $figures ratio_err_pct]]
+        lappend rows [list $temperature [figure $figures ratio_err_pct] [figure $figures ratio_chopped_err_pct]]
     }
     set path [file join $runs data ratio_$supply.txt]
     write_data $path $rows
     set volts [string map {v .} $supply]
-    lappend curves "'$path' using 1:2 with linespoints pt 7 title '$volts V'"
+    incr colour
+    lappend curves "'$path' using 1:2 with linespoints lc $colour pt 7 title '$volts V, straight'" \
+        "'$path' using 1:3 with linespoints lc $colour dt 2 pt 6 title '$volts V, chopped'"
 }
 gnuplot "$style
 set output '[file join $output ratio_temperature.png]'

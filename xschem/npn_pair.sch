@@ -12,6 +12,8 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=VBE1}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=VBE2}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=VSS}
 T {Each npn13G2 is its own instance, so that each draws its own area in the kit's mismatch model.} -200 -200 0 0 0.3 0.3 {}
+T {Ten a side, because the chopped DVBE spread over mismatch at slow_cold falls with the devices a side, sigma/mean 7.2e-5, 3.3e-5, 2.1e-5, 1.6e-5 and 1.2e-5
+for 2, 4, 6, 8 and 10 in the DC pair-sizing study (run PS-8). Ten leaves 40% of margin under the 2e-5 of dvbe_chopped_spread there, and reads 1.48e-5 on the whole core (run CM-10).} -200 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QDUMMY0 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l4 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=VSS}
