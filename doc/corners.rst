@@ -373,9 +373,8 @@ a unit source VSD of 206.9 mV, a switch VSD of 190.4 mV and VBE2 of 682.7 mV, wi
 phase-change cycle read within 0.08 uV of the cycle after it at every corner (run S10), so the VBE nodes still
 settle within a DEM period.
 
-The decks of section 1 (corners/sensitivity.sp and corners/ratio_offset.sp) still name the pair's devices as the
-two-a-side pair had them, so with ten a side they read only four of the twenty devices. They were not rerun with
-the new pair, and their figures in section 1 stand for the design they were run on.
+The decks of section 1 (corners/sensitivity.sp and corners/ratio_offset.sp) sum and offset all twenty devices of
+the pair, and their figures in section 1 come from runs on the pair of ten a side (SENS-10 and TR-13 to TR-16).
 
 4 Sign-off cost
 ---------------
