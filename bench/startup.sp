@@ -34,6 +34,7 @@ RTEST   test_source test_en 1k
 RSEL2   test_source test_sel2 1k
 RSEL1   test_source test_sel1 1k
 RSEL0   test_source test_sel0 1k
+RCHOP   test_source chop 1k
 
 * Coherent clocks: SCLK rises with a DEMCLK rising edge
 VSCLK   sclk_source 0 PULSE(0 {vdd} {tlead} {tedge} {tedge} {tsample/2-tedge} {tsample})

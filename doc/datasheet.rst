@@ -391,11 +391,10 @@ at 1.32 V and 0 C. At 1.2 V and 27 C the sweep reads -0.0049% straight and -0.00
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bias current during a 10 us supply ramp with EN tied to VDD is plotted below at slow_cold, the slowest corner
-(run DP-10, ``make datasheet-plots``, extracted core with ten npn13G2 a side). It is the sum of the emitter currents
-of the sensing pair, and reaches 95% of its final 3.19 uA, averaged over a DEM period, 15.2 us after the ramp starts.
-The short dips are the DEM edges. The larger swing at 45.8 us is a phase change, because the start-up bench leaves
-CHOP undriven. The pin floats to 0.55 V, its buffer reads it high, and the core enters the chopped phase at the
-second sample edge (Design failures, section 4.8). It comes after the 95% point and leaves the final current as it is.
+(run DP-11, the start-up bench of ``make datasheet-plots`` rerun with CHOP tied low, extracted core with ten npn13G2
+a side). It is the sum of the emitter currents of the sensing pair, and reaches 95% of its final 3.19 uA, averaged
+over a DEM period, 15.2 us after the ramp starts. The short dips after 20 us are the DEM edges. In run DP-10 the
+bench left CHOP undriven, and the core entered the chopped phase at 45.8 us (Design failures, section 4.8).
 
 .. image:: startup.png
    :width: 80%

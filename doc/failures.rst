@@ -161,8 +161,7 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    slow_cold, its input buffer read it high, and the core entered the chopped phase at that edge (run DIAG-SU, the
    start-up deck of DP-10 rerun by hand with CHOP, its buffer and the S lines saved). The startup row is
    not moved, because the change comes after the 95% point and both phases carry the same bias current. The bench
-   is to tie CHOP low through 1 kOhm as it does the test pins. Until then the datasheet's start-up curve shows the
-   phase change.
+   now ties CHOP low through 1 kOhm, as it does the test pins.
 
 5 Corners and mismatch
 ----------------------
