@@ -533,4 +533,17 @@ CR-2       ``signoff sim corners/crossed.toml startup ratio dem atest --corner C
            -j 3``
 CR-3, 4    ``make crossed STUDY_JOBS=4`` on the final design, which runs CR-1 and CR-2 with the drawn cells
            extracted
+B-1        the whole of ``.ci/run`` on a fresh clone of 4f841f9 with CI=true and no HOME, under ``/usr/bin/time``,
+           with tests/cases/reference.sp run alone before and after it
+N-1        the whole of ``.ci/run`` on a fresh clone of 50edd6b (attempts 2, 3 and 5), which prints the quotient
+N-2        as N-1, on a fresh clone of 5913937 (attempts 2 and 5)
+SS-1       corners/step_study.tcl on ratio.dat and dem.dat of the nominal runs at slow_cold, k = 2, and of sample 1,
+           all of B-1 (``make step-study`` runs the same benches anew)
+MS-1       the deck of sample 1 of B-1 rerun by hand with each change of section 4.3, three or four at once beside
+           B-1, N-1 or each other
+T-1        the decks of attempts 0, 2, 3 and 4 (0.2 ns) of MS-1, four at once with nothing else but the end of B-1
+PROF-1     the decks of attempts 2 and 3 run by hand to 20 us with ``rusage all``
+CONF-1     ``signoff sim signoff/sopra_ratio.toml BENCH --corner CORNER --samples 0`` on attempts 2, 3 and 5 with
+           50 ps clock edges, for ratio and model at tt, atest and supply at tt
+CONF-2     as CONF-1 for the model at tt with 2 ns edges, with and without KLU
 =========  =========================================================================================================

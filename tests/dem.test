@@ -262,6 +262,12 @@ test dem-4.5 {window outside the data fails} -body {
     dem::figures [dem::read_data [file join $folder clean1.dat]] 1 7e-6 7e-6 5
 } -returnCodes error -match glob -result {the data cover*}
 
+test dem-4.7 {a time printed twice adds nothing to an integral} -body {
+    set times  {0.0 1.0 1.0 2.0}
+    set values {1.0 3.0 5.0 5.0}
+    list [dem::integral $times $values 0.0 2.0] [dem::integral $times $values 0.5 1.5]
+} -result {7.0 3.75}
+
 test dem-4.6 {command line exits non-zero on a broken file} -body {
     global here folder
     set script [file join $here .. bench measure dem.tcl]

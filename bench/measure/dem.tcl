@@ -98,7 +98,8 @@ proc dem::integral {times values from to} {
     for {set n $first} {$n <= $last} {incr n} {
         set t0 [lindex $times [expr {$n - 1}]]
         set t1 [lindex $times $n]
-        if {$t1 <= $from || $t0 >= $to} {
+        # Two steps that print as one time carry no width
+        if {$t1 <= $from || $t0 >= $to || $t1 == $t0} {
             continue
         }
         set v0 [lindex $values [expr {$n - 1}]]

@@ -295,10 +295,14 @@ Everything is built from source. On a fresh machine of this kind, these commands
 | `make pair-sizing` | DC study of the pair's size for the chopping mode, outside CI (build/corners/pair_sizing.log) |
 | `make dvbe-null` | null check of the sampled ΔVBE against a tight run, outside CI (build/corners/dvbe_null.log) |
 | `make datasheet-plots` | generates the datasheet curves doc/*.png from the sweep and from runs it makes (needs gnuplot) |
+| `make step-study` | where the time points of a ratio and a dem run at slow_cold, k = 2, fall, outside CI (build/corners/step_study.log) |
+| `make cost-table SIGNOFF_RUN=DIR` | runs, time points, CPU and wall time per bench of a whole CI run's build/signoff folder |
+| `make null-compare REFERENCE=DIR CHANGE=DIR` | every figure of two whole CI runs against its floor (build/corners/null_compare.log) |
 
-CI runs `.ci/run`, which installs the system packages it needs, builds everything, runs `signoff run` whole on each
-configuration in `signoff/` (the drawn core in `signoff/core.toml`, then the whole circuit in
-`signoff/sopra_ratio.toml`), prints `signoff/pending` and then runs `make check`.
+CI runs `.ci/run`, which installs the system packages it needs, runs the reference deck, builds everything, runs
+`signoff run` whole on each configuration in `signoff/` (the drawn core in `signoff/core.toml`, then the whole
+circuit in `signoff/sopra_ratio.toml`), prints `signoff/pending`, runs `make check`, runs the reference deck again
+and prints the cost quotient.
 
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
 `signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
@@ -321,7 +325,7 @@ The source tree is organised as follows.
 | flow/ | the OpenROAD flow script of the sequencer |
 | bench/ | ngspice benches, the deck runner that finds devices by net, the model and modulator benches, the logic benches and the measurement scripts |
 | tester/ | production screen and its yield script |
-| corners/ | configurations and benches of the corner studies, the screen yield, the pair sizing study and the DVBE null check, outside CI |
+| corners/ | configurations and benches of the corner studies, the screen yield, the pair sizing study, the DVBE null check, and the step study, cost table and whole-run null comparison, outside CI |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| tests/ | own tests, their inputs in tests/cases and the planted faults in tests/faults |
+| tests/ | own tests, their inputs and the fixed reference deck of the cost quotient in tests/cases, and the planted faults in tests/faults |
 | doc/ | datasheet with its curves and plot script, model, design review, design failures, corner studies and the layout pictures |
