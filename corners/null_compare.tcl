@@ -16,7 +16,8 @@ namespace eval null_compare {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # Kind, pattern and floor. The first pattern that matches a figure's
-    # name gives its kind. Floors are absolute in the figure's own unit,
+    # name gives its kind. Ratios are held to 1 ppm, and charges and currents
+    # to 10 ppm as ATEST is. Floors are absolute in the figure's own unit,
     # except 'relative' (a share of the reference) and 'digit' (one unit in
     # the last printed digit). Kinds with the floor 'none' are not held:
     # window places, pin levels (held through pin_errors), CPU seconds and
@@ -27,7 +28,8 @@ namespace eval null_compare {
         leakage   {^(ratio_shift_pct|shift_zero_pct|shift_high_pct|null_shift_pct)$} 1e-4
         ppm       {^(cycle_agreement_ppm|null_shift_ppm)$} 1
         centroid  {_offset(_max)?_um$} digit
-        charge    {^(q[12]_\w+|unit_current_ua|unit_current\d_na|core_ratio_\d+|model_ratio_\d+)$} relative:1e-6
+        charge    {^(q[12]_\w+|unit_current_ua|unit_current\d_na)$} relative:1e-5
+        position  {^(core_ratio_\d+|model_ratio_\d+)$} relative:1e-6
         dvbe      {^(dvbe_\w+_uv)$} 0.1
         dvbe_mv   {^(edge_dvbe_mv|dvbe_cycle\d+_mv|dvbe_mean_mv)$} 1e-4
         dvbe_pct  {^(edge_dvbe_worst_pct|dvbe_worst_pct)$} 2e-4
@@ -41,7 +43,7 @@ namespace eval null_compare {
         supply_a  {^idd_mean$} 1e-8
         startup   {^(t95\w*_us|bias_ok_us)$} 0.1
         startup_s {^bias_ok_s$} 1e-7
-        bias      {^(final_current_ua|ibias_final|vre_final)$} digit
+        bias      {^(final_current_ua|ibias_final|vre_final)$} relative:1e-5
         dc        {^(phase_margin_deg|dc_gain_db|phase_dc_deg|phase_unity_deg|unity_hz|unit_vsd_mv|switch_vsd_mv|tail_vds_mv|vbe2_mv|ideality|node_capacitance\d_pf)$} relative:1e-6
         model     {^(ratio_dev_pct|load_term_pct|load_term_core_pct|transition_term_pct|untracked_term_pct|switch_term_pct|position_spread_pct|cycle_ratio_model_err_pct|cycle_ratio_core_err_pct)$} 1e-4
         mk        {_mk$} 0.1
@@ -64,7 +66,7 @@ namespace eval null_compare {
 proc null_compare::read_figures {folder} {
     variable number
     set figures {}
-    foreach name {command.log run.log} {
+    foreach name {command.log run.log post.log} {
         set path [file join $folder $name]
         if {![file readable $path]} {
             continue

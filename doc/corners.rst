@@ -383,19 +383,33 @@ the pair, and their figures in section 1 come from runs on the pair of ten a sid
 ~~~~~~~~~~~~~~~~~
 
 The cost of a CI run is the user and system CPU time of ``.ci/run`` from the build to the end of ``make check``,
-divided by the CPU time of the fixed reference deck tests/cases/reference.sp. The deck is a 1 ms transient of kit
-MOS devices and an npn13G2 (about 117,000 time points, 15 s to 19 s here), which ``.ci/run`` runs alone before the
-build and again after the tests, and whose mean is the divisor. The host moves the time a point costs by a factor of
-two from day to day, and the quotient cancels that to first order. The reference is run B-1, today's main before this
-step, on a fresh clone with the reference deck run beside it by hand.
+divided by the CPU time of the fixed reference deck tests/cases/reference.sp, a 1 ms transient of kit MOS devices and
+an npn13G2 with 117,215 time points. The host moves the time a point costs by a factor of two from day to day, and
+the quotient cancels that to first order. In the first runs below the deck ran once, alone, before and after the
+run. It read 12.1 s to 17.5 s, 19% apart within run N-2, and alone on an idle host 15.2 s to 19.2 s, which is the
+noise of the host and not of the run. From run F-1 on, ``.ci/run`` runs the deck on every core at once before the
+build and after the tests, so that it meets the load that the benches meet, and divides by the median of those
+runs. Run B-2 is today's main (commit 4f841f9) with the same reference around it, run beside F-1 from the same
+moment, so that both meet the same host.
 
-========  ============  ==============  ==============  =========  ============  =================================
-Run       Commit        Run CPU         Reference deck  Quotient   Wall time     Note
-========  ============  ==============  ==============  =========  ============  =================================
-B-1       4f841f9       14,680 s        17.49 s,        857        46.6 min      up to four experiment runs beside
-                        (244.7 min)     16.76 s                                  it for most of its time
-N-1       @N1@
-========  ============  ==============  ==============  =========  ============  =================================
+========  ========  ===========  ==================  =========  =========  ===========================================
+Run       Commit    Run CPU      Reference deck      Quotient   Wall time  Note
+========  ========  ===========  ==================  =========  =========  ===========================================
+B-1       4f841f9   14,680 s     17.49 s, 16.76 s,   857        46.6 min   today's main, with up to four runs of
+                                 alone                                     section 4.3 beside it for most of its time
+N-1       50edd6b   11,696 s     15.66 s, 16.00 s,   739        39.3 min   attempts 2, 3 and 5. Failed: with KLU the
+                                 alone                                     operating point stopped at fast_hot, 0 C,
+                                                                           in dem and ratio, and in the model's DC
+                                                                           run at fast_hot
+N-2       5913937   11,532 s     14.37 s, 12.05 s,   873        30.9 min   attempts 2 and 5. Failed: the DEM
+                                 alone                                     measurement at tt, k = 2, divided by a
+                                                                           step that printed as one time
+B-2       4f841f9   14,954 s     17.58 s, median    851        66.8 min   today's main, beside F-1 from the same
+                                 of 16 on 8 cores                          moment
+F-1       93ad81d   13,675 s     18.82 s, median    726        64.0 min   attempts 2 and 5 with the fixes of N-2,
+                                 of 16 on 8 cores                          beside B-2. SIGNOFF PASS for both
+                                                                           configurations
+========  ========  ===========  ==================  =========  =========  ===========================================
 
 4.2 Where the points go
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -449,27 +463,87 @@ Attempt  Change                                      Points    CPU         Ratio
 1        maximum step 200 ns                         11,608    194 s +     -25.3       -0.0052     failed
 2        settling for one rotation, not a whole      13,283    208 s       0           +0.0000     kept
          sample cycle
-3        as 2, with KLU                              13,313    194 s       +0.108      +0.0001     kept
+3        as 2, with KLU                              13,313    194 s       +0.108      +0.0001     dropped
 4        as 3, clock source edges of 0.2 ns          12,839    188 s       0           -0.0000     dropped
 4        as 3, clock source edges of 0.1 ns          12,608    159 s *     +0.65       -0.0001     dropped
 4        as 3, clock source edges of 50 ps           12,737    151 s *     0           -0.0000     dropped
-5        as 3, the run ends at the last judged edge  13,171    168 s *     +0.108      +0.0001     kept
+5        as 3, the run ends at the last judged edge  13,171    168 s *     0 against 3 0 against 3  kept, alone
 =======  ==========================================  ========  ==========  ==========  ==========  ============
 
 The CPU times marked + were taken beside run B-1, where the unchanged deck took 224 s, and those marked * with fewer
-runs beside them, so neither is comparable with the others. Attempt 1 saves points mostly where they are cheap, and the quiet stretches after each edge, where VCAS and the unit drains still
-recover, are integrated less well, so the ratio moves past the null check's 1 ppm. Attempt 2 is exact to every
-printed digit, because one rotation ends on position 6 as a whole cycle does, and the state at the first judged edge
-and the steps after it are those of the longer run. The dem bench keeps its whole chopped settling cycle, because the
-sequencer takes the new phase at the cycle start that its period count predicts. KLU solves the same matrices, and
-moves the ratio by one step of the measure. Faster clock edges saved up to 10% but move every DEM transition by the
-change in the DEMCLK buffer's delay, which the whole cycle cancels but a single position does not. The model bench's
-per-position ratios moved by up to 8 ppm (ratio_dev_pct from 0.0043% to -0.0040% at tt, run CONF-1), past the
-model's floor, so the edges stay at 2 ns. Attempt 5 is exact, because the run before the last judged edge is
-unchanged.
+runs beside them, so neither is comparable with the others. Attempt 1 saves points mostly where they are cheap, and
+the quiet stretches after each edge, where VCAS and the unit drains still recover, are integrated less well, so the
+ratio moves past the null check's 1 ppm. Attempt 2 reads the ratio and DVBE of sample 1 to every printed digit,
+because one rotation ends on position 6 as a whole cycle does, and the state at the first judged edge and the steps
+after it are those of the longer run. The dem bench keeps its whole chopped settling cycle, because the sequencer
+takes the new phase at the cycle start that its period count predicts. KLU solves the same matrices, and moved the
+ratio of sample 1 by one step of the measure, but in run N-1 it stopped three operating points and started two
+mismatch samples from another bias point (Design failures, section 4.10). Faster clock edges saved up to 10% but
+move every DEM transition by the change in the DEMCLK buffer's delay, which the whole cycle cancels but a single
+position does not. The model bench's per-position ratios moved by up to 8 ppm (ratio_dev_pct from 0.0043% to
+-0.0040% at tt, run CONF-1), past the model's floor, so the edges stay at 2 ns. Attempt 5 is exact against the run
+it was tried on, because the run before the last judged edge is unchanged.
 
-The whole-run null check of attempts 2, 3 and 5 together is run N-1 against B-1, made with ``make null-compare``.
-@NULL@
+4.4 Null check
+~~~~~~~~~~~~~~
+
+The null check compares every figure that run F-1 prints with run B-1's, run by run in both configurations, the
+fault runs and every mismatch sample included, with ``make null-compare`` (corners/null_compare.tcl). Each kind of
+figure has the floor listed below. The model's terms are held to the 0.0001% to which the README gives
+model_agreement, and the modulator's to the digits that the README gives.
+
+==================================================================  ===================================
+Figures                                                             Floor
+==================================================================  ===================================
+ratios of cycles and positions, cycle agreement, test leakage       1 ppm of the ratio
+sampled DVBE                                                        0.1 uV (1e-4 mV, 2e-4 %)
+mismatch spread of the chopped DVBE                                 2% of itself
+overlaps                                                            0.1 ns
+dips                                                                1 percentage point
+error counts and the logic's counts                                 equal
+ATEST currents and errors, emitter charges, unit currents           10 ppm
+supply                                                              0.01 uA
+start-up                                                            0.1 us
+model terms in %                                                    1e-4 %
+modulator                                                           0.1 mK, 0.01 dB, 0.01 uV
+DC figures of the loop, the pair and the model's nodes              1 ppm
+drawn centres, switch match, bias and flow                          last printed digit
+window starts, pin levels, worst model window, CPU seconds          not held
+==================================================================  ===================================
+
+Pin levels are held through pin_errors, and the window starts move by design.
+
+Run F-1 against B-1 compares 1,153 figures of the 74 runs of B-1, and 1,143 are within their floors. Every row's figure is
+within its floor. The straight ratio of the nominal runs moved by 0.37 ppm at most, the chopped ratio by 0.73 ppm,
+the sampled DVBE by 0.002 uV, the chopped spread from 1.4807e-5 to 1.4807e-5 (-0.001%), the overlaps by 0.021 ns,
+the dips by 0.14 percentage points, the cycle agreement by 0.97 ppm, ATEST by 0.25 ppm, the supply not at all,
+start-up by 0.001 us and model_agreement by 0.00004%. The ten figures past their floors are listed below. None is a
+row's figure, and sample 2's ratio enters ratio_mismatch only through the sigma of the 30 samples.
+
+=========================================  ========================  ============  ========
+Run                                        Figure                    Difference    Floor
+=========================================  ========================  ============  ========
+ratio, tt, k = 2                           ratio_change_err_pct      -1.88 ppm     1 ppm
+ratio, slow_cold, k = 2                    ratio_change_err_pct      -1.66 ppm     1 ppm
+ratio, fast_hot, k = 1                     ratio_change_err_pct      +1.69 ppm     1 ppm
+ratio, slow_cold, k = 2, sample 2          ratio_err_pct             -1.04 ppm     1 ppm
+model, fast_hot                            core_ratio_3              -2.8 ppm      1 ppm
+model, fast_hot                            core_ratio_5              -3.2 ppm      1 ppm
+model, fast_hot                            core_ratio_6              -3.2 ppm      1 ppm
+model, fast_hot                            core_ratio_12             +2.8 ppm      1 ppm
+steer_pullup_long fault, model, fast_hot   core_ratio_2              -1.2 ppm      1 ppm
+steer_pullup_long fault, model, slow_cold  core_ratio_7              -1.2 ppm      1 ppm
+=========================================  ========================  ============  ========
+
+The phase-change cycle swings both VBE nodes by DVBE, and its ratio (-0.55% to -0.59% by design) moved by up to
+1.9 ppm. At fast_hot, k = 1, the settling cycle is unchanged, because one rotation is a whole cycle at k = 1, and
+only the SCLK sources and the run's end differ, which moved the time grid by 1e-15 s from the first DEMCLK edge on.
+That run moved 1.7 ppm too, so the grid's own noise on this cycle is above the 1 ppm floor. A per-position ratio
+of the model bench covers a fourteenth of a cycle at k = 2 and carries about fourteen times the cycle's noise, and
+moved by up to 3.2 ppm while model_agreement and both cycle ratios of the model bench stayed within their floors.
+Sample 2 moved by 1.04 ppm, and the sigma of the 30 samples from 0.019607% to 0.019608%. The null check therefore
+does not pass whole. Its misses sit on figures whose numerical noise reaches the floor, and no row's figure moved
+past it, so attempts 2 and 5 are kept with these misses listed.
 
 5 Runs
 ------

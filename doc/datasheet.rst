@@ -200,9 +200,8 @@ The corners are listed below.
 The rows of the specification are listed below with the worst figure over the three corners and both settings of
 KSEL, where each occurred, and its source. "Extracted core" means that unit_array and npn_pair are simulated from
 their extracted layout (capacitance only) and the other leaves from their schematics with wire loads, with the
-sequencer in cosimulation. The figures come from run S10, a whole CI run on a fresh clone, except the model's at tt
-and the modulator's, which come from runs MT-1 and MD-1 of the same benches after the fix of doc/failures.rst,
-7.10. The specification's ratio rows judge the straight phase.
+sequencer in cosimulation. The figures come from run F-1, a whole CI run on a fresh clone of commit 93ad81d (doc/corners.rst, section
+4). The specification's ratio rows judge the straight phase.
 
 .. list-table::
    :header-rows: 1
@@ -265,14 +264,14 @@ and the modulator's, which come from runs MT-1 and MD-1 of the same benches afte
      - extracted core and gate activity
    * - model_agreement, per-position ratio
      - within 0.05%
-     - -0.0077%
+     - -0.0076%
      - fast_hot
      - model and extracted core
    * - modulator_noise (stretch), against matched units
      - at most 1 dB
      - -0.18 dB
      - tt, k = 1 and 2
-     - model, run MD-1
+     - model
    * - logic_bench, failures
      - 0
      - 0 (668 checks)
@@ -311,7 +310,7 @@ The project's own rows are listed below, from the same run on the extracted core
      - Where
    * - overlap_min
      - at least 1 ns
-     - 3.00 ns
+     - 2.99 ns
      - fast_hot, k = 1
    * - overlap_max
      - at most 5 ns
@@ -327,8 +326,8 @@ The project's own rows are listed below, from the same run on the extracted core
      - fast_hot at 0 C, k = 2
    * - cycle_agreement, two straight cycles after a phase change
      - within 20 ppm
-     - -0.36 ppm
-     - slow_cold, k = 2
+     - -0.98 ppm
+     - fast_hot, k = 2
    * - leakage_null, two identical open copies
      - within 20 ppm
      - -0.36 ppm
@@ -343,7 +342,7 @@ The project's own rows are listed below, from the same run on the extracted core
      - tt, k = 2
    * - chopped_corners
      - within 0.4%
-     - -0.0149%
+     - -0.0148%
      - fast_hot, k = 2
    * - phase_pins, DEM_OK and PHASE levels
      - 0
@@ -357,11 +356,11 @@ The project's own rows are listed below, from the same run on the extracted core
      - at most 2e-5
      - 2.19e-2
      - slow_cold, k = 2
-   * - chop_edge_function, phase-change cycle
+   * - chop_edge_function, chopped to straight cycle
      - 0
      - 0
      - every corner, k = 1 and 2
-   * - chop_edge_dip, at the phase-change edge
+   * - chop_edge_dip, at the chopped to straight edge
      - at least 50%
      - 62.2%
      - tt, k = 1
@@ -371,8 +370,56 @@ The project's own rows are listed below, from the same run on the extracted core
      - fast_hot, k = 2
    * - chop_edge_overlap_max
      - at most 5 ns
-     - 3.69 ns
-     - slow_cold, k = 1
+     - 3.71 ns
+     - slow_cold, k = 2
+   * - chop_entry_function, straight to chopped cycle
+     - 0
+     - 0
+     - every corner, k = 1 and 2
+   * - chop_entry_dip, at the straight to chopped edge
+     - at least 50%
+     - 62.3%
+     - tt, k = 1
+   * - chop_entry_overlap_min
+     - at least 1 ns
+     - 3.01 ns
+     - fast_hot, k = 2
+   * - chop_entry_overlap_max
+     - at most 5 ns
+     - 3.71 ns
+     - slow_cold, k = 2
+   * - chop_edge_function_cold_fast
+     - 0
+     - 0
+     - ff, 1.32 V, 0 C, k = 2
+   * - chop_edge_dip_cold_fast
+     - at least 50%
+     - 57.3%
+     - ff, 1.32 V, 0 C, k = 2
+   * - chop_edge_overlap_min_cold_fast
+     - at least 1 ns
+     - 2.15 ns
+     - ff, 1.32 V, 0 C, k = 2
+   * - chop_edge_overlap_max_cold_fast
+     - at most 5 ns
+     - 2.18 ns
+     - ff, 1.32 V, 0 C, k = 2
+   * - chop_entry_function_cold_fast
+     - 0
+     - 0
+     - ff, 1.32 V, 0 C, k = 2
+   * - chop_entry_dip_cold_fast
+     - at least 50%
+     - 57.7%
+     - ff, 1.32 V, 0 C, k = 2
+   * - chop_entry_overlap_min_cold_fast
+     - at least 1 ns
+     - 2.16 ns
+     - ff, 1.32 V, 0 C, k = 2
+   * - chop_entry_overlap_max_cold_fast
+     - at most 5 ns
+     - 2.18 ns
+     - ff, 1.32 V, 0 C, k = 2
 
 4.2 Ratio over supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

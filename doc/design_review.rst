@@ -212,10 +212,11 @@ keeps each failing case with its severity, the fix and the test or run that cove
      - high
      - The clean-clone CI run took 268 CPU minutes and 43 minutes of wall time on 8 cores, past the landing's 120
        minutes on two cores, and a budget in CPU minutes moves by a factor of two with the host.
-     - The cost is the CPU time of ``.ci/run`` over that of a fixed reference deck run at its start and end. The
-       settling cycle is one rotation, the runs stop at the last judged edge, KLU solves the matrices and the
-       clock sources have 50 ps edges.
-     - The cost quotient that ``.ci/run`` prints, of runs B-1 and N-1 in doc/corners.rst, section 4, and the
+     - The cost is the CPU time of ``.ci/run`` over that of a fixed reference deck run on every core at its start
+       and end. The settling cycle is one rotation and the runs stop at the last judged edge. A longer maximum
+       step, faster clock edges and KLU moved figures or operating points and were dropped. The aim of 70% is not
+       reached.
+     - The cost quotient that ``.ci/run`` prints, of runs B-2 and F-1 in doc/corners.rst, section 4, and the
        pending row budget:ci_time.
      - exists
    * - Y2
@@ -231,7 +232,7 @@ keeps each failing case with its severity, the fix and the test or run that cove
        the dips, which move with the time grid.
      - Two whole CI runs compared figure by figure, every run of every configuration and fault, always against
        the reference, each kind of figure against its own floor.
-     - ``make null-compare`` on runs B-1 and N-1, doc/corners.rst, section 4.3.
+     - ``make null-compare`` on runs B-1 and F-1, doc/corners.rst, section 4.4.
      - exists
    * - Y4
      - medium

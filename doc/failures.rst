@@ -163,6 +163,19 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    not moved, because the change comes after the 95% point and both phases carry the same bias current. The bench
    now ties CHOP low through 1 kOhm, as it does the test pins.
 
+4.9 DEM measurement divided by a step that printed as one time
+   Run N-2 stopped the dem bench at tt, k = 2, with a domain error, and with it the function rows there and the
+   planted fault driver_strengths_swapped. dem.dat prints times to ten digits, and two steps after a breakpoint at
+   131.88 us were closer than that, so the trapezoid took 0/0 for a slope. With the two SCLK sources and the earlier run end the
+   time grid differed by 1e-15 s from the first DEMCLK edge on, which put such a pair inside a judged window. The integral now
+   skips a step of no printed width, and a test feeds it a repeated time.
+
+4.10 KLU found other operating points
+   With the KLU solver (run N-1) the operating point stopped at fast_hot, 0 C, in the dem and ratio runs, with
+   singular matrices at xbias.ny1, and the model's DC run at fast_hot met NaN. Mismatch samples 5 and 7 started from
+   another bias point, their unit currents 130 ppm and 82 ppm above those of the default solver, which moved their
+   ratios by 73 ppm and 56 ppm and their DVBE by 1.8 uV and 1.4 uV. The benches keep the default solver.
+
 5 Corners and mismatch
 ----------------------
 

@@ -67,16 +67,12 @@ a sample cycle, and at the third otherwise, while the routing holds with one uni
 
 ## 3 Results
 
-The figures come from run S10, a whole run of `.ci/run` on a fresh clone of main (commit 5e795a6) on 2026-12-21 with
-CI=true and an empty HOME, with the pair of ten npn13G2 a side. Both configurations were judged in it, and every
-row of the main configuration was met except model_agreement, whose block run at tt stopped at an operating point
-(doc/failures.rst, 7.10). The model and modulator figures at tt therefore come from runs MT-1 and MD-1, the same
-benches run alone at tt after the fix. Run S11, the whole of `.ci/run` on a fresh clone of the fix (commit 4f13920),
-ended with SIGNOFF PASS for both configurations and gave every row the figure of S10, with model_agreement at
-0.0043% at tt as in MT-1. In the main configuration the drawn cells unit_array and npn_pair are
-simulated from their extracted layout (capacitance only) and the other leaves from their schematics, with wire
-loads, so the source column reads "extracted core". The worst figure over the corners and both settings of KSEL is
-given, with where it occurred. doc/datasheet.rst holds the same figures with the curves.
+The figures come from run F-1, a whole run of `.ci/run` on a fresh clone of main (commit 93ad81d) on 2026-12-21
+with CI=true and no HOME, which ended with SIGNOFF PASS for both configurations. In the main configuration the drawn
+cells unit_array and npn_pair are simulated from their extracted layout (capacitance only) and the other leaves from
+their schematics, with wire loads, so the source column reads "extracted core". The worst figure over the corners
+and both settings of KSEL is given, with where it occurred. doc/datasheet.rst holds the same figures with the
+curves.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -90,7 +86,7 @@ given, with where it occurred. doc/datasheet.rst holds the same figures with the
 | startup | at most 50 us | 15.2 us | slow_cold | extracted core |
 | bias_stability | at least 45 deg | 85.3 deg | slow_cold | extracted core |
 | supply_current | at most 8 uA | 6.50 uA | tt, k = 2 | extracted core and gate activity |
-| model_agreement | within 0.05% | -0.0077% | fast_hot | model against extracted core |
+| model_agreement | within 0.05% | -0.0076% | fast_hot | model against extracted core |
 | modulator_noise (stretch) | at most 1 dB | -0.18 dB | tt | model |
 | logic_bench | 0 failures | 0 (668 checks) | Icarus | RTL and model |
 | logic_reset | 0 unknown | 0 | Icarus | RTL |
@@ -102,29 +98,44 @@ The project's own rows of the main configuration are listed below, from the same
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| overlap_min | at least 1 ns | 3.00 ns | fast_hot, k = 1 |
+| overlap_min | at least 1 ns | 2.99 ns | fast_hot, k = 1 |
 | overlap_max | at most 5 ns | 3.69 ns | slow_cold, k = 2 |
 | switch_current_dip | at least 50% | 67.7% | tt, k = 1 |
 | function_cold_fast | 0 errors | 0 | fast_hot at 0 C, k = 2 |
-| cycle_agreement | within 20 ppm | -0.36 ppm | slow_cold, k = 2 |
+| cycle_agreement | within 20 ppm | -0.98 ppm | fast_hot, k = 2 |
 | leakage_null | within 20 ppm | -0.36 ppm | fast_hot |
 | atest_code7 | within 1 nA | 0.11 nA | fast_hot |
 | chopped_typical | within 0.1% | -0.0032% | tt, k = 2 |
-| chopped_corners | within 0.4% | -0.0149% | fast_hot, k = 2 |
+| chopped_corners | within 0.4% | -0.0148% | fast_hot, k = 2 |
 | phase_pins | 0 errors | 0 | every corner, k = 1 and 2 |
 | dvbe_chopped_spread | sigma/mean at most 2e-5 | 1.48e-5 (0.64 uV, 4.0 mK at 273 K) | slow_cold, k = 2 |
 | dvbe_straight_spread (stretch) | sigma/mean at most 2e-5 | 2.19e-2 (941 uV, 6.0 K at 273 K) | slow_cold, k = 2 |
 | chop_edge_function | 0 errors | 0 | every corner, k = 1 and 2 |
 | chop_edge_dip | at least 50% | 62.2% | tt, k = 1 |
 | chop_edge_overlap_min | at least 1 ns | 3.01 ns | fast_hot, k = 2 |
-| chop_edge_overlap_max | at most 5 ns | 3.69 ns | slow_cold, k = 1 |
+| chop_edge_overlap_max | at most 5 ns | 3.71 ns | slow_cold, k = 2 |
+| chop_entry_function | 0 errors | 0 | every corner, k = 1 and 2 |
+| chop_entry_dip | at least 50% | 62.3% | tt, k = 1 |
+| chop_entry_overlap_min | at least 1 ns | 3.01 ns | fast_hot, k = 2 |
+| chop_entry_overlap_max | at most 5 ns | 3.71 ns | slow_cold, k = 2 |
+| chop_edge_function_cold_fast | 0 errors | 0 | fast_hot at 0 C, k = 2 |
+| chop_edge_dip_cold_fast | at least 50% | 57.3% | fast_hot at 0 C, k = 2 |
+| chop_edge_overlap_min_cold_fast | at least 1 ns | 2.15 ns | fast_hot at 0 C, k = 2 |
+| chop_edge_overlap_max_cold_fast | at most 5 ns | 2.18 ns | fast_hot at 0 C, k = 2 |
+| chop_entry_function_cold_fast | 0 errors | 0 | fast_hot at 0 C, k = 2 |
+| chop_entry_dip_cold_fast | at least 50% | 57.7% | fast_hot at 0 C, k = 2 |
+| chop_entry_overlap_min_cold_fast | at least 1 ns | 2.16 ns | fast_hot at 0 C, k = 2 |
+| chop_entry_overlap_max_cold_fast | at most 5 ns | 2.18 ns | fast_hot at 0 C, k = 2 |
 
 The straight spread row is a stretch row, printed beside the chopped one and gating nothing, because the straight
-phase alone carries the saturation-current mismatch of the pair, which only chopping removes.
+phase alone carries the saturation-current mismatch of the pair, which only chopping removes. The chop_edge rows
+judge the chopped to straight edge of the dem run, and the chop_entry rows the straight to chopped edge of the
+nominal ratio run, where five units move from VBE2 to VBE1. Both hold at every corner and at function_cold_fast's
+crossed corner (ff, 1.32 V, 0 C, rhigh at wcs), where the unit current is least and the overlaps are shortest.
 
-The four planted faults are caught in run S11, on the fix of the model's DC run. driver_strengths_swapped
+The four planted faults are caught in run F-1. driver_strengths_swapped
 (steer_driver with its pull-up and pull-down strengths exchanged) gives 56 errors on function_typical,
-steer_pullup_long (the driver's pull-up drawn 10 um long) moves model_agreement to 0.070% to 0.094% at the three
+steer_pullup_long (the driver's pull-up drawn 10 um long) moves model_agreement to 0.069% to 0.094% at the three
 corners, dem_ok_late_clear (DEM_OK cleared one DEM period late on a stopped SCLK) gives 8 failures on logic_bench,
 and unit_finger_swap in `signoff/core.toml` moves a unit's centroid by 4.95 um.
 
@@ -245,34 +256,58 @@ design, whose log is build/screen/yield.log.
 
 ## 6 Time
 
-Run S11, the whole of `.ci/run` on a fresh clone of commit 4f13920 with CI=true and an empty HOME on 8 cores, ended
-with SIGNOFF PASS for both configurations, all four planted faults caught and 198 own Tcl tests and the Icarus
-tests passed. It took 36.1 minutes of wall time and 212.8 CPU minutes (user 12,704 s, system 62 s). Both are over
-the project's budget of 30 minutes on 8 cores and 200 CPU minutes, and the budget stands open in signoff/pending.
-The time of each bench in S11, from the time stamps of its run folders (one ngspice thread a run, eight runs at
-once), is listed below.
+The cost of a CI run is its CPU time over that of a fixed reference deck, tests/cases/reference.sp, a 1 ms
+transient of kit MOS devices and an npn13G2. `.ci/run` runs the deck once on every core before the build and again
+after the tests, so that it meets the load that the benches meet, and prints the run's CPU time over the median of
+those runs. The host moves the time that a point costs by a factor of two from day to day, and a single run of the
+deck alone moved by 20% within one CI run, so only a quotient whose reference ran in the same run is compared.
 
-| Bench | Runs | Each | Total |
-|---|---|---|---|
-| ratio, 6 nominal runs of 4 cycles and 30 mismatch samples of 3 | 36 | 198 s | 118.6 min |
-| dem, both k at three corners and function_cold_fast | 7 | 233 s | 27.2 min |
-| model, three corners | 3 | 224 s | 11.2 min |
-| leakage, four cores on one sequencer | 1 | 623 s | 10.4 min |
-| atest | 3 | 177 s | 8.9 min |
-| supply | 2 | 180 s | 6.0 min |
-| startup | 3 | 98 s | 4.9 min |
-| logic_flow, two threads | 1 | 146 s | 2.4 min |
-| modulator | 1 | 122 s | 2.0 min |
-| loop, logic_tb, logic_reset | 5 | | 0.2 min |
-| planted faults (dem twice, model three times, logic_tb) | 6 | | 7.9 min of wall time |
+Today's main before the settling and run-end changes (commit 4f841f9) and the final commit were run side by side on
+one host as runs B-2 and F-1, each the whole of `.ci/run` on a fresh clone with CI=true and no HOME on 8 cores, both
+starting together, with the same reference on every core before and after each. Their figures are listed below.
+doc/corners.rst, section 4, gives every run and attempt.
 
-One ratio run at tt took 172 s of analysis time at k = 1 and 250 s at k = 2 in S11 (14,471 and 20,922 time
-points), and a mismatch sample 182 s to 200 s (about 15,500 points). That is about 12 ms a time point, against
-8 ms in run S7, whose whole run took 20.6 minutes. The chopping mode adds one cycle to the nominal ratio runs and
-to the dem runs and none to the mismatch samples, about 12 CPU minutes at S11's speed, so most of the rise since
-S7 is the slower time point. Run alone on the same host after S11, the deck of one mismatch sample took 13.6 ms a
-time point with the pair of ten npn13G2 a side and 13.3 ms with the earlier pair of two (runs SP-10 and SP-2), so
-the larger pair costs about 2% and the host accounts for the rest.
+| Run | Commit | Run CPU | Reference deck, median of 16 | Quotient | Wall time |
+|---|---|---|---|---|---|
+| B-2, today's main | 4f841f9 | 14,954 s (249.2 min) | 17.58 s | 851 | 66.8 min |
+| F-1, this commit's code | 93ad81d | 13,675 s (227.9 min) | 18.82 s | 726 | 64.0 min |
+
+F-1's quotient is 85% of B-2's, and its CPU time 91% of B-2's on the same host over the same hour. F-1 also runs
+the ratio bench once more, at function_cold_fast's crossed corner, for the straight to chopped edge. Both ran
+together, so each took about twice the wall time that it takes alone. Run N-2, the same benches alone on 8 cores,
+took 30.9 minutes and 192 CPU minutes, which two cores would need about 96 minutes of wall time to run, under the
+landing's limit of 120 minutes with little to spare.
+
+The quotient's aim was at most 70% of today's, and it stands open in signoff/pending. The benches spend 88% of their
+transient time evaluating devices, and the points sit where the circuit switches, so the numerics that the null check
+allows can only trim the simulated time outside the judged cycles. The settling cycle before the first judged one is
+one rotation instead of a whole sample cycle, which at k = 2 is half of it, and each run ends at the DEMCLK edge that
+closes its last judged cycle. A longer maximum step, faster clock edges and the KLU solver each moved figures past the
+null check's floors or stopped operating points, and were dropped.
+
+The time of each bench in run F-1, from `make cost-table`, is listed below. CPU is the user and system time of every
+ngspice run that bench/run_deck.tcl timed, points are the transient time points that ngspice printed, and the wall
+time, the first to the last file of each run folder summed, is given for information. The supply bench is a plain
+deck that signoff runs, and Icarus, OpenROAD and Tcl are not timed, so their wall time stands in.
+
+| Bench | Runs | Time points | CPU | Wall |
+|---|---|---|---|---|
+| atest | 3 | 36,222 | 8.3 min | 16.8 min |
+| dem | 7 | 131,513 | 31.6 min | 62.2 min |
+| fault dem_ok_late_clear (logic_tb) | 1 | 0 | not timed | 0.1 min |
+| fault driver_strengths_swapped (dem) | 2 | 37,131 | 8.8 min | 9.0 min |
+| fault steer_pullup_long (model) | 3 | 34,991 | 10.2 min | 10.2 min |
+| leakage | 1 | 10,940 | 10.0 min | 17.1 min |
+| logic_flow | 1 | 0 | not timed | 4.6 min |
+| logic_reset | 1 | 0 | not timed | 0.0 min |
+| logic_tb | 1 | 0 | not timed | 0.2 min |
+| loop | 3 | 0 | 0.1 min | 0.2 min |
+| model | 3 | 32,765 | 9.9 min | 19.4 min |
+| modulator | 1 | 5,363 | 1.8 min | 4.2 min |
+| ratio | 37 | 506,763 | 128.8 min | 260.7 min |
+| startup | 3 | 24,170 | 5.3 min | 10.6 min |
+| supply | 2 | 24,335 | not timed | 11.7 min |
+| total | | 844,193 | 214.7 min | 427.0 min |
 
 ## 7 Set-up and use
 
@@ -307,7 +342,7 @@ and prints the cost quotient.
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
 `signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Both
-configurations read SIGNOFF PASS in run S11. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
+configurations read SIGNOFF PASS in run F-1. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
 KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
 tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet plots need gnuplot, outside CI.
 
