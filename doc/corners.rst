@@ -404,9 +404,9 @@ N-1       50edd6b   11,696 s     15.66 s, 16.00 s,   739        39.3 min   attem
 N-2       5913937   11,532 s     14.37 s, 12.05 s,   873        30.9 min   attempts 2 and 5. Failed: the DEM
                                  alone                                     measurement at tt, k = 2, divided by a
                                                                            step that printed as one time
-B-2       4f841f9   14,954 s     17.58 s, median    851        66.8 min   today's main, beside F-1 from the same
+B-2       4f841f9   14,954 s     17.58 s, median     851        66.8 min   today's main, beside F-1 from the same
                                  of 16 on 8 cores                          moment
-F-1       93ad81d   13,675 s     18.82 s, median    726        64.0 min   attempts 2 and 5 with the fixes of N-2,
+F-1       93ad81d   13,675 s     18.82 s, median     726        64.0 min   attempts 2 and 5 with the fixes of N-2,
                                  of 16 on 8 cores                          beside B-2. SIGNOFF PASS for both
                                                                            configurations
 ========  ========  ===========  ==================  =========  =========  ===========================================
@@ -452,7 +452,7 @@ flip-flops, about 30 steps within its 2 ns edge and 14 more to regain the maximu
 Each attempt was first run on the deck of mismatch sample 1 of B-1 (slow_cold, k = 2) by hand, and compared with it.
 The CPU times of runs T-1 were taken with each deck on a core of its own. The shift of the ratio is in ppm of the
 ratio, and that of the sampled DVBE in uV. The ratio moves in steps of 0.108 ppm, because ngspice's measure keeps
-seven significant digits of each emitter charge.
+seven significant digits of each emitter charge. Attempt 5 was tried on attempt 3 and is compared with it.
 
 =======  ==========================================  ========  ==========  ==========  ==========  ============
 Attempt  Change                                      Points    CPU         Ratio       DVBE mean   Result
@@ -467,7 +467,7 @@ Attempt  Change                                      Points    CPU         Ratio
 4        as 3, clock source edges of 0.2 ns          12,839    188 s       0           -0.0000     dropped
 4        as 3, clock source edges of 0.1 ns          12,608    159 s *     +0.65       -0.0001     dropped
 4        as 3, clock source edges of 50 ps           12,737    151 s *     0           -0.0000     dropped
-5        as 3, the run ends at the last judged edge  13,171    168 s *     0 against 3 0 against 3  kept, alone
+5        as 3, the run ends at the last judged edge  13,171    168 s *     0 to 3      0 to 3      kept
 =======  ==========================================  ========  ==========  ==========  ==========  ============
 
 The CPU times marked + were taken beside run B-1, where the unchanged deck took 224 s, and those marked * with fewer
