@@ -270,7 +270,7 @@ doc/corners.rst, section 4, gives every run and attempt.
 | Run | Commit | Run CPU | Reference deck, median of 16 | Quotient | Wall time |
 |---|---|---|---|---|---|
 | B-2, today's main | 4f841f9 | 14,954 s (249.2 min) | 17.58 s | 851 | 66.8 min |
-| F-1, this commit's code | 93ad81d | 13,675 s (227.9 min) | 18.82 s | 726 | 64.0 min |
+| F-1, after this step | 93ad81d | 13,675 s (227.9 min) | 18.82 s | 726 | 64.0 min |
 
 F-1's quotient is 85% of B-2's, and its CPU time 91% of B-2's on the same host over the same hour. F-1 also runs
 the ratio bench once more, at function_cold_fast's crossed corner, for the straight to chopped edge. Both ran
@@ -278,8 +278,8 @@ together, so each took about twice the wall time that it takes alone. Run N-2, t
 took 30.9 minutes and 192 CPU minutes, which two cores would need about 96 minutes of wall time to run, under the
 landing's limit of 120 minutes with little to spare.
 
-The quotient's aim was at most 70% of today's, and it stands open in signoff/pending. The benches spend 88% of their
-transient time evaluating devices, and the points sit where the circuit switches, so the numerics that the null check
+The quotient's aim was at most 70% of today's, and it stands open in signoff/pending. A ratio deck spends 88% of its
+transient time evaluating devices, and its points sit where the circuit switches, so the numerics that the null check
 allows can only trim the simulated time outside the judged cycles. The settling cycle before the first judged one is
 one rotation instead of a whole sample cycle, which at k = 2 is half of it, and each run ends at the DEMCLK edge that
 closes its last judged cycle. A longer maximum step, faster clock edges and the KLU solver each moved figures past the
