@@ -566,7 +566,8 @@ SENS-10    as SENS-1, on the design as it is with ten npn13G2 a side, the first 
 SENS-D2    the deck of SENS-10 rerun by hand with npn_pair cut to XQ1A, XQ1B, XQ2A and XQ2B, for the nominal point and
            the S1 and S6 switches of unit 0 alone
 TR-13, 14  ``signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0 --at ksel=1
-           --at s1_offset=0,0.005 -j 2``, ten npn13G2 a side, the second step of ``make sensitivity``
+           --at s1_offset=0,0.005 -j 2``, ten npn13G2 a side, the second step of ``make sensitivity``, with
+           the whole settling cycle that the stimulus had before section 4.3's attempt 2, as TR-15 and TR-16
 TR-15      as TR-13 with ``--at hold_offset=0.021`` in place of s1_offset, the third step of ``make sensitivity``
 TR-16      as TR-13 with ``--at s6_offset=0.005`` in place of s1_offset
 TR-1..8    ``signoff sim corners/sensitivity.toml ratio_offset --corner slow_cold --schematic --samples 0
