@@ -409,6 +409,8 @@ B-2       4f841f9   14,954 s     17.58 s, median     851        66.8 min   today
 F-1       93ad81d   13,675 s     18.82 s, median     726        64.0 min   attempts 2 and 5 with the fixes of N-2,
                                  of 16 on 8 cores                          beside B-2. SIGNOFF PASS for both
                                                                            configurations
+F-2       545b76d   12,989 s     19.66 s, median     661        37.1 min   the final code alone on the host. SIGNOFF
+                                 of 16 on 8 cores                          PASS for both configurations
 ========  ========  ===========  ==================  =========  =========  ===========================================
 
 4.2 Where the points go
@@ -612,6 +614,9 @@ B-1        the whole of ``.ci/run`` on a fresh clone of 4f841f9 with CI=true and
            with tests/cases/reference.sp run alone before and after it
 N-1        the whole of ``.ci/run`` on a fresh clone of 50edd6b (attempts 2, 3 and 5), which prints the quotient
 N-2        as N-1, on a fresh clone of 5913937 (attempts 2 and 5)
+B-2        as B-1, with the reference deck on every core at once before and after it, started with F-1
+F-1        as N-1, on a fresh clone of 93ad81d, started with B-2
+F-2        as N-1, on a fresh clone of 545b76d, alone
 SS-1       corners/step_study.tcl on ratio.dat and dem.dat of the nominal runs at slow_cold, k = 2, and of sample 1,
            all of B-1 (``make step-study`` runs the same benches anew)
 MS-1       the deck of sample 1 of B-1 rerun by hand with each change of section 4.3, three or four at once beside

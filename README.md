@@ -272,7 +272,9 @@ doc/corners.rst, section 4, gives every run and attempt.
 | B-2, today's main | 4f841f9 | 14,954 s (249.2 min) | 17.58 s | 851 | 66.8 min |
 | F-1, after this step | 93ad81d | 13,675 s (227.9 min) | 18.82 s | 726 | 64.0 min |
 
-F-1's quotient is 85% of B-2's, and its CPU time 91% of B-2's on the same host over the same hour. F-1 also runs
+F-1's quotient is 85% of B-2's, and its CPU time 91% of B-2's on the same host over the same hour. Run F-2, the
+final commit's code (545b76d) alone on the host, read a quotient of 661 with 12,989 CPU s and 37.1 minutes of wall
+time and ended with SIGNOFF PASS for both configurations, but it had no run of today's main beside it. F-1 also runs
 the ratio bench once more, at function_cold_fast's crossed corner, for the straight to chopped edge. Both ran
 together, so each took about twice the wall time that it takes alone. Run N-2, the same benches alone on 8 cores,
 took 30.9 minutes and 192 CPU minutes, which two cores would need about 96 minutes of wall time to run, under the
