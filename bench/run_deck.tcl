@@ -124,7 +124,7 @@ proc run_deck::simulate {deck_name} {
     global env
     set folder $env(SIGNOFF_DIR)
     cd $folder
-    set status [catch {exec /usr/bin/time -f {%U %S} -o $deck_name.cpu ngspice -b $deck_name.sp >& $deck_name.log} message]
+    set status [catch {exec time -f {%U %S} -o $deck_name.cpu ngspice -b $deck_name.sp >& $deck_name.log} message]
     set log [read_text $deck_name.log log]
     if {$status} {
         error "ngspice failed ($message), see [file join $folder $deck_name.log]"

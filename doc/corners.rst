@@ -610,7 +610,7 @@ CR-2       ``signoff sim corners/crossed.toml startup ratio dem atest --corner C
            -j 3``
 CR-3, 4    ``make crossed STUDY_JOBS=4`` on the final design, which runs CR-1 and CR-2 with the drawn cells
            extracted
-B-1        the whole of ``.ci/run`` on a fresh clone of 4f841f9 with CI=true and no HOME, under ``/usr/bin/time``,
+B-1        the whole of ``.ci/run`` on a fresh clone of 4f841f9 with CI=true and no HOME, under GNU ``time``,
            with tests/cases/reference.sp run alone before and after it
 N-1        the whole of ``.ci/run`` on a fresh clone of 50edd6b (attempts 2, 3 and 5), which prints the quotient
 N-2        as N-1, on a fresh clone of 5913937 (attempts 2 and 5)

@@ -302,9 +302,9 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
 
 7.11 Model window fixed to a whole settling cycle
    The model bench checks that the core ran its judged cycle from the start that the stimulus gives, and held
-   that start as the lead plus one sample cycle. With the settling cycle shortened to one rotation the check
-   stopped the bench at every corner. The start is now the lead plus seven DEM periods, which is one rotation at
-   either k.
+   that start as the time to the first sample edge plus one sample cycle. With the settling cycle shortened to one
+   rotation the check stopped the bench at every corner. The start is now the time to the first sample edge plus
+   seven DEM periods, which is one rotation at either k.
 
 7.12 Faster clock edges moved the model's positions
    Clock sources with 50 ps edges in place of 2 ns cut the points of a mismatch sample by 4% and its CPU by up to
