@@ -274,7 +274,10 @@ doc/corners.rst, section 4, gives every run and attempt.
 
 F-1's quotient is 85% of B-2's, and its CPU time 91% of B-2's on the same host over the same hour. Run F-2, the
 final commit's code (545b76d) alone on the host, read a quotient of 661 with 12,989 CPU s and 37.1 minutes of wall
-time and ended with SIGNOFF PASS for both configurations, but it had no run of today's main beside it. F-1 also runs
+time and ended with SIGNOFF PASS for both configurations, but it had no run of today's main beside it. Run F-3, `time bash .ci/run` on a fresh clone of the final commit (33ab2b9) with CI=true and an
+empty HOME, was ended by a SIGTERM from outside the project during the planted-fault runs, after core had read
+SIGNOFF PASS and sopra_ratio 43 of 43 rows passed, so it gave no cost figure and F-2 is the last whole run. Its
+quotient of 661 is over the aim of 70% (596), which stays open in signoff/pending. F-1 also runs
 the ratio bench once more, at function_cold_fast's crossed corner, for the straight to chopped edge. Both ran
 together, so each took about twice the wall time that it takes alone. Run N-2, the same benches alone on 8 cores,
 took 30.9 minutes and 192 CPU minutes, which two cores would need about 96 minutes of wall time to run, under the
