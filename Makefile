@@ -158,6 +158,15 @@ ratio-sweep: all
 	set -o pipefail; signoff sim corners/sweep.toml ratio --corner $(subst $(space),$(comma),$(SWEEP)) \
 	    --samples 0 --at ksel=1 -j $(STUDY_JOBS) --out build/corners/sweep 2>&1 | tee build/corners/sweep.log
 
+# Drawn wiring of the pair against ideal wiring at slow_cold and fast_hot,
+# for the drawing before the feed and sense split, for the redraw with its
+# emitter return in pieces, and for the pair as drawn
+.PHONY: wiring-study
+
+wiring-study: netlists layout
+	@mkdir -p build/wiring
+	set -o pipefail; tclsh corners/wiring_study.tcl build/wiring 2>&1 | tee build/wiring/study.log
+
 # Null check of the sampled DVBE: the nominal ratio run at slow_cold, k = 2,
 # at the bench's tolerance and at reltol 1e-6 with a 5 ns step
 .PHONY: dvbe-null

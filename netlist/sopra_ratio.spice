@@ -74,6 +74,8 @@ XARR    VDD VSS VBP
 +       GT_0 GT_1 GT_2 GT_3 GT_4 GT_5 GT_6
 +       VBE1 VBE2 TBUS                                                unit_array
 
+* Each VBE net of the drawn pair has a feed, where XARR's output connects,
+* and a tap on the base sense bus, which only the modulator's sampler loads.
 XNPN    VBE1 VBE2 VSS                                                 npn_pair
 XMUX    VDD VSS MUXEN TBUS ATEST                                      test_mux
 
