@@ -39,7 +39,7 @@ XIDEAL  vbe1_ideal vbe2_ideal 0                                       npn_pair
 set numdgt = 12
 optran 1 1 1 0 10u 0
 setplot const
-let share = vector(6)*0
+let share = vector(8)*0
 let vbe = vector(3)*0
 
 * ----------------------------------------------------------------------------
@@ -59,9 +59,10 @@ foreach pass 0 1
   let drawn = (v(tap2) - v(tap1))*(1 - 2*v(ph))
   let ideal = (v(vbe2_ideal) - v(vbe1_ideal))*(1 - 2*v(ph))
   let wire = drawn - ideal
-  let share[3*$pass] = wire[0]
-  let share[3*$pass + 1] = wire[1]
-  let share[3*$pass + 2] = (wire[2] + wire[3] - wire[0] - wire[1])/2
+  let share[4*$pass] = wire[0]
+  let share[4*$pass + 1] = wire[1]
+  let share[4*$pass + 2] = wire[2]
+  let share[4*$pass + 3] = wire[3]
   if $pass = 0
     let vbe[0] = v(tap1)[1] - v(vbe1_ideal)[1]
     let vbe[1] = v(feed2)[0] - v(tap2)[0]
@@ -78,14 +79,16 @@ let wire_straight_uv = 1e6*share[0]
 let wire_swapped_uv = 1e6*share[1]
 let wire_chopped_uv = 1e6*(share[0] + share[1])/2
 let wire_chopped_abs_uv = abs(wire_chopped_uv)
-let wire_chopped_per_ua = share[2]/(0.25*iu)
+let wire_straight_per_ua = (share[2] - share[0])/(0.25*iu)
+let wire_swapped_per_ua = (share[3] - share[1])/(0.25*iu)
+let wire_chopped_per_ua = (wire_straight_per_ua + wire_swapped_per_ua)/2
 let wire_chopped_per_ua_abs = abs(wire_chopped_per_ua)
 let wire_vbe1_six_uv = 1e6*vbe[0]
 let feed_drop_six_uv = 1e6*vbe[1]
 let dvbe_ideal_mv = 1e3*vbe[2]
-let null_uv = 1e6*abs(share[0] + share[1] - share[3] - share[4])/2
+let null_uv = 1e6*abs(share[0] + share[1] - share[4] - share[5])/2
 print dvbe_ideal_mv
 print wire_straight_uv wire_swapped_uv wire_chopped_uv wire_chopped_abs_uv
-print wire_chopped_per_ua wire_chopped_per_ua_abs
+print wire_straight_per_ua wire_swapped_per_ua wire_chopped_per_ua wire_chopped_per_ua_abs
 print wire_vbe1_six_uv feed_drop_six_uv null_uv
 .endc

@@ -69,7 +69,8 @@ proc read_file {path} {
 # Runs
 # ----------------------------------------------------------------------------
 
-set columns {wire_straight_uv wire_swapped_uv wire_chopped_uv wire_chopped_per_ua wire_vbe1_six_uv feed_drop_six_uv}
+set columns {wire_straight_uv wire_swapped_uv wire_chopped_uv wire_straight_per_ua wire_swapped_per_ua
+    wire_chopped_per_ua wire_vbe1_six_uv feed_drop_six_uv}
 set table {}
 set broken {}
 
@@ -124,10 +125,12 @@ foreach channel [list stdout $log] {
     foreach {name how hmax about} $layouts {
         puts $channel [format "  %-13s %s (mesh %s um)" $name $about $hmax]
     }
-    puts $channel [format "%-13s %-10s %9s %9s %9s %9s %9s %9s  %s" layout corner \
-        straight swapped chopped per_uA vbe1 feed return]
+    puts $channel "  the three columns ending in /uA are the change per uA of unit current"
+    set form "%-13s %-10s %9s %9s %9s %9s %9s %9s %9s %9s  %s"
+    puts $channel [format $form layout corner straight swapped chopped straight/uA swapped/uA \
+        chopped/uA vbe1 feed return]
     foreach row $table {
-        puts $channel [format "%-13s %-10s %9s %9s %9s %9s %9s %9s  %s" {*}$row]
+        puts $channel [format $form {*}$row]
     }
     foreach line $broken {
         puts $channel "not run: $line"
