@@ -369,9 +369,9 @@ Six a side was therefore too close to the row, eight left 21% of margin in the D
 transient, whose unit current spreads more, reads 1.48e-5. Each side is ten npn13G2 in the row
 D A B B A A B B A ... A B B A D, 144 um long. The loop bench at slow_cold on the extracted pair (run LOOP-3) gives
 a unit source VSD of 206.9 mV, a switch VSD of 190.4 mV and VBE2 of 682.7 mV, with the phase margin unchanged at
-85.3 deg. The drawn pair carries 47.7 fF of wiring on its nodes (run S10), and the end-of-period samples of a
-phase-change cycle read within 0.08 uV of the cycle after it at every corner (run S10), so the VBE nodes still
-settle within a DEM period.
+85.3 deg. The drawn pair carried 47.7 fF of wiring on its nodes before its feed and sense split (run S10), and
+83.8 fF after it (run CORE-2). In run S10 the end-of-period samples of a phase-change cycle read within 0.08 uV of
+the cycle after it at every corner, so the VBE nodes still settle within a DEM period.
 
 The decks of section 1 (corners/sensitivity.sp and corners/ratio_offset.sp) sum and offset all twenty devices of
 the pair, and their figures in section 1 come from runs on the pair of ten a side (SENS-10 and TR-13 to TR-16).
@@ -547,7 +547,61 @@ Sample 2 moved by 1.04 ppm, and the sigma of the 30 samples from 0.019607% to 0.
 does not pass whole. Its misses sit on figures whose numerical noise reaches the floor, and no row's figure moved
 past it, so attempts 2 and 5 are kept with these misses listed.
 
-5 Runs
+5 Drawn wiring of the pair
+--------------------------
+
+The extraction holds capacitance only, so the benches see none of the drawn wiring's resistance. ``make
+wiring-study`` (corners/wiring_study.tcl) adds it to the pair. layout/wiring.py meshes every conductor that the
+GDS draws (silicided Activ and Metal1 to Metal5) on a grid that follows the drawn edges, with cells of at most
+0.5 um, joins the layers at each drawn cut, and takes the sheet and cut resistances from the kit's typical parasitic
+tables (Metal1 110 mOhm, Metal2 to Metal5 88 mOhm and Activ 1 Ohm per square, 9 Ohm a via and 17 Ohm a contact). The
+mesh is reduced exactly, by the star-mesh transform, to the terminals of the twenty-two npn13G2 and the named points
+of the drawing. Each terminal is the kit cell's own Metal1 under its C, B or E text, so the cell's contacts and the
+device's own resistances stay in the model. The reduced network and the npn13G2 devices then run in a DC bench
+(corners/wiring.sp) beside the pair's schematic, whose wiring is ideal, at slow_cold and fast_hot. Both take one
+unit (0.4 uA) on one side and six on the other, in both phases, and the unit current is stepped by a quarter for
+the change per uA. The modulator's readings are the taps against VSS.
+
+Magic's resistance extraction was tried first. It left the npn13G2 terminals on the port nodes rather than on its
+resistor network and failed on the emitter nodes, so the mesh is the project's own. Solving the unreduced mesh in
+ngspice was tried as well. Its conductances span six decades below the devices' own, and a mesh of 0.125 um moved
+the chopped share to -1.7 uV, and to -94 mV with the wiring scaled to a millionth. The reduced network reads alike
+on every mesh (0.0301, 0.0295 and 0.0288 uV for cells of 0.5, 0.25 and 0.125 um at slow_cold, runs MESH-1), so
+the study runs it.
+
+The layouts tried are listed below (run WS-1). The shares are in uV at 0.4 uA a unit, and the changes in uV per uA
+of unit current. VBE1's error is that of the tap against VSS with six units on side 1. The return column gives the
+verdict of the emitter-return check (layout/emitter_return.py).
+
+=============  ==========  ========  ========  ========  =========  =========  =========  ========  =======
+Layout         Corner      Straight  Swapped   Chopped   Straight   Swapped    Chopped    VBE1      Return
+                                                         per uA     per uA     per uA
+=============  ==========  ========  ========  ========  =========  =========  =========  ========  =======
+end_fed        slow_cold   23.17     18.16     20.67     57.8       45.1       51.5       353.1     pieces
+end_fed        fast_hot    23.18     18.19     20.69     57.9       45.2       51.6       353.5     pieces
+chain_broken   slow_cold   4.12      -0.53     1.80      10.3       -1.35      4.49       99.2      pieces
+chain_broken   fast_hot    4.13      -0.52     1.80      10.3       -1.33      4.50       99.2      pieces
+drawn          slow_cold   0.062     -0.002    0.030     0.158      -0.003     0.077      1.75      metal
+drawn          fast_hot    0.067     0.003     0.035     0.170      0.009      0.089      1.75      metal
+=============  ==========  ========  ========  ========  =========  =========  =========  ========  =======
+
+end_fed is the pair as drawn before (corners/wiring/npn_pair_end_fed.tcl), with each VBE bus fed and read at its
+left end and the emitter return in pieces that meet through the devices' p+ rings. Its chopped share of 20.7 uV
+and 51.5 uV per uA exceed the estimate of 14 uV and 35 uV per uA for the Metal3 buses alone, because each device
+also reaches its bus through a single Via2 of 9 Ohm. chain_broken is the redraw with the return drawn in pieces, as
+the planted patch tests/faults/npn_emitter_chain.patch draws it. The return alone leaves 1.8 uV in the chopped mean
+and 4.5 uV per uA, and moves VBE1 by 99 uV. drawn is the pair as it is. The unit current enters a feed bus that
+reaches only the collectors, and the bases hang on a sense bus that meets the feed at one join, so the feed's
+20.2 uV drop from pin to tap reaches no base, and the emitter return is a continuous Metal1 and Metal2 strip tied
+to every device's ring, with a VSS pin at each end. The wiring then adds 0.030 uV to the chopped mean at slow_cold
+and 0.035 uV at fast_hot, and 0.077 and 0.089 uV per uA, against the aims of 1 uV and 2 uV per uA. Halving the mesh
+moved these by under 1 nV and VBE1's error by 22 nV (drawn_fine in the study's log).
+
+The unit current's sigma of 8.8% over mismatch at slow_cold therefore adds about 0.003 uV of sigma to the chopped
+mean, against the pair's own 0.64 uV, so the chopped spread that CI reads without resistance (1.48e-5) stands for
+the drawn pair as well.
+
+6 Runs
 ------
 
 The runs named above were made with the commands below, from the project's root, with build/sim/NAME or
@@ -626,4 +680,9 @@ PROF-1     the decks of attempts 2 and 3 run by hand to 20 us with ``rusage all`
 CONF-1     ``signoff sim signoff/sopra_ratio.toml BENCH --corner CORNER --samples 0`` on attempts 2, 3 and 5 with
            50 ps clock edges, for ratio and model at tt, atest and supply at tt
 CONF-2     as CONF-1 for the model at tt with 2 ns edges, with and without KLU
-=========  =========================================================================================================
+WS-1       ``make wiring-study``, every layout of section 5 at slow_cold and fast_hot
+MESH-1     layout/wiring.py on the drawn pair with WIRING_HMAX of 0.5, 0.25 and 0.125, each netlist run by
+           ``signoff sim corners/wiring.toml wiring --corner slow_cold --samples 0``, reduced and unreduced, and
+           unreduced with every resistance scaled by 1e-6
+CORE-2     ``signoff run signoff/core.toml`` on the pair with its feed and sense split
+=========================================================================================================
