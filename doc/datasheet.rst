@@ -37,8 +37,8 @@ The blocks and the signals between them are shown below.
      SCLK   ──►┌───────────▼───┐ S[20:0] ┌────────────┴─┐   ┌──────┴──────────┴┐ ┌┴─────────┐
      DEMCLK ──►│ dem_sequencer ├────────►│ steer_bank   │   │ npn_pair         │ │ test_mux ├──► ATEST
      KSEL   ──►│ SystemVerilog │ MUXEN   │ 21 drivers   │   │ 10 + 10 npn13G2  │ └──────────┘
-     CHOP   ──►│               │────────►└──────────────┘   └──────────────────┘
-     TEST_* ──►└───────┬───────┘
+     CHOP   ──►│               │────────►└──────────────┘   └──┬────────────┬──┘
+     TEST_* ──►└───────┬───────┘                               └─ VBE1 tap  └─ VBE2 tap ──► modulator
                        └──────────────────────────────────────────────────► DEM_OK, PHASE
 
 The blocks are listed below.
@@ -115,7 +115,8 @@ The top cell ``sopra_ratio`` has the pins listed below. Digital inputs are CMOS 
      - test output, forced to 0.70 V by the tester
    * - VBE1, VBE2
      - analog
-     - emitter nodes of the sensing pair fed by one and by six units
+     - collector and base nodes of the sensing pair, fed by one and by six units. The unit array connects to each
+       node's feed point and the modulator samples each node at its tap alone (section 8)
    * - DEM_OK
      - output
      - high while the last sample cycle held exactly 7k DEM periods routed by the pointer
@@ -853,7 +854,8 @@ unit_array and npn_pair are drawn by Magic scripts from the kit's device generat
 kit's cells. Each unit source is two fingers in the row D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D, so that every unit has its
 centroid at the centre of the row, each unit's three switches sit together with S1 beside S6, and VBE1 runs between
 two VSS shields. The NPN row holds ten npn13G2 a side in the pattern D A B B A A B B A ... A B B A D, so that both
-sides share one centroid. The figures of the drawn cells, from ``signoff/core.toml`` (run S10), are listed below.
+sides share one centroid. The figures of the drawn cells, from ``signoff/core.toml`` (run CORE-2 in the corner
+studies), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -882,7 +884,84 @@ sides share one centroid. The figures of the drawn cells, from ``signoff/core.to
      - 161 um x 24.2 um
    * - npn_pair size
      -
-     - 144.3 um x 9.4 um
+     - 145.1 um x 11.4 um
+
+8.1 Wiring of the pair
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each side of npn_pair is one net drawn as two Metal3 wires. The unit current enters a feed bus above the row that
+reaches only the collectors, and the bases hang on a sense bus below the row that meets the feed bus at one join, so
+the sense bus carries base current alone. The modulator reads each node at its tap on the sense bus, and the feed
+bus's drop reaches no base. The emitters and the substrate ring of every device share one continuous Metal1 and
+Metal2 return with a VSS pin at each end. The level above must connect each net at the points listed below, in um
+from the cell's centre, and must load a tap with nothing but the modulator's sampler. The script writes these
+points to build/layout/npn_pair.points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 30 40
+
+   * - Point
+     - Layer
+     - Place (x, y)
+     - Connects
+   * - VBE1 feed
+     - Metal3
+     - (-63.62, 5.60)
+     - unit array's VBE1 output
+   * - VBE1 tap
+     - Metal3
+     - (-63.62, -5.16)
+     - modulator's VBE1 sampler
+   * - VBE2 feed
+     - Metal3
+     - (-57.06, 4.60)
+     - unit array's VBE2 output
+   * - VBE2 tap
+     - Metal3
+     - (-57.06, -4.16)
+     - modulator's VBE2 sampler
+   * - VSS
+     - Metal2
+     - (-71.88, 0) and (71.88, 0)
+     - both to the core's VSS
+
+The wiring's share of the pair's readings comes from the drawn resistance added to the pair in a DC bench (run WS-1
+of the corner studies, section 5). It is listed below at 0.4 uA a unit, with its change per uA of unit current. The
+drawing before the feed and sense split, read where it was fed, is given beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Share of the wiring
+     - slow_cold
+     - fast_hot
+     - before the split (slow_cold)
+   * - DVBE, straight phase
+     - 0.062 uV
+     - 0.067 uV
+     - 23.2 uV
+   * - DVBE, chopped phase
+     - -0.002 uV
+     - 0.003 uV
+     - 18.2 uV
+   * - chopped mean DVBE (aim 1 uV)
+     - 0.030 uV
+     - 0.035 uV
+     - 20.7 uV
+   * - chopped mean per uA (aim 2 uV/uA)
+     - 0.077 uV/uA
+     - 0.089 uV/uA
+     - 51.5 uV/uA
+   * - VBE1 at the tap against VSS, six units on side 1
+     - 1.75 uV
+     - 1.75 uV
+     - 353 uV
+   * - VBE2 feed to tap, six units on side 2
+     - 20.2 uV
+     - 20.2 uV
+     - 0
 
 .. image:: unit_array.png
    :width: 100%

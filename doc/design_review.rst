@@ -8,9 +8,8 @@ the production screen and the sequencer's checks, given the project as built, ad
 were found while the model, the k check and the flow were built, and are kept here with the others. A review of the
 finished design added V1 to V4, and a reading of the work beyond the specification added X1 to X5. The cases of the
 chopping mode (V3, V4, X1, X2, X3, X5) are covered here, and V1, V2 and X4 are not built yet. A review of the landed
-chopping mode added Y1 to Y7, of which Y1 to Y4 and Y7 are covered here, and Y5 and Y6, the drawn wiring of the
-pair, are not built yet. The table below
-keeps each failing case with its severity, the fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
+chopping mode added Y1 to Y7, which are all covered here. The table below keeps each failing case with its
+severity, the fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +241,27 @@ keeps each failing case with its severity, the fix and the test or run that cove
        both edges have rows at every corner and at ff, 1.32 V, 0 C with rhigh at wcs.
      - chop_entry_function, chop_entry_dip and chop_entry_overlap_min/max, and the eight rows ending in
        _cold_fast, in signoff/sopra_ratio.toml.
+     - exists
+   * - Y5
+     - high
+     - The extraction holds capacitance only. Each VBE bus of npn_pair was about 240 squares of Metal3 fed from
+       one end and read there, so the six-unit side's feed drop survived chopping, estimated at 14 uV in the
+       chopped mean and 35 uV per uA of unit current, which would double the chopped spread. CI could not see it.
+     - The unit current enters a feed bus that reaches only the collectors, and the modulator reads a separate
+       sense bus on the bases, which carries base current alone. A study adds the drawn resistance to the pair.
+       The wiring now adds 0.030 uV to the chopped mean at slow_cold and 0.077 uV per uA (aims 1 uV and 2 uV per
+       uA). The drawing before read 20.7 uV and 51.5 uV per uA.
+     - ``make wiring-study`` (run WS-1), doc/corners.rst, section 5, and the drops in doc/datasheet.rst,
+       section 8.1.
+     - exists
+   * - Y6
+     - high
+     - The emitter return of npn_pair was not continuous metal. Each piece reached the next only through a
+       device's silicided p+ ring, which DRC, LVS and the extraction all pass.
+     - A continuous Metal1 and Metal2 return, tied to the ring at every device, with a VSS pin at each end. On its
+       own, the pieced return left 1.8 uV in the chopped mean and moved VBE1 by 99 uV.
+     - layout-1.1 and layout-1.2 in tests/layout.test (the check in ``make check`` and the planted patch
+       tests/faults/npn_emitter_chain.patch), the same wiring study, and doc/npn_pair.png.
      - exists
    * - Y7
      - medium

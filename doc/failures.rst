@@ -247,6 +247,22 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    The unit sources and every unit copy in ptat_bias are now two fingers of 2 um (ng = 2) in the schematics too,
    which brings the unit back to 0.402 uA at tt.
 
+6.7 Emitter return through the p+ rings
+   The fix of 6.2 left the return in pieces, each reaching the next only through a device's silicided p+ ring and
+   two contact rows. DRC and LVS passed, because every substrate tie is one net, and the extraction holds no
+   resistance. With the drawn resistance added (run WS-1 in the corner studies), the return alone left 1.8 uV in
+   the chopped mean DVBE and moved VBE1 by 99 uV. The collectors now leave each device upwards and the bases
+   downwards on Metal2, so a continuous Metal1 and Metal2 return runs through every emitter and ring contact, with
+   a VSS pin at each end. layout/emitter_return.py checks in ``make check`` that every emitter reaches a VSS pin
+   through metal alone.
+
+6.8 VBE buses read where they were fed
+   Each VBE bus was about 240 squares of Metal3 fed from one end, and each device reached it through one 9 Ohm
+   Via2, so the drop of the six-unit side's feed reached the reading. With the pieced return this added 20.7 uV to
+   the chopped mean and 51.5 uV per uA of unit current (run WS-1). The unit current now enters a feed bus to the
+   collectors, and the bases sit on a separate sense bus that meets it at one join and carries only base current.
+   The modulator reads the sense bus, and the wiring adds 0.030 uV at slow_cold and 0.035 uV at fast_hot.
+
 7 Model and its benches
 -----------------------
 
