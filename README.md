@@ -33,8 +33,8 @@ The blocks and the signals between them are shown below.
   SCLK   ──►┌───────────▼───┐ S[20:0] ┌────────────┴─┐   ┌──────┴──────────┴┐ ┌┴─────────┐
   DEMCLK ──►│ dem_sequencer ├────────►│ steer_bank   │   │ npn_pair         │ │ test_mux ├──► ATEST
   KSEL   ──►│ SystemVerilog │ MUXEN   │ 21 drivers   │   │ 10 + 10 npn13G2  │ └──────────┘
-  CHOP   ──►│               │────────►└──────────────┘   └──────────────────┘
-  TEST_* ──►└───────┬───────┘
+  CHOP   ──►│               │────────►└──────────────┘   └──┬────────────┬──┘
+  TEST_* ──►└───────┬───────┘                               └─ VBE1 tap  └─ VBE2 tap ──► modulator
                     └──────────────────────────────────────────────────► DEM_OK, PHASE
 ```
 
@@ -54,7 +54,7 @@ on VDD.
 | TEST_EN | input | high freezes the pointer and routes the selected unit to ATEST |
 | TEST_SEL2..0 | input | unit code 0 to 6; code 7 selects no unit |
 | ATEST | analog | test output, forced to 0.70 V by the tester |
-| VBE1, VBE2 | analog | the sensing pair, fed by one and by six units, swapped in the chopped phase |
+| VBE1, VBE2 | analog | the sensing pair, fed by one and by six units, swapped in the chopped phase. The unit array connects at each node's feed and the modulator samples its tap alone (datasheet, section 8.1) |
 | DEM_OK | output | high while the last sample cycle held exactly 7k DEM periods routed by the pointer |
 | PHASE | output | phase of the sample cycle that DEM_OK judges, high for chopped |
 
