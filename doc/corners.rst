@@ -6,7 +6,7 @@ corners of process, supply and temperature. They run outside CI, from the config
 and the make targets ``sensitivity`` and ``crossed``. Every figure below comes from schematic simulations with the
 wire loads of the schematics, except where a run is said to use the extracted core (unit_array and npn_pair from
 their layout, the other leaves from their schematics). Each figure names the run that gave it, on one ngspice thread
-a run, and the commands of the runs are listed in section 5.
+a run, and the commands of the runs are listed in section 6.
 
 1 Mismatch margin
 -----------------
@@ -547,7 +547,104 @@ Sample 2 moved by 1.04 ppm, and the sigma of the 30 samples from 0.019607% to 0.
 does not pass whole. Its misses sit on figures whose numerical noise reaches the floor, and no row's figure moved
 past it, so attempts 2 and 5 are kept with these misses listed.
 
-5 Runs
+5 Wiring of the drawn unit array
+--------------------------------
+
+5.1 Method
+~~~~~~~~~~
+
+The extraction of the core holds capacitance only, so no bench sees the resistance of the drawn wiring. The study
+reads it from unit_array's GDS in three steps. corners/unit_paths.py writes a flat copy of the cell with every MOS
+channel cut out of Activ, and a nodes file with each unit finger's source and drain strip, both strips of each
+switch, the VDD pin and each bus pin at the bus's left end, where the VSS shields join. layout/wiring.py meshes the
+copy and reduces the mesh to those nodes. corners/unit_paths.sp (corners/unit_paths.toml) feeds each finger's
+current from its source strip to its drain strip, first 0.2 uA and then half of its unit's current at the
+schematic's operating point, straight phase with unit 0 on VBE1. It reads each finger's source voltage against the
+VDD pin, each bus's drop from each switch to its pin over 22 routings (seven straight, seven chopped, the seven test
+codes that select a unit, and all seven units on VBE2), and each drain track's drop from a finger's drain to the on
+switch. A unit's source drop is the mean of its two fingers', and the unit's gm/ID at the same operating point turns
+it into a change of its current. The drops come from the drawn layout, with the kit's typical sheet and cut
+resistances at every corner; the unit currents, gm/ID and gds/ID come from the schematic.
+
+The copy is needed because the mesh takes Activ as silicided, 1 Ohm/sq, under the gate as well. On the GDS as it is,
+each finger's source and drain and each switch's two sides are joined through the channel, and the 74 nodes form a
+single net from the VDD pin to all three buses.
+
+5.2 VDD rail
+~~~~~~~~~~~~
+
+As first drawn, the VDD rail is Metal1, 1.5 um wide and 158 um long, with the pin at its left end. The fingers'
+source voltages lie 6.2 uV to 18.8 uV below the pin at 0.2 uA a finger, and the units' means 12.5 uV to 15.4 uV,
+a spread of 2.92 uV (run UP-1). The drop bends with the fingers' load along the rail, and the common centroid
+cancels only its straight part. Moving the pin to both ends or to the centre therefore leaves the spread as it is
+(runs UP-2 and UP-3), and only a rail of lower resistance shrinks it. The layouts tried are listed below, at tt.
+The source spread is at 0.2 uA a finger, and the current spread is peak to peak over the seven units before DEM, at
+the operating currents.
+
+===========================================================================  ===========  ===========  ======
+Layout                                                                       Source       Current      Run
+                                                                             spread       spread
+===========================================================================  ===========  ===========  ======
+as first drawn: Metal1 rail, pin at the left end                             2.920 uV     36.9 ppm     UP-1
+the same rail, pins at both ends tied above                                  2.920 uV     36.9 ppm     UP-2
+the same rail, pin at the centre                                             2.922 uV     36.9 ppm     UP-3
+rail band strapped on Metal2 to Metal4, the bottom plates' Metal5 along the  0.446 uV     5.63 ppm     UP-4
+whole row and up over the band, one row of Via1 to Via4 along it
+as UP-4, Metal3 and Metal4 on over the unit row to 0.4 um above the first    0.313 uV     3.96 ppm     UP-5
+drain track
+as UP-5, two rows of Via1 to Via3                                            0.226 uV     2.85 ppm     UP-6
+as UP-6, Via4 under the whole of Metal4, the MIM plates included             0.215 uV     2.71 ppm     UP-7
+as UP-6, Metal3 only over the unit row itself                                0.235 uV     2.97 ppm     UP-8
+as UP-6, Metal3 and Metal4 only over the unit row itself (kept)              0.244 uV     3.07 ppm     UP-9
+===========================================================================  ===========  ===========  ======
+
+UP-7 puts Via4 under the MIM plates for 0.14 ppm, and is not kept. The planes of UP-6 add 9.5 fF to the drain of
+unit 0, whose track runs 0.4 um below them along the whole row, against 0.6 fF to 1.0 fF on the other drains. The
+kept layout stops both planes at the row's lower edge, 1.2 um above that track, and adds 0.48 fF to 0.67 fF to each
+drain (15.1 fF to 30.1 fF before), 5.9 fF to VBP and 31.7 fF to VDD (``signoff extract`` of both drawings). The
+size of the cell is unchanged. The dem bench on the extracted core with the kept layout at fast_cold_high (fast_hot
+at 0 C, k = 2) counts no error, with a lowest share of 65.8%, 57.5% at the chopped to straight edge, and overlaps
+of 2.15 ns to 2.21 ns (run UP-DEM). The kept layout passes DRC and LVS, its unit centroid offset is 0 um and
+switch_match reads 129.6 ppm at worst (``signoff run signoff/core.toml --only drc,lvs`` and ``--only spec``).
+
+The figures of the first and the kept layout at the three corners are listed below. The NWell is tied along the
+rail, so a finger's bulk follows its source, and a drop lowers the unit's VSG alone.
+
+===========  =======  =======  ====================  ====================  =====================  ======
+Corner       Unit     gm/ID    Source spread at the  Current spread,       Source spread at the   Run
+             current           unit current, first   first                 unit current, kept
+===========  =======  =======  ====================  ====================  =====================  ======
+tt           0.402    12.56/V  2.936 uV              36.9 ppm              0.245 uV, 3.07 ppm     UP-1,
+             uA                                                                                   UP-9
+slow_cold    0.456    12.53/V  3.329 uV              41.7 ppm              0.278 uV, 3.48 ppm     UP-1,
+             uA                                                                                   UP-9
+fast_hot     0.449    10.89/V  3.278 uV              35.7 ppm              0.273 uV, 2.98 ppm     UP-1,
+             uA                                                                                   UP-9
+===========  =======  =======  ====================  ====================  =====================  ======
+
+Halving the mesh cells moved the kept layout's source spread from 0.24351 uV to 0.24375 uV (run UP-10), and the
+deck at reltol 1e-6 and vntol 1e-9 printed every figure of UP-9 at tt to the digits shown (run UP-11). At reltol
+1e-8 the schematic's operating point did not converge.
+
+5.3 Drain tracks and buses
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Neither was changed. Each drain track drops at most 13.4 uV at tt and 15.2 uV at slow_cold from a finger's drain to
+its on switch. The drop lowers the unit's VSD behind its cascode switch, and with gds/ID of 0.068/V at tt, 0.127/V
+at slow_cold and 0.041/V at fast_hot the units move against each other by 0.26 ppm, 0.55 ppm and 0.17 ppm (run
+UP-9).
+
+Each bus's drop from a switch to its pin grows with the switch's distance from the left end. At tt it runs from
+11.1 uV at unit 0's S1 to 35.6 uV at unit 6's S1 on VBE1 (six units, chopped phase), from 13.6 uV to 38.2 uV on VBE2
+(all seven units) and from 6.4 uV to 13.4 uV on TBUS (one unit); the largest are 40.3 uV, 43.3 uV and 15.2 uV at
+slow_cold and 39.7 uV, 42.6 uV and 15.0 uV at fast_hot (run UP-9). In unit_array each bus holds only its seven
+switch drains and its pin, so the drop lies between the cascode outputs and the pin and reaches no tap there. It
+moves each switch's drain by at most 43 uV, which at switch_match's 130 ppm for 50 mV moves a unit by at most
+0.11 ppm. In npn_pair the bases are read on the sense bus, which meets the feed bus at one join. The unit array's
+bus pin, the pair's feed and the pair's tap all carry the net name VBE1 (or VBE2), so LVS does not tell whether the
+level above joins the array's buses to the feed ends; that level is not drawn yet.
+
+6 Runs
 ------
 
 The runs named above were made with the commands below, from the project's root, with build/sim/NAME or
@@ -626,4 +723,17 @@ PROF-1     the decks of attempts 2 and 3 run by hand to 20 us with ``rusage all`
 CONF-1     ``signoff sim signoff/sopra_ratio.toml BENCH --corner CORNER --samples 0`` on attempts 2, 3 and 5 with
            50 ps clock edges, for ratio and model at tt, atest and supply at tt
 CONF-2     as CONF-1 for the model at tt with 2 ns edges, with and without KLU
+UP-1       ``python3 corners/unit_paths.py build/layout/unit_array.gds build/wiring``, then ``python3
+           layout/wiring.py build/wiring/unit_array.gds unit_array build/wiring/unit_array.nodes
+           build/wiring/unit_array_wiring.spice`` and ``signoff sim corners/unit_paths.toml unit_paths --corner
+           CORNER --samples 0`` at tt, slow_cold and fast_hot, one at a time, on unit_array as first drawn (commit
+           4133783)
+UP-2, 3    as UP-1 at tt, with a second VDD point at the rail's right end, or the VDD point moved to the centre, in
+           build/wiring/unit_array.nodes by hand
+UP-4..8    as UP-1 at tt, on the trial drawings of section 5.2
+UP-9       as UP-1 on the kept drawing
+UP-10      as UP-9 at tt with WIRING_HMAX=0.25
+UP-11      the deck of UP-9 at tt rerun by hand with reltol 1e-6, vntol 1e-9 and abstol 1e-15
+UP-DEM     ``signoff sim signoff/sopra_ratio.toml dem --corner fast_hot --samples 0 --at temp=0 --at ksel=1``,
+           extracted core with the kept drawing, beside UP-9
 =========  =========================================================================================================

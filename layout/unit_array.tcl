@@ -176,19 +176,30 @@ for {set k 0} {$k < 7} {incr k} {
     pin D$k metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-# Bottom plates joined on Metal5, down to VDD at the left end
-set x2 [expr {$x(13) + $hx + 0.19 + $hold_w / 2.0 + 0.6}]
-set hb [expr {$hold_l / 2.0 + 0.6}]
-rect metal5 [expr {$left + 0.5}] [expr {-$hb}] $x2 $hb
-set xa [expr {$left + 0.5}]
-rect metal5 $xa [expr {-$hb}] [expr {$xa + 1.0}] [expr {$vdd_y2 - 0.1}]
-rect via4   [expr {$xa + 0.3}] [expr {$vdd_y2 - 0.7}] [expr {$xa + 0.7}] [expr {$vdd_y2 - 0.3}]
-rect metal4 [expr {$xa + 0.25}] [expr {$vdd_y2 - 0.75}] [expr {$xa + 2.0}] [expr {$vdd_y2 - 0.25}]
-rect via3   [expr {$xa + 1.55}] [expr {$vdd_y2 - 0.7}] [expr {$xa + 1.95}] [expr {$vdd_y2 - 0.3}]
-rect metal3 [expr {$xa + 1.5}] [expr {$vdd_y2 - 0.75}] [expr {$xa + 3.2}] [expr {$vdd_y2 - 0.25}]
-rect via2   [expr {$xa + 2.75}] [expr {$vdd_y2 - 0.7}] [expr {$xa + 3.15}] [expr {$vdd_y2 - 0.3}]
-rect metal2 [expr {$xa + 2.7}] [expr {$vdd_y2 - 0.75}] [expr {$xa + 4.4}] [expr {$vdd_y2 - 0.25}]
-rect via1   [expr {$xa + 3.95}] [expr {$vdd_y2 - 0.7}] [expr {$xa + 4.35}] [expr {$vdd_y2 - 0.3}]
+# ----------------------------------------------------------------------------
+# VDD rail, strapped from Metal1 to Metal5
+# ----------------------------------------------------------------------------
+
+# The rail's drop along the row bends with the fingers' load, and the
+# common centroid cancels only its straight part, wherever the pin sits.
+# Metal3 and Metal4 therefore also cover the unit row, and Metal5, which
+# joins the bottom plates, runs the whole row (corners/unit_paths.sp).
+# The planes stop at the row's lower edge, 1.2 um above the first drain
+# track, so that each drain gains under 1 fF. Via4 keeps clear of the MIM
+# plates.
+set hb      [expr {$hold_l / 2.0 + 0.6}]
+set plane_y [expr {-$hy}]
+set cut_x1  [expr {$left + 0.3}]
+set cut_x2  [expr {$right - 0.3}]
+set cut_y2  [expr {$vdd_y2 - 0.2}]
+rect metal2 $left $vdd_y1 $right $vdd_y2
+rect metal3 $left $plane_y $right $vdd_y2
+rect metal4 $left $plane_y $right $vdd_y2
+rect metal5 $left [expr {-$hb}] $right $vdd_y2
+foreach cut {via1 via2 via3} {
+    rect $cut $cut_x1 [expr {$vdd_y1 + 0.2}] $cut_x2 $cut_y2
+}
+rect via4 $cut_x1 [expr {$hb + 0.05}] $cut_x2 $cut_y2
 
 # ----------------------------------------------------------------------------
 # Buses, VBE1 between two VSS shields

@@ -365,7 +365,7 @@ The source tree is organised as follows.
 | flow/ | the OpenROAD flow script of the sequencer |
 | bench/ | ngspice benches, the deck runner that finds devices by net, the model and modulator benches, the logic benches and the measurement scripts |
 | tester/ | production screen and its yield script |
-| corners/ | configurations and benches of the corner studies, the screen yield, the pair sizing study, the DVBE null check, and the step study, cost table and whole-run null comparison, outside CI |
+| corners/ | configurations and benches of the corner studies, the screen yield, the pair sizing study, the unit array's wiring study, the DVBE null check, and the step study, cost table and whole-run null comparison, outside CI |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | own tests, their inputs and the fixed reference deck of the cost quotient in tests/cases, and the planted faults in tests/faults |
 | doc/ | datasheet with its curves and plot script, model, design review, design failures, corner studies and the layout pictures |
