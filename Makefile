@@ -167,6 +167,20 @@ wiring-study: netlists layout
 	@mkdir -p build/wiring
 	set -o pipefail; tclsh corners/wiring_study.tcl build/wiring 2>&1 | tee build/wiring/study.log
 
+# Drawn unit array's wiring: source, track and bus drops and the unit
+# current spread from them at tt, slow_cold and fast_hot
+.PHONY: unit-paths
+
+unit-paths: netlists layout
+	@mkdir -p build/wiring build/corners
+	set -o pipefail; { \
+	    $(PYTHON_EXE) corners/unit_paths.py build/layout/unit_array.gds build/wiring && \
+	    $(PYTHON_EXE) layout/wiring.py build/layout/unit_array.gds unit_array build/wiring/unit_array.nodes \
+	        build/wiring/unit_array_wiring.spice && \
+	    signoff sim corners/unit_paths.toml unit_paths --corner tt,slow_cold,fast_hot --samples 0 \
+	        --out build/corners/unit_paths; \
+	} 2>&1 | tee build/corners/unit_paths.log
+
 # Null check of the sampled DVBE: the nominal ratio run at slow_cold, k = 2,
 # at the bench's tolerance and at reltol 1e-6 with a 5 ns step
 .PHONY: dvbe-null

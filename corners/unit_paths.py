@@ -5,10 +5,7 @@
 #
 # Usage: unit_paths.py GDS FOLDER
 #
-# Writes FOLDER/unit_array.gds and FOLDER/unit_array.nodes for
-# layout/wiring.py. The copy is flat, and its Activ has every MOS channel
-# (Activ under GatPoly) cut out, because the mesh takes Activ as silicided
-# and would otherwise join each device's source and drain through 1 Ohm/sq.
+# Writes FOLDER/unit_array.nodes for layout/wiring.py.
 
 import sys
 from pathlib import Path
@@ -16,8 +13,6 @@ from pathlib import Path
 import klayout.db as db
 
 CELL    = "unit_array"
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
 METAL1  = (8, 0)
 METAL3  = (30, 0)
 LABELS  = {"Metal1": (8, 25), "Metal3": (30, 25)}
@@ -86,15 +81,7 @@ def main(gds, folder):
     if named != {"VDD", *BUSES}:
         sys.exit(f"unit_paths.py: pins found: {' '.join(sorted(named))}")
 
-    # Flat copy with the channels cut out
-    top.flatten(-1, True)
-    activ = layout.find_layer(*ACTIV)
-    channel = db.Region(top.shapes(layout.find_layer(*GATPOLY)))
-    cut = db.Region(top.shapes(activ)) - channel
-    top.shapes(activ).clear()
-    top.shapes(activ).insert(cut)
     folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / f"{CELL}.gds"))
 
     # Nodes, in the pin order that corners/unit_paths.sp instantiates
     lines = [f"# {CELL}.nodes: written by corners/unit_paths.py from {gds.name}"]

@@ -607,22 +607,20 @@ the drawn pair as well.
 6.1 Method
 ~~~~~~~~~~
 
-The extraction of the core holds capacitance only, so no bench sees the resistance of the drawn wiring. The study
-reads it from unit_array's GDS in three steps. corners/unit_paths.py writes a flat copy of the cell with every MOS
-channel cut out of Activ, and a nodes file with each unit finger's source and drain strip, both strips of each
-switch, the VDD pin and each bus pin at the bus's left end, where the VSS shields join. layout/wiring.py meshes the
-copy and reduces the mesh to those nodes. corners/unit_paths.sp (corners/unit_paths.toml) feeds each finger's
-current from its source strip to its drain strip, first 0.2 uA and then half of its unit's current at the
-schematic's operating point, straight phase with unit 0 on VBE1. It reads each finger's source voltage against the
-VDD pin, each bus's drop from each switch to its pin over 22 routings (seven straight, seven chopped, the seven test
-codes that select a unit, and all seven units on VBE2), and each drain track's drop from a finger's drain to the on
-switch. A unit's source drop is the mean of its two fingers', and the unit's gm/ID at the same operating point turns
-it into a change of its current. The drops come from the drawn layout, with the kit's typical sheet and cut
-resistances at every corner; the unit currents, gm/ID and gds/ID come from the schematic.
-
-The copy is needed because the mesh takes Activ as silicided, 1 Ohm/sq, under the gate as well. On the GDS as it is,
-each finger's source and drain and each switch's two sides are joined through the channel, and the 74 nodes form a
-single net from the VDD pin to all three buses.
+The study reads the drawn resistance from unit_array's GDS with ``make unit-paths``. corners/unit_paths.py writes a
+nodes file with each unit finger's source and drain strip, both strips of each switch, the VDD pin and each bus pin
+at the bus's left end, where the VSS shields join. layout/wiring.py (section 5) meshes the cell, leaving the MOS
+channels out of Activ, and reduces the mesh to those nodes. corners/unit_paths.sp (corners/unit_paths.toml) feeds
+each finger's current from its source strip to its drain strip, first 0.2 uA and then half of its unit's current at
+the schematic's operating point, straight phase with unit 0 on VBE1. It reads each finger's source voltage against
+the VDD pin, each bus's drop from each switch to its pin over 22 routings (seven straight, seven chopped, the seven
+test codes that select a unit, and all seven units on VBE2), and each drain track's drop from a finger's drain to
+the on switch. A unit's source drop is the mean of its two fingers', and the unit's gm/ID at the same operating
+point turns it into a change of its current. The drops come from the drawn layout, with the kit's typical sheet and
+cut resistances at every corner, and the unit currents, gm/ID and gds/ID come from the schematic. Runs UP-1 to
+UP-11 meshed a flat copy of the cell with the channels cut out by corners/unit_paths.py, before layout/wiring.py
+left them out itself. Run UP-12, with the mesh reading the GDS as built, repeats UP-9's figures to every printed
+digit.
 
 6.2 VDD rail
 ~~~~~~~~~~~~
@@ -793,6 +791,7 @@ UP-4..8    as UP-1 at tt, on the trial drawings of section 6.2
 UP-9       as UP-1 on the kept drawing
 UP-10      as UP-9 at tt with WIRING_HMAX=0.25
 UP-11      the deck of UP-9 at tt rerun by hand with reltol 1e-6, vntol 1e-9 and abstol 1e-15
+UP-12      ``make unit-paths`` on the kept drawing, with the channels left out by layout/wiring.py
 UP-DEM     ``signoff sim signoff/sopra_ratio.toml dem --corner fast_hot --samples 0 --at temp=0 --at ksel=1``,
            extracted core with the kept drawing, beside UP-9
 =========  =========================================================================================================

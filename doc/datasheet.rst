@@ -963,6 +963,51 @@ drawing before the feed and sense split, read where it was fed, is given beside 
      - 20.2 uV
      - 0
 
+8.2 Wiring of the unit array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit array's VDD rail is strapped from Metal1 to Metal5, with Metal3 and Metal4 over the unit row and the drain
+capacitors' Metal5 bottom plates along the whole row. The common centroid cancels only the straight part of a rail
+drop, so the strap, not the pin's place, keeps the units together. The drops of the drawn wiring, from the drawn
+layout with the schematic's unit current and gm/ID (run UP-12 of the corner studies, section 6), are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Drop
+     - tt
+     - slow_cold
+     - fast_hot
+   * - spread of the units' source voltages
+     - 0.245 uV
+     - 0.278 uV
+     - 0.273 uV
+   * - unit current spread from it, before DEM (aim 10 ppm)
+     - 3.07 ppm
+     - 3.48 ppm
+     - 2.98 ppm
+   * - drain track, finger to its on switch
+     - 13.4 uV
+     - 15.2 uV
+     - 14.9 uV
+   * - VBE1 bus, switch to pin, six units
+     - 35.6 uV
+     - 40.3 uV
+     - 39.7 uV
+   * - VBE2 bus, switch to pin, seven units
+     - 38.2 uV
+     - 43.3 uV
+     - 42.6 uV
+   * - TBUS, switch to pin, one unit
+     - 13.4 uV
+     - 15.2 uV
+     - 15.0 uV
+
+The bus drops lie between the cascode switches and npn_pair's feed, where they move a unit by at most 0.11 ppm
+through the switch's output conductance and reach no tap. The level above must join the array's VBE1 and VBE2 pins to
+the pair's feed points (section 8.1).
+
 .. image:: unit_array.png
    :width: 100%
 

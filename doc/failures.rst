@@ -263,6 +263,13 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    collectors, and the bases sit on a separate sense bus that meets it at one join and carries only base current.
    The modulator reads the sense bus, and the wiring adds 0.030 uV at slow_cold and 0.035 uV at fast_hot.
 
+6.9 VDD rail drop spread the units
+   The unit array's VDD rail was Metal1 alone, 1.5 um wide and 158 um long, fed at its left end. The drawn
+   resistance (run UP-1 in the corner studies) put the units' sources 2.9 uV apart, which moved their currents by
+   37 ppm at tt and 42 ppm at slow_cold before DEM. The drop bends with the load along the rail, so the common
+   centroid cancels only its straight part, and a pin at both ends or at the centre changed nothing. The rail is
+   now strapped on Metal2 to Metal5 with planes over the unit row, and the units sit within 3.5 ppm (run UP-12).
+
 7 Model and its benches
 -----------------------
 

@@ -6,10 +6,11 @@
 # Usage: wiring.py GDS CELL NODES OUT
 #
 # The capacitance-only extraction leaves the wiring's resistance out. This
-# script meshes every drawn conductor of CELL (silicided Activ, Metal1 to
-# Metal5) on a rectilinear grid that follows the drawn edges, joins the
-# layers through each drawn cut (Cont on Activ, Via1 to Via4), and writes
-# the mesh as a SPICE subcircuit whose pins are the nodes that NODES names:
+# script meshes every drawn conductor of CELL (silicided Activ outside the
+# gates, Metal1 to TopMetal2) on a rectilinear grid that follows the drawn
+# edges, joins the layers through each drawn cut (Cont on Activ, Via1 to
+# TopVia2), and writes the mesh, reduced to the nodes that NODES names, as
+# a SPICE subcircuit with those nodes as its pins:
 #
 #   term  NAME LAYER X1 Y1 X2 Y2   every mesh cell of LAYER whose centre
 #                                  lies in the box is the one node NAME
@@ -24,11 +25,11 @@
 # A second subcircuit, CELL_drawn, holds the wiring and every device, with
 # the points as its pins, so that a bench can put it in place of the cell.
 # Coordinates are in um in CELL's own frame. The sheet and cut resistances
-# are the kit's typical parasitic tables (the ITF file), read at run time.
-# Meshed islands that reach no named node carry no current and are left
-# out. Any name whose place holds no drawn conductor ends the run with an
-# error, as does a cut with a conductor on one side only where a named node
-# needs it.
+# are the kit's typical parasitic tables (the ITF file), read at run time,
+# and serve every corner. Meshed islands that reach no named node carry no
+# current and are left out. A cut with a conductor on one side only (onto
+# poly or a device's own inner layers) joins nothing. A name whose place
+# holds no drawn conductor ends the run with an error.
 
 import math
 import os
@@ -49,6 +50,8 @@ CONDUCTORS = {
     "Metal3": (30, 0),
     "Metal4": (50, 0),
     "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0),
 }
 CUTS = {
     # cut: (GDS layer, ITF name, lower conductor, upper conductor)
@@ -57,10 +60,15 @@ CUTS = {
     "Via2": ((29, 0), "Via2", "Metal2", "Metal3"),
     "Via3": ((49, 0), "Via3", "Metal3", "Metal4"),
     "Via4": ((66, 0), "Via4", "Metal4", "Metal5"),
+    "TopVia1": ((125, 0), "TopVia1", "Metal5", "TopMetal1"),
+    "TopVia2": ((133, 0), "TopVia2", "TopMetal1", "TopMetal2"),
 }
 
+# Activ under GatPoly is a channel, not a conductor
+GATPOLY = (5, 0)
+
 # Largest mesh cell along a conductor, um. Halving it moved the drawn
-# pair's chopped share by under 1 nV (doc/corners.rst, wiring study).
+# pair's chopped share by under 1 nV (doc/corners.rst, section 5).
 HMAX = float(os.environ.get("WIRING_HMAX", "0.5"))
 
 
@@ -222,7 +230,9 @@ def main(gds, cell_name, nodes_path, out):
             return db.Region()
         return db.Region(cell.begin_shapes_rec(index))
 
-    meshes = {name: Mesh(region(spec), dbu) for name, spec in CONDUCTORS.items()}
+    conductors = {name: region(spec) for name, spec in CONDUCTORS.items()}
+    conductors["Activ"] -= region(GATPOLY)
+    meshes = {name: Mesh(area, dbu) for name, area in conductors.items()}
 
     # Devices: each terminal's own Metal1 box, moved to every instance
     instance_lines = []

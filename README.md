@@ -230,6 +230,7 @@ alone, with the figures below from run S10, and those of npn_pair from run CORE-
 | npn_pair size | | 145.1 um x 11.4 um, 83.8 fF of wiring | layout |
 | drawn wiring's share of the chopped mean ΔVBE, 0.4 uA a unit | aim 1 uV | 0.030 uV at slow_cold, 0.035 uV at fast_hot (run WS-1) | layout with its drawn resistance |
 | its change per uA of unit current | aim 2 uV/uA | 0.077 uV/uA at slow_cold, 0.089 uV/uA at fast_hot (run WS-1) | layout with its drawn resistance |
+| unit current spread from unit_array's drawn VDD drops, before DEM | aim 10 ppm | 3.48 ppm at slow_cold, 3.07 at tt, 2.98 at fast_hot (run UP-12) | layout with its drawn resistance, schematic gm/ID |
 
 The centroid rows read each device's centre as drawn, because the extraction holds no gradient and a simulated row
 can't see a broken common centroid. The planted fault unit_finger_swap exchanges two fingers of units 0 and 1, keeps
@@ -344,6 +345,7 @@ Everything is built from source. On a fresh machine of this kind, these commands
 | `make pair-sizing` | DC study of the pair's size for the chopping mode, outside CI (build/corners/pair_sizing.log) |
 | `make dvbe-null` | null check of the sampled ΔVBE against a tight run, outside CI (build/corners/dvbe_null.log) |
 | `make datasheet-plots` | generates the datasheet curves doc/*.png from the sweep and from runs it makes (needs gnuplot) |
+| `make unit-paths` | the unit array's drawn drops and the unit current spread from them at tt, slow_cold and fast_hot, outside CI (build/corners/unit_paths.log) |
 | `make wiring-study` | the pair's drawn wiring resistance against ideal wiring at slow_cold and fast_hot, for each layout tried, outside CI (build/wiring/wiring.log) |
 | `make step-study` | where the time points of a ratio and a dem run at slow_cold, k = 2, fall, outside CI (build/corners/step_study.log) |
 | `make cost-table SIGNOFF_RUN=DIR` | runs, time points, CPU and wall time per bench of a whole CI run's build/signoff folder |
