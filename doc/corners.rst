@@ -780,6 +780,7 @@ MESH-1     layout/wiring.py on the drawn pair with WIRING_HMAX of 0.5, 0.25 and 
            ``signoff sim corners/wiring.toml wiring --corner slow_cold --samples 0``, reduced and unreduced, and
            unreduced with every resistance scaled by 1e-6
 CORE-2     ``signoff run signoff/core.toml`` on the pair with its feed and sense split
+CORE-3     as CORE-2, with unit_array's strapped VDD rail as well
 UP-1       ``python3 corners/unit_paths.py build/layout/unit_array.gds build/wiring``, then ``python3
            layout/wiring.py build/wiring/unit_array.gds unit_array build/wiring/unit_array.nodes
            build/wiring/unit_array_wiring.spice`` and ``signoff sim corners/unit_paths.toml unit_paths --corner

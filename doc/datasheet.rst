@@ -854,7 +854,7 @@ unit_array and npn_pair are drawn by Magic scripts from the kit's device generat
 kit's cells. Each unit source is two fingers in the row D 0 1 2 3 4 5 6 6 5 4 3 2 1 0 D, so that every unit has its
 centroid at the centre of the row, each unit's three switches sit together with S1 beside S6, and VBE1 runs between
 two VSS shields. The NPN row holds ten npn13G2 a side in the pattern D A B B A A B B A ... A B B A D, so that both
-sides share one centroid. The figures of the drawn cells, from ``signoff/core.toml`` (run CORE-2 in the corner
+sides share one centroid. The figures of the drawn cells, from ``signoff/core.toml`` (run CORE-3 in the corner
 studies), are listed below.
 
 .. list-table::

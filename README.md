@@ -217,7 +217,7 @@ holds ten npn13G2 a side in the pattern D A B B A A B B A ... A B B A D, 22 devi
 of the pair is a feed bus to the collectors and a sense bus on the bases that meet at one join. The modulator samples
 the taps on the sense buses, which carry only base current, and one continuous Metal1 and Metal2 emitter return runs
 through every device with a VSS pin at each end (datasheet, section 8.1). `signoff/core.toml` judges both cells
-alone, with the figures below from run S10, and those of npn_pair from run CORE-2 after its feed and sense split.
+alone, with the figures below from run CORE-3 (doc/corners.rst), on the drawings as they are.
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
@@ -226,7 +226,7 @@ alone, with the figures below from run S10, and those of npn_pair from run CORE-
 | unit_centroid, worst unit's centroid offset | at most 0.05 um | 0 um | layout |
 | npn_centroid, Q1 against Q2 centroid | at most 0.05 um | 0 um | layout |
 | switch_match, S1 against S6 into 0.70 V and 0.75 V | at most 200 ppm | 130 ppm at slow_cold (29 at fast_hot) | extracted unit_array |
-| unit_array size | | 161 um x 24.2 um, 274 fF of wiring | layout |
+| unit_array size | | 161 um x 24.2 um, 303 fF of wiring | layout |
 | npn_pair size | | 145.1 um x 11.4 um, 83.8 fF of wiring | layout |
 | drawn wiring's share of the chopped mean ΔVBE, 0.4 uA a unit | aim 1 uV | 0.030 uV at slow_cold, 0.035 uV at fast_hot (run WS-1) | layout with its drawn resistance |
 | its change per uA of unit current | aim 2 uV/uA | 0.077 uV/uA at slow_cold, 0.089 uV/uA at fast_hot (run WS-1) | layout with its drawn resistance |
