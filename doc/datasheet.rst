@@ -201,8 +201,8 @@ The corners are listed below.
 The rows of the specification are listed below with the worst figure over the three corners and both settings of
 KSEL, where each occurred, and its source. "Extracted core" means that unit_array and npn_pair are simulated from
 their extracted layout (capacitance only) and the other leaves from their schematics with wire loads, with the
-sequencer in cosimulation. The figures come from run F-1, a whole CI run on a fresh clone of commit 93ad81d (doc/corners.rst, section
-4). The specification's ratio rows judge the straight phase.
+sequencer in cosimulation. The figures come from run G-1, a whole CI run on a fresh clone of commit c693421
+(README, section 6). The specification's ratio rows judge the straight phase.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ sequencer in cosimulation. The figures come from run F-1, a whole CI run on a fr
      - Source
    * - ratio_typical, averaged ratio against 6.000
      - within 0.1%
-     - -0.0049%
+     - -0.0048%
      - tt, k = 2
      - extracted core
    * - ratio_corners
@@ -225,7 +225,7 @@ sequencer in cosimulation. The figures come from run F-1, a whole CI run on a fr
      - extracted core
    * - ratio_mismatch, sigma of 30 samples
      - at most 0.05%
-     - 0.0196%
+     - 0.0197%
      - slow_cold, k = 2
      - extracted core
    * - function_typical, rotation and make-before-break errors
@@ -245,12 +245,12 @@ sequencer in cosimulation. The figures come from run F-1, a whole CI run on a fr
      - extracted core
    * - test_leakage, ratio shift from the test path
      - within 0.02%
-     - -0.000061%
+     - 0.000036%
      - fast_hot
      - extracted core
    * - startup, 95% of the bias current after a 10 us ramp
      - at most 50 us
-     - 15.2 us
+     - 15.1 us
      - slow_cold
      - extracted core
    * - bias_stability, phase margin of the PTAT loop
@@ -265,7 +265,7 @@ sequencer in cosimulation. The figures come from run F-1, a whole CI run on a fr
      - extracted core and gate activity
    * - model_agreement, per-position ratio
      - within 0.05%
-     - -0.0076%
+     - -0.0068%
      - fast_hot
      - model and extracted core
    * - modulator_noise (stretch), against matched units
@@ -311,7 +311,7 @@ The project's own rows are listed below, from the same run on the extracted core
      - Where
    * - overlap_min
      - at least 1 ns
-     - 2.99 ns
+     - 3.00 ns
      - fast_hot, k = 1
    * - overlap_max
      - at most 5 ns
@@ -327,11 +327,11 @@ The project's own rows are listed below, from the same run on the extracted core
      - fast_hot at 0 C, k = 2
    * - cycle_agreement, two straight cycles after a phase change
      - within 20 ppm
-     - -0.98 ppm
-     - fast_hot, k = 2
+     - 0.36 ppm
+     - slow_cold, k = 2
    * - leakage_null, two identical open copies
      - within 20 ppm
-     - -0.36 ppm
+     - 0 ppm
      - fast_hot
    * - atest_code7, ATEST current at code 7
      - within 1 nA
@@ -339,7 +339,7 @@ The project's own rows are listed below, from the same run on the extracted core
      - fast_hot
    * - chopped_typical, chopped cycle's ratio against 6.000
      - within 0.1%
-     - -0.0032%
+     - -0.0033%
      - tt, k = 2
    * - chopped_corners
      - within 0.4%
@@ -363,7 +363,7 @@ The project's own rows are listed below, from the same run on the extracted core
      - every corner, k = 1 and 2
    * - chop_edge_dip, at the chopped to straight edge
      - at least 50%
-     - 62.2%
+     - 62.5%
      - tt, k = 1
    * - chop_edge_overlap_min
      - at least 1 ns
@@ -387,15 +387,15 @@ The project's own rows are listed below, from the same run on the extracted core
      - fast_hot, k = 2
    * - chop_entry_overlap_max
      - at most 5 ns
-     - 3.71 ns
-     - slow_cold, k = 2
+     - 3.69 ns
+     - slow_cold, k = 1
    * - chop_edge_function_cold_fast
      - 0
      - 0
      - ff, 1.32 V, 0 C, k = 2
    * - chop_edge_dip_cold_fast
      - at least 50%
-     - 57.3%
+     - 57.5%
      - ff, 1.32 V, 0 C, k = 2
    * - chop_edge_overlap_min_cold_fast
      - at least 1 ns
@@ -403,7 +403,7 @@ The project's own rows are listed below, from the same run on the extracted core
      - ff, 1.32 V, 0 C, k = 2
    * - chop_edge_overlap_max_cold_fast
      - at most 5 ns
-     - 2.18 ns
+     - 2.19 ns
      - ff, 1.32 V, 0 C, k = 2
    * - chop_entry_function_cold_fast
      - 0
@@ -419,7 +419,7 @@ The project's own rows are listed below, from the same run on the extracted core
      - ff, 1.32 V, 0 C, k = 2
    * - chop_entry_overlap_max_cold_fast
      - at most 5 ns
-     - 2.18 ns
+     - 2.19 ns
      - ff, 1.32 V, 0 C, k = 2
 
 4.2 Ratio over supply and temperature

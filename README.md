@@ -67,8 +67,8 @@ a sample cycle, and at the third otherwise, while the routing holds with one uni
 
 ## 3 Results
 
-The figures come from run F-1, a whole run of `.ci/run` on a fresh clone of main (commit 93ad81d) on 2026-12-21
-with CI=true and no HOME, which ended with SIGNOFF PASS for both configurations. In the main configuration the drawn
+The figures come from run G-1, a whole run of `.ci/run` on a fresh clone of main (commit c693421) on 2026-12-22
+with CI=true and an empty HOME, which ended with SIGNOFF PASS for both configurations. In the main configuration the drawn
 cells unit_array and npn_pair are simulated from their extracted layout (capacitance only) and the other leaves from
 their schematics, with wire loads, so the source column reads "extracted core". The worst figure over the corners
 and both settings of KSEL is given, with where it occurred. doc/datasheet.rst holds the same figures with the
@@ -76,17 +76,17 @@ curves.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| ratio_typical | within 0.1% | -0.0049% | tt, k = 2 | extracted core |
+| ratio_typical | within 0.1% | -0.0048% | tt, k = 2 | extracted core |
 | ratio_corners | within 0.4% | -0.0160% | fast_hot, k = 2 | extracted core |
-| ratio_mismatch | sigma at most 0.05% | 0.0196% (30 samples) | slow_cold, k = 2 | extracted core |
+| ratio_mismatch | sigma at most 0.05% | 0.0197% (30 samples) | slow_cold, k = 2 | extracted core |
 | function_typical | 0 errors | 0 | tt, k = 1 and 2 | extracted core |
 | function_corners | 0 errors | 0 | every corner, k = 1 and 2 | extracted core |
 | atest_match | within 1% | 0.0045% | fast_hot | extracted core |
-| test_leakage | within 0.02% | -0.000061% | fast_hot | extracted core |
-| startup | at most 50 us | 15.2 us | slow_cold | extracted core |
+| test_leakage | within 0.02% | 0.000036% | fast_hot | extracted core |
+| startup | at most 50 us | 15.1 us | slow_cold | extracted core |
 | bias_stability | at least 45 deg | 85.3 deg | slow_cold | extracted core |
 | supply_current | at most 8 uA | 6.50 uA | tt, k = 2 | extracted core and gate activity |
-| model_agreement | within 0.05% | -0.0076% | fast_hot | model against extracted core |
+| model_agreement | within 0.05% | -0.0068% | fast_hot | model against extracted core |
 | modulator_noise (stretch) | at most 1 dB | -0.18 dB | tt | model |
 | logic_bench | 0 failures | 0 (668 checks) | Icarus | RTL and model |
 | logic_reset | 0 unknown | 0 | Icarus | RTL |
@@ -98,34 +98,34 @@ The project's own rows of the main configuration are listed below, from the same
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| overlap_min | at least 1 ns | 2.99 ns | fast_hot, k = 1 |
+| overlap_min | at least 1 ns | 3.00 ns | fast_hot, k = 1 |
 | overlap_max | at most 5 ns | 3.69 ns | slow_cold, k = 2 |
 | switch_current_dip | at least 50% | 67.7% | tt, k = 1 |
 | function_cold_fast | 0 errors | 0 | fast_hot at 0 C, k = 2 |
-| cycle_agreement | within 20 ppm | -0.98 ppm | fast_hot, k = 2 |
-| leakage_null | within 20 ppm | -0.36 ppm | fast_hot |
+| cycle_agreement | within 20 ppm | 0.36 ppm | slow_cold, k = 2 |
+| leakage_null | within 20 ppm | 0 ppm | fast_hot |
 | atest_code7 | within 1 nA | 0.11 nA | fast_hot |
-| chopped_typical | within 0.1% | -0.0032% | tt, k = 2 |
+| chopped_typical | within 0.1% | -0.0033% | tt, k = 2 |
 | chopped_corners | within 0.4% | -0.0148% | fast_hot, k = 2 |
 | phase_pins | 0 errors | 0 | every corner, k = 1 and 2 |
 | dvbe_chopped_spread | sigma/mean at most 2e-5 | 1.48e-5 (0.64 uV, 4.0 mK at 273 K) | slow_cold, k = 2 |
 | dvbe_straight_spread (stretch) | sigma/mean at most 2e-5 | 2.19e-2 (941 uV, 6.0 K at 273 K) | slow_cold, k = 2 |
 | chop_edge_function | 0 errors | 0 | every corner, k = 1 and 2 |
-| chop_edge_dip | at least 50% | 62.2% | tt, k = 1 |
+| chop_edge_dip | at least 50% | 62.5% | tt, k = 1 |
 | chop_edge_overlap_min | at least 1 ns | 3.01 ns | fast_hot, k = 2 |
 | chop_edge_overlap_max | at most 5 ns | 3.71 ns | slow_cold, k = 2 |
 | chop_entry_function | 0 errors | 0 | every corner, k = 1 and 2 |
 | chop_entry_dip | at least 50% | 62.3% | tt, k = 1 |
 | chop_entry_overlap_min | at least 1 ns | 3.01 ns | fast_hot, k = 2 |
-| chop_entry_overlap_max | at most 5 ns | 3.71 ns | slow_cold, k = 2 |
+| chop_entry_overlap_max | at most 5 ns | 3.69 ns | slow_cold, k = 1 |
 | chop_edge_function_cold_fast | 0 errors | 0 | fast_hot at 0 C, k = 2 |
-| chop_edge_dip_cold_fast | at least 50% | 57.3% | fast_hot at 0 C, k = 2 |
+| chop_edge_dip_cold_fast | at least 50% | 57.5% | fast_hot at 0 C, k = 2 |
 | chop_edge_overlap_min_cold_fast | at least 1 ns | 2.15 ns | fast_hot at 0 C, k = 2 |
-| chop_edge_overlap_max_cold_fast | at most 5 ns | 2.18 ns | fast_hot at 0 C, k = 2 |
+| chop_edge_overlap_max_cold_fast | at most 5 ns | 2.19 ns | fast_hot at 0 C, k = 2 |
 | chop_entry_function_cold_fast | 0 errors | 0 | fast_hot at 0 C, k = 2 |
 | chop_entry_dip_cold_fast | at least 50% | 57.7% | fast_hot at 0 C, k = 2 |
 | chop_entry_overlap_min_cold_fast | at least 1 ns | 2.16 ns | fast_hot at 0 C, k = 2 |
-| chop_entry_overlap_max_cold_fast | at most 5 ns | 2.18 ns | fast_hot at 0 C, k = 2 |
+| chop_entry_overlap_max_cold_fast | at most 5 ns | 2.19 ns | fast_hot at 0 C, k = 2 |
 
 The straight spread row is a stretch row, printed beside the chopped one and gating nothing, because the straight
 phase alone carries the saturation-current mismatch of the pair, which only chopping removes. The chop_edge rows
@@ -133,9 +133,9 @@ judge the chopped to straight edge of the dem run, and the chop_entry rows the s
 nominal ratio run, where five units move from VBE2 to VBE1. Both hold at every corner and at function_cold_fast's
 crossed corner (ff, 1.32 V, 0 C, rhigh at wcs), where the unit current is least and the overlaps are shortest.
 
-The four planted faults are caught in run F-1. driver_strengths_swapped
+The four planted faults are caught in run G-1. driver_strengths_swapped
 (steer_driver with its pull-up and pull-down strengths exchanged) gives 56 errors on function_typical,
-steer_pullup_long (the driver's pull-up drawn 10 um long) moves model_agreement to 0.069% to 0.094% at the three
+steer_pullup_long (the driver's pull-up drawn 10 um long) moves model_agreement to 0.070% to 0.093% at the three
 corners, dem_ok_late_clear (DEM_OK cleared one DEM period late on a stopped SCLK) gives 8 failures on logic_bench,
 and unit_finger_swap in `signoff/core.toml` moves a unit's centroid by 4.95 um.
 
@@ -287,7 +287,13 @@ final commit's code (545b76d) alone on the host, read a quotient of 661 with 12,
 time and ended with SIGNOFF PASS for both configurations, but it had no run of today's main beside it. Run F-3, `time bash .ci/run` on a fresh clone of the final commit (33ab2b9) with CI=true and an
 empty HOME, was ended by a SIGTERM from outside the project during the planted-fault runs, after core had read
 SIGNOFF PASS and sopra_ratio 43 of 43 rows passed, so it gave no cost figure and F-2 is the last whole run. Its
-quotient of 661 is over the aim of 70% (596), which stays open in signoff/pending. F-1 also runs
+quotient of 661 is over the aim of 70% (596), which stays open in signoff/pending. Run G-1, `time bash .ci/run` on
+a fresh clone of c693421 (the pair's feed and sense split and the unit array's strapped rail) with CI=true and an
+empty HOME, alone on the host, ended with SIGNOFF PASS for both configurations after 35.8 minutes, with 12,853 CPU s
+(214.2 min), a reference median of 17.42 s and a quotient of 738, 87% of B-2's and over the later aim of 75% (638).
+Its benches printed 844,203 time points against F-1's 844,193 and took 1% less CPU time than F-2's, so the redraw
+added no simulation work, and the quotient moved from F-2's 661 because the reference deck ran 11% faster against
+the benches. On two cores G-1's CPU time would need about 107 minutes of wall time. F-1 also runs
 the ratio bench once more, at function_cold_fast's crossed corner, for the straight to chopped edge. Both ran
 together, so each took about twice the wall time that it takes alone. Run N-2, the same benches alone on 8 cores,
 took 30.9 minutes and 192 CPU minutes, which two cores would need about 96 minutes of wall time to run, under the
@@ -300,29 +306,29 @@ one rotation instead of a whole sample cycle, which at k = 2 is half of it, and 
 closes its last judged cycle. A longer maximum step, faster clock edges and the KLU solver each moved figures past the
 null check's floors or stopped operating points, and were dropped.
 
-The time of each bench in run F-1, from `make cost-table`, is listed below. CPU is the user and system time of every
+The time of each bench in run G-1, from `make cost-table`, is listed below. CPU is the user and system time of every
 ngspice run that bench/run_deck.tcl timed, points are the transient time points that ngspice printed, and the wall
 time, the first to the last file of each run folder summed, is given for information. The supply bench is a plain
 deck that signoff runs, and Icarus, OpenROAD and Tcl are not timed, so their wall time stands in.
 
 | Bench | Runs | Time points | CPU | Wall |
 |---|---|---|---|---|
-| atest | 3 | 36,222 | 8.3 min | 16.8 min |
-| dem | 7 | 131,513 | 31.6 min | 62.2 min |
+| atest | 3 | 36,237 | 7.8 min | 7.8 min |
+| dem | 7 | 131,464 | 28.7 min | 29.2 min |
 | fault dem_ok_late_clear (logic_tb) | 1 | 0 | not timed | 0.1 min |
-| fault driver_strengths_swapped (dem) | 2 | 37,131 | 8.8 min | 9.0 min |
-| fault steer_pullup_long (model) | 3 | 34,991 | 10.2 min | 10.2 min |
-| leakage | 1 | 10,940 | 10.0 min | 17.1 min |
-| logic_flow | 1 | 0 | not timed | 4.6 min |
+| fault driver_strengths_swapped (dem) | 2 | 37,102 | 7.9 min | 8.1 min |
+| fault steer_pullup_long (model) | 3 | 34,958 | 9.1 min | 9.2 min |
+| leakage | 1 | 10,940 | 10.1 min | 10.2 min |
+| logic_flow | 1 | 0 | not timed | 2.7 min |
 | logic_reset | 1 | 0 | not timed | 0.0 min |
-| logic_tb | 1 | 0 | not timed | 0.2 min |
-| loop | 3 | 0 | 0.1 min | 0.2 min |
-| model | 3 | 32,765 | 9.9 min | 19.4 min |
-| modulator | 1 | 5,363 | 1.8 min | 4.2 min |
-| ratio | 37 | 506,763 | 128.8 min | 260.7 min |
-| startup | 3 | 24,170 | 5.3 min | 10.6 min |
-| supply | 2 | 24,335 | not timed | 11.7 min |
-| total | | 844,193 | 214.7 min | 427.0 min |
+| logic_tb | 1 | 0 | not timed | 0.1 min |
+| loop | 3 | 0 | 0.1 min | 0.1 min |
+| model | 3 | 32,796 | 10.0 min | 10.2 min |
+| modulator | 1 | 5,354 | 1.7 min | 2.2 min |
+| ratio | 37 | 506,790 | 119.8 min | 120.9 min |
+| startup | 3 | 24,186 | 5.5 min | 5.5 min |
+| supply | 2 | 24,376 | not timed | 5.8 min |
+| total | | 844,203 | 200.7 min | 212.4 min |
 
 ## 7 Set-up and use
 
@@ -359,7 +365,7 @@ and prints the cost quotient.
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
 `signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Both
-configurations read SIGNOFF PASS in run F-1. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
+configurations read SIGNOFF PASS in run G-1. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
 KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
 tclsh with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet plots need gnuplot, outside CI.
 
