@@ -293,7 +293,10 @@ empty HOME, alone on the host, ended with SIGNOFF PASS for both configurations a
 (214.2 min), a reference median of 17.42 s and a quotient of 738, 87% of B-2's and over the later aim of 75% (638).
 Its benches printed 844,203 time points against F-1's 844,193 and took 1% less CPU time than F-2's, so the redraw
 added no simulation work, and the quotient moved from F-2's 661 because the reference deck ran 11% faster against
-the benches. On two cores G-1's CPU time would need about 107 minutes of wall time. F-1 also runs
+the benches. Run G-2, the same on a fresh clone of the final commit e9daf06 (which differs from c693421 in documents
+only), printed every row's figure and the time points as G-1 did, with 11,901 CPU s (198.3 min), a reference median
+of 17.60 s, a quotient of 676 (79% of B-2's) and 33.4 minutes of wall time. The same benches thus read 676 and 738
+an hour apart. On two cores G-1's CPU time would need about 107 minutes of wall time. F-1 also runs
 the ratio bench once more, at function_cold_fast's crossed corner, for the straight to chopped edge. Both ran
 together, so each took about twice the wall time that it takes alone. Run N-2, the same benches alone on 8 cores,
 took 30.9 minutes and 192 CPU minutes, which two cores would need about 96 minutes of wall time to run, under the
