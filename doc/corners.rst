@@ -768,6 +768,7 @@ F-1        as N-1, on a fresh clone of 93ad81d, started with B-2
 F-2        as N-1, on a fresh clone of 545b76d, alone
 G-1        ``time bash .ci/run`` on a fresh clone of c693421 with CI=true and an empty HOME, alone
 G-2        as G-1, on a fresh clone of e9daf06
+G-3        as G-1, on a fresh clone of e3ff854
 SS-1       corners/step_study.tcl on ratio.dat and dem.dat of the nominal runs at slow_cold, k = 2, and of sample 1,
            all of B-1 (``make step-study`` runs the same benches anew)
 MS-1       the deck of sample 1 of B-1 rerun by hand with each change of section 4.3, three or four at once beside

@@ -201,8 +201,8 @@ The corners are listed below.
 The rows of the specification are listed below with the worst figure over the three corners and both settings of
 KSEL, where each occurred, and its source. "Extracted core" means that unit_array and npn_pair are simulated from
 their extracted layout (capacitance only) and the other leaves from their schematics with wire loads, with the
-sequencer in cosimulation. The figures come from run G-1, a whole CI run on a fresh clone of commit c693421
-(README, section 6). The specification's ratio rows judge the straight phase.
+sequencer in cosimulation. The figures come from run G-3, a whole CI run on a fresh clone of commit e3ff854
+(README, section 6), and runs G-1 and G-2 printed the same. The specification's ratio rows judge the straight phase.
 
 .. list-table::
    :header-rows: 1

@@ -67,8 +67,9 @@ a sample cycle, and at the third otherwise, while the routing holds with one uni
 
 ## 3 Results
 
-The figures come from run G-1, a whole run of `.ci/run` on a fresh clone of main (commit c693421) on 2026-12-22
-with CI=true and an empty HOME, which ended with SIGNOFF PASS for both configurations. In the main configuration the drawn
+The figures come from run G-3, `time bash .ci/run` on a fresh clone of main (commit e3ff854) on 2026-12-22 with
+CI=true and an empty HOME, whose `signoff run` of each configuration ended with SIGNOFF PASS. Runs G-1 and G-2
+printed the same figure for every row. In the main configuration the drawn
 cells unit_array and npn_pair are simulated from their extracted layout (capacitance only) and the other leaves from
 their schematics, with wire loads, so the source column reads "extracted core". The worst figure over the corners
 and both settings of KSEL is given, with where it occurred. doc/datasheet.rst holds the same figures with the
@@ -133,7 +134,7 @@ judge the chopped to straight edge of the dem run, and the chop_entry rows the s
 nominal ratio run, where five units move from VBE2 to VBE1. Both hold at every corner and at function_cold_fast's
 crossed corner (ff, 1.32 V, 0 C, rhigh at wcs), where the unit current is least and the overlaps are shortest.
 
-The four planted faults are caught in run G-1. driver_strengths_swapped
+The four planted faults are caught in run G-3. driver_strengths_swapped
 (steer_driver with its pull-up and pull-down strengths exchanged) gives 56 errors on function_typical,
 steer_pullup_long (the driver's pull-up drawn 10 um long) moves model_agreement to 0.070% to 0.093% at the three
 corners, dem_ok_late_clear (DEM_OK cleared one DEM period late on a stopped SCLK) gives 8 failures on logic_bench,
@@ -296,7 +297,11 @@ added no simulation work, and the quotient moved from F-2's 661 because the refe
 the benches. Run G-2, the same on a fresh clone of the final commit e9daf06 (which differs from c693421 in documents
 only), printed every row's figure and the time points as G-1 did, with 11,901 CPU s (198.3 min), a reference median
 of 17.60 s, a quotient of 676 (79% of B-2's) and 33.4 minutes of wall time. The same benches thus read 676 and 738
-an hour apart. On two cores G-1's CPU time would need about 107 minutes of wall time. F-1 also runs
+an hour apart. Run G-3, the same on a fresh clone of e3ff854 (documents only after e9daf06), ended with SIGNOFF
+PASS for both configurations and every row's figure as in G-2, with 11,030 CPU s (183.8 min, user plus system), a
+reference median of 16.83 s and a quotient of 656 (77% of B-2's), in 30.4 minutes of wall time. It stays over the
+75% aim (638), which is open in signoff/pending, and on two cores its CPU time would need about 92 minutes of wall
+time, within the landing's 120 minutes. G-1's 214.2 CPU minutes would need about 107. F-1 also runs
 the ratio bench once more, at function_cold_fast's crossed corner, for the straight to chopped edge. Both ran
 together, so each took about twice the wall time that it takes alone. Run N-2, the same benches alone on 8 cores,
 took 30.9 minutes and 192 CPU minutes, which two cores would need about 96 minutes of wall time to run, under the
@@ -368,7 +373,7 @@ and prints the cost quotient.
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
 `signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Both
-configurations read SIGNOFF PASS in run G-1. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
+configurations read SIGNOFF PASS in run G-3. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
 KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
 tclsh with tcltest, a Python with the klayout module and NumPy (`$PYTHON_EXE`, else python3) for the layout checks and the wiring mesh, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet plots need gnuplot, outside CI.
 
