@@ -31,6 +31,14 @@ set figures [dict create \
     dvbe_mean_uv     [expr {0.5e6 * ($straight + $chopped)}] \
     dvbe_split_uv    [expr {0.5e6 * ($straight - $chopped)}]]
 
+# Node levels of both phases, for the curves over temperature
+lassign [dem::end_levels $data $k $period $straight_start] vbe1 vbe2
+dict set figures vbe1_straight_mv [expr {1e3 * $vbe1}]
+dict set figures vbe2_straight_mv [expr {1e3 * $vbe2}]
+lassign [dem::end_levels $data $k $period $chopped_start] vbe1 vbe2
+dict set figures vbe1_chopped_mv [expr {1e3 * $vbe1}]
+dict set figures vbe2_chopped_mv [expr {1e3 * $vbe2}]
+
 # A nominal run also reads the phase-change cycle, which a mismatch sample
 # takes as its chopped cycle
 set change_start [expr {$straight_start + $period}]

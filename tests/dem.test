@@ -226,6 +226,22 @@ test dem-6.9 {a sample outside the data fails} -body {
     dem::end_samples [dem::read_data [file join $folder clean1.dat]] 1 7e-6 21e-6 0
 } -returnCodes error -match glob -result {no sample at*}
 
+test dem-6.10 {node levels average the end samples of each side} -body {
+    global folder
+    set path [file join $folder levels.dat]
+    dem_waveform::write $path -k 1 -period 7e-6 -cycles 2 -phases {0 1 1} -dvbe {9 1.7}
+    set data [dem::read_data $path]
+    lassign [dem::end_levels $data 1 7e-6 7e-6] vbe1 vbe2
+    lassign [dem::end_levels $data 1 7e-6 0.0] straight1 straight2
+    list [near $vbe1 [expr {0.62 + 0.0463 * 7.7 / 7}] 1e-7] [near $vbe2 0.62 1e-7] \
+        [near $straight1 0.62 1e-7] [near $straight2 0.6663 1e-7]
+} -result {1 1 1 1}
+
+test dem-6.11 {node levels outside the data fail} -body {
+    global folder
+    dem::end_levels [dem::read_data [file join $folder clean1.dat]] 1 7e-6 21e-6
+} -returnCodes error -match glob -result {no sample at*}
+
 # ----------------------------------------------------------------------------
 # Broken input
 # ----------------------------------------------------------------------------

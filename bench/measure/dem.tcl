@@ -209,6 +209,25 @@ proc dem::end_samples {data k period start phase} {
     return $samples
 }
 
+# Mean of VBE1 and of VBE2 over the end-of-period samples of one cycle
+proc dem::end_levels {data k period start} {
+    variable sample_advance
+    array set columns $data
+    if {$k != 1 && $k != 2} {
+        error "k must be 1 or 2, not $k"
+    }
+    set positions [expr {7 * $k}]
+    set step [expr {$period / $positions}]
+    set sum1 0.0
+    set sum2 0.0
+    for {set position 0} {$position < $positions} {incr position} {
+        set time [expr {$start + ($position + 1) * $step - $sample_advance}]
+        set sum1 [expr {$sum1 + [value_at $columns(time) $columns(vbe1) $time]}]
+        set sum2 [expr {$sum2 + [value_at $columns(time) $columns(vbe2) $time]}]
+    }
+    return [list [expr {$sum1 / $positions}] [expr {$sum2 / $positions}]]
+}
+
 # Mean of the samples and the worst departure of one from it, as a share
 proc dem::sample_spread {samples} {
     set mean [expr {[tcl::mathop::+ {*}$samples] / double([llength $samples])}]
