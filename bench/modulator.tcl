@@ -46,7 +46,7 @@ model::write_parameters $parameter_file $parameters
 # Conversions in Icarus
 # ----------------------------------------------------------------------------
 
-set sources [lmap file {bench/modulator_tb.sv model/sopra_ratio_model.sv rtl/dem_sequencer.sv} {file join $root $file}]
+set sources [lmap file {svbench/modulator_tb.sv model/sopra_ratio_model.sv rtl/dem_sequencer.sv} {file join $root $file}]
 set program [file join $folder modulator_tb.vvp]
 if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $program {*}$sources 2>@1} message]} {
     fail "iverilog failed: $message"

@@ -67,9 +67,9 @@ build/logic/dem_sequencer_gates.v: rtl/dem_sequencer.sv
 logic-reset: build/logic/logic_reset_tb.vvp
 	@vvp -n build/logic/logic_reset_tb.vvp | grep ' = '
 
-build/logic/logic_reset_tb.vvp: rtl/dem_sequencer.sv bench/logic_reset_tb.sv
+build/logic/logic_reset_tb.vvp: rtl/dem_sequencer.sv svbench/logic_reset_tb.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -Wno-timescale -o $@ bench/logic_reset_tb.sv rtl/dem_sequencer.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $@ svbench/logic_reset_tb.sv rtl/dem_sequencer.sv
 
 # ----------------------------------------------------------------------------
 # Self-checking bench, printed as figures
@@ -85,6 +85,6 @@ logic-tb: build/logic/logic_tb.vvp
 		if [ $$status -ne 0 ] || [ -z "$$failures" ]; then echo "failures = $$(( $${failures:-0} + 1 ))"; exit 1; fi; \
 		echo "failures = $$failures"
 
-build/logic/logic_tb.vvp: rtl/dem_sequencer.sv bench/logic_tb.sv model/sopra_ratio_model.sv
+build/logic/logic_tb.vvp: rtl/dem_sequencer.sv svbench/logic_tb.sv model/sopra_ratio_model.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -Wno-timescale -o $@ bench/logic_tb.sv model/sopra_ratio_model.sv rtl/dem_sequencer.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $@ svbench/logic_tb.sv model/sopra_ratio_model.sv rtl/dem_sequencer.sv

@@ -12,7 +12,7 @@ set folder [makeDirectory modulator_cases]
 set program [file join $folder modulator_tb.vvp]
 
 # The model's own typical parameters stand in for the block runs.
-exec iverilog -g2012 -Wno-timescale -o $program [file join $root bench modulator_tb.sv] \
+exec iverilog -g2012 -Wno-timescale -o $program [file join $root svbench modulator_tb.sv] \
     [file join $root model sopra_ratio_model.sv] [file join $root rtl dem_sequencer.sv]
 
 proc convert {args} {

@@ -66,7 +66,7 @@ proc supply::run {folder root} {
     set gates  [file join $root build logic dem_sequencer_gates.v]
     set vvp    [file join $folder supply_logic.vvp]
     set vcd    [file join $folder supply_logic.vcd]
-    exec iverilog -g2012 -gno-specify -o $vvp [file join $root bench supply_logic_tb.sv] $gates \
+    exec iverilog -g2012 -gno-specify -o $vvp [file join $root svbench supply_logic_tb.sv] $gates \
         [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v] 2>@1
     exec vvp -n $vvp +k=$k +vcd=$vcd >@stdout
     if {![file exists $vcd] || [file size $vcd] == 0} {

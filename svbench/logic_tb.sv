@@ -473,22 +473,20 @@ module logic_tb_checks (
   // Each period
   // --------------------------------------------------------------------------
 
-  always @(posedge observe) begin
-    observations++;
-
-    if (period_index == 0) close_cycle();
-
+  // Outputs known and each unit on exactly one path
+  task automatic check_outputs();
     if ((^{PHASE, DEM_OK, MUXEN, ST, S6, S1}) === 1'bx) begin
       unknown_outputs++;
       report("unknown output");
     end
-
     if ((S1 | S6 | ST) != ALL_UNITS || (S1 & S6) != 0 || (S1 & ST) != 0 || (S6 & ST) != 0) begin
       exclusive_errors++;
       report($sformatf("not one of S1/S6/ST per unit: S1=%b S6=%b ST=%b", S1, S6, ST));
     end
+  endtask
 
-    // Routing state
+  // Reset, normal in either phase, test with its code, or illegal
+  task automatic classify_routing();
     observed_position = -1;
     observed_code     = -1;
     if (!MUXEN && S1 == 0 && ST == 0 && S6 == ALL_UNITS) begin
@@ -513,18 +511,20 @@ module logic_tb_checks (
       illegal_states++;
       report($sformatf("illegal state: S1=%b ST=%b MUXEN=%b", S1, ST, MUXEN));
     end
+  endtask
 
-    // Test codes
-    if (observed_state == STATE_TEST) begin
-      seen_codes[observed_code] = 1'b1;
-      if (observed_code == 7) code7_periods++;
-      if (!allowed_codes[observed_code]) begin
-        code_errors++;
-        report($sformatf("test code %0d not allowed (allowed %b)", observed_code, allowed_codes));
-      end
+  task automatic check_test_code();
+    if (observed_state != STATE_TEST) return;
+    seen_codes[observed_code] = 1'b1;
+    if (observed_code == 7) code7_periods++;
+    if (!allowed_codes[observed_code]) begin
+      code_errors++;
+      report($sformatf("test code %0d not allowed (allowed %b)", observed_code, allowed_codes));
     end
+  endtask
 
-    // The phase moves only where a sample cycle may begin, at position 0
+  // The phase moves only where a sample cycle may begin, at position 0
+  task automatic check_phase_move();
     if (observed_state == STATE_NORMAL && previous_state == STATE_NORMAL &&
         observed_phase != previous_phase && observed_position != 0) begin
       phase_move_errors++;
@@ -532,8 +532,9 @@ module logic_tb_checks (
     end
     previous_state = observed_state;
     if (observed_state == STATE_NORMAL) previous_phase = observed_phase;
+  endtask
 
-    // Cycle record
+  task automatic record_period();
     if (period_index == 0) cycle_first_edge = edge_count - 1;
     if (recorded < MAX_PERIODS) begin
       positions[recorded] = observed_position;
@@ -542,10 +543,9 @@ module logic_tb_checks (
     end
     recorded++;
     if (!regular) record_regular = 1'b0;
+  endtask
 
-    if (period_index == 1) update_expectation();
-
-    // DEM_OK
+  task automatic check_dem_ok();
     if (DEM_OK === 1'b1 && previous_ok !== 1'b1 && rise_cycle < 0) begin
       rise_cycle  = cycle_count;
       rise_period = period_index;
@@ -558,8 +558,10 @@ module logic_tb_checks (
         report($sformatf("DEM_OK %b, expected %b", DEM_OK, expected_ok));
       end
     end
+  endtask
 
-    // PHASE beside DEM_OK
+  // PHASE beside a DEM_OK that vouches for a cycle
+  task automatic check_phase_pin();
     if (judge_dem_ok && expectation_valid && expected_ok) begin
       phase_pin_judged++;
       if (judged_phase < 0 || PHASE !== judged_phase[0]) begin
@@ -567,6 +569,19 @@ module logic_tb_checks (
         report($sformatf("PHASE %b, the judged cycle's phase %0d", PHASE, judged_phase));
       end
     end
+  endtask
+
+  always @(posedge observe) begin
+    observations++;
+    if (period_index == 0) close_cycle();
+    check_outputs();
+    classify_routing();
+    check_test_code();
+    check_phase_move();
+    record_period();
+    if (period_index == 1) update_expectation();
+    check_dem_ok();
+    check_phase_pin();
   end
 
   // --------------------------------------------------------------------------
