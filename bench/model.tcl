@@ -38,8 +38,6 @@ if {[info exists env(SIGNOFF_KSEL)]} {
 # ----------------------------------------------------------------------------
 
 set parameters [block_parameters $k]
-set whole [dict get $parameters whole]
-set parameters [dict remove $parameters whole]
 set dem_period [expr {30.517578125e-6 / (7 * $k)}]
 
 # ----------------------------------------------------------------------------
@@ -130,15 +128,23 @@ for {set position 0} {$position < $units} {incr position} {
         abs([dict get $parameters transition_charge_vbe2\[$position\]] / [dict get $entry bus2]))}]
 }
 
-# Largest share of a position's bus charge that the steering run puts
-# after the transition window and the unit currents leave out
-set untracked_term 0.0
+# Largest share of a position's bus charge that the steering run's later
+# half-period holds beyond the unit currents. The whole-period transition
+# charges take up such a residue, so that the straight phase's ratios no
+# longer test the unit currents, and this figure does instead.
+if {[catch {
+    set steer [model::read_table [file join $folder model_steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    set residue [model::transition_charges $parameters $steer [expr {7.5 * $dem_period - 1e-9}] \
+        $dem_period [expr {$dem_period / 2}]]
+} message]} {
+    fail $message
+}
+set settled_term 0.0
 for {set position 0} {$position < $units} {incr position} {
     set entry [lindex $windows $position]
     foreach side {1 2} {
-        set name transition_charge_vbe$side\[$position\]
-        set untracked_term [expr {max($untracked_term,
-            abs(([dict get $whole $name] - [dict get $parameters $name]) / [dict get $entry bus$side]))}]
+        set settled_term [expr {max($settled_term,
+            abs([dict get $residue transition_charge_vbe$side\[$position\]] / [dict get $entry bus$side]))}]
     }
 }
 
@@ -148,8 +154,12 @@ for {set unit 0} {$unit < $units} {incr unit} {
     set switch_term [expr {max($switch_term,
         abs([dict get $parameters unit_current_vbe1\[$unit\]] / [dict get $parameters unit_current_vbe2\[$unit\]] - 1))}]
 }
-set cycle_model [expr {[tcl::mathop::+ {*}$model_charges2] / [tcl::mathop::+ {*}$model_charges1]}]
-set cycle_core  [expr {[tcl::mathop::+ {*}$core_charges2] / [tcl::mathop::+ {*}$core_charges1]}]
+if {[catch {
+    set cycle_model [model::cycle_deviation $model_charges1 $model_charges2]
+    set cycle_core  [model::cycle_deviation $core_charges1 $core_charges2]
+} message]} {
+    fail $message
+}
 set spread [expr {100.0 * ([tcl::mathfunc::max {*}$core_ratios] / [tcl::mathfunc::min {*}$core_ratios] - 1)}]
 
 set figures [list \
@@ -158,11 +168,11 @@ set figures [list \
     load_term_pct            [expr {100.0 * $load_term}] \
     load_term_core_pct       [expr {100.0 * $core_load}] \
     transition_term_pct      [expr {100.0 * $transition_term}] \
-    untracked_term_pct       [expr {100.0 * $untracked_term}] \
+    settled_term_pct         [expr {100.0 * $settled_term}] \
     switch_term_pct          [expr {100.0 * $switch_term}] \
     position_spread_pct      $spread \
-    cycle_ratio_model_err_pct [expr {100.0 * ($cycle_model / 6 - 1)}] \
-    cycle_ratio_core_err_pct [expr {100.0 * ($cycle_core / 6 - 1)}] \
+    cycle_ratio_model_err_pct $cycle_model \
+    cycle_ratio_core_err_pct $cycle_core \
     node_capacitance1_pf     [expr {1e12 * [dict get $parameters node_capacitance_vbe1]}] \
     node_capacitance2_pf     [expr {1e12 * [dict get $parameters node_capacitance_vbe2]}] \
     ideality                 [dict get $parameters ideality_vbe1] \

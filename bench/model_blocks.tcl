@@ -53,8 +53,7 @@ proc seconds {log} {
 # unit_array into the NPN pair, then the transition charges from a
 # steering run of unit_array with steer_bank at DEM rate k, and from a
 # second one in the chopped phase when chopped is set. Returns a dict with
-# the model's parameters and, under 'whole', the straight transition
-# charges over whole periods.
+# the model's parameters.
 proc block_parameters {k {overrides {}} {chopped 0}} {
     global env
     set folder $env(SIGNOFF_DIR)
@@ -76,11 +75,9 @@ proc block_parameters {k {overrides {}} {chopped 0}} {
 
     # The second rotation of the steering run is taken, each window starting
     # 1 ns ahead of its edge. A transition's charge is what its bus takes
-    # beyond the unit currents over the first 50 ns, ten times the longest
-    # overlap that the function rows allow, which also holds the settling of
-    # the unit drains. The rest of the period is left to the unit currents.
+    # beyond the unit currents over the whole DEM period, so that a slow
+    # release or a slow recovery of VCAS is counted wherever it ends.
     set dem_period [expr {30.517578125e-6 / (7 * $k)}]
-    set transition_window 50e-9
     if {$chopped} {
         set started [clock seconds]
         simulate model_steer [list {*}$overrides {.param chop = 1}] model_steer_chopped
@@ -89,7 +86,7 @@ proc block_parameters {k {overrides {}} {chopped 0}} {
             file rename -force [fresh [file join $folder model_steer.dat] $started] $path
             set steer [model::read_table $path time {time bus1 bus2 emitter1 emitter2 vbe1 vbe2} 1]
             set parameters [dict merge $parameters [model::transition_charges $parameters $steer \
-                [expr {7 * $dem_period - 1e-9}] $dem_period $transition_window 1]]
+                [expr {7 * $dem_period - 1e-9}] $dem_period $dem_period 1]]
         } message]} {
             fail $message
         }
@@ -100,13 +97,10 @@ proc block_parameters {k {overrides {}} {chopped 0}} {
     if {[catch {
         set steer [model::read_table [fresh [file join $folder model_steer.dat] $started] time \
             {time bus1 bus2 emitter1 emitter2 vbe1 vbe2} 1]
-        set whole [model::transition_charges $parameters $steer [expr {7 * $dem_period - 1e-9}] \
-            $dem_period $dem_period]
         set parameters [dict merge $parameters [model::transition_charges $parameters $steer \
-            [expr {7 * $dem_period - 1e-9}] $dem_period $transition_window]]
+            [expr {7 * $dem_period - 1e-9}] $dem_period $dem_period]]
     } message]} {
         fail $message
     }
-    dict set parameters whole $whole
     return $parameters
 }

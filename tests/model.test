@@ -142,6 +142,35 @@ test model-2.5 {a transition window longer than a position fails} -body {
     model::transition_charges [parameters clean] $data 0.0 $step 3e-6
 } -returnCodes error -result {a transition window of 3e-6 s does not fit a position of 2.18e-6 s}
 
+test model-2.8 {a transition that ends late is taken whole over the period, and half over 100 ns} -body {
+    set parameters [parameters clean]
+    model_tables::steer [file join $folder late.dat] $step $charges 0 0.5
+    set data [model::read_table [file join $folder late.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    set whole [model::transition_charges $parameters $data 0.0 $step $step]
+    set early [model::transition_charges $parameters $data 0.0 $step 100e-9]
+    list [near [dict get $whole transition_charge_vbe1\[0\]] -3e-16 1e-3] \
+        [near [dict get $whole transition_charge_vbe2\[6\]] -7e-16 1e-3] \
+        [near [dict get $early transition_charge_vbe1\[0\]] -1.5e-16 1e-3] \
+        [near [dict get $early transition_charge_vbe2\[6\]] -3.5e-16 1e-3]
+} -result {1 1 1 1}
+
+test model-2.9 {the later half of each period: nothing when settled, the late share when not} -body {
+    set parameters [parameters clean]
+    set start [expr {$step / 2 - 1e-9}]
+    set length [expr {$step / 2}]
+    set settled [model::read_table [file join $folder steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    set late [model::read_table [file join $folder late.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    set quiet [model::transition_charges $parameters $settled $start $step $length]
+    set found [model::transition_charges $parameters $late $start $step $length]
+    set largest 0.0
+    dict for {name value} $quiet {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    list [expr {$largest < 2e-19}] \
+        [near [dict get $found transition_charge_vbe1\[5\]] -1e-16 1e-3] \
+        [near [dict get $found transition_charge_vbe2\[5\]] 5e-16 1e-3]
+} -result {1 1 1}
+
 test model-2.3 {time running backwards fails} -body {
     set path [file join $folder backwards.dat]
     model_tables::write_text $path "time bus1\n0 1\n2e-9 1\n1e-9 1\n"
@@ -168,6 +197,30 @@ test model-3.3 {worst deviation: the larger magnitude wins, late and positive} -
     lassign [model::worst_deviation {5.9994 6.0 6.006} {6.0 6.0 6.0}] worst where
     list [format %.4f $worst] $where
 } -result {0.1000 2}
+
+test model-3.6 {cycle deviation over two rotations, high and low} -body {
+    set ones [lrepeat 14 1e-13]
+    list [format %.4f [model::cycle_deviation $ones [lrepeat 14 6.006e-13]]] \
+        [format %.4f [model::cycle_deviation $ones [lrepeat 14 5.994e-13]]]
+} -result {0.1000 -0.1000}
+
+test model-3.7 {cycle deviation weighs each window by its charge} -body {
+    set first  {1e-13 1e-13 1e-13 1e-13 1e-13 1e-13 2e-13}
+    set second {6e-13 6e-13 6e-13 6e-13 6e-13 6e-13 12.084e-13}
+    format %.4f [model::cycle_deviation $first $second]
+} -result 0.1750
+
+test model-3.8 {a cycle that is not whole rotations fails} -body {
+    model::cycle_deviation [lrepeat 13 1e-13] [lrepeat 13 6e-13]
+} -returnCodes error -result {a cycle of 13 and 13 windows is not whole rotations}
+
+test model-3.9 {a cycle with a window without charge fails} -body {
+    model::cycle_deviation [lreplace [lrepeat 7 1e-13] 3 3 0] [lrepeat 7 6e-13]
+} -returnCodes error -match glob -result {a window holds no charge*}
+
+test model-3.10 {sides of unequal length fail} -body {
+    model::cycle_deviation [lrepeat 7 1e-13] [lrepeat 14 6e-13]
+} -returnCodes error -result {a cycle of 7 and 14 windows is not whole rotations}
 
 test model-3.4 {a window without charge fails} -body {
     model::ratios {1e-13 0} {6e-13 6e-13}

@@ -115,6 +115,26 @@ proc model::ratios {charges1 charges2} {
     return $ratios
 }
 
+# Deviation from 6 of a cycle's charge ratio, VBE2 over VBE1, in %. Only
+# whole rotations hold every unit once on VBE1.
+proc model::cycle_deviation {charges1 charges2} {
+    variable units
+    set count [llength $charges1]
+    if {$count != [llength $charges2] || $count == 0 || $count % $units != 0} {
+        error "a cycle of $count and [llength $charges2] windows is not whole rotations"
+    }
+    set sum1 0.0
+    set sum2 0.0
+    foreach q1 $charges1 q2 $charges2 {
+        if {$q1 <= 0 || $q2 <= 0} {
+            error "a window holds no charge on one side ($q1 C, $q2 C)"
+        }
+        set sum1 [expr {$sum1 + $q1}]
+        set sum2 [expr {$sum2 + $q2}]
+    }
+    return [expr {100.0 * ($sum2 / $sum1 / 6.0 - 1.0)}]
+}
+
 # Worst signed deviation of one list of ratios against another, in %, and
 # the window where it falls
 proc model::worst_deviation {ratios references} {

@@ -149,8 +149,10 @@ proc model_tables::nodes {path {capacitance1 1.05e-12} {capacitance2 1.06e-12}} 
 # Bus currents of one rotation of windows of length step from zero on,
 # each position's model current plus a transition charge {q1 q2} spread
 # over 2 ns from 1 ns into its window. When chopped, the single unit feeds
-# VBE2 and the six VBE1, which then sits near the six units' voltage.
-proc model_tables::steer {path step charges {chopped 0}} {
+# VBE2 and the six VBE1, which then sits near the six units' voltage. The
+# share late of each charge comes instead in a second 2 ns pulse half a
+# window later, as a slow release would put it.
+proc model_tables::steer {path step charges {chopped 0} {late 0.0}} {
     variable reference1
     variable reference2
     set lines [list "time bus1 bus2 emitter1 emitter2 vbe1 vbe2"]
@@ -180,10 +182,12 @@ proc model_tables::steer {path step charges {chopped 0}} {
         set start [expr {$position * $step}]
         set pulse 2e-9
         set tick 1e-15
+        set middle [expr {$start + $step / 2}]
         foreach time [list $start [expr {$start + 1e-9}] [expr {$start + 1e-9 + $tick}] \
                     [expr {$start + 1e-9 + $pulse}] [expr {$start + 1e-9 + $pulse + $tick}] \
+                    $middle [expr {$middle + $tick}] [expr {$middle + $pulse}] [expr {$middle + $pulse + $tick}] \
                     [expr {$start + $step - $tick}]] \
-                extra {0 0 1 1 0 0} {
+                extra [list 0 0 [expr {1 - $late}] [expr {1 - $late}] 0 0 $late $late 0 0] {
             set i1 [expr {$current1 + $extra * $q1 / $pulse}]
             set i2 [expr {$current2 + $extra * $q2 / $pulse}]
             lappend lines [format "%.15e %.12e %.12e %.12e %.12e %.12e %.12e" $time $i1 $i2 $i1 $i2 $v1 $v2]
