@@ -122,7 +122,7 @@ routing. The parameters and the block runs that give them are listed below.
      - test switch current into TBUS at 0.70 V
    * - transition_charge_vbe1[0..6], transition_charge_vbe2[0..6]
      - C
-     - bus charge beyond the unit currents over the first 50 ns of each position of the steering run
+     - bus charge beyond the unit currents over each whole DEM period of the steering run
    * - chopped_transition_charge_vbe1[0..6], chopped_transition_charge_vbe2[0..6]
      - C
      - the same from the steering run in the chopped phase, modulator bench only
@@ -163,18 +163,55 @@ and the other leaves from their schematics:
 
 Units 1, 4 and 5 are skewed by threshold offsets of +0.7 mV, -0.7 mV and +0.35 mV on both fingers in every run
 (bench/model_skew.spice), so that the positions differ by about 2%. The bench judges k = 2, where the load term is
-largest, in the straight phase with CHOP held low, and prints ``ratio_dev_pct``, the worst signed deviation of the
-model's ratio from the transistors' over the 14 DEM periods of the cycle, in %. ``load_term_pct`` is the largest
-share of a period's charge that a node takes in the model (``load_term_core_pct`` on the transistors),
-``transition_term_pct`` the largest share that a transition charge makes, and ``untracked_term_pct`` the largest
-share that the steering run puts after the 50 ns window and the unit currents leave out. The chopped phase is not
-compared with the transistors in this bench.
+largest, in the straight phase with CHOP held low. Its figures are listed below. The chopped phase is not compared
+with the transistors in this bench.
 
-The transition window is 50 ns, ten times the longest overlap that the function rows allow. After it, the steering
-run's bus charges differ from the unit currents mainly by a slow recovery of VCAS, which is nearly common to all
-units. Taking the whole period as the window instead changed ratio_dev_pct by 0.0013% to 0.0021% at the three
-corners, in the bench's first runs. A transition that goes on beyond the window is missing from the model, which is
-what the planted fault steer_pullup_long.patch shows.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ratio_dev_pct
+     - worst signed deviation of the model's ratio from the transistors' over the 14 DEM periods of the cycle, in %
+   * - cycle_ratio_model_err_pct
+     - the model's DEM-averaged ratio over the same cycle, the six units' charge over the single unit's, as its
+       deviation from 6 in %
+   * - cycle_ratio_core_err_pct
+     - the same on the transistors
+   * - load_term_pct, load_term_core_pct
+     - largest share of a period's charge that a node takes, in the model and on the transistors
+   * - transition_term_pct
+     - largest share of a period's bus charge that a transition charge makes
+   * - settled_term_pct
+     - largest share of a period's bus charge that the later half of that period of the steering run holds beyond
+       the model's unit currents
+   * - switch_term_pct
+     - largest difference of a unit's current through S1 and through S6
+
+A transition's charge is what its bus takes beyond the unit currents over the whole DEM period of the steering run,
+from 1 ns before its edge to 1 ns before the next one. A slow release of the old switch or a slow recovery of VCAS
+is therefore counted wherever it ends. With the planted fault steer_pullup_long, whose old switch lets go 22 ns to
+25 ns after the new one conducts, the model follows the transistors within 0.020% (run MW-3), and the fault is
+caught by overlap_max, the row that its slow release breaks. An earlier model took the charge over the first 50 ns
+only, and that fault then failed model_agreement through the charge that the model left out.
+
+Over whole periods the straight phase's bus charges come from the steering run whatever the unit currents are,
+because a unit current that is off leaves its error in the transition charge. The unit currents are therefore held
+on their own. Over the later half of each period of the steering run, where the transition has settled, the bus
+charge must match the model's unit currents at the mean bus voltages of that half, and the row
+model_settled_residue holds settled_term_pct to 0.05%. What remains there is mostly the slow recovery of VCAS.
+
+The rows model_ratio_typical (within 0.1% at tt) and model_ratio_corners (within 0.4% at every corner) hold the
+model's own averaged ratio to the ratio's bounds. A circuit slip that the block runs see moves it together with the
+transistors' ratio while model_agreement still holds, which is what the planted fault s1_switch_narrow shows. It
+draws the S1 switches of unit_array 0.5 µm wide instead of 2 µm, in the schematic and the layout alike, so DRC and
+LVS stay clean. Through its narrow S1 a unit delivers less current, and DEM can't average out an offset that every
+unit shares. The fault rebuilds the layout (``make netlists layout``), and the copy's run extracts it afresh. The
+row at tt alone costs one model run when the fault reruns it. S1 drawn shorter than S6 moves a unit's current
+through S1 against S6 far less, too little to pass the row's 0.1% with margin (switch_match at tt on the schematic,
+run SW-1: 406 ppm with S1 0.3 µm long and 572 ppm at 0.13 µm, against 6,038 ppm at 0.5 µm wide and 37 ppm as
+drawn), so the narrow switch is planted instead.
 
 6 Results
 ---------
@@ -193,56 +230,98 @@ machine.
    * - MC-0
      - the model bench at tt before the changes of sections 1, 2 and 4, with CHOP held low
    * - MC-1
-     - the model bench at tt on the present model
+     - the model bench at tt with the 50 ns transition window
    * - MC-2
-     - the modulator bench at tt on the present model
+     - the modulator bench at tt with the 50 ns transition window
    * - MC-D
      - the modulator bench's block runs at tt with each side's own slope, outside signoff on the header and netlist
        of run MC-0, then the modulator testbench on their parameters
+   * - MW-1
+     - the model bench at tt, slow_cold and fast_hot with whole-period transition charges, one corner at a time
+   * - MW-2
+     - the modulator bench at tt with whole-period transition charges
+   * - MW-3
+     - steer_pullup_long.patch applied to a copy: the dem bench at tt, k = 2, and at fast_hot and 0 °C, k = 2, and
+       the model bench at tt
+   * - MW-4
+     - s1_switch_narrow.patch through signoff's own fault check, on a copy of the configuration that lists it alone,
+       and the model bench at tt on a patched copy
+   * - SW-1
+     - the switch_match bench of signoff/core.toml at tt on the schematic, with S1 at 0.3 µm and 0.13 µm long, at
+       2 µm long and at 0.5 µm wide
 
-The table below gives the figures of the model bench at k = 2 from ``signoff sim signoff/sopra_ratio.toml model
---corner CORNER``, with the CPU time of the whole command including the extraction. The tt column is run MC-1, made
-on the present model with the shared slope and the output resistance term taken at the end of each step, with other
-benches running beside it. The slow_cold and fast_hot columns are run MB-1, made before those two changes, and were
-not rerun.
+The table below gives the figures of run MW-1 at k = 2 from ``signoff sim signoff/sopra_ratio.toml model --corner
+CORNER``, with the CPU time of its three ngspice decks and of the whole command, which adds the extraction and
+Icarus. Run MC-1 read 0.0053% for ratio_dev_pct at tt with the 50 ns window, and run G-3 of the whole CI read
+-0.0068% at fast_hot, its worst corner.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Figure
-     - tt (MC-1)
-     - slow_cold (MB-1)
-     - fast_hot (MB-1)
+     - tt
+     - slow_cold
+     - fast_hot
    * - ratio_dev_pct (limit ±0.05)
-     - 0.0053
-     - 0.0075
-     - -0.0039
+     - 0.0026
+     - 0.0042
+     - -0.0058
+   * - ratio_dev_pct in run G-3, 50 ns window
+     - 0.0042
+     - 0.0063
+     - -0.0068
+   * - cycle_ratio_model_err_pct (limit ±0.1 at tt, ±0.4)
+     - -0.0036
+     - -0.0084
+     - -0.0202
+   * - cycle_ratio_core_err_pct
+     - -0.0048
+     - -0.0114
+     - -0.0161
    * - load_term_pct
-     - 0.042
-     - 0.037
-     - 0.036
+     - 0.045
+     - 0.039
+     - 0.038
    * - transition_term_pct
-     - 0.029
+     - 0.044
+     - 0.067
      - 0.027
-     - 0.025
-   * - untracked_term_pct
-     - 0.020
-     - 0.043
-     - 0.008
+   * - settled_term_pct (limit 0.05)
+     - 0.0036
+     - 0.0116
+     - 0.0025
    * - position spread on the transistors, %
-     - 2.02
+     - 2.01
      - 2.01
      - 1.75
-   * - CPU time, s
-     - 232
-     - 133
-     - 145
+   * - CPU time of the three decks, s
+     - 189
+     - 174
+     - 189
+   * - CPU time of the command, s
+     - 194
+     - 179
+     - 194
+
+Run MW-3, with steer_pullup_long planted, read an overlap of 24.4 ns for overlap_max at tt, k = 2, and 8.3 ns at
+fast_hot and 0 °C, against the row's 5 ns, with 4 and 56 floats in function_errors. The model bench at tt read
+0.020% for ratio_dev_pct, with the model's averaged ratio at +0.0092% and the transistors' at -0.0095%, and
+settled_term_pct at 0.0078%. Run MW-4, with s1_switch_narrow planted, read +1.104% for the
+model's averaged ratio at tt against the row's 0.1%, and +1.114% on the transistors, while ratio_dev_pct stayed at
+-0.015%. Its switch term rose to 0.59% and its transition term to 0.56%, and settled_term_pct read 0.027%. In the
+fault check the copy's build ran xschem and Magic on unit_array again, and its extracted netlist held the seven S1
+switches at 0.5 µm.
+
+Run MW-2, the modulator bench at tt, printed the same figures as run G-3 did with the 50 ns window to the last
+digit: 9.79 mK of noise with matched units, 9.58 mK with 1% mismatch (-0.18 dB), 19.48 mK with DEM off and 59.69 mK
+with the conventional DEM, and chopping moved the offset from -261.6 mK to -47.0 mK, although its transition charges
+changed (transition_charge_vbe1[0] from -0.260 fC to -0.384 fC). Its three ngspice decks took 89 s of CPU time and
+the command 111 s.
 
 Run MC-0, the same bench before the change, read 0.00531%. Recomputed from its block runs and core, the secant alone
 left ratio_dev_pct unchanged to the printed digit. Run MB-1 gave 0.0054% at tt with the units unskewed (``make
-model-unskewed``) and 0.0025% at tt with k = 1 (``--at ksel=0``), and run S7 gave 0.094% at tt, 0.087% at slow_cold
-and 0.073% at fast_hot with the planted fault steer_pullup_long.patch. These were not rerun on the present model.
+model-unskewed``) and 0.0025% at tt with k = 1 (``--at ksel=0``). These were not rerun on the present model.
 
 7 Chopping in the modulator bench
 ---------------------------------
