@@ -128,24 +128,15 @@ for {set position 0} {$position < $units} {incr position} {
         abs([dict get $parameters transition_charge_vbe2\[$position\]] / [dict get $entry bus2]))}]
 }
 
-# Largest share of a position's bus charge that the steering run's later
-# half-period holds beyond the unit currents. The whole-period transition
-# charges take up such a residue, so that the straight phase's ratios no
-# longer test the unit currents, and this figure does instead.
+# Largest share of the steering run's bus charge over the later half of a
+# period that lies beyond the model's unit currents. The whole-period
+# transition charges take up such a residue, so that the straight phase's
+# ratios no longer test the unit currents, and this figure does instead.
 if {[catch {
     set steer [model::read_table [file join $folder model_steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
-    set residue [model::transition_charges $parameters $steer [expr {7.5 * $dem_period - 1e-9}] \
-        $dem_period [expr {$dem_period / 2}]]
+    set settled_term [model::settled_residue $parameters $steer [expr {7 * $dem_period - 1e-9}] $dem_period]
 } message]} {
     fail $message
-}
-set settled_term 0.0
-for {set position 0} {$position < $units} {incr position} {
-    set entry [lindex $windows $position]
-    foreach side {1 2} {
-        set settled_term [expr {max($settled_term,
-            abs([dict get $residue transition_charge_vbe$side\[$position\]] / [dict get $entry bus$side]))}]
-    }
 }
 
 # Largest S1 against S6 current of a unit, and the cycle's mean ratios

@@ -171,6 +171,29 @@ test model-2.9 {the later half of each period: nothing when settled, the late sh
         [near [dict get $found transition_charge_vbe2\[5\]] 5e-16 1e-3]
 } -result {1 1 1}
 
+test model-2.10 {settled residue: nothing beyond the unit currents when every transition is early} -body {
+    set data [model::read_table [file join $folder steer.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    expr {[model::settled_residue [parameters clean] $data 0.0 $step] < 1e-9}
+} -result 1
+
+# Position 6 puts 3.5e-16 C late on VBE1, against the single unit's 0.412 uA
+test model-2.11 {settled residue: the largest late share against its half period's charge} -body {
+    set data [model::read_table [file join $folder late.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    set current [expr {[model_tables::current1 6] - 2e-4 / [model_tables::resistance1 6] + [model_tables::leakage1]}]
+    set expected [expr {3.5e-16 / ($current * $step / 2 + 3.5e-16)}]
+    near [model::settled_residue [parameters clean] $data 0.0 $step] $expected 1e-3
+} -result 1
+
+test model-2.12 {settled residue: a bus column missing fails} -body {
+    set data [model::read_table [file join $folder late.dat] time {time bus1 vbe1 vbe2} 1]
+    model::settled_residue [parameters clean] $data 0.0 $step
+} -returnCodes error -match glob -result {*bus2*}
+
+test model-2.13 {settled residue: a rotation beyond the data fails} -body {
+    set data [model::read_table [file join $folder late.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    model::settled_residue [parameters clean] $data 1e-6 $step
+} -returnCodes error -match glob -result {the data cover *}
+
 test model-2.3 {time running backwards fails} -body {
     set path [file join $folder backwards.dat]
     model_tables::write_text $path "time bus1\n0 1\n2e-9 1\n1e-9 1\n"

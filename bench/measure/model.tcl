@@ -336,6 +336,30 @@ proc model::transition_charges {parameters data start step length {chopped 0}} {
     return $result
 }
 
+# Largest share of a bus's charge over the later half of each position that
+# lies beyond the model's unit currents, over one rotation of windows of
+# length step from start on. Each transition has settled there, so the share
+# is the error of the unit currents.
+proc model::settled_residue {parameters data start step} {
+    variable units
+    set half [expr {$step / 2.0}]
+    set later [expr {$start + $half}]
+    set residue [transition_charges $parameters $data $later $step $half]
+    set times [dict get $data time]
+    set worst 0.0
+    for {set position 0} {$position < $units} {incr position} {
+        set from [expr {$later + $position * $step}]
+        foreach side {1 2} {
+            set charge [dem::integral $times [dict get $data bus$side] $from [expr {$from + $half}]]
+            if {$charge <= 0} {
+                error "bus $side takes no charge in the later half of position $position"
+            }
+            set worst [expr {max($worst, abs([dict get $residue transition_charge_vbe$side\[$position\]] / $charge))}]
+        }
+    }
+    return $worst
+}
+
 # ----------------------------------------------------------------------------
 # Sensing pair mismatch
 # ----------------------------------------------------------------------------
