@@ -184,8 +184,8 @@ with the transistors in this bench.
    * - transition_term_pct
      - largest share of a period's bus charge that a transition charge makes
    * - settled_term_pct
-     - largest share of a period's bus charge that the later half of that period of the steering run holds beyond
-       the model's unit currents
+     - largest share of a bus's charge over the later half of a position of the steering run that lies beyond the
+       model's unit currents, which is the error of those currents once the transition has settled
    * - switch_term_pct
      - largest difference of a unit's current through S1 and through S6
 
@@ -200,7 +200,7 @@ Over whole periods the straight phase's bus charges come from the steering run w
 because a unit current that is off leaves its error in the transition charge. The unit currents are therefore held
 on their own. Over the later half of each period of the steering run, where the transition has settled, the bus
 charge must match the model's unit currents at the mean bus voltages of that half, and the row
-model_settled_residue holds settled_term_pct to 0.05%. What remains there is mostly the slow recovery of VCAS.
+model_settled_residue holds settled_term_pct to 0.05%, the bound of model_agreement.
 
 The rows model_ratio_typical (within 0.1% at tt) and model_ratio_corners (within 0.4% at every corner) hold the
 model's own averaged ratio to the ratio's bounds. A circuit slip that the block runs see moves it together with the
@@ -288,28 +288,27 @@ Icarus. Run MC-1 read 0.0053% for ratio_dev_pct at tt with the 50 ns window, and
      - 0.067
      - 0.027
    * - settled_term_pct (limit 0.05)
-     - 0.0036
-     - 0.0116
-     - 0.0025
+     - 0.0073
+     - 0.0232
+     - 0.0049
    * - position spread on the transistors, %
      - 2.01
      - 2.01
      - 1.75
    * - CPU time of the three decks, s
-     - 189
-     - 174
-     - 189
+     - 178
+     - 173
+     - 185
    * - CPU time of the command, s
-     - 194
-     - 179
-     - 194
+     - 182
+     - 177
+     - 189
 
 Run MW-3, with steer_pullup_long planted, read an overlap of 24.4 ns for overlap_max at tt, k = 2, and 8.3 ns at
 fast_hot and 0 °C, against the row's 5 ns, with 4 and 56 floats in function_errors. The model bench at tt read
-0.020% for ratio_dev_pct, with the model's averaged ratio at +0.0092% and the transistors' at -0.0095%, and
-settled_term_pct at 0.0078%. Run MW-4, with s1_switch_narrow planted, read +1.104% for the
+0.020% for ratio_dev_pct, with the model's averaged ratio at +0.0092% and the transistors' at -0.0095%. Run MW-4, with s1_switch_narrow planted, read +1.104% for the
 model's averaged ratio at tt against the row's 0.1%, and +1.114% on the transistors, while ratio_dev_pct stayed at
--0.015%. Its switch term rose to 0.59% and its transition term to 0.56%, and settled_term_pct read 0.027%. In the
+-0.015%. Its switch term rose to 0.59% and its transition term to 0.56%. In the
 fault check the copy's build ran xschem and Magic on unit_array again, and its extracted netlist held the seven S1
 switches at 0.5 µm.
 
