@@ -184,6 +184,19 @@ test model-2.11 {settled residue: the largest late share against its half period
     near [model::settled_residue [parameters clean] $data 0.0 $step] $expected 1e-3
 } -result 1
 
+# Position 0 puts 1e-15 C late on VBE2, against the six units' current
+test model-2.14 {settled residue: the largest late share, early and on VBE2} -body {
+    set charges2 {{0 2e-15} {1e-16 1e-16} {1e-16 1e-16} {1e-16 1e-16} {1e-16 1e-16} {1e-16 1e-16} {1e-16 1e-16}}
+    model_tables::steer [file join $folder early.dat] $step $charges2 0 0.5
+    set data [model::read_table [file join $folder early.dat] time {time bus1 bus2 vbe1 vbe2} 1]
+    set current [model_tables::leakage2]
+    for {set unit 1} {$unit < 7} {incr unit} {
+        set current [expr {$current + [model_tables::current2 $unit] + 1e-4 / [model_tables::resistance2 $unit]}]
+    }
+    set expected [expr {1e-15 / ($current * $step / 2 + 1e-15)}]
+    near [model::settled_residue [parameters clean] $data 0.0 $step] $expected 1e-3
+} -result 1
+
 test model-2.12 {settled residue: a bus column missing fails} -body {
     set data [model::read_table [file join $folder late.dat] time {time bus1 vbe1 vbe2} 1]
     model::settled_residue [parameters clean] $data 0.0 $step
