@@ -115,6 +115,26 @@ proc model::ratios {charges1 charges2} {
     return $ratios
 }
 
+# Deviation from 6 of a cycle's charge ratio, VBE2 over VBE1, in %. Only
+# whole rotations hold every unit once on VBE1.
+proc model::cycle_deviation {charges1 charges2} {
+    variable units
+    set count [llength $charges1]
+    if {$count != [llength $charges2] || $count == 0 || $count % $units != 0} {
+        error "a cycle of $count and [llength $charges2] windows is not whole rotations"
+    }
+    set sum1 0.0
+    set sum2 0.0
+    foreach q1 $charges1 q2 $charges2 {
+        if {$q1 <= 0 || $q2 <= 0} {
+            error "a window holds no charge on one side ($q1 C, $q2 C)"
+        }
+        set sum1 [expr {$sum1 + $q1}]
+        set sum2 [expr {$sum2 + $q2}]
+    }
+    return [expr {100.0 * ($sum2 / $sum1 / 6.0 - 1.0)}]
+}
+
 # Worst signed deviation of one list of ratios against another, in %, and
 # the window where it falls
 proc model::worst_deviation {ratios references} {
@@ -314,6 +334,30 @@ proc model::transition_charges {parameters data start step length {chopped 0}} {
             [expr {[dem::integral $times $column(bus2) $from $to] - $current2 * $length}]
     }
     return $result
+}
+
+# Largest share of a bus's charge over the later half of each position that
+# lies beyond the model's unit currents, over one rotation of windows of
+# length step from start on. Each transition has settled there, so the share
+# is the error of the unit currents.
+proc model::settled_residue {parameters data start step} {
+    variable units
+    set half [expr {$step / 2.0}]
+    set later [expr {$start + $half}]
+    set residue [transition_charges $parameters $data $later $step $half]
+    set times [dict get $data time]
+    set worst 0.0
+    for {set position 0} {$position < $units} {incr position} {
+        set from [expr {$later + $position * $step}]
+        foreach side {1 2} {
+            set charge [dem::integral $times [dict get $data bus$side] $from [expr {$from + $half}]]
+            if {$charge <= 0} {
+                error "bus $side takes no charge in the later half of position $position"
+            }
+            set worst [expr {max($worst, abs([dict get $residue transition_charge_vbe$side\[$position\]] / $charge))}]
+        }
+    }
+    return $worst
 }
 
 # ----------------------------------------------------------------------------
