@@ -38,7 +38,7 @@ if {[catch {
 # The bench draws its own unit mismatch, so the block runs leave the
 # model bench's threshold offsets out. The steering run is repeated in the
 # chopped phase for its transition charges.
-set parameters [dict remove [block_parameters 2 {{.param skew = 0}} 1] whole]
+set parameters [block_parameters 2 {{.param skew = 0}} 1]
 set parameter_file [file join $folder model_parameters.txt]
 model::write_parameters $parameter_file $parameters
 

@@ -45,7 +45,7 @@ namespace eval null_compare {
         startup_s {^bias_ok_s$} 1e-7
         bias      {^(final_current_ua|ibias_final|vre_final)$} relative:1e-5
         dc        {^(phase_margin_deg|dc_gain_db|phase_dc_deg|phase_unity_deg|unity_hz|unit_vsd_mv|switch_vsd_mv|tail_vds_mv|vbe2_mv|ideality|node_capacitance\d_pf)$} relative:1e-6
-        model     {^(ratio_dev_pct|load_term_pct|load_term_core_pct|transition_term_pct|untracked_term_pct|switch_term_pct|position_spread_pct|cycle_ratio_model_err_pct|cycle_ratio_core_err_pct)$} 1e-4
+        model     {^(ratio_dev_pct|load_term_pct|load_term_core_pct|transition_term_pct|settled_term_pct|switch_term_pct|position_spread_pct|cycle_ratio_model_err_pct|cycle_ratio_core_err_pct)$} 1e-4
         mk        {_mk$} 0.1
         db        {_db$} 0.01
         shift_uv  {^(chop_\w+_uv)$} 0.01

@@ -113,6 +113,55 @@ set yrange \[-0.1:0.1\]
 plot [join $curves ,]"
 
 # ----------------------------------------------------------------------------
+# VBE, DVBE and unit current against temperature
+# ----------------------------------------------------------------------------
+
+set vbe_curves {}
+set dvbe_curves {}
+set colour 0
+foreach supply {1v08 1v2 1v32} {
+    set rows {}
+    foreach temperature {0 27 55 85} {
+        set figures [log_figures $log ratio tt_${supply}_${temperature}c]
+        lappend rows [list $temperature \
+            [figure $figures vbe1_straight_mv] [figure $figures vbe2_straight_mv] \
+            [figure $figures vbe1_chopped_mv] [figure $figures vbe2_chopped_mv] \
+            [expr {1e-3 * [figure $figures dvbe_straight_uv]}] [expr {1e-3 * [figure $figures dvbe_chopped_uv]}] \
+            [figure $figures unit_current_ua]]
+    }
+    set path [file join $runs data vbe_$supply.txt]
+    write_data $path $rows
+    set volts [string map {v .} $supply]
+    incr colour
+    lappend vbe_curves "'$path' using 1:2 with linespoints lc $colour pt 7 title 'VBE1, $volts V'" \
+        "'$path' using 1:3 with linespoints lc $colour pt 5 title 'VBE2, $volts V'" \
+        "'$path' using 1:4 with linespoints lc $colour dt 2 pt 6 notitle" \
+        "'$path' using 1:5 with linespoints lc $colour dt 2 pt 4 notitle"
+    lappend dvbe_curves "'$path' using 1:6 with linespoints lc $colour pt 7 title 'DVBE, $volts V'" \
+        "'$path' using 1:7 with linespoints lc $colour dt 2 pt 6 notitle" \
+        "'$path' using 1:8 axes x1y2 with linespoints lc $colour dt 3 pt 2 title 'unit current, $volts V'"
+}
+gnuplot "$style
+set output '[file join $output vbe_temperature.png]'
+set xlabel 'Temperature (C)'
+set ylabel 'End-of-period node voltage (mV)'
+set xrange \[-5:90\]
+set key bottom left
+set title 'Solid: straight phase. Dashed: chopped phase, where the roles swap.' font 'Sans,9'
+plot [join $vbe_curves ,]"
+gnuplot "$style
+set output '[file join $output dvbe_temperature.png]'
+set xlabel 'Temperature (C)'
+set ylabel 'Six-unit side less single side (mV)'
+set y2label 'Unit current (uA)'
+set y2tics
+set ytics nomirror
+set xrange \[-5:90\]
+set key top left
+set title 'Solid: straight phase. Dashed: chopped phase.' font 'Sans,9'
+plot [join $dvbe_curves ,]"
+
+# ----------------------------------------------------------------------------
 # Start-up transient
 # ----------------------------------------------------------------------------
 
