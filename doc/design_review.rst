@@ -148,10 +148,10 @@ severity, the fix and the test or run that covers it. The last column says wheth
      - medium
      - A model whose transition charge is the steering run's whole-period bus charge replays the transistors and
        ignores its own unit currents, so a faulty unit current would still agree.
-     - The transition charge is taken over the first 50 ns of a position, and the rest comes from the DC unit
-       currents. A transition that lasts longer is then missing from the model.
-     - The model bench with skewed units, and the planted fault steer_pullup_long, which slows the release of
-       the old switch and fails model_agreement at every corner.
+     - The transition charge is the steering run's whole-period charge beyond the DC unit currents (V1), and
+       the later, settled half of each steering period must carry the DC unit currents alone.
+     - model_settled_residue at every corner (0.0073%, 0.0232% and 0.0049% at tt, slow_cold and fast_hot, run
+       MW-1, limit 0.05%), and the known-answer cases of tests/model.test.
      - exists
    * - U4
      - low
@@ -200,6 +200,19 @@ severity, the fix and the test or run that covers it. The last column says wheth
      - The pair is resized before the row is written, and a null check compares the nominal run at a tight
        tolerance.
      - Each pair size with its spread in doc/corners.rst (ten npn13G2 a side chosen), ``make dvbe-null``.
+     - exists
+   * - V1
+     - medium
+     - The planted fault steer_pullup_long (the driver's pull-up drawn 10 um long) stretches the overlap to 22 to
+       25 ns, but was declared against model_agreement, which it failed only because the model took each
+       transition's charge over a fixed 50 ns window while the same block run held the whole period's charge.
+     - The model takes each transition's charge over the whole DEM period, and steer_pullup_long is declared
+       against an overlap row. Rows hold the model's own DEM-averaged ratio to the ratio's bounds, and a planted
+       slip draws the S1 switches of unit_array 0.5 um wide instead of 2 um, which the block runs see. S1 drawn
+       shorter moved a unit's current by at most 572 ppm (run SW-1), too little for the row.
+     - steer_pullup_long fails chop_edge_overlap_max_cold_fast (9.5 ns, one dem run) and reads 24.4 ns on
+       overlap_max at tt, k = 2, while model_agreement holds at 0.020% (run MW-3). s1_switch_narrow fails
+       model_ratio_typical at +1.104% while model_agreement holds at -0.015% (run MW-4).
      - exists
    * - X5
      - medium
