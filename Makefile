@@ -241,3 +241,46 @@ null-compare:
 	@test -n "$(REFERENCE)" -a -n "$(CHANGE)" || { echo "usage: make null-compare REFERENCE=DIR CHANGE=DIR"; exit 2; }
 	@mkdir -p build/corners
 	tclsh corners/null_compare.tcl $(REFERENCE) $(CHANGE) build/corners/null_compare.log
+
+# ----------------------------------------------------------------------------
+# Power-down and wake-up (outside CI)
+# ----------------------------------------------------------------------------
+
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: power-down wakeup-sweep
+
+build/logic/dem_sequencer_gates.spice: build/logic/dem_sequencer_gates.v bench/measure/gates_spice.tcl
+	tclsh bench/measure/gates_spice.tcl $< $(STDCELL_SPICE) $@
+
+# Supply current with EN low at three corners, clocks stopped and running,
+# by block, and the sequencer's share from its kit cells and its Liberty
+power-down: all build/logic/dem_sequencer_gates.spice
+	@mkdir -p build/corners
+	rm -rf build/corners/power_down
+	set -o pipefail; { \
+	    signoff sim corners/powerdown.toml powerdown --corner tt,slow_cold,fast_hot --samples 0 \
+	        --at clocks=0,1 -j 2 --out build/corners/power_down/core; \
+	    core=$$?; \
+	    signoff sim corners/powerdown.toml powerdown_logic --corner tt,slow_cold,fast_hot --samples 0 \
+	        -j 2 --out build/corners/power_down/logic; \
+	    logic=$$?; \
+	    signoff sim corners/powerdown.toml powerdown_liberty --out build/corners/power_down/liberty; \
+	    liberty=$$?; \
+	    test $$core -eq 0 -a $$logic -eq 0 -a $$liberty -eq 0 && \
+	        tclsh corners/power_down.tcl build/corners/power_down; \
+	} 2>&1 | tee build/corners/power_down.log
+
+# Wake-up at slow_cold with EN rising at eight phases over one DEM period,
+# across the edge where the first whole cycle moves a sample period on
+WAKEUP_LEADS := 2.5625,2.6875,2.8125,2.9375,3.0625,3.1875,3.3125,3.4375
+WAKEUP_KSEL  ?= 0,1
+
+wakeup-sweep: all
+	@mkdir -p build/corners
+	rm -rf build/corners/wakeup_sweep
+	set -o pipefail; { \
+	    signoff sim $(CONFIG) wakeup --corner slow_cold --samples 0 --at ksel=$(WAKEUP_KSEL) \
+	        --at wake_lead=$(WAKEUP_LEADS) -j 2 --out build/corners/wakeup_sweep && \
+	    tclsh corners/wakeup_sweep.tcl build/corners/wakeup_sweep; \
+	} 2>&1 | tee build/corners/wakeup_sweep.log

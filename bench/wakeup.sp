@@ -8,16 +8,23 @@ wakeup bench: ratio and DEM_OK of the cycles after EN drops and rises
 .include stimulus.spice
 
 * Cycle 0 settles the start and cycle 1 is the steady straight cycle. EN
-* falls drop_phase DEM periods into cycle 2 and rises toff later, away from
-* every DEMCLK and SCLK edge. The run ends one and a half DEM periods after
-* the sample edge that closes the last cycle, where DEM_OK is read.
+* falls in cycle 2 for toff and rises wake_lead DEM periods before the
+* sample edge that closes it, away from every DEMCLK and SCLK edge. The run
+* ends one and a half DEM periods after the sample edge that closes the
+* last cycle, where DEM_OK is read.
 .param cycles     = 3
 .param chop_first = 0
-.param drop_phase = 2.3
 .param toff       = 3u
-.param tdrop      = {tjudge+tsample+drop_phase*tdem}
-.param twake      = {tdrop+toff}
+.param twake      = {tjudge+2*tsample-wake_lead*tdem}
+.param tdrop      = {twake-toff}
 .param tstop      = {tjudge+cycles*tsample+1.5*tdem+tedge}
+
+* BIAS_OK returns about 0.2 us after EN at slow_cold, and the sequencer
+* routes its first period at position 0 on the third DEMCLK edge after it.
+* A wake-up 2.05 to 3.05 DEM periods before the sample edge therefore makes
+* that period the first of the first whole cycle, the case that leaves VBE1
+* the least time to recharge after carrying no unit.
+.param wake_lead  = 2.7
 
 * Enable, low from tdrop to twake
 VEN     en_source 0 PWL(0 {vdd} {tdrop} {vdd} {tdrop+tedge} 0 {twake} 0 {twake+tedge} {vdd})

@@ -1,0 +1,2 @@
+* fast_hot clocks=0.0
+.temp 27

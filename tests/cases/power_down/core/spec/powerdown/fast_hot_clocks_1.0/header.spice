@@ -1,0 +1,2 @@
+* fast_hot clocks=1.0
+.temp 27

@@ -1,0 +1,2 @@
+* slow_cold clocks=0.0
+.temp 27

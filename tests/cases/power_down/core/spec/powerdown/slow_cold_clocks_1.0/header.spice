@@ -1,0 +1,2 @@
+* slow_cold clocks=1.0
+.temp 27

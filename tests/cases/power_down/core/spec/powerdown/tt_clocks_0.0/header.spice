@@ -1,0 +1,2 @@
+* tt clocks=0.0
+.temp 27

@@ -1,0 +1,2 @@
+* tt clocks=1.0
+.temp 27

@@ -1,0 +1,2 @@
+* fast_hot
+.temp 27

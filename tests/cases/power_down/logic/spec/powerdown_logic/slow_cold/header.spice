@@ -1,0 +1,2 @@
+* slow_cold
+.temp 27
