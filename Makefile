@@ -247,6 +247,7 @@ null-compare:
 # ----------------------------------------------------------------------------
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+POWER_JOBS    ?= 2
 
 .PHONY: power-down wakeup-sweep
 
@@ -254,25 +255,27 @@ build/logic/dem_sequencer_gates.spice: build/logic/dem_sequencer_gates.v bench/m
 	tclsh bench/measure/gates_spice.tcl $< $(STDCELL_SPICE) $@
 
 # Supply current with EN low at three corners, clocks stopped and running,
-# by block, and the sequencer's share from its kit cells and its Liberty
+# by block, and the sequencer's share from its kit cells and its Liberty. The
+# Liberty bench has no corner of its own and runs once, under tt's name.
 power-down: all build/logic/dem_sequencer_gates.spice
 	@mkdir -p build/corners
 	rm -rf build/corners/power_down
 	set -o pipefail; { \
 	    signoff sim corners/powerdown.toml powerdown --corner tt,slow_cold,fast_hot --samples 0 \
-	        --at clocks=0,1 -j 2 --out build/corners/power_down/core; \
+	        --at clocks=0,1 -j $(POWER_JOBS) --out build/corners/power_down/core; \
 	    core=$$?; \
 	    signoff sim corners/powerdown.toml powerdown_logic --corner tt,slow_cold,fast_hot --samples 0 \
-	        -j 2 --out build/corners/power_down/logic; \
+	        -j $(POWER_JOBS) --out build/corners/power_down/logic; \
 	    logic=$$?; \
-	    signoff sim corners/powerdown.toml powerdown_liberty --out build/corners/power_down/liberty; \
+	    signoff sim corners/powerdown.toml powerdown_liberty --corner tt --out build/corners/power_down/liberty; \
 	    liberty=$$?; \
 	    test $$core -eq 0 -a $$logic -eq 0 -a $$liberty -eq 0 && \
 	        tclsh corners/power_down.tcl build/corners/power_down; \
 	} 2>&1 | tee build/corners/power_down.log
 
 # Wake-up at slow_cold with EN rising at eight phases over one DEM period,
-# across the edge where the first whole cycle moves a sample period on
+# across the edge where the first whole cycle moves a sample period on. Each
+# run holds one cycle more than the bench, for the later first whole cycle.
 WAKEUP_LEADS := 2.5625,2.6875,2.8125,2.9375,3.0625,3.1875,3.3125,3.4375
 WAKEUP_KSEL  ?= 0,1
 
@@ -281,6 +284,6 @@ wakeup-sweep: all
 	rm -rf build/corners/wakeup_sweep
 	set -o pipefail; { \
 	    signoff sim $(CONFIG) wakeup --corner slow_cold --samples 0 --at ksel=$(WAKEUP_KSEL) \
-	        --at wake_lead=$(WAKEUP_LEADS) -j 2 --out build/corners/wakeup_sweep && \
+	        --at wake_lead=$(WAKEUP_LEADS) --at cycles=4 -j $(POWER_JOBS) --out build/corners/wakeup_sweep && \
 	    tclsh corners/wakeup_sweep.tcl build/corners/wakeup_sweep; \
 	} 2>&1 | tee build/corners/wakeup_sweep.log

@@ -11,8 +11,11 @@ powerdown bench: supply current with EN low, split by block
 * ----------------------------------------------------------------------------
 
 * EN falls at tdrop. The current is read over two windows of twindow after
-* tsettle, and the two must agree. With the clocks running a window holds
-* whole sample periods, so that the edges of every clock fall into each.
+* tsettle, and the two must agree. VCAS and the unit drains drift for
+* hundreds of microseconds after the drop at slow_cold and fast_hot, so the
+* run settles ten sample periods with a long maximum step. Clocks that run
+* start one sample period before the first window, because with EN low they
+* move only the input buffers, and each window holds whole sample periods.
 .param ksel    = 1
 .param clocks  = 0
 .param tsample = 30.517578125u
@@ -20,9 +23,10 @@ powerdown bench: supply current with EN low, split by block
 .param tclock  = {0.5*tdem}
 .param tedge   = 2n
 .param tdrop   = 10u
-.param tsettle = {2*tsample}
+.param tsettle = {10*tsample}
 .param twindow = {tsample}
-.param tstep   = 20n
+.param tstep   = 100n
+.param nstart  = {floor((tdrop+tsettle-tsample)/tdem)}
 .param tstop   = {tdrop+tsettle+2*twindow}
 
 * ----------------------------------------------------------------------------
@@ -45,10 +49,11 @@ RSEL2   low_source test_sel2 1k
 RSEL1   low_source test_sel1 1k
 RSEL0   low_source test_sel0 1k
 
-* Clocks running (clocks = 1) or held low throughout (clocks = 0)
-VSCLK   sclk_source 0 PULSE(0 {clocks*vdd} {tclock+3*tdem} {tedge} {tedge} {tsample/2-tedge} {tsample})
+* Clocks running from nstart DEM periods on (clocks = 1) or held low
+* throughout (clocks = 0), SCLK rising with a DEMCLK rising edge
+VSCLK   sclk_source 0 PULSE(0 {clocks*vdd} {tclock+(nstart+3)*tdem} {tedge} {tedge} {tsample/2-tedge} {tsample})
 RSCLK   sclk_source sclk 1k
-VDEMCLK demclk_source 0 PULSE(0 {clocks*vdd} {tclock} {tedge} {tedge} {tdem/2-tedge} {tdem})
+VDEMCLK demclk_source 0 PULSE(0 {clocks*vdd} {tclock+nstart*tdem} {tedge} {tedge} {tdem/2-tedge} {tdem})
 RDEMCLK demclk_source demclk 1k
 
 * ----------------------------------------------------------------------------

@@ -21,9 +21,9 @@ wakeup bench: ratio and DEM_OK of the cycles after EN drops and rises
 
 * BIAS_OK returns about 0.2 us after EN at slow_cold, and the sequencer
 * routes its first period at position 0 on the third DEMCLK edge after it.
-* A wake-up 2.05 to 3.05 DEM periods before the sample edge therefore makes
-* that period the first of the first whole cycle, the case that leaves VBE1
-* the least time to recharge after carrying no unit.
+* A wake-up about two to three DEM periods before the sample edge therefore
+* makes that period the first of the first whole cycle, which leaves VBE1
+* no time to recharge after carrying no unit.
 .param wake_lead  = 2.7
 
 * Enable, low from tdrop to twake

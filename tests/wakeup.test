@@ -74,6 +74,14 @@ test wakeup-2.5 {DEM_OK rising a cycle late vouches for nothing in the run} -bod
     run_case never ok_rise 39.5e-6
 } -returnCodes error -match glob -result {*vouches for no cycle*}
 
+test wakeup-2.6 {EN falling before the read after the steady cycle expects it low} -body {
+    wakeup::expected [dict create tdrop 18.0e-6 tdem 1e-6 tsample 7e-6] {10.5e-6 17.5e-6 24.5e-6 31.5e-6} 24.5e-6
+} -result {0 0 1}
+
+test wakeup-2.7 {EN falling after the read after the steady cycle expects it high} -body {
+    wakeup::expected [dict create tdrop 19.8e-6 tdem 1e-6 tsample 7e-6] {10.5e-6 17.5e-6 24.5e-6 31.5e-6} 24.5e-6
+} -result {1 0 1}
+
 # ----------------------------------------------------------------------------
 # Broken input
 # ----------------------------------------------------------------------------

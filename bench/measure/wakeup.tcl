@@ -131,13 +131,13 @@ proc wakeup::whole_starts {timing release edges} {
 }
 
 # Expected level one and a half DEM periods after each sample edge that
-# follows the steady cycle: high after the steady cycle, then low until the
+# follows the steady cycle: high if read before EN falls, then low until the
 # edge that ends the first whole cycle after the release
 proc wakeup::expected {timing edges start} {
     dict with timing {}
     set levels {}
     foreach edge [lrange $edges 1 end] {
-        if {$edge < $tdrop} {
+        if {$edge + 1.5 * $tdem < $tdrop} {
             lappend levels 1
         } else {
             lappend levels [expr {$edge >= $start + $tsample - 0.25 * $tdem}]
