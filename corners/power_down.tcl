@@ -89,7 +89,8 @@ proc power_down::table {folder} {
             [dict get [read_figures $run sequencer_na] sequencer_na]
     }
     lassign [runs [file join $folder liberty] powerdown_liberty] liberty_run
-    set liberty [read_figures $liberty_run {liberty_stopped_na liberty_running_na}]
+    set liberty [read_figures $liberty_run {liberty_stopped_na liberty_running_na liberty_running_leakage_na}]
+    set activity [expr {[dict get $liberty liberty_running_na] - [dict get $liberty liberty_running_leakage_na]}]
 
     set rows {}
     foreach corner $corners {
@@ -106,9 +107,12 @@ proc power_down::table {folder} {
                 dict set row $share [dict get $figures ${share}_na]
             }
             dict set row core [dict get $figures total_na]
+            # The Liberty exists at typical only, so a running clock adds its
+            # internal and switching power there to the leakage that the kit
+            # cells draw at the corner.
             if {$clocks} {
-                dict set row sequencer [dict get $liberty liberty_running_na]
-                dict set row source "Liberty at typical"
+                dict set row sequencer [expr {[dict get $logic $corner] + $activity}]
+                dict set row source "kit cells in ngspice, clock activity from the Liberty at typical"
             } else {
                 dict set row sequencer [dict get $logic $corner]
                 dict set row source "kit cells in ngspice"
@@ -117,7 +121,7 @@ proc power_down::table {folder} {
             lappend rows $row
         }
     }
-    return [list $rows [dict get $liberty liberty_stopped_na]]
+    return [list $rows [list [dict get $liberty liberty_stopped_na] $activity]]
 }
 
 proc power_down::format_table {rows stopped_liberty} {
@@ -133,7 +137,8 @@ proc power_down::format_table {rows stopped_liberty} {
             {*}$values [dict get $row source]]
     }
     lappend lines "" "Currents in nA. The sequencer's leakage from the typical Liberty, clocks stopped:\
-        [format %.3f $stopped_liberty] nA."
+        [format %.3f [lindex $stopped_liberty 0]] nA, and its clock activity in reset with the clocks\
+        running: [format %.3f [lindex $stopped_liberty 1]] nA."
     return [join $lines \n]
 }
 

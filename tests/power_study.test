@@ -45,16 +45,16 @@ test power_study-1.1 {clocks stopped take the ngspice sequencer at the corner} -
     list [dict get $row core] [dict get $row sequencer] [dict get $row total] [dict get $row source]
 } -result {112 40 152 {kit cells in ngspice}}
 
-test power_study-1.2 {clocks running take the Liberty at typical} -body {
+test power_study-1.2 {clocks running add the Liberty's activity to the corner's leakage} -body {
     lassign [power_down::table [file join $cases power_down]] rows
-    set row [row_of $rows tt running]
-    list [dict get $row cells] [dict get $row sequencer] [format %.2f [dict get $row total]] [dict get $row source]
-} -result {66 1300.19 1388.19 {Liberty at typical}}
+    set row [row_of $rows fast_hot running]
+    list [dict get $row cells] [format %.4f [dict get $row sequencer]] [format %.4f [dict get $row total]]
+} -result {264 1301.7733 1653.7733}
 
-test power_study-1.3 {six rows in corner order, and the stopped Liberty leakage} -body {
-    lassign [power_down::table [file join $cases power_down]] rows stopped
-    list [lmap row $rows {dict get $row corner}] $stopped
-} -result {{tt tt slow_cold slow_cold fast_hot fast_hot} 38.4167}
+test power_study-1.3 {six rows in corner order, the Liberty's leakage and activity} -body {
+    lassign [power_down::table [file join $cases power_down]] rows liberty
+    list [lmap row $rows {dict get $row corner}] [format %.4f [lindex $liberty 0]] [format %.4f [lindex $liberty 1]]
+} -result {{tt tt slow_cold slow_cold fast_hot fast_hot} 38.4167 1261.7733}
 
 test power_study-1.4 {a missing core run fails} -body {
     power_down::table [spoiled power_down core/spec/powerdown/slow_cold_clocks_1.0/command.log]
