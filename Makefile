@@ -276,6 +276,7 @@ power-down: all build/logic/dem_sequencer_gates.spice
 # Wake-up at slow_cold with EN rising at eight phases over one DEM period,
 # across the edge where the first whole cycle moves a sample period on. Each
 # run holds one cycle more than the bench, for the later first whole cycle.
+# The table is written even when a run misses the wake-up rows.
 WAKEUP_LEADS := 2.5625,2.6875,2.8125,2.9375,3.0625,3.1875,3.3125,3.4375
 WAKEUP_KSEL  ?= 0,1
 
@@ -284,6 +285,7 @@ wakeup-sweep: all
 	rm -rf build/corners/wakeup_sweep
 	set -o pipefail; { \
 	    signoff sim $(CONFIG) wakeup --corner slow_cold --samples 0 --at ksel=$(WAKEUP_KSEL) \
-	        --at wake_lead=$(WAKEUP_LEADS) --at cycles=4 -j $(POWER_JOBS) --out build/corners/wakeup_sweep && \
-	    tclsh corners/wakeup_sweep.tcl build/corners/wakeup_sweep; \
+	        --at wake_lead=$(WAKEUP_LEADS) --at cycles=4 -j $(POWER_JOBS) --out build/corners/wakeup_sweep; \
+	    runs=$$?; \
+	    tclsh corners/wakeup_sweep.tcl build/corners/wakeup_sweep && test $$runs -eq 0; \
 	} 2>&1 | tee build/corners/wakeup_sweep.log
