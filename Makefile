@@ -274,7 +274,8 @@ power-down: all build/logic/dem_sequencer_gates.spice
 	} 2>&1 | tee build/corners/power_down.log
 
 # Wake-up at slow_cold with EN rising at eight phases over one DEM period,
-# across the edge where the first whole cycle moves a sample period on. Each
+# across the lead at which the first routed period leaves the first whole
+# cycle and moves one DEM period ahead of its sample edge. Each
 # run holds one cycle more than the bench, for the later first whole cycle.
 # The table is written even when a run misses the wake-up rows.
 WAKEUP_LEADS := 2.5625,2.6875,2.8125,2.9375,3.0625,3.1875,3.3125,3.4375
