@@ -99,13 +99,19 @@ module dem_sequencer (
   // closes was routed by the pointer at position 0. An edge that closes a
   // test, reset or other period is passed over, and the pointer waits at
   // position 0 for the next one.
+  //
+  // The period that the sequencer sees a sample edge close is the first
+  // period of the new cycle. A waiting pointer therefore also needs the
+  // period before it at position 0, so that VBE1, which no unit fed in
+  // reset or test mode, has recharged before the first whole cycle begins.
   logic [2:0] pointer;
   logic [2:0] pointer_next;
   logic       await_sample;
   logic       routed_zero;
+  logic       zero_before;
   logic       restart;
 
-  assign restart = sample_edge & routed_zero;
+  assign restart = sample_edge & routed_zero & (~await_sample | zero_before);
 
   always_comb
     if (test_mode)                     pointer_next = pointer;
@@ -120,10 +126,12 @@ module dem_sequencer (
       pointer      <= 3'd0;
       await_sample <= 1'b1;
       routed_zero  <= 1'b0;
+      zero_before  <= 1'b0;
     end else begin
       pointer      <= pointer_next;
       await_sample <= test_mode | (sample_edge ? ~restart : await_sample);
       routed_zero  <= ~test_mode & (pointer_next == 3'd0);
+      zero_before  <= routed_zero;
     end
 
   // --------------------------------------------------------------------------

@@ -1090,8 +1090,9 @@ module logic_tb;
     end
     set_chop(1'b0);
 
+    // An exit in the last four periods waits a cycle more
     stimulus.set_test_enable_at(1'b0, 4, 0.6);
-    repeat (3) stimulus.run_to_cycle_end();
+    repeat (4) stimulus.run_to_cycle_end();
     checks.allow_codes(8'h00);
   endtask
 

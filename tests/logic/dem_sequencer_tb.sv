@@ -286,8 +286,9 @@ module dem_sequencer_tb;
     end
 
     // Sample cycle record
+    // A cycle whose first period follows a reset or test period is a wait
     if (period_in_cycle == 0) begin
-      cycle_normal       = sclk_running;
+      cycle_normal       = sclk_running && previous_state == STATE_NORMAL;
       cycle_first_period = global_period;
     end
     if (observed_state != STATE_NORMAL || !sclk_running)
@@ -387,12 +388,12 @@ module dem_sequencer_tb;
   // --------------------------------------------------------------------------
 
   // The first sample cycle that follows the one holding an event, or the one
-  // after it when the event falls in the last three periods, must be whole.
+  // after it when the event falls in the last four periods, must be whole.
   task automatic expect_whole_cycle(input string name);
     int judged_before;
     int errors_before;
     bit late;
-    late = period_in_cycle > periods_per_cycle() - 4;
+    late = period_in_cycle > periods_per_cycle() - 5;
     run_to_cycle_end();
     if (late) run_to_cycle_end();
     judged_before = judged_cycles;
