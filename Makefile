@@ -241,3 +241,19 @@ null-compare:
 	@test -n "$(REFERENCE)" -a -n "$(CHANGE)" || { echo "usage: make null-compare REFERENCE=DIR CHANGE=DIR"; exit 2; }
 	@mkdir -p build/corners
 	tclsh corners/null_compare.tcl $(REFERENCE) $(CHANGE) build/corners/null_compare.log
+
+# ----------------------------------------------------------------------------
+# Sampling load (outside CI)
+# ----------------------------------------------------------------------------
+
+# Both samplers at both k, tt, slow_cold and fast_hot, over the capacitor,
+# and the largest capacitor of each for a settling error of 1 uV
+SAMPLER_CS := 0.25,0.5,1,2,4,8
+
+.PHONY: sampler-study
+
+sampler-study: all
+	@mkdir -p build/corners
+	signoff sim corners/sampler.toml sampler --corner tt,slow_cold,fast_hot --samples 0 \
+	    --at ksel=0,1 --at vbe_sampler=0,1 --at cs_pf=$(SAMPLER_CS) -j 2 --out build/corners/sampler; \
+	    tclsh corners/sampler_study.tcl build/corners/sampler build/corners/sampler_study.log

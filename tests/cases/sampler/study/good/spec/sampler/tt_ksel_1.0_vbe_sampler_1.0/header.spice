@@ -1,0 +1,1 @@
+* tt ksel=1.0 vbe_sampler=1.0
