@@ -248,12 +248,15 @@ null-compare:
 
 # Both samplers at both k, tt, slow_cold and fast_hot, over the capacitor,
 # and the largest capacitor of each for a settling error of 1 uV
-SAMPLER_CS := 0.25,0.5,1,2,4,8
+SAMPLER_DVBE_CS := 0.5,1,2,4,8
+SAMPLER_VBE_CS  := 0.25,0.5,1,2,4
 
 .PHONY: sampler-study
 
 sampler-study: all
 	@mkdir -p build/corners
 	signoff sim corners/sampler.toml sampler --corner tt,slow_cold,fast_hot --samples 0 \
-	    --at ksel=0,1 --at vbe_sampler=0,1 --at cs_pf=$(SAMPLER_CS) -j 2 --out build/corners/sampler; \
-	    tclsh corners/sampler_study.tcl build/corners/sampler build/corners/sampler_study.log
+	    --at ksel=0,1 --at vbe_sampler=0 --at cs_pf=$(SAMPLER_DVBE_CS) -j 2 --out build/corners/sampler_dvbe; \
+	signoff sim corners/sampler.toml sampler --corner tt,slow_cold,fast_hot --samples 0 \
+	    --at ksel=0,1 --at vbe_sampler=1 --at cs_pf=$(SAMPLER_VBE_CS) -j 2 --out build/corners/sampler_vbe; \
+	tclsh corners/sampler_study.tcl build/corners/sampler_study.log build/corners/sampler_dvbe build/corners/sampler_vbe

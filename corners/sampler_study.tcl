@@ -4,11 +4,11 @@
 # Settling errors and largest capacitor of each sampler
 # ----------------------------------------------------------------------------
 
-# Usage: tclsh corners/sampler_study.tcl RUN_FOLDER LOG
+# Usage: tclsh corners/sampler_study.tcl LOG RUN_FOLDER...
 #
-# RUN_FOLDER is the output folder of 'signoff sim' on the sampler bench.
-# Each run's corner and settings come from the first line of its header,
-# and its figures from its command.log.
+# Each RUN_FOLDER is the output folder of 'signoff sim' on the sampler
+# bench. Each run's corner and settings come from the first line of its
+# header, and its figures from its command.log.
 
 namespace eval sampler_study {
     variable limit_uv 1.0
@@ -72,21 +72,23 @@ proc sampler_study::read_run {folder} {
     return $run
 }
 
-proc sampler_study::read_runs {root} {
-    set folders [lsort [glob -nocomplain -directory [file join $root spec sampler] -type d *]]
-    if {[llength $folders] == 0} {
-        error "$root holds no sampler run"
-    }
+proc sampler_study::read_runs {roots} {
     set runs {}
     set seen {}
-    foreach folder $folders {
-        set run [read_run $folder]
-        set key [key $run]
-        if {$key in $seen} {
-            error "two runs of $root share the setting $key"
+    foreach root $roots {
+        set folders [lsort [glob -nocomplain -directory [file join $root spec sampler] -type d *]]
+        if {[llength $folders] == 0} {
+            error "$root holds no sampler run"
         }
-        lappend seen $key
-        lappend runs $run
+        foreach folder $folders {
+            set run [read_run $folder]
+            set key [key $run]
+            if {$key in $seen} {
+                error "two runs share the setting $key"
+            }
+            lappend seen $key
+            lappend runs $run
+        }
     }
     return $runs
 }
@@ -201,12 +203,12 @@ proc sampler_study::order {a b} {
 # ----------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh corners/sampler_study.tcl RUN_FOLDER LOG"
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh corners/sampler_study.tcl LOG RUN_FOLDER..."
         exit 2
     }
-    lassign $argv folder log
-    if {[catch {sampler_study::report [sampler_study::read_runs $folder]} text]} {
+    set folders [lassign $argv log]
+    if {[catch {sampler_study::report [sampler_study::read_runs $folders]} text]} {
         puts stderr "sampler_study.tcl: error: $text"
         exit 1
     }

@@ -214,6 +214,10 @@ test sampler-4.9 {a folder without runs fails} -body {
     sampler_study::read_runs [file join $study none]
 } -returnCodes error -match glob -result {*holds no sampler run}
 
+test sampler-4.11 {the same setting in two folders fails} -body {
+    sampler_study::read_runs [list [file join $study good] [file join $study good]]
+} -returnCodes error -match glob -result {two runs share the setting*}
+
 test sampler-4.10 {a single capacitor has no crossing} -body {
     sampler_study::crossing {{1 0.5}}
 } -returnCodes error -result {a sweep of 1 capacitors has no crossing}
