@@ -61,12 +61,13 @@ VPHBB   phbb  0 PULSE({vdd}  {vdd*(1-sampler_on)} {tclock+tsplit+tgap} {tedge} {
 * Sampler
 * ----------------------------------------------------------------------------
 
-* Transmission gate. Each device is 4 um wide at the shortest length, so
-* that at slow_cold, where the NMOS is all but off at VBE, the PMOS alone
-* keeps Ron*Cs at 8 pF under 1% of the shortest phase.
+* Transmission gate of the shortest length. 4 um keeps Ron*Cs at 8 pF under
+* 1% of the shortest phase at slow_cold, where the NMOS is all but off at
+* VBE. The width is a parameter because the on switch's leakage loads VBE1.
+.param switch_w = 4u
 .subckt sampler_switch A B ON ONB VDD VSS
-XMN     A  ON   B  VSS  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMP     A  ONB  B  VDD  sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XMN     A  ON   B  VSS  sg13_lv_nmos w={switch_w} l=0.13u ng=1 m=1
+XMP     A  ONB  B  VDD  sg13_lv_pmos w={switch_w} l=0.13u ng=1 m=1
 .ends sampler_switch
 
 * Phase A's switch meets VBE2 in the DVBE sampler and ground in the VBE

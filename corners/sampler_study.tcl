@@ -13,7 +13,7 @@
 namespace eval sampler_study {
     variable limit_uv 1.0
     variable names {vbe1_mean_uv vbe1_worst_uv vbe2_mean_uv vbe2_worst_uv dvbe_mean_uv dvbe_worst_uv settling_error_uv}
-    variable defaults {ksel 0 vbe_sampler 0 cs_pf 1 sampler_on 1}
+    variable defaults {ksel 0 vbe_sampler 0 cs_pf 1 sampler_on 1 switch_w 4e-6}
 }
 
 # ----------------------------------------------------------------------------
@@ -95,7 +95,7 @@ proc sampler_study::read_runs {roots} {
 
 proc sampler_study::key {run} {
     return [list [dict get $run corner] [dict get $run vbe_sampler] [dict get $run ksel] [dict get $run cs_pf] \
-        [dict get $run sampler_on]]
+        [dict get $run sampler_on] [dict get $run switch_w]]
 }
 
 # ----------------------------------------------------------------------------
@@ -152,8 +152,8 @@ proc sampler_study::report {runs} {
     set lines {}
     lappend lines "Settling error against the unloaded twin, uV, mean and worst over one whole cycle"
     lappend lines ""
-    lappend lines [format "%-10s %-5s %2s %6s %10s %10s %10s %10s %10s %10s %10s %8s %8s" \
-        corner kind k Cs/pF vbe1_mean vbe1_worst vbe2_mean vbe2_worst dvbe_mean dvbe_worst error CPU/s points]
+    lappend lines [format "%-10s %-5s %2s %6s %6s %10s %10s %10s %10s %10s %10s %10s %8s %8s" \
+        corner kind k Cs/pF W/um vbe1_mean vbe1_worst vbe2_mean vbe2_worst dvbe_mean dvbe_worst error CPU/s points]
     set sorted [lsort -command sampler_study::order $runs]
     set sweeps [dict create]
     set cpu 0.0
@@ -163,14 +163,14 @@ proc sampler_study::report {runs} {
             set kind "open"
         }
         set k [expr {int([dict get $run ksel]) + 1}]
-        lappend lines [format "%-10s %-5s %2d %6.2f %10.3f %10.3f %10.3f %10.3f %10.3f %10.3f %10.3f %8.0f %8d" \
-            [dict get $run corner] $kind $k [dict get $run cs_pf] \
+        lappend lines [format "%-10s %-5s %2d %6.2f %6.2f %10.3f %10.3f %10.3f %10.3f %10.3f %10.3f %10.3f %8.0f %8d" \
+            [dict get $run corner] $kind $k [dict get $run cs_pf] [expr {1e6 * [dict get $run switch_w]}] \
             [dict get $run vbe1_mean_uv] [dict get $run vbe1_worst_uv] [dict get $run vbe2_mean_uv] \
             [dict get $run vbe2_worst_uv] [dict get $run dvbe_mean_uv] [dict get $run dvbe_worst_uv] \
             [dict get $run settling_error_uv] [dict get $run cpu_s] [dict get $run points]]
         set cpu [expr {$cpu + [dict get $run cpu_s]}]
         if {[dict get $run sampler_on]} {
-            dict lappend sweeps [list $kind $k [dict get $run corner]] \
+            dict lappend sweeps [list $kind $k [dict get $run corner] [dict get $run switch_w]] \
                 [list [dict get $run cs_pf] [dict get $run settling_error_uv]]
         }
     }
@@ -178,10 +178,14 @@ proc sampler_study::report {runs} {
     lappend lines ""
     lappend lines "Largest capacitor for a settling error of 1 uV"
     lappend lines ""
-    lappend lines [format "%-5s %2s %-10s %s" kind k corner "largest Cs"]
+    lappend lines [format "%-5s %2s %-10s %6s  %s" kind k corner W/um "largest Cs"]
     dict for {group points} $sweeps {
-        lassign $group kind k corner
-        lappend lines [format "%-5s %2d %-10s %s" $kind $k $corner [describe [crossing $points]]]
+        lassign $group kind k corner width
+        if {[llength $points] < 2} {
+            lappend lines [format "%-5s %2d %-10s %6.2f  one capacitor only" $kind $k $corner [expr {1e6 * $width}]]
+            continue
+        }
+        lappend lines [format "%-5s %2d %-10s %6.2f  %s" $kind $k $corner [expr {1e6 * $width}] [describe [crossing $points]]]
     }
     return [join $lines \n]
 }
