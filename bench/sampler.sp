@@ -31,8 +31,9 @@ sampler bench: settling of VBE1 and VBE2 under a switched-capacitor sampling loa
 * taken 10 ns before the rising edge at which the sequencer moves a unit, as
 * the converter takes its end-of-period figures. The DVBE sampler splits
 * the period at DEMCLK's falling edge, where the core is quiet. The VBE
-* sampler's discharge ends 250 ns into the period, 14 time constants of the
-* switch's on-resistance into 8 pF, and leaves the rest to VBE1.
+* sampler's discharge ends 250 ns into the period. The grounded switch
+* (under 200 Ohm) empties 8 pF within a few ns, and VBE1 keeps nearly 90%
+* of the period at k = 2.
 .param tgap   = 10n
 .param tsplit = {0.5*tdem + vbe_sampler*(250n - 0.5*tdem)}
 
@@ -61,9 +62,10 @@ VPHBB   phbb  0 PULSE({vdd}  {vdd*(1-sampler_on)} {tclock+tsplit+tgap} {tedge} {
 * Sampler
 * ----------------------------------------------------------------------------
 
-* Transmission gate of the shortest length. 4 um keeps Ron*Cs at 8 pF under
-* 1% of the shortest phase at slow_cold, where the NMOS is all but off at
-* VBE. The width is a parameter because the on switch's leakage loads VBE1.
+* Transmission gate of the shortest length. At 4 um its on-resistance near
+* VBE peaks at 10 kOhm at slow_cold, where the NMOS is all but off, under a
+* fifth of VBE1's own VT/I, so the switch adds little to VBE1's settling. A
+* wider gate leaks more into VBE1 at fast_hot, hence the parameter.
 .param switch_w = 4u
 .subckt sampler_switch A B ON ONB VDD VSS
 XMN     A  ON   B  VSS  sg13_lv_nmos w={switch_w} l=0.13u ng=1 m=1
