@@ -246,17 +246,21 @@ null-compare:
 # Sampling load (outside CI)
 # ----------------------------------------------------------------------------
 
-# Both samplers at both k, tt, slow_cold and fast_hot, over the capacitor,
-# and the largest capacitor of each for a settling error of 1 uV
-SAMPLER_DVBE_CS := 0.5,1,2,4,8
-SAMPLER_VBE_CS  := 0.25,0.5,1,2,4
+# Both samplers at both k, tt, slow_cold and fast_hot, over capacitors that
+# bracket 1 uV, and the largest capacitor of each for that error
+SAMPLER_DVBE_K1_CS := 1,2,4,8
+SAMPLER_DVBE_K2_CS := 1,2,4
+SAMPLER_VBE_K1_CS  := 0.5,1,2
+SAMPLER_VBE_K2_CS  := 0.25,0.5,1
+SAMPLER_SIM        := signoff sim corners/sampler.toml sampler --corner tt,slow_cold,fast_hot --samples 0 -j 2
 
 .PHONY: sampler-study
 
 sampler-study: all
-	@mkdir -p build/corners
-	signoff sim corners/sampler.toml sampler --corner tt,slow_cold,fast_hot --samples 0 \
-	    --at ksel=0,1 --at vbe_sampler=0 --at cs_pf=$(SAMPLER_DVBE_CS) -j 2 --out build/corners/sampler_dvbe; \
-	signoff sim corners/sampler.toml sampler --corner tt,slow_cold,fast_hot --samples 0 \
-	    --at ksel=0,1 --at vbe_sampler=1 --at cs_pf=$(SAMPLER_VBE_CS) -j 2 --out build/corners/sampler_vbe; \
-	tclsh corners/sampler_study.tcl build/corners/sampler_study.log build/corners/sampler_dvbe build/corners/sampler_vbe
+	@mkdir -p build/corners/sampler
+	$(SAMPLER_SIM) --at ksel=0 --at vbe_sampler=0 --at cs_pf=$(SAMPLER_DVBE_K1_CS) --out build/corners/sampler/dvbe_k1; \
+	$(SAMPLER_SIM) --at ksel=1 --at vbe_sampler=0 --at cs_pf=$(SAMPLER_DVBE_K2_CS) --out build/corners/sampler/dvbe_k2; \
+	$(SAMPLER_SIM) --at ksel=0 --at vbe_sampler=1 --at cs_pf=$(SAMPLER_VBE_K1_CS) --out build/corners/sampler/vbe_k1; \
+	$(SAMPLER_SIM) --at ksel=1 --at vbe_sampler=1 --at cs_pf=$(SAMPLER_VBE_K2_CS) --out build/corners/sampler/vbe_k2; \
+	tclsh corners/sampler_study.tcl build/corners/sampler_study.log build/corners/sampler/dvbe_k1 \
+	    build/corners/sampler/dvbe_k2 build/corners/sampler/vbe_k1 build/corners/sampler/vbe_k2
