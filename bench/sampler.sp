@@ -32,8 +32,8 @@ sampler bench: settling of VBE1 and VBE2 under a switched-capacitor sampling loa
 * the converter takes its end-of-period figures. The DVBE sampler splits
 * the period at DEMCLK's falling edge, where the core is quiet. The VBE
 * sampler's discharge ends 250 ns into the period. The grounded switch
-* (under 200 Ohm) empties 8 pF within a few ns, and VBE1 keeps nearly 90%
-* of the period at k = 2.
+* (under 200 Ohm in run SW-1) empties 8 pF within a few ns, and VBE1 keeps
+* nearly 90% of the period at k = 2.
 .param tgap   = 10n
 .param tsplit = {0.5*tdem + vbe_sampler*(250n - 0.5*tdem)}
 
@@ -63,9 +63,10 @@ VPHBB   phbb  0 PULSE({vdd}  {vdd*(1-sampler_on)} {tclock+tsplit+tgap} {tedge} {
 * ----------------------------------------------------------------------------
 
 * Transmission gate of the shortest length. At 4 um its on-resistance near
-* VBE peaks at 10 kOhm at slow_cold, where the NMOS is all but off, under a
-* fifth of VBE1's own VT/I, so the switch adds little to VBE1's settling. A
-* wider gate leaks more into VBE1 at fast_hot, hence the parameter.
+* VBE peaks at 10 kOhm at slow_cold (run SW-1), where the NMOS is all but
+* off, under a fifth of VBE1's own VT/I, so the switch adds little to VBE1's
+* settling. A wider gate leaks more into VBE1 at fast_hot, hence the
+* parameter.
 .param switch_w = 4u
 .subckt sampler_switch A B ON ONB VDD VSS
 XMN     A  ON   B  VSS  sg13_lv_nmos w={switch_w} l=0.13u ng=1 m=1
@@ -76,7 +77,7 @@ XMP     A  ONB  B  VDD  sg13_lv_pmos w={switch_w} l=0.13u ng=1 m=1
 * sampler. The side not in use is left open through 1e15 Ohm rather than
 * through a second switch, whose off-state leakage would load a node that
 * this sampler does not touch (6 uV on VBE1 at tt from an idle switch to
-* ground).
+* ground in run SP-0).
 RSIDE2  side_a  vbe2_load  {1 + vbe_sampler*1e15}
 RSIDE0  side_a  0          {1 + (1 - vbe_sampler)*1e15}
 XSA     side_a     top  pha  phab  vdd 0  sampler_switch
