@@ -64,7 +64,7 @@ VPHBB   phbb  0 PULSE({vdd}  {vdd*(1-sampler_on)} {tclock+tsplit+tgap} {tedge} {
 
 * Transmission gate of the shortest length. At 4 um its on-resistance near
 * VBE peaks at 10 kOhm at slow_cold (run SW-1), where the NMOS is all but
-* off, under a fifth of VBE1's own VT/I, so the switch adds little to VBE1's
+* off, about a fifth of VBE1's own VT/I, so the switch adds little to VBE1's
 * settling. A wider gate leaks more into VBE1 at fast_hot, hence the
 * parameter.
 .param switch_w = 4u
