@@ -274,9 +274,10 @@ power-down: all build/logic/dem_sequencer_gates.spice
 	} 2>&1 | tee build/corners/power_down.log
 
 # Wake-up at slow_cold with EN rising at eight phases over one DEM period,
-# across the lead at which the first routed period leaves the first whole
-# cycle and moves one DEM period ahead of its sample edge. Each
-# run holds one cycle more than the bench, for the later first whole cycle.
+# across the lead at which the sequencer first finds a whole DEM period at
+# position 0 before a sample edge. Where it does not, the first whole
+# cycle comes one sample cycle later, so each run holds two cycles more
+# than the bench.
 # The table is written even when a run misses the wake-up rows.
 WAKEUP_LEADS := 2.5625,2.6875,2.8125,2.9375,3.0625,3.1875,3.3125,3.4375
 WAKEUP_KSEL  ?= 0,1
@@ -286,7 +287,7 @@ wakeup-sweep: all
 	rm -rf build/corners/wakeup_sweep
 	set -o pipefail; { \
 	    signoff sim $(CONFIG) wakeup --corner slow_cold --samples 0 --at ksel=$(WAKEUP_KSEL) \
-	        --at wake_lead=$(WAKEUP_LEADS) --at cycles=4 -j $(POWER_JOBS) --out build/corners/wakeup_sweep; \
+	        --at wake_lead=$(WAKEUP_LEADS) --at cycles=5 -j $(POWER_JOBS) --out build/corners/wakeup_sweep; \
 	    runs=$$?; \
 	    tclsh corners/wakeup_sweep.tcl build/corners/wakeup_sweep && test $$runs -eq 0; \
 	} 2>&1 | tee build/corners/wakeup_sweep.log
@@ -300,7 +301,8 @@ SAMPLER_DVBE_K1_CS := 1,2,4,8
 SAMPLER_DVBE_K2_CS := 1,2,4
 SAMPLER_VBE_K1_CS  := 0.5,1,2
 SAMPLER_VBE_K2_CS  := 0.25,0.5,1
-SAMPLER_SIM        := signoff sim corners/sampler.toml sampler --corner tt,slow_cold,fast_hot --samples 0 -j 2
+SAMPLER_JOBS       ?= 2
+SAMPLER_SIM        := signoff sim corners/sampler.toml sampler --corner tt,slow_cold,fast_hot --samples 0 -j $(SAMPLER_JOBS)
 
 .PHONY: sampler-study
 

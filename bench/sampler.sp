@@ -62,12 +62,14 @@ VPHBB   phbb  0 PULSE({vdd}  {vdd*(1-sampler_on)} {tclock+tsplit+tgap} {tedge} {
 * Sampler
 * ----------------------------------------------------------------------------
 
-* Transmission gate of the shortest length. At 4 um its on-resistance near
-* VBE peaks at 10 kOhm at slow_cold (run SW-1), where the NMOS is all but
-* off, about a fifth of VBE1's own VT/I, so the switch adds little to VBE1's
-* settling. A wider gate leaks more into VBE1 at fast_hot, hence the
-* parameter.
-.param switch_w = 4u
+* Transmission gate of the shortest length, 0.3 um wide for each pF so that
+* its RC stays the same over the capacitor sweep. An on gate leaks into
+* VBE1 at fast_hot (0.11 nA at 4 um, mostly the NMOS gate current, run
+* SW-1), and VBE1's VT/I of about 88 kOhm turns each 11 pA into 1 uV, so
+* the gate is kept narrow. At 0.3 um its on-resistance near VBE peaks at
+* about 140 kOhm at slow_cold, where the NMOS is all but off, which still
+* settles 1 pF within a DEM half-period.
+.param switch_w = {max(0.15u, 0.3u*cs_pf)}
 .subckt sampler_switch A B ON ONB VDD VSS
 XMN     A  ON   B  VSS  sg13_lv_nmos w={switch_w} l=0.13u ng=1 m=1
 XMP     A  ONB  B  VDD  sg13_lv_pmos w={switch_w} l=0.13u ng=1 m=1
@@ -119,6 +121,7 @@ XCVBE2_TWIN vbe2_twin 0 cap_cmim w=25.8u l=25.8u
 .csparam tgap        = {tgap}
 .csparam ksel        = {ksel}
 .csparam vbe_sampler = {vbe_sampler}
+.csparam switch_w    = {switch_w}
 
 .save v(vbe1_load) v(vbe2_load) v(vbe1_twin) v(vbe2_twin)
 
@@ -137,6 +140,8 @@ let vbe2_load = v(vbe2_load)
 let vbe1_twin = v(vbe1_twin)
 let vbe2_twin = v(vbe2_twin)
 wrdata sampler.dat vbe1_load vbe2_load vbe1_twin vbe2_twin
+let switch_um = 1e6*switch_w
+print switch_um
 let k = ksel + 1
 let kind = vbe_sampler
 print k tdem tjudge tsplit tgap kind > sampler.window

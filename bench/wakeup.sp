@@ -21,10 +21,10 @@ wakeup bench: ratio and DEM_OK of the cycles after EN drops and rises
 
 * BIAS_OK returns about 0.2 us after EN at slow_cold, and the sequencer
 * routes its first period at position 0 on the third DEMCLK edge after it.
-* A wake-up about two to three DEM periods before the sample edge therefore
-* makes that period the first of the first whole cycle, which leaves VBE1
-* no time to recharge after carrying no unit.
-.param wake_lead  = 2.7
+* A wake-up three to four DEM periods before the sample edge leaves one
+* period at position 0 before the first whole cycle, the least that the
+* sequencer allows, so VBE1 and the bias have the least time to recover.
+.param wake_lead  = 3.25
 
 * Enable, low from tdrop to twake
 VEN     en_source 0 PWL(0 {vdd} {tdrop} {vdd} {tdrop+tedge} 0 {twake} 0 {twake+tedge} {vdd})

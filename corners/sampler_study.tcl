@@ -13,7 +13,7 @@
 namespace eval sampler_study {
     variable limit_uv 1.0
     variable names {vbe1_mean_uv vbe1_worst_uv vbe2_mean_uv vbe2_worst_uv dvbe_mean_uv dvbe_worst_uv settling_error_uv}
-    variable defaults {ksel 0 vbe_sampler 0 cs_pf 1 sampler_on 1 switch_w 4e-6}
+    variable defaults {ksel 0 vbe_sampler 0 cs_pf 1 sampler_on 1}
 }
 
 # ----------------------------------------------------------------------------
@@ -59,6 +59,12 @@ proc sampler_study::read_run {folder} {
         }
         dict set run $name [number $value "$name in $log"]
     }
+
+    # The deck scales the switch with the capacitor and prints its width
+    if {![regexp "(?n)^switch_um\\s*=\\s*(\\S+)\\s*$" $text -> width]} {
+        error "$log gives no switch_um"
+    }
+    dict set run switch_w [expr {1e-6 * [number $width "switch_um in $log"]}]
 
     set cpu [string trim [read_text [file join $folder sampler.cpu]]]
     if {[llength $cpu] != 2} {

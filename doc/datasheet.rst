@@ -426,13 +426,71 @@ The project's own rows are listed below, from the same run on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The averaged ratio error at typical process, k = 2, is plotted below against temperature at three supplies, for the
-straight cycle and for the chopped cycle that follows a chopped one (run TS-10, ``make ratio-sweep``, extracted core
-with ten npn13G2 a side). Over 0 C to 85 C and 1.08 V to 1.32 V the straight error stays between -0.0120%
-and +0.0043%, and the chopped one between -0.0111% and +0.0063%. Both fall by 0.004% to 0.007% from 55 C to 85 C,
-and the chopped error sits 0.0009% to 0.0020% above the straight one at every point. Both errors are positive only
-at 1.32 V and 0 C. At 1.2 V and 27 C the sweep reads -0.0049% straight and -0.0032% chopped, the figures of S10.
+straight cycle and for the chopped cycle that follows a chopped one (run TS-11, ``make ratio-sweep``, extracted core
+with ten npn13G2 a side). Over 0 C to 85 C and 1.08 V to 1.32 V the straight error stays between -0.0119%
+and +0.0044%, and the chopped one between -0.0111% and +0.0063%. Both fall by 0.004% to 0.007% from 55 C to 85 C,
+and the chopped error sits 0.0009% to 0.0019% above the straight one at every point. Both errors are positive only
+at 1.32 V and 0 C. At 1.2 V and 27 C the sweep reads -0.0048% straight and -0.0033% chopped, the figures of
+ratio_typical and chopped_typical.
 
 .. image:: ratio_temperature.png
+   :width: 80%
+
+The node voltages that the modulator samples come from the same runs. The first plot gives VBE1 and VBE2, the mean
+of the end-of-period samples of each whole cycle, and the second their difference with the unit current. In the
+straight phase VBE2 carries the six units, and in the chopped phase VBE1 does, so the dashed curves lie on the solid
+ones of the other node. The three supplies lie within 0.10 mV of each other in VBE and within 2 uV in DVBE, so
+their curves overlap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Temperature
+     - Single side
+     - Six-unit side
+     - DVBE straight
+     - DVBE chopped
+     - VT ln 6
+     - Unit current
+   * - 0 C
+     - 621.96 mV
+     - 664.93 mV
+     - 42.967 mV
+     - 42.967 mV
+     - 42.175 mV
+     - 0.342 uA
+   * - 27 C
+     - 580.27 mV
+     - 627.70 mV
+     - 47.429 mV
+     - 47.429 mV
+     - 46.344 mV
+     - 0.402 uA
+   * - 55 C
+     - 536.69 mV
+     - 588.79 mV
+     - 52.097 mV
+     - 52.097 mV
+     - 50.667 mV
+     - 0.472 uA
+   * - 85 C
+     - 489.66 mV
+     - 546.80 mV
+     - 57.143 mV
+     - 57.143 mV
+     - 55.299 mV
+     - 0.556 uA
+
+The table is taken at 1.2 V. The single side falls by 1.56 mV/K and DVBE rises by 167 uV/K, against 154 uV/K for
+VT ln 6. DVBE sits 0.8 mV to 1.8 mV above VT ln 6, from the pair's emitter and base resistance at the 2 uA
+difference of the two sides and from the ideality factor, and the excess grows with the PTAT unit current. A
+one-point trim of the converter removes the part that is proportional to absolute temperature.
+
+.. image:: vbe_temperature.png
+   :width: 80%
+
+.. image:: dvbe_temperature.png
    :width: 80%
 
 4.3 Start-up and bias loop

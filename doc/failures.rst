@@ -118,6 +118,18 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    buffer 16 leaf buffers against the constraint's fanout of 8, at both corners. A larger sink cluster did not
    change the tree. Buffers at the tree's branching points split the root, at 31 clock buffers instead of 17.
 
+3.14 First vouched cycle after a wake-up read 1.1% high
+   After reset and after test mode the sequencer restarted the rotation at the first sample edge whose closing
+   period was routed at position 0. The period that the sequencer sees a sample edge close is the first period of
+   the new cycle, so a wake-up two to three DEM periods before a sample edge made the first routed period the first
+   period of the first whole cycle. VBE1 had carried no unit while EN was low and recharged by about 0.15 pC out of
+   that cycle's single-side charge, and the cycle that DEM_OK vouched for first read +11,837 ppm at k = 1 and
+   +10,714 ppm at k = 2 against the steady cycle at slow_cold (runs WU-1 and WU-2, and run WK-1 over the EN phase).
+   The cycle after it read within 0.015 ppm, so the bias had settled. A waiting pointer now restarts only when the
+   period before the closing one was also routed at position 0, so that VBE1 has one whole DEM period to recharge
+   before the first whole cycle. A release or test exit in the last four periods of a cycle now waits one sample
+   cycle more, and the Icarus tests and logic_tb judge that wait.
+
 4 Benches
 ---------
 
@@ -175,6 +187,30 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    singular matrices at xbias.ny1, and the model's DC run at fast_hot met NaN. Mismatch samples 5 and 7 started from
    another bias point, their unit currents 130 ppm and 82 ppm above those of the default solver, which moved their
    ratios by 73 ppm and 56 ppm and their DVBE by 1.8 uV and 1.4 uV. The benches keep the default solver.
+
+4.11 Sampler instants read from a six-digit window
+   The sampler deck first echoed its window with six significant digits, so the sampling instants fell 5 ps to
+   29 ps after the corner of the switch's gate, where its feedthrough had already moved VBE1 by up to 100 uV, and
+   VBE1 read 17 uV to 74 uV low. The deck prints its window to 15 digits, and the measurement fails when no time
+   point lies within 1 ps of an instant.
+
+4.12 Idle ground switch leaked into VBE1
+   The first DVBE sampler also carried the VBE sampler's switch to ground, held open, which held VBE1 6.3 uV low at
+   tt (run SP-0). One switch now serves phase A, and its far side is chosen by a 1 Ohm or a 1e15 Ohm resistor.
+
+4.13 Power-down windows disagreed
+   With two sample periods of settling after EN fell, the drivers' share drifted by 3.5% at slow_cold and the unit
+   array's by 44% at fast_hot with the clocks running, because VCAS and the unit drains drift for hundreds of
+   microseconds. The bench now settles for ten sample periods at a 100 ns maximum step, starts running clocks one
+   sample period before its windows, and requires two windows to agree.
+
+4.14 OpenSTA read stopped clocks as running
+   With no DEMCLK transition in the activity file, OpenSTA took the defined clock's activity and gave 1.29 uA for
+   the sequencer with its clocks stopped. The stopped figure is now the report's leakage column.
+
+4.15 Wake-up probe named the wrong level
+   The wake-up deck first probed v(xdut.xcore.rst_n), but RST_N is a net of sopra_ratio, whose name is
+   v(xdut.rst_n). The run was voided by the failed probe.
 
 5 Corners and mismatch
 ----------------------
@@ -335,3 +371,15 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    transition moves against the fixed position windows, and the model bench's per-position ratios moved by up to
    8 ppm (worst position from 7 to 12, ratio_dev_pct from 0.0043% to -0.0040% at tt). The clock sources keep
    their 2 ns edges.
+
+7.13 Planted fault caught through a term the model left out
+   steer_pullup_long failed model_agreement only through the charge that the 50 ns transition window left out of
+   the model, while the same steering run held the whole period's charge (section 7.5 chose that window). The model
+   now takes each transition's charge over the whole period and follows the fault within 0.020% (run MW-3), and
+   the fault is declared against the overlap row that it breaks. The row model_settled_residue takes over the
+   check of the unit currents that the window gave.
+
+7.14 S1 drawn shorter, too weak a slip
+   The S1 switches of unit_array drawn 0.3 um and 0.13 um long in place of 0.5 um moved a unit's current through
+   S1 by 406 ppm and 572 ppm against 37 ppm as drawn (switch_match on the schematic at tt, run SW-1), too little to
+   move the model's averaged ratio past 0.1%. The planted slip draws them 0.5 um wide instead of 2 um (6,038 ppm).

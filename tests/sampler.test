@@ -210,6 +210,10 @@ test sampler-4.8 {a header without its corner fails} -body {
     sampler_study::read_runs [file join $study garbled]
 } -returnCodes error -match glob -result {*not a corner and its settings}
 
+test sampler-4.10 {a run without the switch width fails} -body {
+    sampler_study::read_runs [file join $study no_width]
+} -returnCodes error -match glob -result {*gives no switch_um}
+
 test sampler-4.9 {a folder without runs fails} -body {
     sampler_study::read_runs [file join $study none]
 } -returnCodes error -match glob -result {*holds no sampler run}

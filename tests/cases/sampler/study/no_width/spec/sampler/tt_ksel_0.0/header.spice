@@ -1,0 +1,1 @@
+* tt ksel=0.0
