@@ -497,16 +497,15 @@ one-point trim of the converter removes the part that is proportional to absolut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bias current during a 10 us supply ramp with EN tied to VDD is plotted below at slow_cold, the slowest corner
-(run DP-11, the start-up bench of ``make datasheet-plots`` rerun with CHOP tied low, extracted core with ten npn13G2
-a side). It is the sum of the emitter currents of the sensing pair, and reaches 95% of its final 3.19 uA, averaged
-over a DEM period, 15.2 us after the ramp starts. The short dips after 20 us are the DEM edges. In run DP-10 the
-bench left CHOP undriven, and the core entered the chopped phase at 45.8 us (Design failures, section 4.8).
+(run DP-12, the start-up bench of ``make datasheet-plots``, extracted core with ten npn13G2 a side). It is the sum of
+the emitter currents of the sensing pair, and reaches 95% of its final 3.19 uA, averaged over a DEM period, 15.1 us
+after the ramp starts. The short dips after 20 us are the DEM edges.
 
 .. image:: startup.png
    :width: 80%
 
-The return ratio of the PTAT loop, broken at VBP, is plotted below at slow_cold (run DP-10, extracted core). Its DC
-gain there is 52.8 dB, its unity-gain frequency 165 kHz and its phase margin 85.3 degrees.
+The return ratio of the PTAT loop, broken at VBP, is plotted below at slow_cold (run DP-12, extracted core). Its DC
+gain there is 52.8 dB, its unity-gain frequency 164 kHz and its phase margin 85.3 degrees.
 
 .. image:: loop_gain.png
    :width: 80%
@@ -517,8 +516,10 @@ gain there is 52.8 dB, its unity-gain frequency 165 kHz and its phase margin 85.
 The model ``sopra_ratio_model`` (model/sopra_ratio_model.sv, described in doc/model.rst) runs the sequencer RTL and
 takes its unit currents, output resistances, transition charges and VBE nodes from block runs at each corner. The
 model bench compares its per-position ratios with the whole core's at k = 2, with three units skewed by 0.35 mV to
-0.7 mV of threshold so that the positions differ by about 2%. Its figures at each corner are listed below (run
-MT-1 at tt and S10 at the other corners, extracted core against the model).
+0.7 mV of threshold so that the positions differ by about 2%. Each transition's charge is the steering run's bus
+charge beyond the unit currents over the whole DEM period, and the later half of each steering period, where the
+switches have settled, must carry the unit currents alone. The model's DEM-averaged ratio is held to the ratio's own
+bounds. Its figures at each corner are listed below (run MW-1, extracted core against the model).
 
 .. list-table::
    :header-rows: 1
@@ -529,36 +530,32 @@ MT-1 at tt and S10 at the other corners, extracted core against the model).
      - slow_cold
      - fast_hot
    * - ratio_dev_pct, worst position (limit 0.05%)
-     - 0.0043%
-     - 0.0063%
-     - -0.0077%
-   * - load term, model
-     - 0.044%
-     - 0.039%
-     - 0.037%
-   * - load term, transistors
-     - 0.044%
-     - 0.039%
-     - 0.037%
+     - 0.0026%
+     - 0.0042%
+     - -0.0058%
+   * - model's averaged ratio, against 6 (limits 0.1% at tt, 0.4%)
+     - -0.0036%
+     - -0.0084%
+     - -0.0202%
+   * - transistors' averaged ratio, against 6
+     - -0.0048%
+     - -0.0114%
+     - -0.0161%
    * - transition charge, largest share of a position
-     - 0.029%
-     - 0.028%
-     - 0.025%
-   * - charge after the 50 ns window, left out
-     - 0.020%
-     - 0.043%
-     - 0.008%
-   * - spread of the positions on the transistors
-     - 2.02%
-     - 2.01%
-     - 1.75%
+     - 0.044%
+     - 0.067%
+     - 0.027%
+   * - settled residue of the unit currents (limit 0.05%)
+     - 0.0073%
+     - 0.0232%
+     - 0.0049%
 
 With the units left unskewed the positions differ by 0.008% and the model agrees within 0.0054% at tt, where the
 load term falls to below 0.0001% (run MU-1, ``make model-unskewed`` on commit c51ad5c). The skewed bench therefore
 tests the unit currents and the load term that the unskewed one cannot see. The per-position ratios of the skewed
-bench at tt, k = 2, are plotted below for the model and the extracted core (run DP-10), with the difference in ppm
-on the right axis, whose range is the limit of 0.05%. The worst position differs by 0.0043%, as in MT-1, and the
-positions spread by 2.02%.
+bench at tt, k = 2, are plotted below for the model and the extracted core (run DP-12, ``make datasheet-plots``),
+with the difference in ppm on the right axis, whose range is the limit of 0.05%. The worst position differs by
+0.0026%, as in MW-1, and the positions spread by 2.01%.
 
 .. image:: model_positions.png
    :width: 80%
@@ -606,8 +603,9 @@ offset its mean, both in mK through the slope of temperature against the ideal r
 .. image:: modulator_noise.png
    :width: 70%
 
-The plot comes from run DP-10, the same bench on the model with the block runs of the extracted core at tt, which
-gives every figure of MD-1 in the tables of this section again.
+The plot comes from run DP-12, the same bench on the model with the block runs of the extracted core at tt and the
+transition charges taken over the whole period, which gives every figure of MD-1 in the tables of this section
+again (run MW-2 read the same).
 
 With whole rotations in every sample cycle the noise stays at the level of matched units, and the offset of about
 28 mK against matched units comes from the lower mean of the drawn unit currents, which moves VBE1, not from
@@ -698,8 +696,10 @@ closes the transmission gate to ATEST. The codes are listed below.
      - high
      - the test path's leakage
 
-VBE1 carries no current in test mode. Leaving test mode restarts the rotation at the first sample edge that closes
-a period routed by the pointer at position 0, so the first sample cycle after test mode is already whole.
+VBE1 carries no current in test mode. After test mode the pointer waits at position 0, and it restarts the rotation
+only at a sample edge that follows at least one whole DEM period routed at position 0. VBE1 thus recharges before
+the first whole cycle, which is already whole. An exit in the last four DEM periods of a cycle waits one sample
+cycle more.
 
 5.3 Reset and DEM_OK
 ~~~~~~~~~~~~~~~~~~~~
@@ -707,6 +707,9 @@ a period routed by the pointer at position 0, so the first sample cycle after te
 With EN low, VBP is held at VDD, the amplifier and the VCAS replica are off and the sequencer is reset with all
 seven units on VBE2. The sequencer's reset is the AND of EN and BIAS_OK, so a supply ramp with EN tied high also
 starts the sequencer from reset. It asserts at once and is released through two flip-flops on DEMCLK.
+
+After the release the pointer waits at position 0 as after test mode (section 5.2), so a release in the last four
+DEM periods of a cycle waits one sample cycle more.
 
 DEM_OK tells the modulator that the last sample cycle held exactly k whole rotations. Its behaviour in each case is
 listed below.

@@ -7,8 +7,9 @@ reading of the plan added the cases S1 to S3. A third reading, of the plan's sec
 the production screen and the sequencer's checks, given the project as built, added T1 to T5. The cases U1 to U4
 were found while the model, the k check and the flow were built, and are kept here with the others. A review of the
 finished design added V1 to V4, and a reading of the work beyond the specification added X1 to X5. The cases of the
-chopping mode (V3, V4, X1, X2, X3, X5) are covered here, and V1, V2 and X4 are not built yet. A review of the landed
-chopping mode added Y1 to Y7, which are all covered here. The table below keeps each failing case with its
+chopping mode (V3, V4, X1, X2, X3, X5) are covered here, and so are V1, V2 and X4, which the figures for the
+modulator's designer cover. A review of the landed chopping mode added Y1 to Y7, which are all covered here. The wake-up
+bench found Z1. The table below keeps each failing case with its
 severity, the fix and the test or run that covers it. The last column says whether that test or run exists in the project now.
 
 .. list-table::
@@ -214,6 +215,29 @@ severity, the fix and the test or run that covers it. The last column says wheth
        overlap_max at tt, k = 2, while model_agreement holds at 0.020% (run MW-3). s1_switch_narrow fails
        model_ratio_typical at +1.104% while model_agreement holds at -0.015% (run MW-4).
      - exists
+   * - V2
+     - medium
+     - Every bench loads VBE1 and VBE2 with a fixed 1 pF, which draws no charge, so no figure shows how the nodes
+       settle when a switched-capacitor modulator samples them. A capacitor discharged before it samples VBE1 takes
+       about 0.6 pC and leaves VBE1 tens of uV low at the end of a period at k = 2.
+     - A sampler bench of kit switches and a cap_cmim clocked at the DEM rate, on one core against an unloaded
+       twin, for a DVBE sampler and a VBE sampler. The switch is a transmission gate 0.3 um wide per pF, because
+       an on gate's leakage into VBE1 reads 10 uV at fast_hot at 4 um (run SP-1).
+     - sampler_settling holds the DVBE sampler of 1 pF at k = 1 within 1 uV at every corner (0.45 uV at fast_hot
+       and -0.06 uV at slow_cold, run SP-3). ``make sampler-study`` gives both samplers at both k and every corner
+       and the largest capacitor of each (run SP-4, datasheet section 4.6).
+     - exists
+   * - X4
+     - high
+     - A power-down row of 20 nA at tt can't be met as the logic stands. The mapped sequencer leaks about 37 nA at
+       typical by its Liberty, clocks running in reset toggle its flip-flops, and no Liberty of the kit matches the
+       project's corners.
+     - The current with EN low is first measured at every corner with the clocks stopped and running, by block,
+       with the sequencer's mapped cells in ngspice with the clocks stopped and its Liberty at typical with them
+       running. A design that gates the logic's supply and clock inputs with EN follows, with its own row.
+     - ``make power-down`` (runs PD-1 and PD-2, datasheet section 4.7). No row is written, and gating the
+       sequencer's supply is not built.
+     - exists
    * - X5
      - medium
      - Every new figure run in CI at every corner would take CI to 210 to 290 CPU minutes.
@@ -283,6 +307,18 @@ severity, the fix and the test or run that covers it. The last column says wheth
      - Each study and curve rerun on the design as it is, and the reason written beside the devices.
      - ``make sensitivity``, ``make ratio-sweep`` and ``make datasheet-plots``, with their runs in
        doc/corners.rst and doc/datasheet.rst.
+     - exists
+   * - Z1
+     - high
+     - After reset and after test mode a sample edge restarted the rotation when the period that the sequencer saw
+       it close was routed at position 0, but that period is the first of the new cycle. A wake-up two to three DEM
+       periods before a sample edge therefore opened the first whole cycle with VBE1 still low from the power-down,
+       and the cycle that DEM_OK vouched for first read +1.1% to +1.2% against the steady one at slow_cold.
+     - A waiting pointer restarts only when the period before the closing one was also routed at position 0, so
+       VBE1 has one whole DEM period to recharge. A release or test exit in the last four periods of a cycle waits
+       one sample cycle more.
+     - wakeup_ratio (7.56 ppm at slow_cold, k = 2, limit 10 ppm, run WU-3) and wakeup_dem_ok, ``make wakeup-sweep``
+       over the EN phase (run WK-2), and the Icarus logic test and logic_tb across reset release and test exit.
      - exists
 
 Departures from the plan

@@ -361,6 +361,9 @@ Everything is built from source. On a fresh machine of this kind, these commands
 | `make datasheet-plots` | generates the datasheet curves doc/*.png from the sweep and from runs it makes (needs gnuplot) |
 | `make unit-paths` | the unit array's drawn drops and the unit current spread from them at tt, slow_cold and fast_hot, outside CI (build/corners/unit_paths.log) |
 | `make wiring-study` | the pair's drawn wiring resistance against ideal wiring at slow_cold and fast_hot, for each layout tried, outside CI (build/wiring/wiring.log) |
+| `make sampler-study` | both samplers of the sampling-load bench at both k and every corner over a capacitor sweep, and the largest capacitor of each for 1 uV, outside CI (build/corners/sampler_study.log) |
+| `make power-down` | supply current with EN low at every corner, clocks stopped and running, by block, and the sequencer's share from its mapped cells and its Liberty, outside CI (build/corners/power_down.log) |
+| `make wakeup-sweep` | the wake-up bench at slow_cold over eight EN phases of one DEM period at both k, outside CI (build/corners/wakeup_sweep.log) |
 | `make step-study` | where the time points of a ratio and a dem run at slow_cold, k = 2, fall, outside CI (build/corners/step_study.log) |
 | `make cost-table SIGNOFF_RUN=DIR` | runs, time points, CPU and wall time per bench of a whole CI run's build/signoff folder |
 | `make null-compare REFERENCE=DIR CHANGE=DIR` | every figure of two whole CI runs against its floor (build/corners/null_compare.log) |
@@ -389,9 +392,10 @@ The source tree is organised as follows.
 | rtl/ | DEM sequencer, its cosimulation top and build rules |
 | model/ | real-number model of the core and its own Icarus top |
 | flow/ | the OpenROAD flow script of the sequencer |
-| bench/ | ngspice benches, the deck runner that finds devices by net, the model and modulator benches, the logic benches and the measurement scripts |
+| bench/ | ngspice benches with their Tcl measurement, the deck runner that finds devices by net, the model and modulator benches and the power-down benches |
+| svbench/ | SystemVerilog benches: logic_tb, logic_reset, the sequencer's activity for the supply and power-down figures, and the modulator |
 | tester/ | production screen and its yield script |
-| corners/ | configurations and benches of the corner studies, the screen yield, the pair sizing study, the DVBE null check, the wiring studies of the pair (with the pair as drawn before its feed and sense split) and of the unit array, and the step study, cost table and whole-run null comparison, outside CI |
+| corners/ | configurations and benches of the corner studies, the screen yield, the pair sizing study, the DVBE null check, the wiring studies of the pair (with the pair as drawn before its feed and sense split) and of the unit array, the sampler study, the power-down table and the wake-up sweep, and the step study, cost table and whole-run null comparison, outside CI |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| tests/ | own tests, their inputs and the fixed reference deck of the cost quotient in tests/cases, and the planted faults in tests/faults |
+| tests/ | own tests, their inputs and the fixed reference deck of the cost quotient in tests/cases, the sequencer's Icarus test in tests/logic, and the planted faults in tests/faults |
 | doc/ | datasheet with its curves and plot script, model, design review, design failures, corner studies and the layout pictures |
