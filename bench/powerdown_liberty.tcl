@@ -34,7 +34,7 @@ set k 2
 if {[catch {
     # Activity in reset
     set vvp [file join $folder powerdown_logic.vvp]
-    exec iverilog -g2012 -gno-specify -o $vvp [file join $root bench powerdown_logic_tb.sv] $gates \
+    exec iverilog -g2012 -gno-specify -o $vvp [file join $root svbench powerdown_logic_tb.sv] $gates \
         [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v] 2>@1
     foreach clocks {0 1} {
         set vcd [file join $folder powerdown_clocks$clocks.vcd]

@@ -798,4 +798,32 @@ UP-11      the deck of UP-9 at tt rerun by hand with reltol 1e-6, vntol 1e-9 and
 UP-12      ``make unit-paths`` on the kept drawing, with the channels left out by layout/wiring.py
 UP-DEM     ``signoff sim signoff/sopra_ratio.toml dem --corner fast_hot --samples 0 --at temp=0 --at ksel=1``,
            extracted core with the kept drawing, beside UP-9
+TS-11      ``make ratio-sweep STUDY_JOBS=2`` with the VBE figures, extracted core. The sweep's configuration includes
+           the main one, so each of its twelve corners also ran once at 0 C for the cold-fast rows' setting, 24 runs
+DP-12      ``make datasheet-plots`` after TS-11, with the model's whole-period transition charges
+MW-1       ``signoff sim signoff/sopra_ratio.toml model --corner CORNER --samples 0`` at tt, slow_cold and
+           fast_hot, one at a time, with the whole-period transition charges
+MW-2       ``signoff sim signoff/sopra_ratio.toml modulator --corner tt`` with the same model
+MW-3       ``signoff sim signoff/sopra_ratio.toml dem`` at tt (k = 2) and at fast_hot with ``--at temp=0 --at
+           ksel=1``, and the model bench at tt, on a copy with tests/faults/steer_pullup_long.patch applied
+MW-4       the model bench at tt on a copy with tests/faults/s1_switch_narrow.patch applied, and signoff's own fault
+           check on a copy that lists that fault alone
+SW-1       switch_match on the schematic at tt with the S1 switches 0.3 um and 0.13 um long, 0.5 um wide and 2 um long,
+           and the sampler's transmission gate in DC operating points at each corner
+DF-1       ``signoff sim signoff/sopra_ratio.toml dem --corner fast_hot --samples 0 --at ksel=1 --at temp=0`` on a
+           copy with tests/faults/driver_strengths_swapped.patch applied
+SP-1       ``signoff sim signoff/sopra_ratio.toml sampler --corner CORNER --samples 0 --at ksel=0`` at tt,
+           slow_cold and fast_hot with 4 um switches, and at tt with ``--at sampler_on=0``
+SP-2       ``signoff sim corners/sampler.toml sampler`` over the capacitor lists of ``make sampler-study``, with
+           4 um switches, 31 runs
+SP-3       as SP-1 at fast_hot with ``--at switch_w=0.3e-6,0.5e-6`` and at slow_cold with 0.3 um
+SP-4       ``make sampler-study SAMPLER_JOBS=6``, with the switch 0.3 um wide per pF
+PD-1       ``make power-down`` before the sequencer's restart change
+PD-2       the logic and Liberty steps of ``make power-down`` rerun after the restart change, with the core step of
+           PD-1, through corners/power_down.tcl
+WU-1, 2    ``signoff sim signoff/sopra_ratio.toml wakeup --corner slow_cold --samples 0 --at ksel=K``, k = 1 and 2,
+           before the restart change, EN rising 2.7 DEM periods before the sample edge
+WK-1       ``make wakeup-sweep`` before the restart change, with one cycle fewer in each run
+WU-3       as WU-1 with ``--at ksel=0,1 -j 2`` after the restart change, EN rising 3.25 DEM periods before the edge
+WK-2       ``make wakeup-sweep POWER_JOBS=2`` after the restart change
 =========  =========================================================================================================
