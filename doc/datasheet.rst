@@ -641,6 +641,85 @@ What chopping leaves is the common area error of both sides, which moves VBE1 (2
 one-point trim, and the unit term of k = 1. Averaging two conversions also leaves a term in the square of
 ln(Is1/Is2), which is small for ten devices a side.
 
+4.7 Power-down current
+~~~~~~~~~~~~~~~~~~~~~~
+
+With EN low the supply current is leakage, plus the activity of the input buffers and of the sequencer's clock pins
+while DEMCLK and SCLK run. The table below gives it at each corner with both clocks stopped and running at k = 2, by
+block (run PD-2, ``make power-down``, extracted core). Each figure is the mean over one sample period, ten sample
+periods after EN falls in a transient that starts enabled, and the period before it agrees within 0.4%. The
+sequencer's share comes from its mapped kit cells in ngspice, which hold it in reset with the clocks stopped. The
+kit gives Liberty only at typical (1.2 V, 25 C), so a running clock adds the activity of the sequencer in reset
+from the typical Liberty, 1.287 uA, to the corner's leakage in every column. The core's share of PD-2 is that of
+PD-1, which ran before the sequencer gained the flip-flop of its restart rule (section 5.2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Share (nA)
+     - tt stopped
+     - tt running
+     - slow_cold stopped
+     - slow_cold running
+     - fast_hot stopped
+     - fast_hot running
+   * - ptat_bias
+     - 11.44
+     - 11.44
+     - 1.38
+     - 1.38
+     - 104.1
+     - 104.1
+   * - startup, unit_array, test_mux
+     - 0.01
+     - 0.01
+     - 0.00
+     - 0.00
+     - 1.68
+     - 1.68
+   * - steer drivers
+     - 1.16
+     - 1.16
+     - 0.20
+     - 0.20
+     - 18.8
+     - 18.8
+   * - kit cells of sopra_core
+     - 1.75
+     - 8.74
+     - 0.13
+     - 3.77
+     - 81.2
+     - 102.0
+   * - kit buffers of steer_bank
+     - 1.92
+     - 1.92
+     - 0.11
+     - 0.11
+     - 119.0
+     - 119.0
+   * - sequencer
+     - 38.5
+     - 1325
+     - 2.84
+     - 1290
+     - 1973
+     - 3259
+   * - total
+     - 54.8
+     - 1349
+     - 4.65
+     - 1295
+     - 2297
+     - 3605
+
+The sequencer draws most of the current at every corner: 70%, 61% and 86% of the total with the clocks stopped, and
+90% to 99% with them running, when the clock pins of its 69 flip-flops draw about 1.29 uA. Its 38.5 nA at tt in
+ngspice agree with 38.8 nA of leakage in the typical Liberty. npn_pair has no VDD pin. Among the analog blocks the
+largest share is the gate leakage of the start-up's re-arm sink in ptat_bias, whose gate sits at VDD with EN low
+(10.8 nA at tt and 89 nA at fast_hot). The sequencer's supply and clock inputs are not gated by EN.
+
 5 Modes
 -------
 

@@ -62,12 +62,12 @@ test wakeup-2.2 {DEM_OK falling a DEM period late misses its fall at once} -body
     dict get [run_case slow_fall ok_fall 20.85e-6] dem_ok_errors
 } -result 1
 
-test wakeup-2.3 {a release 0.1 us after a DEMCLK edge moves the first whole cycle on} -body {
-    dict get [run_case late release 22.6e-6] dem_ok_errors
+test wakeup-2.3 {a release that leaves no whole period at position 0 moves the first whole cycle on} -body {
+    dict get [run_case late release 21.6e-6] dem_ok_errors
 } -result 1
 
 test wakeup-2.4 {a release within the guard of an edge accepts either start} -body {
-    dict get [run_case close release 22.503e-6] dem_ok_errors
+    dict get [run_case close release 21.503e-6] dem_ok_errors
 } -result 0
 
 test wakeup-2.5 {DEM_OK rising a cycle late vouches for nothing in the run} -body {

@@ -117,8 +117,9 @@ proc wakeup::whole_starts {timing release edges} {
     foreach first $candidates {
         set routed [expr {$tclock + ($first + $release_edges - 1) * $tdem}]
         set start {}
+        # The waiting pointer restarts only after a whole period at position 0
         foreach edge $edges {
-            if {$edge >= $routed - 0.25 * $tdem} {
+            if {$edge >= $routed + 0.75 * $tdem} {
                 set start $edge
                 break
             }
