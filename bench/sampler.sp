@@ -88,6 +88,11 @@ XSB     vbe1_load  top  phb  phbb  vdd 0  sampler_switch
 * Bottom plate held at ground, as on a virtual ground
 XCS     top 0 cap_cmim w={cs_side} l={cs_side}
 
+* Both switches are open at the operating point, and with 0.3 um gates the
+* floating plate stopped it at tt. 1 TOhm gives it a DC path and draws
+* about 0.6 pA from the node that it samples, some 0.05 uV at fast_hot.
+RTOP    top 0 1e12
+
 * ----------------------------------------------------------------------------
 * Cores
 * ----------------------------------------------------------------------------
