@@ -720,6 +720,42 @@ ngspice agree with 38.8 nA of leakage in the typical Liberty. npn_pair has no VD
 largest share is the gate leakage of the start-up's re-arm sink in ptat_bias, whose gate sits at VDD with EN low
 (10.8 nA at tt and 89 nA at fast_hot). The sequencer's supply and clock inputs are not gated by EN.
 
+4.8 Wake-up
+~~~~~~~~~~~
+
+After EN rises the bias starts, BIAS_OK releases the sequencer's reset about 0.21 us later at slow_cold, and the
+pointer routes its first period at position 0 on the third DEMCLK rising edge after that. It restarts the rotation
+only at a sample edge that follows at least one whole DEM period at position 0, so VBE1, which carried no unit while
+EN was low, has recharged before the first whole cycle. The wake-up bench holds EN low for 3 us in a steady run at
+slow_cold, the corner where the start-up is slowest, and compares each whole cycle after it with the steady cycle
+before the drop. Its figures are listed below (run WK-2, ``make wakeup-sweep`` over eight phases of EN across one
+DEM period, extracted core). The lead is the time from EN's rise to the next sample edge in DEM periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Lead of EN's rise
+     - First vouched cycle, k = 1
+     - First vouched cycle, k = 2
+   * - 2.56 to 2.94 DEM periods
+     - -0.43 ppm, one cycle of waiting
+     - -0.85 ppm to -0.86 ppm, one cycle of waiting
+   * - 3.06 DEM periods
+     - +0.71 ppm
+     - -0.85 ppm, one cycle of waiting
+   * - 3.19 to 3.44 DEM periods
+     - +0.07 ppm to +0.45 ppm
+     - +6.9 ppm to +7.7 ppm
+
+DEM_OK read one and a half DEM periods after every sample edge and at once after EN falls matched the reset row of
+the table in section 5.3 in all 16 runs. The first vouched cycle is worst where one DEM period at position 0 is all
+that comes before it, and at k = 2 that period is 2.18 us long. The bias current of that cycle is then still 76 ppm
+to 96 ppm above its steady value, which sets the 7.7 ppm. The CI row wakeup_ratio holds this case at k = 2 (lead of
+3.25 DEM periods, 7.56 ppm in run WU-3, limit 10 ppm). Before the restart rule was changed, a wake-up two to three
+DEM periods before a sample edge opened the first whole cycle with VBE1 still low, and that cycle read +1.1% to
++1.2% (runs WU-1, WU-2 and WK-1, Design failures, section 3.14).
+
 5 Modes
 -------
 
