@@ -296,7 +296,8 @@ wakeup-sweep: all
 # ----------------------------------------------------------------------------
 
 # Both samplers at both k, tt, slow_cold and fast_hot, over capacitors that
-# bracket 1 uV, and the largest capacitor of each for that error
+# bracket 1 uV, and the largest capacitor of each for that error. The four
+# sweeps run side by side, SAMPLER_JOBS runs each.
 SAMPLER_DVBE_K1_CS := 1,2,4,8
 SAMPLER_DVBE_K2_CS := 1,2,4
 SAMPLER_VBE_K1_CS  := 0.5,1,2
@@ -308,9 +309,10 @@ SAMPLER_SIM        := signoff sim corners/sampler.toml sampler --corner tt,slow_
 
 sampler-study: all
 	@mkdir -p build/corners/sampler
-	$(SAMPLER_SIM) --at ksel=0 --at vbe_sampler=0 --at cs_pf=$(SAMPLER_DVBE_K1_CS) --out build/corners/sampler/dvbe_k1; \
-	$(SAMPLER_SIM) --at ksel=1 --at vbe_sampler=0 --at cs_pf=$(SAMPLER_DVBE_K2_CS) --out build/corners/sampler/dvbe_k2; \
-	$(SAMPLER_SIM) --at ksel=0 --at vbe_sampler=1 --at cs_pf=$(SAMPLER_VBE_K1_CS) --out build/corners/sampler/vbe_k1; \
-	$(SAMPLER_SIM) --at ksel=1 --at vbe_sampler=1 --at cs_pf=$(SAMPLER_VBE_K2_CS) --out build/corners/sampler/vbe_k2; \
+	$(SAMPLER_SIM) --at ksel=0 --at vbe_sampler=0 --at cs_pf=$(SAMPLER_DVBE_K1_CS) --out build/corners/sampler/dvbe_k1 & \
+	$(SAMPLER_SIM) --at ksel=1 --at vbe_sampler=0 --at cs_pf=$(SAMPLER_DVBE_K2_CS) --out build/corners/sampler/dvbe_k2 & \
+	$(SAMPLER_SIM) --at ksel=0 --at vbe_sampler=1 --at cs_pf=$(SAMPLER_VBE_K1_CS) --out build/corners/sampler/vbe_k1 & \
+	$(SAMPLER_SIM) --at ksel=1 --at vbe_sampler=1 --at cs_pf=$(SAMPLER_VBE_K2_CS) --out build/corners/sampler/vbe_k2 & \
+	wait; \
 	tclsh corners/sampler_study.tcl build/corners/sampler_study.log build/corners/sampler/dvbe_k1 \
 	    build/corners/sampler/dvbe_k2 build/corners/sampler/vbe_k1 build/corners/sampler/vbe_k2

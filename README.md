@@ -67,9 +67,8 @@ a sample cycle, and at the third otherwise, while the routing holds with one uni
 
 ## 3 Results
 
-The figures come from run G-3, `time bash .ci/run` on a fresh clone of main (commit e3ff854) on 2026-12-22 with
-CI=true and an empty HOME, whose `signoff run` of each configuration ended with SIGNOFF PASS. Runs G-1 and G-2
-printed the same figure for every row. In the main configuration the drawn
+The figures come from run G-4, `time bash .ci/run` on a fresh clone of main (commit a113823) on 2026-12-22 with
+CI=true and an empty HOME, whose `signoff run` of each configuration ended with SIGNOFF PASS. In the main configuration the drawn
 cells unit_array and npn_pair are simulated from their extracted layout (capacitance only) and the other leaves from
 their schematics, with wire loads, so the source column reads "extracted core". The worst figure over the corners
 and both settings of KSEL is given, with where it occurred. doc/datasheet.rst holds the same figures with the
@@ -86,19 +85,25 @@ curves.
 | test_leakage | within 0.02% | 0.000036% | fast_hot | extracted core |
 | startup | at most 50 us | 15.1 us | slow_cold | extracted core |
 | bias_stability | at least 45 deg | 85.3 deg | slow_cold | extracted core |
-| supply_current | at most 8 uA | 6.50 uA | tt, k = 2 | extracted core and gate activity |
-| model_agreement | within 0.05% | -0.0068% | fast_hot | model against extracted core |
+| supply_current | at most 8 uA | 6.53 uA | tt, k = 2 | extracted core and gate activity |
+| model_agreement | within 0.05% | -0.0058% | fast_hot | model against extracted core |
 | modulator_noise (stretch) | at most 1 dB | -0.18 dB | tt | model |
 | logic_bench | 0 failures | 0 (668 checks) | Icarus | RTL and model |
 | logic_reset | 0 unknown | 0 | Icarus | RTL |
 | flow_violations | 0 | 0 | routed sequencer | OpenROAD flow |
 | flow_setup_slack | at least 0 ns | 19.63 ns | slow Liberty, 5% derate | routed sequencer |
-| flow_hold_slack | at least 0 ns | 0.14 ns | fast Liberty, 5% derate | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.15 ns | fast Liberty, 5% derate | routed sequencer |
 
 The project's own rows of the main configuration are listed below, from the same run and source.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
+| sampler_settling | within 1 uV | 0.42 uV | fast_hot, k = 1 |
+| wakeup_ratio | within 10 ppm | 7.56 ppm | slow_cold, k = 2 |
+| wakeup_dem_ok | 0 errors | 0 | slow_cold, k = 2 |
+| model_ratio_typical | within 0.1% | -0.0036% | tt, k = 2 (model) |
+| model_ratio_corners | within 0.4% | -0.0202% | fast_hot, k = 2 (model) |
+| model_settled_residue | at most 0.05% | 0.0232% | slow_cold (model against steering run) |
 | overlap_min | at least 1 ns | 3.00 ns | fast_hot, k = 1 |
 | overlap_max | at most 5 ns | 3.69 ns | slow_cold, k = 2 |
 | switch_current_dip | at least 50% | 67.7% | tt, k = 1 |
@@ -134,11 +139,21 @@ judge the chopped to straight edge of the dem run, and the chop_entry rows the s
 nominal ratio run, where five units move from VBE2 to VBE1. Both hold at every corner and at function_cold_fast's
 crossed corner (ff, 1.32 V, 0 C, rhigh at wcs), where the unit current is least and the overlaps are shortest.
 
-The four planted faults are caught in run G-3. driver_strengths_swapped
-(steer_driver with its pull-up and pull-down strengths exchanged) gives 56 errors on function_typical,
-steer_pullup_long (the driver's pull-up drawn 10 um long) moves model_agreement to 0.070% to 0.093% at the three
-corners, dem_ok_late_clear (DEM_OK cleared one DEM period late on a stopped SCLK) gives 8 failures on logic_bench,
-and unit_finger_swap in `signoff/core.toml` moves a unit's centroid by 4.95 um.
+The planted faults are caught in run G-4. driver_strengths_swapped (steer_driver with its pull-up and pull-down
+strengths exchanged) gives 56 errors on function_cold_fast, the one-run function row. steer_pullup_long (the
+driver's pull-up drawn 10 um long) stretches the overlap at the chopped to straight edge to 9.51 ns on
+chop_edge_overlap_max_cold_fast, the one-run row of the overlap that its slow release breaks (24.4 ns on overlap_max
+at tt, k = 2, in run MW-3), while the model, which takes each transition's charge over the whole period, follows it
+within 0.020%. s1_switch_narrow (the S1 switches of unit_array drawn 0.5 um wide instead of 2 um, in the schematic
+and the layout) moves the model's own averaged ratio to +1.104% on model_ratio_typical, while model_agreement holds
+(-0.015% in run MW-4). dem_ok_late_clear (DEM_OK cleared one DEM period late on a stopped SCLK) gives 8 failures on
+logic_bench, and unit_finger_swap in `signoff/core.toml` moves a unit's centroid by 4.95 um.
+
+The sampler bench loads VBE1 and VBE2 with a switched-capacitor sampler on one core against an unloaded twin on one
+time grid, the wake-up bench drops EN for 3 us in a steady run at slow_cold, and `make power-down` gives the supply
+current with EN low. Their figures are in doc/datasheet.rst, sections 4.6 to 4.8. After a wake-up the sequencer
+restarts the rotation only after a whole DEM period at position 0, so that VBE1 has recharged before the first
+whole cycle (doc/design_review.rst, Z1).
 
 The chopping mode swaps the roles of the two sides for whole sample cycles (doc/datasheet.rst, section 5.4). The
 ratio bench judges a straight cycle, a phase-change cycle and a chopped cycle that follows it, and reads VBE1 and
@@ -165,13 +180,14 @@ The real-number model (model/sopra_ratio_model.sv, doc/model.rst) runs the seque
 currents, output resistances, transition charges and VBE nodes from block runs at each corner. Its pair swaps its
 roles with the phase, with the chopped transition charges from a chopped steering run. With three units skewed by
 0.35 mV to 0.7 mV of threshold, so that the positions differ by 2%, its per-position ratios agree with the whole
-core's within 0.0043% at tt (run MT-1), 0.0063% at slow_cold and -0.0077% at fast_hot (S10, k = 2). The
+core's within 0.0026% at tt, 0.0042% at slow_cold and -0.0058% at fast_hot (run MW-1, k = 2), with each
+transition's charge taken over the whole DEM period of the steering run. The
 modulator bench (run MD-1) gives 9.8 mK rms of conversion noise with matched units, 9.6 mK with 1%
 mismatch and whole rotations, 19.5 (offset -1.43 K) mK with DEM off and 59.7 mK with a conventional DEM that moves one
 position per sample cycle. With the pair's saturation currents drawn from the kit's area sigma, system-level
 chopping (two half conversions with CHOP toggled, averaged) moves the offset from -262 mK to -47 mK, with 11.2 mK of noise either way, for one draw of ten devices a side. What chopping leaves is the common area error of both sides, which moves VBE1, and the unit term of k = 1, both for the one-point trim.
-The sequencer's bench logic_tb runs 668 checks on the RTL and the model together, 502 of its cycles chopped. The
-routed sequencer has 357 cells (68 flip-flops), with 999 ns of recovery slack at the slow corner and 0.20 ns of
+The sequencer's bench logic_tb runs 668 checks on the RTL and the model together, 499 of its cycles chopped. The
+routed sequencer has 361 cells (69 flip-flops), with 999 ns of recovery slack at the slow corner and 0.20 ns of
 removal slack at the fast corner on the synchronised reset. The setup figure is the 20 ns bound that the
 constraints put on the asynchronous inputs into their first synchroniser stages.
 
@@ -181,7 +197,8 @@ below 50%. function_cold_fast keeps the crossed corner ff, 1.32 V, 0 C with high
 current is least and the first circuit floated at every transition (doc/corners.rst, section 2.3).
 
 The supply figure is the core's mean VDD current from the transistor-level transient (4.87 uA at k = 2), with the
-sequencer in cosimulation, plus the sequencer's own current (1.63 uA at k = 2 with the k check and CHOP). That part comes
+sequencer in cosimulation, plus the sequencer's own current (1.66 uA at k = 2 with the k check, CHOP and the
+restart rule). That part comes
 from another simulation: the Yosys-mapped sg13g2_stdcell netlist runs in Icarus over the same two cycles, and
 OpenSTA's report_power turns its activity into power with the typical Liberty. The transistor-level gate netlist
 could not be used, because the kit's flip-flops stop ngspice at clock edges (see doc/failures.rst).
@@ -307,6 +324,15 @@ together, so each took about twice the wall time that it takes alone. Run N-2, t
 took 30.9 minutes and 192 CPU minutes, which two cores would need about 96 minutes of wall time to run, under the
 landing's limit of 120 minutes with little to spare.
 
+Run G-4, `time bash .ci/run` on a fresh clone of a113823 with CI=true and an empty HOME, alone on the host, adds the
+sampler, wake-up and model rows and aims the planted faults at one-run rows. It ended with SIGNOFF PASS for both
+configurations after 31.6 minutes of wall time, with 11,308 CPU s (188.5 min) between the two reference runs,
+193 CPU minutes for the whole `.ci/run` under `time` (user 191.7 min, system 1.2 min), a reference median of
+16.13 s and a quotient of 701 (82% of B-2's). The CPU time is within the 200 minutes that two cores finish in about
+97 minutes, within the landing's 120. The wall time is 1.6 minutes over the 30-minute aim: the spec rows end when the
+leakage run, started 17 minutes in behind the locked rows before it, ends after 25.4 minutes, and the planted faults
+take another 3.9 minutes. Both the quotient and the wall time stay open in signoff/pending.
+
 The quotient's aim was at most 70% of today's, and it stands open in signoff/pending. A ratio deck spends 88% of its
 transient time evaluating devices, and its points sit where the circuit switches, so the numerics that the null check
 allows can only trim the simulated time outside the judged cycles. The settling cycle before the first judged one is
@@ -314,29 +340,32 @@ one rotation instead of a whole sample cycle, which at k = 2 is half of it, and 
 closes its last judged cycle. A longer maximum step, faster clock edges and the KLU solver each moved figures past the
 null check's floors or stopped operating points, and were dropped.
 
-The time of each bench in run G-1, from `make cost-table`, is listed below. CPU is the user and system time of every
+The time of each bench in run G-4, from `make cost-table`, is listed below. CPU is the user and system time of every
 ngspice run that bench/run_deck.tcl timed, points are the transient time points that ngspice printed, and the wall
 time, the first to the last file of each run folder summed, is given for information. The supply bench is a plain
 deck that signoff runs, and Icarus, OpenROAD and Tcl are not timed, so their wall time stands in.
 
 | Bench | Runs | Time points | CPU | Wall |
 |---|---|---|---|---|
-| atest | 3 | 36,237 | 7.8 min | 7.8 min |
-| dem | 7 | 131,464 | 28.7 min | 29.2 min |
+| atest | 3 | 36,237 | 6.8 min | 6.8 min |
+| dem | 7 | 131,464 | 22.8 min | 23.2 min |
 | fault dem_ok_late_clear (logic_tb) | 1 | 0 | not timed | 0.1 min |
-| fault driver_strengths_swapped (dem) | 2 | 37,102 | 7.9 min | 8.1 min |
-| fault steer_pullup_long (model) | 3 | 34,958 | 9.1 min | 9.2 min |
-| leakage | 1 | 10,940 | 10.1 min | 10.2 min |
-| logic_flow | 1 | 0 | not timed | 2.7 min |
+| fault driver_strengths_swapped (dem) | 1 | 22,055 | 3.6 min | 3.6 min |
+| fault s1_switch_narrow (model) | 1 | 11,236 | 2.1 min | 2.1 min |
+| fault steer_pullup_long (dem) | 1 | 23,218 | 3.7 min | 3.8 min |
+| leakage | 1 | 10,940 | 8.3 min | 8.3 min |
+| logic_flow | 1 | 0 | not timed | 2.4 min |
 | logic_reset | 1 | 0 | not timed | 0.0 min |
 | logic_tb | 1 | 0 | not timed | 0.1 min |
 | loop | 3 | 0 | 0.1 min | 0.1 min |
-| model | 3 | 32,796 | 10.0 min | 10.2 min |
-| modulator | 1 | 5,354 | 1.7 min | 2.2 min |
-| ratio | 37 | 506,790 | 119.8 min | 120.9 min |
-| startup | 3 | 24,186 | 5.5 min | 5.5 min |
-| supply | 2 | 24,376 | not timed | 5.8 min |
-| total | | 844,203 | 200.7 min | 212.4 min |
+| model | 3 | 32,796 | 7.9 min | 8.1 min |
+| modulator | 1 | 5,354 | 1.4 min | 1.8 min |
+| ratio | 37 | 506,790 | 103.8 min | 124.0 min |
+| sampler | 3 | 27,468 | 9.5 min | 9.6 min |
+| startup | 3 | 21,839 | 4.3 min | 4.3 min |
+| supply | 2 | 24,376 | not timed | 4.9 min |
+| wakeup | 1 | 18,268 | 2.9 min | 2.9 min |
+| total | | 872,041 | 177.1 min | 206.0 min |
 
 ## 7 Set-up and use
 
@@ -376,7 +405,7 @@ and prints the cost quotient.
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
 `signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Both
-configurations read SIGNOFF PASS in run G-3. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
+configurations read SIGNOFF PASS in run G-4. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
 KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
 tclsh with tcltest, a Python with the klayout module and NumPy (`$PYTHON_EXE`, else python3) for the layout checks and the wiring mesh, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet plots need gnuplot, outside CI.
 
