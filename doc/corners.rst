@@ -769,6 +769,7 @@ F-2        as N-1, on a fresh clone of 545b76d, alone
 G-1        ``time bash .ci/run`` on a fresh clone of c693421 with CI=true and an empty HOME, alone
 G-2        as G-1, on a fresh clone of e9daf06
 G-3        as G-1, on a fresh clone of e3ff854
+G-4        as G-1, on a fresh clone of a113823
 SS-1       corners/step_study.tcl on ratio.dat and dem.dat of the nominal runs at slow_cold, k = 2, and of sample 1,
            all of B-1 (``make step-study`` runs the same benches anew)
 MS-1       the deck of sample 1 of B-1 rerun by hand with each change of section 4.3, three or four at once beside
@@ -817,7 +818,9 @@ SP-1       ``signoff sim signoff/sopra_ratio.toml sampler --corner CORNER --samp
 SP-2       ``signoff sim corners/sampler.toml sampler`` over the capacitor lists of ``make sampler-study``, with
            4 um switches, 31 runs
 SP-3       as SP-1 at fast_hot with ``--at switch_w=0.3e-6,0.5e-6`` and at slow_cold with 0.3 um
-SP-4       ``make sampler-study SAMPLER_JOBS=6``, with the switch 0.3 um wide per pF
+SP-4       ``make sampler-study SAMPLER_JOBS=2``, the four sweeps side by side, with the switch 0.3 um wide per pF
+           and the capacitor's 1 TOhm path to ground. A first try without that path stopped at the operating
+           point in five DVBE runs at tt
 PD-1       ``make power-down`` before the sequencer's restart change
 PD-2       the logic and Liberty steps of ``make power-down`` rerun after the restart change, with the core step of
            PD-1, through corners/power_down.tcl

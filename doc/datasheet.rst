@@ -201,8 +201,8 @@ The corners are listed below.
 The rows of the specification are listed below with the worst figure over the three corners and both settings of
 KSEL, where each occurred, and its source. "Extracted core" means that unit_array and npn_pair are simulated from
 their extracted layout (capacitance only) and the other leaves from their schematics with wire loads, with the
-sequencer in cosimulation. The figures come from run G-3, a whole CI run on a fresh clone of commit e3ff854
-(README, section 6), and runs G-1 and G-2 printed the same. The specification's ratio rows judge the straight phase.
+sequencer in cosimulation. The figures come from run G-4, a whole CI run on a fresh clone of commit a113823
+(README, section 6). The specification's ratio rows judge the straight phase.
 
 .. list-table::
    :header-rows: 1
@@ -260,12 +260,12 @@ sequencer in cosimulation. The figures come from run G-3, a whole CI run on a fr
      - extracted core
    * - supply_current, test mode off
      - at most 8 uA
-     - 6.50 uA
+     - 6.53 uA
      - tt, k = 2
      - extracted core and gate activity
    * - model_agreement, per-position ratio
      - within 0.05%
-     - -0.0068%
+     - -0.0058%
      - fast_hot
      - model and extracted core
    * - modulator_noise (stretch), against matched units
@@ -295,7 +295,7 @@ sequencer in cosimulation. The figures come from run G-3, a whole CI run on a fr
      - routed layout
    * - flow_hold_slack, 5% derate
      - at least 0 ns
-     - 0.14 ns
+     - 0.15 ns
      - fast Liberty
      - routed layout
 
@@ -309,6 +309,30 @@ The project's own rows are listed below, from the same run on the extracted core
      - Limit
      - Worst figure
      - Where
+   * - sampler_settling, DVBE sampler of 1 pF (section 4.6)
+     - within 1 uV
+     - 0.42 uV
+     - fast_hot, k = 1
+   * - wakeup_ratio, first vouched cycle after a wake-up (section 4.8)
+     - within 10 ppm
+     - 7.56 ppm
+     - slow_cold, k = 2
+   * - wakeup_dem_ok, DEM_OK around a wake-up
+     - 0 errors
+     - 0
+     - slow_cold, k = 2
+   * - model_ratio_typical, model's averaged ratio
+     - within 0.1%
+     - -0.0036%
+     - tt, k = 2
+   * - model_ratio_corners, model's averaged ratio
+     - within 0.4%
+     - -0.0202%
+     - fast_hot, k = 2
+   * - model_settled_residue (section 4.4)
+     - at most 0.05%
+     - 0.0232%
+     - slow_cold
    * - overlap_min
      - at least 1 ns
      - 3.00 ns
@@ -979,15 +1003,15 @@ sequencer's routed layout.
    * - worst setup slack, 5% derate
      - at least 0 ns
      - 19.63 ns
-     - slow Liberty, routed layout, S10
+     - slow Liberty, routed layout, G-4
    * - worst hold slack, 5% derate
      - at least 0 ns
-     - 0.14 ns
-     - fast Liberty, routed layout, S10
+     - 0.15 ns
+     - fast Liberty, routed layout, G-4
    * - recovery and removal on the synchronised reset
      - at least 0 ns
      - 999 ns and 0.20 ns
-     - slow and fast Liberty, routed layout, S10
+     - slow and fast Liberty, routed layout, G-4
 
 At a phase change five units change side at once, against two at an ordinary DEM edge, and their falling gates
 step VCAS further, so the lowest switch current there is about 5% of the unit current below the ordinary edges'.
