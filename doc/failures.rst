@@ -212,6 +212,19 @@ simulations, section 6 in the kit's DRC, LVS and extraction of the drawn core.
    The wake-up deck first probed v(xdut.xcore.rst_n), but RST_N is a net of sopra_ratio, whose name is
    v(xdut.rst_n). The run was voided by the failed probe.
 
+4.16 Sampler's plate stopped the operating point
+   With both switches open at the start, the sampler capacitor's top plate had only the leakage of two 0.3 um
+   gates to the rest of the circuit, and the operating point failed at tt in five DVBE runs of the first sampler
+   study (gmin and source stepping both failed, the last trouble reported at the bias's npn13G2). The 4 um gates of
+   run SP-1 had leaked enough to hide it. A 1 TOhm resistor from the plate to ground gives it a DC path and draws
+   about 0.6 pA from the sampled node, some 0.05 uV at fast_hot.
+
+4.17 Sampler row missed at fast_hot through the switch's own leakage
+   With 4 um transmission gates the DVBE sampler read +9.99 uV at fast_hot against the row's 1 uV (run SP-1). An
+   on gate puts 0.11 nA into VBE1 there, mostly the NMOS gate current, and VBE1's VT/I of about 88 kOhm turns each
+   11 pA into 1 uV. The gate is drawn 0.3 um wide per pF, which reads 0.45 uV at fast_hot and still settles 1 pF
+   at slow_cold (run SP-3).
+
 5 Corners and mismatch
 ----------------------
 
