@@ -176,7 +176,7 @@ proc sampler_study::report {runs} {
             [dict get $run settling_error_uv] [dict get $run cpu_s] [dict get $run points]]
         set cpu [expr {$cpu + [dict get $run cpu_s]}]
         if {[dict get $run sampler_on]} {
-            dict lappend sweeps [list $kind $k [dict get $run corner] [dict get $run switch_w]] \
+            dict lappend sweeps [list $kind $k [dict get $run corner]] \
                 [list [dict get $run cs_pf] [dict get $run settling_error_uv]]
         }
     }
@@ -184,14 +184,14 @@ proc sampler_study::report {runs} {
     lappend lines ""
     lappend lines "Largest capacitor for a settling error of 1 uV"
     lappend lines ""
-    lappend lines [format "%-5s %2s %-10s %6s  %s" kind k corner W/um "largest Cs"]
+    lappend lines [format "%-5s %2s %-10s  %s" kind k corner "largest Cs"]
     dict for {group points} $sweeps {
-        lassign $group kind k corner width
+        lassign $group kind k corner
         if {[llength $points] < 2} {
-            lappend lines [format "%-5s %2d %-10s %6.2f  one capacitor only" $kind $k $corner [expr {1e6 * $width}]]
+            lappend lines [format "%-5s %2d %-10s  one capacitor only" $kind $k $corner]
             continue
         }
-        lappend lines [format "%-5s %2d %-10s %6.2f  %s" $kind $k $corner [expr {1e6 * $width}] [describe [crossing $points]]]
+        lappend lines [format "%-5s %2d %-10s  %s" $kind $k $corner [describe [crossing $points]]]
     }
     return [join $lines \n]
 }

@@ -665,6 +665,91 @@ What chopping leaves is the common area error of both sides, which moves VBE1 (2
 one-point trim, and the unit term of k = 1. Averaging two conversions also leaves a term in the square of
 ln(Is1/Is2), which is small for ten devices a side.
 
+4.6 Sampling load
+~~~~~~~~~~~~~~~~~
+
+The modulator samples VBE1 and VBE2 with switched capacitors, which draw charge at every sample. The sampler bench
+runs two cores on one sequencer and one time grid. The taps of one carry a sampler alone, and its twin keeps the
+usual 1 pF on each tap. Each node is read on both cores at the instant that the sampler's switch begins to open, and
+the loaded reading less the twin's is the error. The sampler is a cap_cmim with its bottom plate on ground, switched
+by transmission gates of the shortest length and 0.3 um wide per pF, on two phases at the DEM rate 18 ns apart.
+VBE1 is taken 10 ns before the DEMCLK edge at which a unit moves, as the converter takes its figures. The DVBE
+sampler holds VBE2 while DEMCLK is high and VBE1 while it is low, so it moves Cs x DVBE each period. The VBE sampler
+empties its capacitor for 230 ns after the edge and then holds VBE1 for the rest of the period, so it takes
+Cs x VBE1.
+
+The errors at 1 pF, the mean over a whole cycle of the larger of VBE1, VBE2 and the sampled DVBE, are listed below
+(run SP-4, ``make sampler-study``, extracted core). The CI row sampler_settling holds the DVBE sampler at k = 1
+within 1 uV and read -0.05 uV, -0.05 uV and +0.42 uV at tt, slow_cold and fast_hot in run G-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Sampler of 1 pF
+     - tt
+     - slow_cold
+     - fast_hot
+   * - DVBE, k = 1
+     - -0.05 uV
+     - -0.05 uV
+     - +0.42 uV
+   * - DVBE, k = 2
+     - -0.32 uV
+     - -28.8 uV
+     - +0.43 uV
+   * - VBE, k = 1
+     - -0.29 uV
+     - -0.12 uV
+     - -20.6 uV
+   * - VBE, k = 2
+     - -171 uV
+     - -4240 uV
+     - -20.8 uV
+
+The largest capacitor of each sampler for an error of 1 uV is listed below, interpolated by the study script in
+ln|error| against 1/Cs between the swept capacitors that bracket it (DVBE 1 pF to 8 pF at k = 1 and 1 pF to 4 pF at
+k = 2, VBE 0.5 pF to 2 pF at k = 1 and 0.25 pF to 1 pF at k = 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Sampler
+     - tt
+     - slow_cold
+     - fast_hot
+   * - DVBE, k = 1
+     - 2.7 pF
+     - 2.0 pF
+     - 1.8 pF
+   * - DVBE, k = 2
+     - 1.1 pF
+     - below 1 pF
+     - 1.1 pF
+   * - VBE, k = 1
+     - 1.2 pF
+     - 1.2 pF
+     - below 0.5 pF
+   * - VBE, k = 2
+     - 0.56 pF
+     - 0.37 pF
+     - below 0.25 pF
+
+Two of the 39 runs of SP-4, the DVBE sampler at 4 pF at tt for both k, stopped at the operating point, so the
+study script wrote no log, as it must with a missing run, and the tables above come from the same script run over
+the 37 runs that gave figures. The tt entry of the DVBE sampler at k = 1 is therefore interpolated between 2 pF
+(-0.03 uV) and 8 pF (+464 uV) and is less certain than the others.
+
+Three things set these figures. A sampler that moves charge into a node leaves a residue that VBE1's own VT/I
+(65 kOhm at tt) and the pair's capacitance settle within the period, which sets the upper end of every sweep. At
+slow_cold the gate's NMOS is almost off near VBE1 at 1.08 V, and the 0.3 um gate's own on-resistance (about
+140 kOhm) leaves the DVBE sampler 28.8 uV unsettled in the 1.09 us half-period of k = 2. At fast_hot a static
+current at the tap is the floor: an on 4 um gate put 0.11 nA into VBE1 there (mostly its NMOS gate current, run
+SW-1) and read 10 uV (run SP-1), and the VBE sampler's switch to ground, open but hanging on the tap while VBE1 is
+sampled, holds VBE1 20 uV to 24 uV low at the smaller capacitors, about 0.25 nA through VBE1's VT/I. The modulator must keep the static
+current at each tap below about 11 pA at 85 C for an error of 1 uV.
+
 4.7 Power-down current
 ~~~~~~~~~~~~~~~~~~~~~~
 

@@ -199,7 +199,7 @@ test sampler-4.5 {runs are read with their settings, CPU time and points} -body 
 
 test sampler-4.6 {the report gives the largest capacitor of each sweep} -body {
     set text [sampler_study::report [sampler_study::read_runs [file join $study good]]]
-    list [regexp {DVBE\s+1 tt\s+4.00\s+2.48 pF} $text] [regexp {VBE\s+2 tt\s+4.00\s+0.59 pF} $text] [regexp {5 runs, 520 CPU s} $text]
+    list [regexp {DVBE\s+1 tt\s+2.48 pF} $text] [regexp {VBE\s+2 tt\s+0.59 pF} $text] [regexp {5 runs, 520 CPU s} $text]
 } -result {1 1 1}
 
 test sampler-4.7 {a run without the row's figure fails} -body {
