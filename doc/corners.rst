@@ -813,6 +813,8 @@ SW-1       switch_match on the schematic at tt with the S1 switches 0.3 um and 0
            and the sampler's transmission gate in DC operating points at each corner
 DF-1       ``signoff sim signoff/sopra_ratio.toml dem --corner fast_hot --samples 0 --at ksel=1 --at temp=0`` on a
            copy with tests/faults/driver_strengths_swapped.patch applied
+SP-0       the first sampler deck at tt, k = 1, whose DVBE sampler also carried the VBE sampler's switch to ground,
+           held open
 SP-1       ``signoff sim signoff/sopra_ratio.toml sampler --corner CORNER --samples 0 --at ksel=0`` at tt,
            slow_cold and fast_hot with 4 um switches, and at tt with ``--at sampler_on=0``
 SP-2       ``signoff sim corners/sampler.toml sampler`` over the capacitor lists of ``make sampler-study``, with
