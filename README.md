@@ -331,7 +331,12 @@ configurations after 31.6 minutes of wall time, with 11,308 CPU s (188.5 min) be
 16.13 s and a quotient of 701 (82% of B-2's). The CPU time is within the 200 minutes that two cores finish in about
 97 minutes, within the landing's 120. The wall time is 1.6 minutes over the 30-minute aim: the spec rows end when the
 leakage run, started 17 minutes in behind the locked rows before it, ends after 25.4 minutes, and the planted faults
-take another 3.9 minutes. Both the quotient and the wall time stay open in signoff/pending.
+take another 3.9 minutes. Run G-5, the same on a fresh clone of the final code 1e6cf68 (the sampler study's script and documents after
+a113823), printed every row's figure as G-4 did and ended with SIGNOFF PASS for both configurations after 31.3
+minutes, with 11,878 CPU s between the reference runs, 202 CPU minutes under `time` (user 201.0 min, system
+1.1 min), a reference median of 14.98 s and a quotient of 793 (93% of B-2's). The same benches thus took 193 and 202
+CPU minutes an hour apart, on either side of the 200-minute aim. The quotient, the wall time and the CPU time all
+stay open in signoff/pending.
 
 The quotient's aim was at most 70% of today's, and it stands open in signoff/pending. A ratio deck spends 88% of its
 transient time evaluating devices, and its points sit where the circuit switches, so the numerics that the null check
