@@ -274,20 +274,20 @@ power-down: all build/logic/dem_sequencer_gates.spice
 	} 2>&1 | tee build/corners/power_down.log
 
 # Wake-up at slow_cold with EN rising at eight phases over one DEM period,
-# across the lead at which the sequencer first finds a whole DEM period at
+# across the advance at which the sequencer first finds a whole DEM period at
 # position 0 before a sample edge. Where it does not, the first whole
 # cycle comes one sample cycle later, so each run holds two cycles more
 # than the bench.
 # The table is written even when a run misses the wake-up rows.
-WAKEUP_LEADS := 2.5625,2.6875,2.8125,2.9375,3.0625,3.1875,3.3125,3.4375
-WAKEUP_KSEL  ?= 0,1
+WAKEUP_ADVANCES := 2.5625,2.6875,2.8125,2.9375,3.0625,3.1875,3.3125,3.4375
+WAKEUP_KSEL     ?= 0,1
 
 wakeup-sweep: all
 	@mkdir -p build/corners
 	rm -rf build/corners/wakeup_sweep
 	set -o pipefail; { \
 	    signoff sim $(CONFIG) wakeup --corner slow_cold --samples 0 --at ksel=$(WAKEUP_KSEL) \
-	        --at wake_lead=$(WAKEUP_LEADS) --at cycles=5 -j $(POWER_JOBS) --out build/corners/wakeup_sweep; \
+	        --at wake_advance=$(WAKEUP_ADVANCES) --at cycles=5 -j $(POWER_JOBS) --out build/corners/wakeup_sweep; \
 	    runs=$$?; \
 	    tclsh corners/wakeup_sweep.tcl build/corners/wakeup_sweep && test $$runs -eq 0; \
 	} 2>&1 | tee build/corners/wakeup_sweep.log

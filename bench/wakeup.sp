@@ -8,14 +8,14 @@ wakeup bench: ratio and DEM_OK of the cycles after EN drops and rises
 .include stimulus.spice
 
 * Cycle 0 settles the start and cycle 1 is the steady straight cycle. EN
-* falls in cycle 2 for toff and rises wake_lead DEM periods before the
+* falls in cycle 2 for toff and rises wake_advance DEM periods before the
 * sample edge that closes it, away from every DEMCLK and SCLK edge. The run
 * ends one and a half DEM periods after the sample edge that closes the
 * last cycle, where DEM_OK is read.
 .param cycles     = 3
 .param chop_first = 0
 .param toff       = 3u
-.param twake      = {tjudge+2*tsample-wake_lead*tdem}
+.param twake      = {tjudge+2*tsample-wake_advance*tdem}
 .param tdrop      = {twake-toff}
 .param tstop      = {tjudge+cycles*tsample+1.5*tdem+tedge}
 
@@ -24,7 +24,7 @@ wakeup bench: ratio and DEM_OK of the cycles after EN drops and rises
 * A wake-up three to four DEM periods before the sample edge leaves one
 * period at position 0 before the first whole cycle, the least that the
 * sequencer allows, so VBE1 and the bias have the least time to recover.
-.param wake_lead  = 3.25
+.param wake_advance = 3.25
 
 * Enable, low from tdrop to twake
 VEN     en_source 0 PWL(0 {vdd} {tdrop} {vdd} {tdrop+tedge} 0 {twake} 0 {twake+tedge} {vdd})

@@ -6,7 +6,7 @@
 
 # Usage: tclsh corners/wakeup_sweep.tcl FOLDER
 #
-# FOLDER is the 'signoff sim' output of the wake-up bench over wake_lead.
+# FOLDER is the 'signoff sim' output of the wake-up bench over wake_advance.
 
 source [file join [file dirname [file normalize [info script]]] power_down.tcl]
 
@@ -14,20 +14,20 @@ namespace eval wakeup_sweep {
     variable names {vouched_ratio_ppm vouched_cycle dem_ok_errors release_us}
 }
 
-# One row for each run, sorted by k and lead
+# One row for each run, sorted by k and advance
 proc wakeup_sweep::rows {folder} {
     variable names
     set rows {}
     foreach run [power_down::runs $folder wakeup] {
         set setting [power_down::read_setting $run]
-        foreach name {ksel wake_lead} {
+        foreach name {ksel wake_advance} {
             if {![dict exists $setting $name]} {
                 error "$run has no $name setting"
             }
         }
         set row [power_down::read_figures $run $names]
         dict set row k [expr {[dict get $setting ksel] ? 2 : 1}]
-        dict set row lead [dict get $setting wake_lead]
+        dict set row advance [dict get $setting wake_advance]
         lappend rows $row
     }
     return [lsort -command wakeup_sweep::order $rows]
@@ -38,7 +38,7 @@ proc wakeup_sweep::order {a b} {
     if {$by_k != 0} {
         return $by_k
     }
-    return [expr {[dict get $a lead] < [dict get $b lead] ? -1 : [dict get $a lead] > [dict get $b lead]}]
+    return [expr {[dict get $a advance] < [dict get $b advance] ? -1 : [dict get $a advance] > [dict get $b advance]}]
 }
 
 # Largest vouched ratio in magnitude and the DEM_OK errors, for each k
@@ -48,10 +48,10 @@ proc wakeup_sweep::worst {rows} {
         set k [dict get $row k]
         set ppm [dict get $row vouched_ratio_ppm]
         if {![dict exists $result $k]} {
-            dict set result $k [dict create ppm $ppm lead [dict get $row lead] errors 0]
+            dict set result $k [dict create ppm $ppm advance [dict get $row advance] errors 0]
         } elseif {abs($ppm) > abs([dict get $result $k ppm])} {
             dict set result $k ppm $ppm
-            dict set result $k lead [dict get $row lead]
+            dict set result $k advance [dict get $row advance]
         }
         dict set result $k errors [expr {[dict get $result $k errors] + [dict get $row dem_ok_errors]}]
     }
@@ -70,14 +70,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "wakeup_sweep.tcl: error: $message"
         exit 1
     }
-    puts [format "%-3s %-12s %14s %8s %14s %12s" k wake_lead vouched_ppm cycle dem_ok_errors release_us]
+    puts [format "%-3s %-12s %14s %8s %14s %12s" k wake_advance vouched_ppm cycle dem_ok_errors release_us]
     foreach row $rows {
-        puts [format "%-3s %-12s %14.3f %8d %14d %12.3f" [dict get $row k] [dict get $row lead] \
+        puts [format "%-3s %-12s %14.3f %8d %14d %12.3f" [dict get $row k] [dict get $row advance] \
             [dict get $row vouched_ratio_ppm] [dict get $row vouched_cycle] [dict get $row dem_ok_errors] \
             [dict get $row release_us]]
     }
     dict for {k entry} $worst {
-        puts [format "k = %s: worst first vouched cycle %.3f ppm at wake_lead %s, %d DEM_OK errors" \
-            $k [dict get $entry ppm] [dict get $entry lead] [dict get $entry errors]]
+        puts [format "k = %s: worst first vouched cycle %.3f ppm at wake_advance %s, %d DEM_OK errors" \
+            $k [dict get $entry ppm] [dict get $entry advance] [dict get $entry errors]]
     }
 }

@@ -838,13 +838,13 @@ only at a sample edge that follows at least one whole DEM period at position 0, 
 EN was low, has recharged before the first whole cycle. The wake-up bench holds EN low for 3 us in a steady run at
 slow_cold, the corner where the start-up is slowest, and compares each whole cycle after it with the steady cycle
 before the drop. Its figures are listed below (run WK-2, ``make wakeup-sweep`` over eight phases of EN across one
-DEM period, extracted core). The lead is the time from EN's rise to the next sample edge in DEM periods.
+DEM period, extracted core). The advance is the time from EN's rise to the next sample edge in DEM periods.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
 
-   * - Lead of EN's rise
+   * - Advance of EN's rise
      - First vouched cycle, k = 1
      - First vouched cycle, k = 2
    * - 2.56 to 2.94 DEM periods
@@ -860,7 +860,7 @@ DEM period, extracted core). The lead is the time from EN's rise to the next sam
 DEM_OK read one and a half DEM periods after every sample edge and at once after EN falls matched the reset row of
 the table in section 5.3 in all 16 runs. The first vouched cycle is worst where one DEM period at position 0 is all
 that comes before it, and at k = 2 that period is 2.18 us long. The bias current of that cycle is then still 76 ppm
-to 96 ppm above its steady value, which sets the 7.7 ppm. The CI row wakeup_ratio holds this case at k = 2 (lead of
+to 96 ppm above its steady value, which sets the 7.7 ppm. The CI row wakeup_ratio holds this case at k = 2 (advance of
 3.25 DEM periods, 7.56 ppm in run WU-3, limit 10 ppm). Before the restart rule was changed, a wake-up two to three
 DEM periods before a sample edge opened the first whole cycle with VBE1 still low, and that cycle read +1.1% to
 +1.2% (runs WU-1, WU-2 and WK-1, Design failures, section 3.14).

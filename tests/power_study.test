@@ -80,7 +80,7 @@ test power_study-1.7 {a missing sequencer run fails} -body {
 
 test power_study-2.1 {the worst magnitude is found first in the list and last} -body {
     set worst [wakeup_sweep::worst [wakeup_sweep::rows [file join $cases wakeup_sweep]]]
-    list [dict get $worst 1 ppm] [dict get $worst 1 lead] [dict get $worst 2 ppm] [dict get $worst 2 lead]
+    list [dict get $worst 1 ppm] [dict get $worst 1 advance] [dict get $worst 2 ppm] [dict get $worst 2 advance]
 } -result {-7.5 2.0625 6.25 2.9375}
 
 test power_study-2.2 {DEM_OK errors add up over the phases of each k} -body {
@@ -88,17 +88,17 @@ test power_study-2.2 {DEM_OK errors add up over the phases of each k} -body {
     list [dict get $worst 1 errors] [dict get $worst 2 errors]
 } -result {0 1}
 
-test power_study-2.3 {rows are sorted by k and lead} -body {
-    lmap row [wakeup_sweep::rows [file join $cases wakeup_sweep]] {list [dict get $row k] [dict get $row lead]}
+test power_study-2.3 {rows are sorted by k and advance} -body {
+    lmap row [wakeup_sweep::rows [file join $cases wakeup_sweep]] {list [dict get $row k] [dict get $row advance]}
 } -result {{1 2.0625} {1 2.1875} {1 2.3125} {2 2.0625} {2 2.1875} {2 2.9375}}
 
-test power_study-2.4 {a run without its lead fails} -body {
-    wakeup_sweep::rows [spoiled wakeup_sweep spec/wakeup/slow_cold_ksel_1.0_wake_lead_2.1875/header.spice \
+test power_study-2.4 {a run without its advance fails} -body {
+    wakeup_sweep::rows [spoiled wakeup_sweep spec/wakeup/slow_cold_ksel_1.0_wake_advance_2.1875/header.spice \
         "* slow_cold ksel=1.0"]
-} -returnCodes error -match glob -result {*no wake_lead setting*}
+} -returnCodes error -match glob -result {*no wake_advance setting*}
 
 test power_study-2.5 {a run without a vouched figure fails} -body {
-    wakeup_sweep::rows [spoiled wakeup_sweep spec/wakeup/slow_cold_ksel_0.0_wake_lead_2.3125/command.log \
+    wakeup_sweep::rows [spoiled wakeup_sweep spec/wakeup/slow_cold_ksel_0.0_wake_advance_2.3125/command.log \
         "dem_ok_errors = 0"]
 } -returnCodes error -match glob -result {*no number for vouched_ratio_ppm*}
 

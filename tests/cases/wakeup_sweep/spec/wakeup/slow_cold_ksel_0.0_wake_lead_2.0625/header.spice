@@ -1,2 +1,0 @@
-* slow_cold ksel=0.0 wake_lead=2.0625
-.temp 27

@@ -1,2 +1,0 @@
-* slow_cold ksel=0.0 wake_lead=2.3125
-.temp 27
