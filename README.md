@@ -67,8 +67,9 @@ a sample cycle, and at the third otherwise, while the routing holds with one uni
 
 ## 3 Results
 
-The figures come from run G-4, `time bash .ci/run` on a fresh clone of main (commit a113823) on 2026-12-22 with
-CI=true and an empty HOME, whose `signoff run` of each configuration ended with SIGNOFF PASS. In the main configuration the drawn
+The figures come from run G-6, `time bash .ci/run` on a fresh clone of main (commit 6b22a01) on 2026-12-22 with
+CI=true and an empty HOME, whose `signoff run` of each configuration ended with SIGNOFF PASS (core: 6 passed;
+sopra_ratio: spec 49 of 49, faults 4 of 4). Runs G-4 and G-5 printed the same figure for every row. In the main configuration the drawn
 cells unit_array and npn_pair are simulated from their extracted layout (capacitance only) and the other leaves from
 their schematics, with wire loads, so the source column reads "extracted core". The worst figure over the corners
 and both settings of KSEL is given, with where it occurred. doc/datasheet.rst holds the same figures with the
@@ -139,7 +140,7 @@ judge the chopped to straight edge of the dem run, and the chop_entry rows the s
 nominal ratio run, where five units move from VBE2 to VBE1. Both hold at every corner and at function_cold_fast's
 crossed corner (ff, 1.32 V, 0 C, rhigh at wcs), where the unit current is least and the overlaps are shortest.
 
-The planted faults are caught in run G-4. driver_strengths_swapped (steer_driver with its pull-up and pull-down
+The planted faults are caught in run G-6, as in G-4 and G-5. driver_strengths_swapped (steer_driver with its pull-up and pull-down
 strengths exchanged) gives 56 errors on function_cold_fast, the one-run function row. steer_pullup_long (the
 driver's pull-up drawn 10 um long) stretches the overlap at the chopped to straight edge to 9.51 ns on
 chop_edge_overlap_max_cold_fast, the one-run row of the overlap that its slow release breaks (24.4 ns on overlap_max
@@ -338,6 +339,15 @@ minutes, with 11,878 CPU s between the reference runs, 202 CPU minutes under `ti
 CPU minutes an hour apart, on either side of the 200-minute aim. The quotient, the wall time and the CPU time all
 stay open in signoff/pending.
 
+Run G-6, the same on a fresh clone of the final commit 6b22a01 (a renamed bench parameter and documents after
+1e6cf68), alone on the host, ended with SIGNOFF PASS for both configurations and every row's figure as in G-4 and
+G-5, after 28.8 minutes of wall time. The whole `.ci/run` took 188.4 CPU minutes under `time` (user 187.4 min,
+system 1.1 min), within the 200-minute aim, and 11,083 CPU s (184.7 min) between the two reference runs. Over the
+reference deck's median of 13.29 s in the same run its cost is 834, 98% of B-2's 851, over the 75% aim (638). The
+reference deck ran 18% faster against the benches than in G-4, so the quotient moved from 701 to 834 with no change
+in the benches, and of the last three runs only G-6 met the wall-time and CPU aims. The quotient stays open in
+signoff/pending.
+
 The quotient's aim was at most 70% of today's, and it stands open in signoff/pending. A ratio deck spends 88% of its
 transient time evaluating devices, and its points sit where the circuit switches, so the numerics that the null check
 allows can only trim the simulated time outside the judged cycles. The settling cycle before the first judged one is
@@ -345,32 +355,32 @@ one rotation instead of a whole sample cycle, which at k = 2 is half of it, and 
 closes its last judged cycle. A longer maximum step, faster clock edges and the KLU solver each moved figures past the
 null check's floors or stopped operating points, and were dropped.
 
-The time of each bench in run G-4, from `make cost-table`, is listed below. CPU is the user and system time of every
+The time of each bench in run G-6, from `make cost-table`, is listed below. CPU is the user and system time of every
 ngspice run that bench/run_deck.tcl timed, points are the transient time points that ngspice printed, and the wall
 time, the first to the last file of each run folder summed, is given for information. The supply bench is a plain
 deck that signoff runs, and Icarus, OpenROAD and Tcl are not timed, so their wall time stands in.
 
 | Bench | Runs | Time points | CPU | Wall |
 |---|---|---|---|---|
-| atest | 3 | 36,237 | 6.8 min | 6.8 min |
-| dem | 7 | 131,464 | 22.8 min | 23.2 min |
+| atest | 3 | 36,237 | 6.3 min | 6.3 min |
+| dem | 7 | 131,464 | 21.6 min | 21.9 min |
 | fault dem_ok_late_clear (logic_tb) | 1 | 0 | not timed | 0.1 min |
-| fault driver_strengths_swapped (dem) | 1 | 22,055 | 3.6 min | 3.6 min |
-| fault s1_switch_narrow (model) | 1 | 11,236 | 2.1 min | 2.1 min |
-| fault steer_pullup_long (dem) | 1 | 23,218 | 3.7 min | 3.8 min |
-| leakage | 1 | 10,940 | 8.3 min | 8.3 min |
-| logic_flow | 1 | 0 | not timed | 2.4 min |
+| fault driver_strengths_swapped (dem) | 1 | 22,055 | 3.8 min | 3.8 min |
+| fault s1_switch_narrow (model) | 1 | 11,236 | 2.4 min | 2.5 min |
+| fault steer_pullup_long (dem) | 1 | 23,218 | 4.1 min | 4.2 min |
+| leakage | 1 | 10,940 | 8.2 min | 8.3 min |
+| logic_flow | 1 | 0 | not timed | 2.2 min |
 | logic_reset | 1 | 0 | not timed | 0.0 min |
 | logic_tb | 1 | 0 | not timed | 0.1 min |
 | loop | 3 | 0 | 0.1 min | 0.1 min |
-| model | 3 | 32,796 | 7.9 min | 8.1 min |
-| modulator | 1 | 5,354 | 1.4 min | 1.8 min |
-| ratio | 37 | 506,790 | 103.8 min | 124.0 min |
-| sampler | 3 | 27,468 | 9.5 min | 9.6 min |
-| startup | 3 | 21,839 | 4.3 min | 4.3 min |
-| supply | 2 | 24,376 | not timed | 4.9 min |
-| wakeup | 1 | 18,268 | 2.9 min | 2.9 min |
-| total | | 872,041 | 177.1 min | 206.0 min |
+| model | 3 | 32,796 | 7.2 min | 7.4 min |
+| modulator | 1 | 5,354 | 1.2 min | 1.5 min |
+| ratio | 37 | 506,790 | 102.2 min | 103.2 min |
+| sampler | 3 | 27,468 | 10.3 min | 10.4 min |
+| startup | 3 | 21,839 | 3.6 min | 3.6 min |
+| supply | 2 | 24,376 | not timed | 4.3 min |
+| wakeup | 1 | 18,268 | 3.2 min | 3.2 min |
+| total | | 872,041 | 174.1 min | 183.1 min |
 
 ## 7 Set-up and use
 
@@ -410,7 +420,7 @@ and prints the cost quotient.
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
 `signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Both
-configurations read SIGNOFF PASS in run G-4. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
+configurations read SIGNOFF PASS in run G-6. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
 KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
 tclsh with tcltest, a Python with the klayout module and NumPy (`$PYTHON_EXE`, else python3) for the layout checks and the wiring mesh, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet plots need gnuplot, outside CI.
 
