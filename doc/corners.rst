@@ -370,8 +370,9 @@ transient, whose unit current spreads more, reads 1.48e-5. Each side is ten npn1
 D A B B A A B B A ... A B B A D, 144 um long. The loop bench at slow_cold on the extracted pair (run LOOP-3) gives
 a unit source VSD of 206.9 mV, a switch VSD of 190.4 mV and VBE2 of 682.7 mV, with the phase margin unchanged at
 85.3 deg. The drawn pair carried 47.7 fF of wiring on its nodes before its feed and sense split (run S10), and
-83.8 fF after it (run CORE-2). In run S10 the end-of-period samples of a phase-change cycle read within 0.08 uV of
-the cycle after it at every corner, so the VBE nodes still settle within a DEM period.
+83.8 fF after it (run CORE-2). Run S10, in which the end-of-period samples of a phase-change cycle read within
+0.08 uV of the cycle after it at every corner, was on the pair before its feed and sense split; on the current pair
+the phase-change cycle fails the 0.08 uV at fast_hot.
 
 The decks of section 1 (corners/sensitivity.sp and corners/ratio_offset.sp) sum and offset all twenty devices of
 the pair, and their figures in section 1 come from runs on the pair of ten a side (SENS-10 and TR-13 to TR-16).

@@ -1009,9 +1009,9 @@ cycle that it accepts, and DEM_OK stays high across a change of phase.
 A change of phase swings both VBE nodes by DVBE, the node that carried six units falling and the other rising, and
 about 1.1 pF x 47 mV moves through the pair in the first position of the new phase. The emitter-current ratio of
 that cycle is therefore -0.59% (tt, k = 2, run S10), and the mean DVBE of its first position about 3%
-off. The end-of-period samples have settled, and those of the phase-change cycle read within 0.08 uV of the
-following cycle's at every corner (run S10). Five units change side at a phase change, against two at an ordinary
-DEM edge, and the rows of that edge are given in section 6.
+off. The end-of-period samples of the phase-change cycle are still settling in its first rotation, and at
+fast_hot they fail to read within 0.08 uV of the following cycle's. Five units change side at a phase change,
+against two at an ordinary DEM edge, and the rows of that edge are given in section 6.
 
 The DVBE figures are taken as the modulator samples the nodes, 10 ns before each DEMCLK rising edge, and averaged
 over the 7k samples of a cycle. Their spread over the 30 fixed-seed mismatch samples of the ratio bench at

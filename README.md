@@ -159,9 +159,9 @@ whole cycle (doc/design_review.rst, Z1).
 The chopping mode swaps the roles of the two sides for whole sample cycles (doc/datasheet.rst, section 5.4). The
 ratio bench judges a straight cycle, a phase-change cycle and a chopped cycle that follows it, and reads VBE1 and
 VBE2 10 ns before every DEMCLK rising edge, as the modulator samples them. A mismatch sample ends after the
-phase-change cycle and takes its chopped DVBE from that cycle's end-of-period samples, which read within 0.08 uV
-of the following cycle's at every corner in the nominal runs. The sampled DVBE is listed below for the nominal
-runs of S10 at k = 2.
+phase-change cycle and takes its chopped DVBE from that cycle's end-of-period samples, which are still settling in
+its first rotation and at fast_hot fail to read within 0.08 uV of the following cycle's. The sampled DVBE is
+listed below for the nominal runs of S10 at k = 2.
 
 | Corner | Straight | Chopped | Mean | Mean above VT ln 6 |
 |---|---|---|---|---|
