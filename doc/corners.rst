@@ -773,6 +773,7 @@ G-3        as G-1, on a fresh clone of e3ff854
 G-4        as G-1, on a fresh clone of a113823
 G-5        as G-1, on a fresh clone of 1e6cf68
 G-6        as G-1, on a fresh clone of 6b22a01
+G-7        as G-1, on a fresh clone of b904e59
 SS-1       corners/step_study.tcl on ratio.dat and dem.dat of the nominal runs at slow_cold, k = 2, and of sample 1,
            all of B-1 (``make step-study`` runs the same benches anew)
 MS-1       the deck of sample 1 of B-1 rerun by hand with each change of section 4.3, three or four at once beside

@@ -201,8 +201,8 @@ The corners are listed below.
 The rows of the specification are listed below with the worst figure over the three corners and both settings of
 KSEL, where each occurred, and its source. "Extracted core" means that unit_array and npn_pair are simulated from
 their extracted layout (capacitance only) and the other leaves from their schematics with wire loads, with the
-sequencer in cosimulation. The figures come from run G-6, a whole CI run on a fresh clone of commit 6b22a01
-(README, section 6), and runs G-4 and G-5 printed the same. The specification's ratio rows judge the straight phase.
+sequencer in cosimulation. The figures come from run G-7, a whole CI run on a fresh clone of commit b904e59
+(README, section 6), and runs G-4 to G-6 printed the same. The specification's ratio rows judge the straight phase.
 
 .. list-table::
    :header-rows: 1

@@ -67,13 +67,13 @@ a sample cycle, and at the third otherwise, while the routing holds with one uni
 
 ## 3 Results
 
-The figures come from run G-6, `time bash .ci/run` on a fresh clone of main (commit 6b22a01) on 2026-12-22 with
+The figures come from run G-7, `time bash .ci/run` on a fresh clone of main (commit b904e59) on 2026-12-22 with
 CI=true and an empty HOME, whose `signoff run` of each configuration ended with SIGNOFF PASS (core: 6 passed;
-sopra_ratio: spec 49 of 49, faults 4 of 4). Runs G-4 and G-5 printed the same figure for every row. In the main configuration the drawn
-cells unit_array and npn_pair are simulated from their extracted layout (capacitance only) and the other leaves from
-their schematics, with wire loads, so the source column reads "extracted core". The worst figure over the corners
-and both settings of KSEL is given, with where it occurred. doc/datasheet.rst holds the same figures with the
-curves.
+sopra_ratio: 3 passed, with spec 49 of 49, lock 2 of 2 and faults 4 of 4). Runs G-4 to G-6 printed the same figure
+for every row. In the main configuration the drawn cells unit_array and npn_pair are simulated from their
+extracted layout (capacitance only) and the other leaves from their schematics, with wire loads, so the source
+column reads "extracted core". The worst figure over the corners and both settings of KSEL is given, with where it
+occurred. doc/datasheet.rst holds the same figures with the curves.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -140,15 +140,16 @@ judge the chopped to straight edge of the dem run, and the chop_entry rows the s
 nominal ratio run, where five units move from VBE2 to VBE1. Both hold at every corner and at function_cold_fast's
 crossed corner (ff, 1.32 V, 0 C, rhigh at wcs), where the unit current is least and the overlaps are shortest.
 
-The planted faults are caught in run G-6, as in G-4 and G-5. driver_strengths_swapped (steer_driver with its pull-up and pull-down
-strengths exchanged) gives 56 errors on function_cold_fast, the one-run function row. steer_pullup_long (the
-driver's pull-up drawn 10 um long) stretches the overlap at the chopped to straight edge to 9.51 ns on
-chop_edge_overlap_max_cold_fast, the one-run row of the overlap that its slow release breaks (24.4 ns on overlap_max
-at tt, k = 2, in run MW-3), while the model, which takes each transition's charge over the whole period, follows it
-within 0.020%. s1_switch_narrow (the S1 switches of unit_array drawn 0.5 um wide instead of 2 um, in the schematic
-and the layout) moves the model's own averaged ratio to +1.104% on model_ratio_typical, while model_agreement holds
-(-0.015% in run MW-4). dem_ok_late_clear (DEM_OK cleared one DEM period late on a stopped SCLK) gives 8 failures on
-logic_bench, and unit_finger_swap in `signoff/core.toml` moves a unit's centroid by 4.95 um.
+The planted faults are caught in run G-7, as in G-4 to G-6. driver_strengths_swapped (steer_driver with its
+pull-up and pull-down strengths exchanged) gives 56 errors on function_cold_fast, the one-run function row.
+steer_pullup_long (the driver's pull-up drawn 10 um long) stretches the overlap at the chopped to straight edge to
+9.51 ns on chop_edge_overlap_max_cold_fast, the one-run row of the overlap that its slow release breaks (24.4 ns
+on overlap_max at tt, k = 2, in run MW-3), while the model, which takes each transition's charge over the whole
+period, follows it within 0.020%. s1_switch_narrow (the S1 switches of unit_array drawn 0.5 um wide instead of
+2 um, in the schematic and the layout) moves the model's own averaged ratio to +1.104% on model_ratio_typical,
+while model_agreement holds (-0.015% in run MW-4). dem_ok_late_clear (DEM_OK cleared one DEM period late on a
+stopped SCLK) gives 8 failures on logic_bench, and unit_finger_swap in `signoff/core.toml` moves a unit's centroid
+by 4.95 um.
 
 The sampler bench loads VBE1 and VBE2 with a switched-capacitor sampler on one core against an unloaded twin on one
 time grid, the wake-up bench drops EN for 3 us in a steady run at slow_cold, and `make power-down` gives the supply
@@ -348,6 +349,14 @@ reference deck ran 18% faster against the benches than in G-4, so the quotient m
 in the benches, and of the last three runs only G-6 met the wall-time and CPU aims. The quotient stays open in
 signoff/pending.
 
+Run G-7, the same on a fresh clone of b904e59 (documents only after 6b22a01), alone on the host, ended with SIGNOFF
+PASS for both configurations and every row's figure and time point as in G-6, after 15.8 minutes of wall time. The
+whole `.ci/run` took 100.3 CPU minutes under `time` (user 99.7 min, system 0.6 min), within the 200-minute aim, and
+5,885 CPU s (98.1 min) between the two reference runs. Over the reference deck's median of 8.32 s in the same run
+its cost is 708, 83% of B-2's 851, over the 75% aim (638). The host ran the benches and the reference deck about
+twice as fast as in G-6, so the CPU time halved while the quotient moved from 834 to 708 with no change in the
+benches. The quotient stays open in signoff/pending.
+
 The quotient's aim was at most 70% of today's, and it stands open in signoff/pending. A ratio deck spends 88% of its
 transient time evaluating devices, and its points sit where the circuit switches, so the numerics that the null check
 allows can only trim the simulated time outside the judged cycles. The settling cycle before the first judged one is
@@ -355,32 +364,32 @@ one rotation instead of a whole sample cycle, which at k = 2 is half of it, and 
 closes its last judged cycle. A longer maximum step, faster clock edges and the KLU solver each moved figures past the
 null check's floors or stopped operating points, and were dropped.
 
-The time of each bench in run G-6, from `make cost-table`, is listed below. CPU is the user and system time of every
+The time of each bench in run G-7, from `make cost-table`, is listed below. CPU is the user and system time of every
 ngspice run that bench/run_deck.tcl timed, points are the transient time points that ngspice printed, and the wall
 time, the first to the last file of each run folder summed, is given for information. The supply bench is a plain
 deck that signoff runs, and Icarus, OpenROAD and Tcl are not timed, so their wall time stands in.
 
 | Bench | Runs | Time points | CPU | Wall |
 |---|---|---|---|---|
-| atest | 3 | 36,237 | 6.3 min | 6.3 min |
-| dem | 7 | 131,464 | 21.6 min | 21.9 min |
-| fault dem_ok_late_clear (logic_tb) | 1 | 0 | not timed | 0.1 min |
-| fault driver_strengths_swapped (dem) | 1 | 22,055 | 3.8 min | 3.8 min |
-| fault s1_switch_narrow (model) | 1 | 11,236 | 2.4 min | 2.5 min |
-| fault steer_pullup_long (dem) | 1 | 23,218 | 4.1 min | 4.2 min |
-| leakage | 1 | 10,940 | 8.2 min | 8.3 min |
-| logic_flow | 1 | 0 | not timed | 2.2 min |
+| atest | 3 | 36,237 | 3.1 min | 3.1 min |
+| dem | 7 | 131,464 | 11.8 min | 11.9 min |
+| fault dem_ok_late_clear (logic_tb) | 1 | 0 | not timed | 0.0 min |
+| fault driver_strengths_swapped (dem) | 1 | 22,055 | 2.1 min | 2.1 min |
+| fault s1_switch_narrow (model) | 1 | 11,236 | 1.3 min | 1.4 min |
+| fault steer_pullup_long (dem) | 1 | 23,218 | 2.2 min | 2.2 min |
+| leakage | 1 | 10,940 | 4.7 min | 4.7 min |
+| logic_flow | 1 | 0 | not timed | 1.2 min |
 | logic_reset | 1 | 0 | not timed | 0.0 min |
 | logic_tb | 1 | 0 | not timed | 0.1 min |
 | loop | 3 | 0 | 0.1 min | 0.1 min |
-| model | 3 | 32,796 | 7.2 min | 7.4 min |
-| modulator | 1 | 5,354 | 1.2 min | 1.5 min |
-| ratio | 37 | 506,790 | 102.2 min | 103.2 min |
-| sampler | 3 | 27,468 | 10.3 min | 10.4 min |
-| startup | 3 | 21,839 | 3.6 min | 3.6 min |
-| supply | 2 | 24,376 | not timed | 4.3 min |
-| wakeup | 1 | 18,268 | 3.2 min | 3.2 min |
-| total | | 872,041 | 174.1 min | 183.1 min |
+| model | 3 | 32,796 | 3.6 min | 3.7 min |
+| modulator | 1 | 5,354 | 0.6 min | 0.8 min |
+| ratio | 37 | 506,790 | 54.3 min | 54.7 min |
+| sampler | 3 | 27,468 | 5.4 min | 5.4 min |
+| startup | 3 | 21,839 | 1.8 min | 1.8 min |
+| supply | 2 | 24,376 | not timed | 2.1 min |
+| wakeup | 1 | 18,268 | 1.7 min | 1.7 min |
+| total | | 872,041 | 92.6 min | 97.0 min |
 
 ## 7 Set-up and use
 
@@ -420,7 +429,7 @@ and prints the cost quotient.
 The project needs the machine's `signoff` command, which judges every bench against the locked limits in
 `signoff/sopra_ratio.limits.toml` and the drawn core against the kit's DRC and LVS. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Both
-configurations read SIGNOFF PASS in run G-6. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
+configurations read SIGNOFF PASS in run G-7. The project also needs ngspice 45 with d_cosim, xschem, Magic, netgen,
 KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
 tclsh with tcltest, a Python with the klayout module and NumPy (`$PYTHON_EXE`, else python3) for the layout checks and the wiring mesh, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet plots need gnuplot, outside CI.
 
